@@ -1,0 +1,53 @@
+// =============================================================================
+// nldm.hpp  NLDM delay and transition tables from CSM playback
+// =============================================================================
+#pragma once
+
+#include <functional>
+#include <string>
+#include <vector>
+
+#include "csm/model.hpp"
+#include "kit/header.hpp"
+
+namespace isocsm::timing {
+
+// One input edge into one load
+struct Point {
+    double delay = 0;       // s
+    double transition = 0;  // s, output slew threshold span times derate
+};
+
+// Rail-to-rail ramp whose span between the slew thresholds, over the derate,
+// equals slew (s). rising gives the input edge.
+struct Ramp {
+    double start = 0, duration = 0;
+};
+Ramp ramp_for(double slew, bool rising, const kit::Header& header);
+
+// Crossing time of level on a sampled waveform by linear interpolation
+// between samples, in the given direction. A missing crossing is an Error.
+double crossing(const std::vector<double>& time, const std::vector<double>& volts, double level, bool rising);
+
+// Times one point by playback
+Point time_point(const csm::Model& model, bool input_rising, double slew, double load, const kit::Header& header);
+
+struct Table2 {
+    std::vector<double> slews, loads;          // s, F
+    std::vector<std::vector<double>> values;   // [slew][load], s
+};
+
+struct ArcTables {
+    bool output_rising = false;
+    Table2 delay, transition;
+};
+
+// Kit points, then refinement at edge middles and cell centres (section 7.2):
+// a miss of bilinear interpolation beyond max(1.5%, 0.6 ps) adds the middle
+// to its axis, until no check misses or an axis reaches 16 points. A table
+// that still misses is an Error naming the worst point.
+using Timer = std::function<Point(double slew, double load)>;
+ArcTables time_arc(const Timer& timer, bool output_rising, const std::vector<double>& slews,
+                   const std::vector<double>& loads);
+
+}  // namespace isocsm::timing
