@@ -1,0 +1,27 @@
+# =============================================================================
+# Makefile  Build, test and characterise
+# =============================================================================
+
+BUILD   ?= build/release
+JOBS    ?= $(shell nproc)
+ISOCSM  := $(BUILD)/isocsm
+
+.PHONY: all check lib release clean
+
+all:
+	cmake -S . -B $(BUILD) -DCMAKE_BUILD_TYPE=Release
+	cmake --build $(BUILD) -j $(JOBS)
+
+# Unit tests and solver checks
+check: all
+	cd $(BUILD) && ctest --output-on-failure -j $(JOBS)
+
+# Default cells at the default corners (cells/cells.toml, cells/corners.toml)
+lib: all
+	$(ISOCSM) characterise --jobs $(JOBS)
+
+release: lib
+	signoff run signoff/isocsm.toml --release
+
+clean:
+	rm -rf build
