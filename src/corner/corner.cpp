@@ -1,0 +1,86 @@
+// =============================================================================
+// corner.cpp  Named corners, range checks and refusals
+// =============================================================================
+#include "corner/corner.hpp"
+
+#include <cmath>
+#include <cstdio>
+
+namespace isocsm::corner {
+
+namespace {
+
+constexpr double voltage_match     = 1e-3;  // V
+constexpr double temperature_match = 0.5;   // C
+constexpr double lowest_temp       = -40;
+constexpr double highest_temp      = 125;
+constexpr double lowest_supply     = 0.5;   // times nominal
+constexpr double highest_supply    = 1.2;
+
+std::string figure(double value)
+{
+    char text[32];
+    std::snprintf(text, sizeof text, "%g", value);
+    return text;
+}
+
+}  // namespace
+
+std::string Corner::name() const
+{
+    char supply[32];
+    std::snprintf(supply, sizeof supply, "%.2f", vdd);
+    std::string volts = supply;
+    volts[volts.find('.')] = 'p';
+
+    long degrees = std::lround(temp);
+    std::string celsius = degrees < 0 ? "m" + std::to_string(-degrees) : std::to_string(degrees);
+    return process + "_" + volts + "v_" + celsius + "c";
+}
+
+Corner check_request(const std::string& process, double vdd, double temp, bool against_kit,
+                     const std::vector<kit::ShippedCorner>& shipped, double nominal_vdd)
+{
+    Corner corner{process, vdd, temp, false};
+    auto label = "corner " + process + " " + figure(vdd) + " V " + figure(temp) + " C";
+
+    if (process != "tt" && process != "ff" && process != "ss")
+        throw Refusal(label + " refused: process " + process + " is not tt, ff or ss");
+    if (!(temp >= lowest_temp && temp <= highest_temp))
+        throw Refusal(label + " refused: temperature outside " + figure(lowest_temp) + " to " +
+                      figure(highest_temp) + " C");
+    if (!(nominal_vdd > 0))
+        throw Refusal(label + " refused: nominal supply " + figure(nominal_vdd) + " V is not positive");
+    if (!(vdd >= lowest_supply * nominal_vdd && vdd <= highest_supply * nominal_vdd))
+        throw Refusal(label + " refused: supply outside " + figure(lowest_supply * nominal_vdd) + " to " +
+                      figure(highest_supply * nominal_vdd) + " V");
+
+    const kit::ShippedCorner* match = nullptr;
+    for (const auto& candidate : shipped)
+        if (candidate.process == process && std::abs(candidate.vdd - vdd) <= voltage_match &&
+            std::abs(candidate.temp - temp) <= temperature_match) {
+            match = &candidate;
+            break;
+        }
+
+    if (match && !against_kit)
+        throw Refusal(label + " refused: the kit ships it as " + match->file.string() +
+                      " (use --against-kit to characterise it as a check)");
+    if (!match && against_kit)
+        throw Refusal(label + " refused for --against-kit: the kit ships no such corner");
+    corner.kit_check = against_kit;
+    return corner;
+}
+
+std::string library_name(const Corner& corner)
+{
+    return (corner.kit_check ? "isocsm_check_" : "isocsm_asap7_") + corner.name();
+}
+
+std::string library_path(const Corner& corner)
+{
+    return std::string(corner.kit_check ? "build/check/" : "build/lib/") + corner.name() + "/" +
+           library_name(corner) + ".lib";
+}
+
+}  // namespace isocsm::corner

@@ -1,0 +1,491 @@
+// =============================================================================
+// spice.cpp  Deck rendering, cached ngspice runs and the worker pool
+// =============================================================================
+#include "spice/spice.hpp"
+
+#include <fcntl.h>
+#include <sys/wait.h>
+#include <unistd.h>
+
+#include <algorithm>
+#include <atomic>
+#include <cctype>
+#include <cerrno>
+#include <cmath>
+#include <cstdio>
+#include <cstdlib>
+#include <cstring>
+#include <exception>
+#include <iostream>
+#include <memory>
+#include <mutex>
+#include <set>
+#include <sstream>
+#include <thread>
+
+#include <openssl/evp.h>
+
+#include "base/error.hpp"
+#include "base/files.hpp"
+
+namespace isocsm::spice {
+
+namespace fs = std::filesystem;
+
+namespace {
+
+// -----------------------------------------------------------------------------
+// Hashing
+// -----------------------------------------------------------------------------
+
+class Sha256 {
+public:
+    Sha256() : context_(EVP_MD_CTX_new())
+    {
+        if (!context_ || EVP_DigestInit_ex(context_, EVP_sha256(), nullptr) != 1)
+            throw Error("OpenSSL SHA-256 initialisation failed");
+    }
+    ~Sha256() { EVP_MD_CTX_free(context_); }
+    Sha256(const Sha256&) = delete;
+    Sha256& operator=(const Sha256&) = delete;
+
+    // Every field is preceded by its length so that no two field lists collide
+    void field(const std::string& text)
+    {
+        std::string length = std::to_string(text.size()) + ":";
+        update(length);
+        update(text);
+    }
+
+    std::string hex()
+    {
+        unsigned char digest[EVP_MAX_MD_SIZE];
+        unsigned int size = 0;
+        if (EVP_DigestFinal_ex(context_, digest, &size) != 1)
+            throw Error("OpenSSL SHA-256 finalisation failed");
+        static const char digits[] = "0123456789abcdef";
+        std::string text;
+        for (unsigned int i = 0; i < size; ++i) {
+            text += digits[digest[i] >> 4];
+            text += digits[digest[i] & 15];
+        }
+        return text;
+    }
+
+private:
+    void update(const std::string& text)
+    {
+        if (EVP_DigestUpdate(context_, text.data(), text.size()) != 1)
+            throw Error("OpenSSL SHA-256 update failed");
+    }
+
+    EVP_MD_CTX* context_;
+};
+
+std::string sha256(const std::string& text)
+{
+    Sha256 hash;
+    hash.field(text);
+    return hash.hex();
+}
+
+std::string file_hash(const fs::path& path)
+{
+    if (!fs::is_regular_file(path))
+        throw Error("linked file missing: " + path.string());
+    return sha256(read_text(path));
+}
+
+// -----------------------------------------------------------------------------
+// Processes
+// -----------------------------------------------------------------------------
+
+// Runs argv in folder with stdout and stderr to output; returns the wait status
+int spawn(const std::vector<std::string>& arguments, const fs::path& folder, const fs::path& output)
+{
+    std::vector<char*> argv;
+    for (const auto& argument : arguments)
+        argv.push_back(const_cast<char*>(argument.c_str()));
+    argv.push_back(nullptr);
+    std::string folder_text = folder.string();
+    std::string output_text = output.string();
+
+    // Only async-signal-safe calls between fork and exec, because other workers
+    // hold locks in this process
+    pid_t child = fork();
+    if (child < 0)
+        throw Error("fork failed for " + arguments.front() + ": " + std::strerror(errno));
+    if (child == 0) {
+        if (chdir(folder_text.c_str()) != 0)
+            _exit(126);
+        int out = open(output_text.c_str(), O_WRONLY | O_CREAT | O_TRUNC | O_CLOEXEC, 0644);
+        int in = open("/dev/null", O_RDONLY | O_CLOEXEC);
+        if (out < 0 || in < 0)
+            _exit(126);
+        if (dup2(in, 0) < 0 || dup2(out, 1) < 0 || dup2(out, 2) < 0)
+            _exit(126);
+        execvp(argv[0], argv.data());
+        _exit(127);
+    }
+
+    int status = 0;
+    while (waitpid(child, &status, 0) < 0) {
+        if (errno != EINTR)
+            throw Error("waitpid failed for " + arguments.front() + ": " + std::strerror(errno));
+    }
+    return status;
+}
+
+bool exited_cleanly(int status)
+{
+    return WIFEXITED(status) && WEXITSTATUS(status) == 0;
+}
+
+std::string describe(int status)
+{
+    if (WIFEXITED(status))
+        return "exit status " + std::to_string(WEXITSTATUS(status));
+    if (WIFSIGNALED(status))
+        return "signal " + std::to_string(WTERMSIG(status));
+    return "wait status " + std::to_string(status);
+}
+
+const std::string& ngspice_version()
+{
+    static std::once_flag once;
+    static std::string version;
+    static std::string failure;
+    std::call_once(once, [] {
+        char pattern[] = "/tmp/isocsm-ngspice-version-XXXXXX";
+        if (!mkdtemp(pattern)) {
+            failure = std::string("cannot create a folder for ngspice --version: ") + std::strerror(errno);
+            return;
+        }
+        fs::path folder = pattern;
+        fs::path output = folder / "version.log";
+        try {
+            int status = spawn({"ngspice", "--version"}, folder, output);
+            std::string text = fs::exists(output) ? read_text(output) : std::string();
+            if (!exited_cleanly(status) || text.find("ngspice") == std::string::npos)
+                failure = "ngspice --version failed (" + describe(status) + "): " + text;
+            else
+                version = text;
+        } catch (const std::exception& error) {
+            failure = error.what();
+        }
+        std::error_code ignored;
+        fs::remove_all(folder, ignored);
+    });
+    if (!failure.empty())
+        throw Error(failure);
+    return version;
+}
+
+// -----------------------------------------------------------------------------
+// Run folders
+// -----------------------------------------------------------------------------
+
+std::string lower(std::string text)
+{
+    for (auto& c : text)
+        c = static_cast<char>(std::tolower(static_cast<unsigned char>(c)));
+    return text;
+}
+
+// First log line that marks a failed run, or empty
+std::string log_failure(const fs::path& log)
+{
+    if (!fs::exists(log))
+        return "no log written";
+    std::istringstream text(read_text(log));
+    std::string line;
+    static const char* const patterns[] = {"error", "fatal", "singular", "timestep too small"};
+    while (std::getline(text, line)) {
+        std::string folded = lower(line);
+        for (const char* pattern : patterns)
+            if (folded.find(pattern) != std::string::npos)
+                return line;
+    }
+    return {};
+}
+
+// Reads exactly rows x columns finite numbers; the reason on failure
+std::string read_result(const fs::path& file, const Deck& deck, std::vector<std::vector<double>>& rows)
+{
+    rows.clear();
+    if (!fs::is_regular_file(file))
+        return "result file missing: " + file.string();
+    std::istringstream text(read_text(file));
+    std::string line;
+    std::size_t number = 0;
+    while (std::getline(text, line)) {
+        ++number;
+        if (line.find_first_not_of(" \t\r") == std::string::npos)
+            continue;
+        std::istringstream fields(line);
+        std::vector<double> row;
+        std::string field;
+        while (fields >> field) {
+            char* end = nullptr;
+            double value = std::strtod(field.c_str(), &end);
+            if (end == field.c_str() || *end != '\0' || !std::isfinite(value))
+                return file.string() + ":" + std::to_string(number) + ": not a finite number '" + field + "'";
+            row.push_back(value);
+        }
+        if (row.size() != deck.columns)
+            return file.string() + ":" + std::to_string(number) + ": " + std::to_string(row.size())
+                + " columns, expected " + std::to_string(deck.columns);
+        rows.push_back(std::move(row));
+    }
+    if (rows.size() != deck.rows)
+        return file.string() + ": " + std::to_string(rows.size()) + " rows, expected " + std::to_string(deck.rows);
+    return {};
+}
+
+struct Hashes {
+    std::string key;
+    std::vector<std::pair<std::string, std::string>> links;  // name, SHA-256
+};
+
+Hashes hash_deck(const Deck& deck)
+{
+    Hashes hashes;
+    std::set<std::string> names;
+    for (const auto& link : deck.links) {
+        if (link.name.empty() || link.name.find('/') != std::string::npos || link.name == "." || link.name == "..")
+            throw Error(deck.title + ": link name '" + link.name + "' is not a plain file name");
+        if (!names.insert(link.name).second)
+            throw Error(deck.title + ": link name '" + link.name + "' given twice");
+        hashes.links.emplace_back(link.name, file_hash(link.target));
+    }
+    std::sort(hashes.links.begin(), hashes.links.end());
+
+    Sha256 hash;
+    hash.field(deck.text);
+    for (const auto& [name, digest] : hashes.links) {
+        hash.field(name);
+        hash.field(digest);
+    }
+    hash.field(ngspice_version());
+    hashes.key = hash.hex();
+    return hashes;
+}
+
+std::string manifest_text(const Hashes& hashes, const Deck& deck)
+{
+    std::ostringstream text;
+    text << "key  " << hashes.key << "\n";
+    text << "deck " << sha256(deck.text) << "\n";
+    for (const auto& [name, digest] : hashes.links)
+        text << "link " << digest << " " << name << "\n";
+    return text.str();
+}
+
+// Reason an entry does not serve this deck, or empty
+std::string check_entry(const fs::path& folder, const Hashes& hashes, const Deck& deck,
+                        std::vector<std::vector<double>>& rows)
+{
+    fs::path manifest = folder / "manifest";
+    if (!fs::is_regular_file(manifest))
+        return "manifest missing";
+    if (read_text(manifest) != manifest_text(hashes, deck))
+        return "manifest does not match key " + hashes.key;
+    if (!fs::is_regular_file(folder / "deck.sp") || read_text(folder / "deck.sp") != deck.text)
+        return "deck.sp does not match";
+    return read_result(folder / deck.result_file, deck, rows);
+}
+
+std::string temporary_suffix()
+{
+    static std::atomic<unsigned> sequence{0};
+    return ".tmp." + std::to_string(getpid()) + "." + std::to_string(sequence++);
+}
+
+}  // namespace
+
+// -----------------------------------------------------------------------------
+// Decks
+// -----------------------------------------------------------------------------
+
+std::string render(const std::string& template_text, const std::map<std::string, std::string>& values)
+{
+    std::string text;
+    std::set<std::string> used;
+    std::size_t position = 0;
+    while (true) {
+        std::size_t open = template_text.find("{{", position);
+        if (open == std::string::npos) {
+            text.append(template_text, position, std::string::npos);
+            break;
+        }
+        std::size_t close = template_text.find("}}", open + 2);
+        std::size_t line = 1 + std::count(template_text.begin(), template_text.begin() + open, '\n');
+        if (close == std::string::npos)
+            throw Error("deck template line " + std::to_string(line) + ": '{{' without '}}'");
+        std::string name = template_text.substr(open + 2, close - open - 2);
+        auto value = values.find(name);
+        if (value == values.end())
+            throw Error("deck template line " + std::to_string(line) + ": no value for {{" + name + "}}");
+        text.append(template_text, position, open - position);
+        text += value->second;
+        used.insert(name);
+        position = close + 2;
+    }
+
+    for (const auto& [name, value] : values)
+        if (!used.count(name))
+            throw Error("deck template: value '" + name + "' is never used");
+    return text;
+}
+
+std::string render_file(const std::string& template_name, const std::map<std::string, std::string>& values)
+{
+    fs::path path = project_root() / "decks" / template_name;
+    if (!fs::is_regular_file(path))
+        throw Error("deck template missing: " + path.string());
+    try {
+        return render(read_text(path), values);
+    } catch (const Error& error) {
+        throw Error(path.string() + ": " + error.what());
+    }
+}
+
+// -----------------------------------------------------------------------------
+// Runs
+// -----------------------------------------------------------------------------
+
+std::string cache_key(const Deck& deck)
+{
+    return hash_deck(deck).key;
+}
+
+std::vector<std::string> deck_keys(const std::vector<Deck>& decks)
+{
+    std::vector<std::string> keys;
+    for (const auto& deck : decks)
+        keys.push_back(cache_key(deck));
+    return keys;
+}
+
+Result run(const Deck& deck, const RunOptions& options)
+{
+    if (deck.result_file.empty() || deck.result_file.find('/') != std::string::npos)
+        throw Error(deck.title + ": result file '" + deck.result_file + "' is not a plain file name");
+    if (options.cache_root.empty())
+        throw Error(deck.title + ": no cache root given");
+
+    Hashes hashes = hash_deck(deck);
+    fs::path folder = options.cache_root / hashes.key;
+    Result result;
+    result.folder = folder;
+
+    // cached entry
+    if (fs::exists(folder)) {
+        std::string reason = check_entry(folder, hashes, deck, result.rows);
+        if (reason.empty()) {
+            result.cached = true;
+            return result;
+        }
+        std::cerr << "spice: deleting corrupt cache entry " << folder.string() << " (" << reason << ")\n";
+        fs::remove_all(folder);
+    }
+
+    // run folder
+    fs::create_directories(options.cache_root);
+    fs::path work = options.cache_root / (hashes.key + temporary_suffix());
+    fs::remove_all(work);
+    fs::create_directories(work);
+    write_text(work / "deck.sp", deck.text);
+    for (const auto& link : deck.links)
+        fs::create_symlink(fs::absolute(link.target), work / link.name);
+
+    // ngspice
+    fs::path log = work / "ngspice.log";
+    int status = spawn({"ngspice", "-b", "deck.sp"}, work, log);
+
+    // judgement
+    std::string reason;
+    if (!exited_cleanly(status))
+        reason = "ngspice " + describe(status);
+    if (reason.empty()) {
+        std::string line = log_failure(log);
+        if (!line.empty())
+            reason = "log line '" + line + "'";
+    }
+    if (reason.empty())
+        reason = read_result(work / deck.result_file, deck, result.rows);
+
+    if (!reason.empty()) {
+        fs::path failed = options.cache_root / "failed" / hashes.key;
+        fs::create_directories(failed.parent_path());
+        fs::remove_all(failed);
+        fs::rename(work, failed);
+        throw Error(deck.title + ": ngspice run failed (" + reason + "), log " + (failed / "ngspice.log").string());
+    }
+
+    // entry
+    for (const auto& link : deck.links)
+        fs::remove(work / link.name);
+    write_text(work / "manifest", manifest_text(hashes, deck));
+    std::error_code collision;
+    fs::rename(work, folder, collision);
+    if (collision) {
+        // Another worker placed the same entry first
+        fs::remove_all(work);
+        std::vector<std::vector<double>> rows;
+        std::string other = check_entry(folder, hashes, deck, rows);
+        if (!other.empty())
+            throw Error(deck.title + ": cannot place cache entry " + folder.string() + ": " + collision.message());
+    }
+    return result;
+}
+
+std::vector<Result> run_all(const std::vector<Deck>& decks, const RunOptions& options)
+{
+    std::size_t total = decks.size();
+    std::vector<Result> results(total);
+    std::vector<std::exception_ptr> failures(total);
+
+    std::size_t jobs = options.jobs > 0 ? static_cast<std::size_t>(options.jobs)
+                                        : std::max(1u, std::thread::hardware_concurrency());
+    jobs = std::min(jobs, std::max<std::size_t>(total, 1));
+
+    std::atomic<std::size_t> next{0};
+    std::mutex progress;
+    std::size_t done = 0;
+    std::size_t cached = 0;
+    std::size_t failed = 0;
+
+    auto worker = [&] {
+        for (std::size_t index = next++; index < total; index = next++) {
+            bool ok = true;
+            try {
+                results[index] = run(decks[index], options);
+            } catch (...) {
+                failures[index] = std::current_exception();
+                ok = false;
+            }
+            std::lock_guard<std::mutex> lock(progress);
+            ++done;
+            if (!ok)
+                ++failed;
+            else if (results[index].cached)
+                ++cached;
+            if (options.progress)
+                std::cerr << "spice " << done << "/" << total << " cached " << cached << " failed " << failed << "\n";
+        }
+    };
+
+    std::vector<std::thread> workers;
+    for (std::size_t i = 0; i < jobs; ++i)
+        workers.emplace_back(worker);
+    for (auto& thread : workers)
+        thread.join();
+
+    for (const auto& failure : failures)
+        if (failure)
+            std::rethrow_exception(failure);
+    return results;
+}
+
+}  // namespace isocsm::spice
