@@ -1,4 +1,126 @@
 // =============================================================================
 // main.cpp  isocsm command
 // =============================================================================
-int main() { return 0; }
+#include <exception>
+#include <iostream>
+#include <thread>
+
+#include <CLI/CLI.hpp>
+
+#include "base/error.hpp"
+#include "base/files.hpp"
+#include "corner/corner.hpp"
+#include "flow/characterise.hpp"
+#include "kit/header.hpp"
+
+using namespace isocsm;
+
+namespace {
+
+// -----------------------------------------------------------------------------
+// characterise
+// -----------------------------------------------------------------------------
+
+struct CharacteriseArguments {
+    std::string config;
+    std::vector<std::string> corners;
+    std::string process;
+    double vdd = 0;
+    double temp = 0;
+    bool against_kit = false;
+    std::vector<std::string> cells;
+    int jobs = 0;
+};
+
+double nominal_supply(const kit::KitPaths& kit)
+{
+    auto library = kit::read_liberty(kit::kit_library(kit, "SIMPLE", "R", "tt"), true);
+    return kit::read_header(library).nom_voltage;
+}
+
+int characterise(const CharacteriseArguments& arguments)
+{
+    auto root = project_root();
+    std::vector<flow::CornerRequest> requests;
+    if (!arguments.process.empty()) {
+        requests.push_back({"", arguments.process, arguments.vdd, arguments.temp, arguments.against_kit});
+    } else {
+        requests = arguments.config.empty() ? flow::default_corners(root)
+                                            : flow::corners_of_config(root, arguments.config);
+        if (!arguments.corners.empty()) {
+            std::vector<flow::CornerRequest> chosen;
+            for (const auto& name : arguments.corners) {
+                auto found = std::find_if(requests.begin(), requests.end(),
+                                          [&](const flow::CornerRequest& request) { return request.name == name; });
+                if (found == requests.end())
+                    throw Error("corner " + name + " is not in the configuration");
+                chosen.push_back(*found);
+            }
+            requests = chosen;
+        }
+        if (arguments.against_kit)
+            for (auto& request : requests)
+                request.against_kit = true;
+    }
+
+    // every corner is checked before any run
+    auto kit = kit::KitPaths::from_environment();
+    auto shipped = kit::shipped_corners(kit);
+    double nominal = nominal_supply(kit);
+    std::vector<corner::Corner> corners;
+    for (const auto& request : requests) {
+        auto checked = corner::check_request(request.process, request.vdd, request.temp, request.against_kit,
+                                             shipped, nominal);
+        if (!request.name.empty() && request.name != checked.name())
+            throw Error("corner " + request.name + " derives the name " + checked.name());
+        corners.push_back(checked);
+    }
+
+    flow::Options options;
+    options.root = root;
+    options.cells = arguments.cells.empty() ? flow::default_cells(root) : arguments.cells;
+    options.jobs = arguments.jobs > 0 ? arguments.jobs : static_cast<int>(std::max(1u, std::thread::hardware_concurrency()));
+    int left_out = 0;
+    for (const auto& corner : corners)
+        left_out += flow::characterise(corner, options);
+    if (left_out)
+        std::cerr << left_out << " cell(s) left out, listed in build/misses.txt\n";
+    return 0;
+}
+
+}  // namespace
+
+int main(int argc, char** argv)
+{
+    CLI::App app{"isocsm: current-source models and Liberty for ASAP7 cells"};
+    app.require_subcommand(1);
+
+    CharacteriseArguments arguments;
+    auto* command = app.add_subcommand("characterise", "extract CSMs, time them and write Liberty");
+    command->add_option("--config", arguments.config, "signoff configuration whose corners are characterised");
+    command->add_option("--corner", arguments.corners, "corner name of the configuration (repeatable)");
+    command->add_option("--process", arguments.process, "tt, ff or ss, with --vdd and --temp");
+    command->add_option("--vdd", arguments.vdd, "supply (V)");
+    command->add_option("--temp", arguments.temp, "temperature (C)");
+    command->add_flag("--against-kit", arguments.against_kit, "characterise a shipped corner as a check under build/check/");
+    command->add_option("--cells", arguments.cells, "cells (default: cells/cells.toml)")->delimiter(',');
+    command->add_option("--jobs", arguments.jobs, "workers (default: number of cores)");
+
+    try {
+        app.parse(argc, argv);
+    } catch (const CLI::ParseError& error) {
+        return app.exit(error);
+    }
+
+    try {
+        if (command->parsed())
+            return characterise(arguments);
+    } catch (const corner::Refusal& refusal) {
+        std::cerr << "isocsm: " << refusal.what() << "\n";
+        return 3;
+    } catch (const std::exception& error) {
+        std::cerr << "isocsm: " << error.what() << "\n";
+        return 1;
+    }
+    return 0;
+}

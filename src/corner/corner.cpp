@@ -17,6 +17,9 @@ constexpr double highest_temp      = 125;
 constexpr double lowest_supply     = 0.5;   // times nominal
 constexpr double highest_supply    = 1.2;
 
+// Rounding slack on limits that are products of decimal figures
+constexpr double slack = 1e-9;
+
 std::string figure(double value)
 {
     char text[32];
@@ -24,17 +27,31 @@ std::string figure(double value)
     return text;
 }
 
+// Decimal figure with at least the given decimals and no trailing zeros past them
+std::string decimals(double value, int least)
+{
+    char text[32];
+    std::snprintf(text, sizeof text, "%.4f", std::abs(value));
+    std::string result = text;
+    auto point = result.find('.');
+    while (result.size() > point + 1 + static_cast<std::size_t>(least) && result.back() == '0')
+        result.pop_back();
+    if (result.back() == '.')
+        result.pop_back();
+    return result;
+}
+
 }  // namespace
 
 std::string Corner::name() const
 {
-    char supply[32];
-    std::snprintf(supply, sizeof supply, "%.2f", vdd);
-    std::string volts = supply;
-    volts[volts.find('.')] = 'p';
-
-    long degrees = std::lround(temp);
-    std::string celsius = degrees < 0 ? "m" + std::to_string(-degrees) : std::to_string(degrees);
+    auto volts = decimals(vdd, 2);
+    auto celsius = decimals(temp, 0);
+    for (auto* text : {&volts, &celsius})
+        if (auto point = text->find('.'); point != std::string::npos)
+            (*text)[point] = 'p';
+    if (temp < 0 && celsius != "0")
+        celsius = "m" + celsius;
     return process + "_" + volts + "v_" + celsius + "c";
 }
 
@@ -51,14 +68,14 @@ Corner check_request(const std::string& process, double vdd, double temp, bool a
                       figure(highest_temp) + " C");
     if (!(nominal_vdd > 0))
         throw Refusal(label + " refused: nominal supply " + figure(nominal_vdd) + " V is not positive");
-    if (!(vdd >= lowest_supply * nominal_vdd && vdd <= highest_supply * nominal_vdd))
+    if (!(vdd >= lowest_supply * nominal_vdd - slack && vdd <= highest_supply * nominal_vdd + slack))
         throw Refusal(label + " refused: supply outside " + figure(lowest_supply * nominal_vdd) + " to " +
                       figure(highest_supply * nominal_vdd) + " V");
 
     const kit::ShippedCorner* match = nullptr;
     for (const auto& candidate : shipped)
-        if (candidate.process == process && std::abs(candidate.vdd - vdd) <= voltage_match &&
-            std::abs(candidate.temp - temp) <= temperature_match) {
+        if (candidate.process == process && std::abs(candidate.vdd - vdd) <= voltage_match + slack &&
+            std::abs(candidate.temp - temp) <= temperature_match + slack) {
             match = &candidate;
             break;
         }

@@ -7,6 +7,7 @@
 #include <string>
 #include <vector>
 
+#include "csm/setup.hpp"
 #include "spice/spice.hpp"
 
 namespace isocsm::csm {
@@ -34,8 +35,22 @@ struct Logic {
 Logic logic_from_truth(const std::vector<std::string>& inputs, const std::string& output,
                        const std::vector<int>& truth);
 
-// `when` and sdf_cond strings of a side state: "A&!B" style and "A == 1'b1 && B == 1'b0"
+// `when` and sdf_cond strings of a side state: "A&!B" style and "A == 1'b1 && B == 1'b0".
+// Both are empty for a state without side inputs.
 std::string when_of(const SideState& state);
 std::string sdf_cond_of(const SideState& state);
+
+// Level of a settled output: 0 or 1 within 10% of VDD of that rail, else -1
+int rail_level(double voltage, double vdd);
+
+// Truth table from one ngspice session (decks/logic_op.sp) that sets every
+// input vector in turn. The inputs are the ports other than VDD, VSS and the
+// output. An output farther than 10% of VDD from both rails is an Error.
+Logic derive_logic(const Setup& setup, const std::string& output);
+
+// Value of a Liberty boolean expression (! ' ^ & * + | parentheses, space as
+// AND, constants 0 and 1). A garbled expression, an unknown name or a level
+// other than 0 or 1 is an Error.
+bool evaluate_function(const std::string& liberty_function, const std::map<std::string, int>& levels);
 
 }  // namespace isocsm::csm

@@ -9,9 +9,11 @@
 namespace isocsm::csm {
 
 // Values are stored with the last axis varying fastest. Every axis is
-// strictly increasing with at least two points.
+// strictly increasing with at least two points, and every value is finite.
 class Table {
 public:
+    static constexpr std::size_t max_dimensions = 8;
+
     Table() = default;
     Table(std::vector<std::vector<double>> axes, std::vector<double> values);
 
@@ -37,6 +39,8 @@ private:
     std::vector<std::vector<double>> axes_;
     std::vector<double> values_;
     std::vector<std::size_t> strides_;
+    std::vector<double> inverse_step_;  // 1/step of a uniform axis, 0 for others
+    std::vector<std::vector<double>> inverse_width_;
 };
 
 }  // namespace isocsm::csm

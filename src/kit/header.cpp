@@ -7,6 +7,7 @@
 #include <cctype>
 #include <cmath>
 #include <sstream>
+#include <utility>
 
 #include "base/error.hpp"
 
@@ -214,16 +215,23 @@ Grid kit_grid(const Group& library, const std::string& cell, const std::string& 
                 continue;
             const auto& rise = *rises.front();
 
-            // the template supplies any index the group leaves out
-            const Group* table_template = nullptr;
-            if (!rise.names.empty())
-                table_template = library.child("lu_table_template", rise.names.front());
+            // the template fixes the axis order and supplies any index the group leaves out
+            if (rise.names.empty())
+                throw Error(where(rise, rise.line) + ": cell_rise of " + cell + " names no template");
+            const auto* table_template = library.child("lu_table_template", rise.names.front());
+            if (!table_template)
+                throw Error(where(rise, rise.line) + ": template " + rise.names.front() + " is not defined");
+            for (const auto& [variable, meaning] : {std::pair<std::string, std::string>{"variable_1", "input_net_transition"},
+                                                    {"variable_2", "total_output_net_capacitance"}}) {
+                const auto& attribute = table_template->require(variable);
+                if (attribute.values.empty() || attribute.values.front() != meaning)
+                    throw Error(where(*table_template, attribute.line) + ": template " + rise.names.front() + " has " +
+                                variable + " other than " + meaning);
+            }
             auto index = [&](const std::string& name) {
                 if (const auto* own = rise.find(name))
                     return index_values(rise, *own);
-                if (table_template)
-                    return index_values(*table_template, table_template->require(name));
-                return index_values(rise, rise.require(name));
+                return index_values(*table_template, table_template->require(name));
             };
             return Grid{index("index_1"), index("index_2")};
         }
@@ -286,6 +294,8 @@ std::vector<ShippedCorner> shipped_corners(const KitPaths& kit)
         if (!seen)
             corners.push_back(corner);
     }
+    if (corners.empty())
+        throw Error("no shipped corner in " + folder.string() + " ($FLOW_HOME)");
     return corners;
 }
 

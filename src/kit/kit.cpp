@@ -116,15 +116,33 @@ std::string instance_target(const std::string& line)
     return target;
 }
 
-// Leading N on the device name and no W= parameter
-std::string edit_device(const std::string& line)
+// Every W= parameter removed, other text kept as it is
+std::string drop_width(const std::string& line)
 {
-    std::string edited = "N" + line;
-    for (auto at = edited.find(" W="); at != std::string::npos; at = edited.find(" W=")) {
-        auto end = edited.find_first_of(" \t", at + 1);
-        edited.erase(at, end == std::string::npos ? std::string::npos : end - at);
+    std::string edited;
+    std::size_t at = 0;
+    while (at < line.size()) {
+        auto start = line.find_first_not_of(" \t", at);
+        edited += line.substr(at, start == std::string::npos ? std::string::npos : start - at);
+        if (start == std::string::npos)
+            break;
+        auto end = line.find_first_of(" \t", start);
+        auto word = line.substr(start, end == std::string::npos ? std::string::npos : end - start);
+        if (lower(word).rfind("w=", 0) == 0) {
+            // the space before the parameter goes with it
+            auto kept = edited.find_last_not_of(" \t");
+            edited.erase(kept == std::string::npos ? 0 : kept + 1);
+        } else {
+            edited += word;
+        }
+        at = end == std::string::npos ? line.size() : end;
     }
     return edited;
+}
+
+bool is_device(const std::string& line)
+{
+    return !line.empty() && (line[0] == 'M' || line[0] == 'm');
 }
 
 bool is_comment(const std::string& line)
@@ -221,8 +239,13 @@ std::string cell_netlist(const KitPaths& kit, const std::string& cell)
     auto blocks = read_blocks(read_text(path), path.string());
 
     const auto* top = find_block(blocks, cell);
-    if (!top)
-        throw Error("cell " + cell + " not found in " + path.string());
+    if (!top) {
+        std::string cells;
+        for (const auto& block : blocks)
+            if (block.name.rfind("PM_", 0) != 0)
+                cells += " " + block.name;
+        throw Error("cell " + cell + " not found in " + path.string() + ", which holds:" + cells);
+    }
 
     // parasitic subcircuits in order of first use
     std::vector<const Block*> parasitics;
@@ -245,8 +268,17 @@ std::string cell_netlist(const KitPaths& kit, const std::string& cell)
             text += line + "\n";
         text += "\n";
     }
-    for (const auto& line : top->lines)
-        text += (!line.empty() && line[0] == 'M' ? edit_device(line) : line) + "\n";
+    bool device = false;
+    for (const auto& line : top->lines) {
+        bool continued = !line.empty() && line[0] == '+';
+        device = is_device(line) || (device && continued);
+        if (is_device(line))
+            text += "N" + drop_width(line) + "\n";
+        else if (device)
+            text += drop_width(line) + "\n";
+        else
+            text += line + "\n";
+    }
     return text;
 }
 

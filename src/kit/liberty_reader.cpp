@@ -199,7 +199,8 @@ public:
         if (first.kind != Token::word)
             lexer_.fail(first.line, "expected a library group");
         Group library;
-        if (!statement(first, library, 0) || library.groups.size() != 1)
+        statement(first, library, 0);
+        if (library.groups.size() != 1 || library.groups.front().type != "library")
             lexer_.fail(first.line, "expected a library group");
         Group result = std::move(library.groups.front());
         if (!stopped_) {

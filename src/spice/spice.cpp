@@ -373,6 +373,9 @@ Result run(const Deck& deck, const RunOptions& options)
         throw Error(deck.title + ": result file '" + deck.result_file + "' is not a plain file name");
     if (options.cache_root.empty())
         throw Error(deck.title + ": no cache root given");
+    if (deck.rows == 0 || deck.columns == 0)
+        throw Error(deck.title + ": deck expects " + std::to_string(deck.rows) + " rows of "
+                    + std::to_string(deck.columns) + " columns, so no result can be checked");
 
     Hashes hashes = hash_deck(deck);
     fs::path folder = options.cache_root / hashes.key;

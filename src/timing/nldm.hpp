@@ -15,7 +15,7 @@ namespace isocsm::timing {
 // One input edge into one load
 struct Point {
     double delay = 0;       // s
-    double transition = 0;  // s, output slew threshold span times derate
+    double transition = 0;  // s, output slew threshold span over the derate
 };
 
 // Rail-to-rail ramp whose span between the slew thresholds, over the derate,

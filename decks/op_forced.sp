@@ -1,0 +1,23 @@
+* op_forced {{cell}} {{corner}} {{arc}}
+* Operating points with the input and every CSM node forced
+
+.include model.pm
+.include cell.sp
+.temp {{temp}}
+.param vdd={{vdd}}
+
+vdd VDD 0 {vdd}
+vss VSS 0 0
+xdut {{ports}} {{cell}}
+
+* input, side inputs and forced CSM nodes
+{{sources}}
+
+.control
+pre_osdi bsimcmg.osdi
+set num_threads=1
+set wr_singlescale
+set appendwrite
+{{points}}
+.endc
+.end

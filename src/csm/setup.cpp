@@ -1,0 +1,88 @@
+// =============================================================================
+// setup.cpp  Cell, corner and kit files shared by every deck
+// =============================================================================
+#include "csm/setup.hpp"
+
+#include <cstdio>
+#include <sstream>
+
+#include "base/error.hpp"
+#include "base/files.hpp"
+
+namespace isocsm::csm {
+
+namespace {
+
+std::vector<std::string> subckt_ports(const std::string& netlist, const std::string& cell)
+{
+    std::istringstream text(netlist);
+    std::string line;
+    while (std::getline(text, line)) {
+        std::istringstream fields(line);
+        std::string keyword, name;
+        fields >> keyword >> name;
+        if ((keyword == ".subckt" || keyword == ".SUBCKT") && name == cell) {
+            std::vector<std::string> ports;
+            for (std::string port; fields >> port;)
+                ports.push_back(port);
+            return ports;
+        }
+    }
+    throw Error("no .subckt " + cell + " in its netlist");
+}
+
+}  // namespace
+
+Setup make_setup(const kit::KitPaths& kit, const std::string& cell, const std::string& corner,
+                 const std::string& process, double vdd, double temp,
+                 const std::filesystem::path& build_root, const spice::RunOptions& run)
+{
+    Setup setup;
+    setup.kit = kit;
+    setup.cell = cell;
+    setup.corner = corner;
+    setup.process = process;
+    setup.vdd = vdd;
+    setup.temp = temp;
+    setup.run = run;
+
+    std::string netlist = kit::cell_netlist(kit, cell);
+    setup.ports = subckt_ports(netlist, cell);
+    setup.netlist_file = build_root / "netlists" / (cell + ".sp");
+    std::filesystem::create_directories(setup.netlist_file.parent_path());
+    if (!std::filesystem::exists(setup.netlist_file) || read_text(setup.netlist_file) != netlist)
+        write_text(setup.netlist_file, netlist);
+    return setup;
+}
+
+std::map<std::string, std::string> deck_values(const Setup& setup)
+{
+    std::string ports;
+    for (const auto& port : setup.ports)
+        ports += (ports.empty() ? "" : " ") + port;
+    return {
+        {"cell", setup.cell},
+        {"corner", setup.corner},
+        {"temp", spice_number(setup.temp)},
+        {"vdd", spice_number(setup.vdd)},
+        {"ports", ports},
+    };
+}
+
+std::vector<spice::Link> deck_links(const Setup& setup)
+{
+    return {
+        {"model.pm", setup.kit.model_card(setup.process)},
+        {"cell.sp", setup.netlist_file},
+        {"bsimcmg.osdi", setup.kit.osdi()},
+    };
+}
+
+std::string spice_number(double value)
+{
+    char text[32];
+    std::snprintf(text, sizeof text, "%.10g", value);
+    return text;
+}
+
+}  // namespace isocsm::csm

@@ -1,0 +1,44 @@
+// =============================================================================
+// setup.hpp  Cell, corner and kit files shared by every deck
+// =============================================================================
+#pragma once
+
+#include <filesystem>
+#include <map>
+#include <string>
+#include <vector>
+
+#include "kit/kit.hpp"
+#include "spice/spice.hpp"
+
+namespace isocsm::csm {
+
+// One cell at one corner. Decks include model.pm and cell.sp and load
+// bsimcmg.osdi by these names, linked into the run folder.
+struct Setup {
+    kit::KitPaths kit;
+    std::string cell;
+    std::string corner;                 // ss_0p63v_125c
+    std::string process;                // tt, ff, ss
+    double vdd = 0;                     // V
+    double temp = 0;                    // C
+    std::vector<std::string> ports;     // .subckt port order
+    std::filesystem::path netlist_file; // edited netlist under the build folder
+    spice::RunOptions run;
+};
+
+// Writes the edited netlist to build/netlists/CELL.sp under build_root
+Setup make_setup(const kit::KitPaths& kit, const std::string& cell, const std::string& corner,
+                 const std::string& process, double vdd, double temp,
+                 const std::filesystem::path& build_root, const spice::RunOptions& run);
+
+// Template values every deck uses: cell, corner, temp, vdd, ports
+std::map<std::string, std::string> deck_values(const Setup& setup);
+
+// model.pm, cell.sp and bsimcmg.osdi
+std::vector<spice::Link> deck_links(const Setup& setup);
+
+// Number as ngspice reads it, with enough digits to round-trip
+std::string spice_number(double value);
+
+}  // namespace isocsm::csm

@@ -1,0 +1,230 @@
+// =============================================================================
+// transient.cpp  Transistor-level transients and forced operating points
+// =============================================================================
+#include "csm/transient.hpp"
+
+#include <algorithm>
+#include <cmath>
+#include <sstream>
+
+#include "base/error.hpp"
+
+namespace isocsm::csm {
+
+namespace {
+
+std::string probe_of(const ArcState& arc, const Stage& stage, const std::string& node)
+{
+    if (node == arc.output || node == arc.input)
+        return "v(" + node + ")";
+    return "v(xdut." + stage.forced_at.at(node) + ")";
+}
+
+std::map<std::string, std::string> values_for(const Setup& setup, const ArcState& arc)
+{
+    auto values = deck_values(setup);
+    values["arc"] = arc.label();
+    return values;
+}
+
+}  // namespace
+
+// -----------------------------------------------------------------------------
+// Transient
+// -----------------------------------------------------------------------------
+
+spice::Deck transient_deck(const Setup& setup, const ArcState& arc, const Stage& stage, const Edge& edge,
+                           double load, double stop, double step)
+{
+    double low = edge.rising ? 0.0 : setup.vdd;
+    double high = edge.rising ? setup.vdd : 0.0;
+    std::ostringstream sources;
+    sources << input_source() << " " << arc.input << " 0 pwl(0 " << spice_number(low) << " "
+            << spice_number(edge.start) << " " << spice_number(low) << " "
+            << spice_number(edge.start + edge.duration) << " " << spice_number(high) << ")\n";
+    for (const auto& [pin, level] : arc.side)
+        sources << "vs_" << pin << " " << pin << " 0 dc " << spice_number(level ? setup.vdd : 0.0) << "\n";
+
+    std::string probes = probe_of(arc, stage, arc.input);
+    for (const auto& node : stage.nodes)
+        probes += " " + probe_of(arc, stage, node);
+
+    auto values = values_for(setup, arc);
+    values["output"] = arc.output;
+    values["load"] = spice_number(load);
+    values["sources"] = sources.str();
+    values["step"] = spice_number(step);
+    values["stop"] = spice_number(stop);
+    values["max_step"] = spice_number(std::max(step, 1e-12));
+    values["probes"] = probes;
+
+    spice::Deck deck;
+    deck.title = "tran_cell " + setup.cell + " " + setup.corner + " " + arc.label() + (edge.rising ? " rise" : " fall");
+    deck.text = spice::render_file("tran_cell.sp", values);
+    deck.links = deck_links(setup);
+    deck.result_file = "result.txt";
+    deck.rows = static_cast<std::size_t>(std::llround(stop / step)) + 1;
+    deck.columns = 2 + stage.nodes.size();
+    return deck;
+}
+
+Waveforms read_waveforms(const spice::Result& result, const ArcState& arc, const Stage& stage)
+{
+    Waveforms waves;
+    std::vector<std::string> names{arc.input};
+    names.insert(names.end(), stage.nodes.begin(), stage.nodes.end());
+    for (const auto& row : result.rows) {
+        if (row.size() != names.size() + 1)
+            throw Error("transient " + result.folder.string() + ": a row has " + std::to_string(row.size()) + " columns");
+        waves.time.push_back(row[0]);
+        for (std::size_t k = 0; k < names.size(); ++k)
+            waves.volts[names[k]].push_back(row[1 + k]);
+    }
+    return waves;
+}
+
+// -----------------------------------------------------------------------------
+// Forced operating points
+// -----------------------------------------------------------------------------
+
+spice::Deck forced_deck(const Setup& setup, const ArcState& arc, const Stage& stage,
+                        const std::vector<std::vector<double>>& points)
+{
+    std::vector<std::string> sources{input_source()};
+    for (const auto& node : stage.nodes)
+        sources.push_back(node_source(node));
+    std::string currents;
+    for (const auto& node : stage.nodes)
+        currents += " i(" + node_source(node) + ")";
+
+    std::ostringstream lines;
+    for (const auto& point : points) {
+        if (point.size() != sources.size())
+            throw Error(arc.label() + ": a forced point needs " + std::to_string(sources.size()) + " voltages");
+        for (std::size_t k = 0; k < sources.size(); ++k)
+            lines << "alter " << sources[k] << " dc = " << spice_number(point[k]) << "\n";
+        lines << "op\nwrdata result.txt" << currents << "\ndestroy all\n";
+    }
+
+    auto values = values_for(setup, arc);
+    values["sources"] = source_lines(setup, arc, stage, 0.0, std::vector<double>(stage.nodes.size(), 0.0), false);
+    values["points"] = lines.str();
+
+    spice::Deck deck;
+    deck.title = "op_forced " + setup.cell + " " + setup.corner + " " + arc.label();
+    deck.text = spice::render_file("op_forced.sp", values);
+    deck.links = deck_links(setup);
+    deck.result_file = "result.txt";
+    deck.rows = points.size();
+    deck.columns = 1 + stage.nodes.size();
+    return deck;
+}
+
+// -----------------------------------------------------------------------------
+// Trajectory check
+// -----------------------------------------------------------------------------
+
+std::string TrajectoryReport::describe() const
+{
+    std::ostringstream text;
+    text << "trajectory: worst current error " << worst * 1e6 << " uA on " << worst_node << " at "
+         << worst_time * 1e12 << " ps, " << 100 * worst / largest << "% of the largest current "
+         << largest * 1e6 << " uA (bound " << 100 * trajectory_bound << "%)";
+    return text.str();
+}
+
+std::vector<double> instants_of(const Waveforms& waves, const ArcState& arc, const Edge& edge, double vdd)
+{
+    const auto& output = waves.volts.at(arc.output);
+    if (output.empty())
+        throw Error(arc.label() + ": empty transient");
+    double final_value = output.back();
+    double band = 0.02 * vdd;
+
+    // last sample outside the settling band
+    std::size_t settled = 0;
+    for (std::size_t i = 0; i < output.size(); ++i)
+        if (std::fabs(output[i] - final_value) > band)
+            settled = i + 1;
+    if (settled == 0 || settled >= output.size())
+        throw Error(arc.label() + ": the output never moves or never settles in the transient");
+
+    double first = edge.start;
+    double last = waves.time[settled];
+    std::vector<double> instants;
+    for (std::size_t k = 0; k < trajectory_instants; ++k)
+        instants.push_back(first + (last - first) * (k + 0.5) / trajectory_instants);
+    return instants;
+}
+
+std::vector<std::vector<double>> points_at(const Waveforms& waves, const ArcState& arc, const Stage& stage,
+                                           const std::vector<double>& instants)
+{
+    std::vector<std::string> names{arc.input};
+    names.insert(names.end(), stage.nodes.begin(), stage.nodes.end());
+    std::vector<std::vector<double>> points;
+    for (double t : instants) {
+        auto after = std::lower_bound(waves.time.begin(), waves.time.end(), t);
+        if (after == waves.time.begin() || after == waves.time.end())
+            throw Error(arc.label() + ": instant outside the transient");
+        std::size_t i = after - waves.time.begin();
+        double share = (t - waves.time[i - 1]) / (waves.time[i] - waves.time[i - 1]);
+        std::vector<double> point;
+        for (const auto& name : names) {
+            const auto& volts = waves.volts.at(name);
+            point.push_back(volts[i - 1] + share * (volts[i] - volts[i - 1]));
+        }
+        points.push_back(point);
+    }
+    return points;
+}
+
+double model_current(const Model& model, const std::string& node, const std::vector<double>& volts)
+{
+    std::vector<std::string> names{model.input};
+    names.insert(names.end(), model.nodes.begin(), model.nodes.end());
+    double total = 0;
+    bool found = false;
+    for (const auto& term : model.currents) {
+        if (term.current.node != node)
+            continue;
+        std::vector<double> point;
+        for (const auto& control : term.current.controls) {
+            auto at = std::find(names.begin(), names.end(), control);
+            if (at == names.end())
+                throw Error(model.cell + ": control " + control + " is not a model voltage");
+            point.push_back(volts.at(at - names.begin()));
+        }
+        total += term.weight * term.current.table.value(point);
+        found = true;
+    }
+    if (!found)
+        throw Error(model.cell + ": no current table for node " + node);
+    return total;
+}
+
+TrajectoryReport compare_trajectory(const Model& model, const std::vector<std::vector<double>>& points,
+                                    const spice::Result& forced, const std::vector<double>& instants)
+{
+    if (forced.rows.size() != points.size() || instants.size() != points.size())
+        throw Error(model.cell + ": " + std::to_string(forced.rows.size()) + " forced rows for "
+                    + std::to_string(points.size()) + " points");
+    TrajectoryReport report;
+    for (std::size_t p = 0; p < points.size(); ++p) {
+        for (std::size_t k = 0; k < model.nodes.size(); ++k) {
+            double measured = forced.rows[p].at(1 + k);
+            double error = std::fabs(model_current(model, model.nodes[k], points[p]) - measured);
+            report.largest = std::max(report.largest, std::fabs(measured));
+            if (error > report.worst) {
+                report.worst = error;
+                report.worst_time = instants[p];
+                report.worst_node = model.nodes[k];
+            }
+        }
+    }
+    if (!(report.largest > 0))
+        throw Error(model.cell + ": no current flows along the trajectory");
+    return report;
+}
+
+}  // namespace isocsm::csm

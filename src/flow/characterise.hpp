@@ -1,0 +1,43 @@
+// =============================================================================
+// characterise.hpp  Cells at one corner, from netlist to Liberty
+// =============================================================================
+#pragma once
+
+#include <filesystem>
+#include <string>
+#include <vector>
+
+#include "corner/corner.hpp"
+
+namespace isocsm::flow {
+
+// A corner as a configuration names it, before the range checks
+struct CornerRequest {
+    std::string name;       // as given, compared with the derived name
+    std::string process;
+    double vdd = 0;
+    double temp = 0;
+    bool against_kit = false;
+};
+
+// Corners of a signoff configuration and the files it includes. A corner
+// whose `lib` lies under build/check/ is a kit check.
+std::vector<CornerRequest> corners_of_config(const std::filesystem::path& root, const std::filesystem::path& config);
+
+// Embedded defaults: cells/corners.toml and the [default] cells of cells/cells.toml
+std::vector<CornerRequest> default_corners(const std::filesystem::path& root);
+std::vector<std::string> default_cells(const std::filesystem::path& root);
+
+struct Options {
+    std::filesystem::path root;    // project root
+    std::vector<std::string> cells;
+    int jobs = 1;
+};
+
+// Characterises every cell at the corner and writes its library. A cell
+// whose extraction, trajectory check, timing or refinement fails is left out
+// and appended to build/misses.txt with its reason. Returns the number of
+// cells left out.
+int characterise(const corner::Corner& corner, const Options& options);
+
+}  // namespace isocsm::flow

@@ -1,0 +1,46 @@
+// =============================================================================
+// csm_elements.hpp  CSM current tables and capacitance matrices
+// =============================================================================
+#pragma once
+
+#include <vector>
+
+#include "csm/table.hpp"
+#include "ita/circuit.hpp"
+
+namespace isocsm::ita {
+
+// Current weight x I(v_controls) driven into node. The table must outlive
+// the element.
+class CsmCurrent : public Element<double> {
+public:
+    CsmCurrent(int node, std::vector<int> controls, const csm::Table& table, double weight = 1);
+
+    void stamp(Row<double>& row, const double* v, const double* vn, const double& h) const override;
+
+private:
+    std::vector<int> controls_;
+    const csm::Table* table_;
+    double weight_;
+};
+
+// sum_j C_kj(vn) (v_j - vn_j) / h on every unknown node k of axes. The
+// matrix is evaluated once a step at the previous voltages. tables[k][j] is
+// C_kj over the voltages of axes. The tables must outlive the element.
+class CsmCapacitance : public Element<double> {
+public:
+    CsmCapacitance(std::vector<int> axes, std::vector<int> rows, const std::vector<std::vector<csm::Table>>& tables);
+
+    bool reactive() const override { return true; }
+    void begin_step() override { stale_ = true; }
+    void stamp(Row<double>& row, const double* v, const double* vn, const double& h) const override;
+
+private:
+    std::vector<int> axes_;       // node of each matrix index
+    std::vector<int> rows_;       // matrix index of each carrying node
+    const std::vector<std::vector<csm::Table>>* tables_;
+    mutable std::vector<double> matrix_;  // rows_ x axes_
+    mutable bool stale_ = true;
+};
+
+}  // namespace isocsm::ita

@@ -1,0 +1,282 @@
+// =============================================================================
+// ita.hpp  Iterated timing analysis and the dominance ratio
+// =============================================================================
+#pragma once
+
+#include <cmath>
+#include <cstddef>
+#include <limits>
+#include <sstream>
+#include <string>
+#include <vector>
+
+#include "base/error.hpp"
+#include "ita/circuit.hpp"
+
+namespace isocsm::ita {
+
+template <class Scalar>
+double to_double(const Scalar& x)
+{
+    return static_cast<double>(x);
+}
+
+// Default evaluation limit of one time point
+inline long evaluation_limit(std::size_t unknown, long factor = 200)
+{
+    return factor * long(unknown > 0 ? unknown : 1);
+}
+
+// -----------------------------------------------------------------------------
+// Relaxation at one time point
+// -----------------------------------------------------------------------------
+
+template <class Scalar>
+class Relaxation {
+public:
+    // limit 0 takes the default of 200 evaluations an unknown node
+    Relaxation(const Circuit<Scalar>& circuit, Scalar tau, long limit = 0)
+        : circuit_(circuit), tau_(tau), limit_(limit > 0 ? limit : evaluation_limit(circuit.unknown().size()))
+    {
+        if (!circuit.built())
+            throw Error("circuit is not built");
+        const std::size_t n = circuit.size();
+        active_.assign(n, 0);
+        queued_.assign(n, 0);
+        queue_.assign(n + 1, 0);
+        row_.resize(n);
+    }
+
+    long limit() const { return limit_; }
+    const Scalar& tau() const { return tau_; }
+
+    void activate(int node) { active_[node] = !circuit_.fixed(node); }
+    void activate_fanout(int node)
+    {
+        for (int j : circuit_.fanout(node))
+            active_[j] = 1;
+    }
+    bool active(int node) const { return active_[node]; }
+
+    // Relaxes the active nodes until the queue is empty, then clears the
+    // active set. Returns the node evaluations.
+    long relax(Scalar* v, const Scalar* vn, const Scalar& h, double time = 0)
+    {
+        using std::abs;
+        const std::size_t capacity = queue_.size();
+        std::size_t head = 0, tail = 0;
+
+        // @line L4
+        for (int i : circuit_.unknown()) {
+            if (active_[i]) {
+                queue_[tail++] = i;
+                queued_[i] = 1;
+                active_[i] = 0;
+            }
+        }
+
+        long evaluations = 0;
+        while (head != tail) {  // @line L5
+            const int i = queue_[head];  // @line L6
+            head = head + 1 == capacity ? 0 : head + 1;
+            queued_[i] = 0;
+
+            circuit_.row(row_, i, v, vn, h, false);  // @line L7
+            if (row_.diagonal == Scalar(0)) {
+                clear(head, tail);
+                throw NonConvergence("node " + circuit_.name(i) + " has a zero self-derivative at t = " +
+                                     format(time) + " s");
+            }
+            const Scalar delta = -row_.residual / row_.diagonal;  // @line L8
+            v[i] += delta;
+
+            if (++evaluations > limit_) {
+                clear(head, tail);
+                throw NonConvergence("relaxation passed " + std::to_string(limit_) + " node evaluations at t = " +
+                                     format(time) + " s");
+            }
+
+            if (abs(delta) > tau_) {  // @line L9
+                for (int j : circuit_.fanout(i)) {
+                    if (!queued_[j]) {
+                        queued_[j] = 1;
+                        queue_[tail] = j;
+                        tail = tail + 1 == capacity ? 0 : tail + 1;
+                    }
+                }
+            }
+        }
+        return evaluations;
+    }
+
+private:
+    void clear(std::size_t head, std::size_t tail)
+    {
+        for (; head != tail; head = head + 1 == queue_.size() ? 0 : head + 1)
+            queued_[queue_[head]] = 0;
+    }
+
+    static std::string format(double x)
+    {
+        std::ostringstream text;
+        text.precision(6);
+        text << x;
+        return text.str();
+    }
+
+    const Circuit<Scalar>& circuit_;
+    Scalar tau_;
+    long limit_;
+    std::vector<char> active_, queued_;
+    std::vector<int> queue_;
+    Row<Scalar> row_;
+};
+
+// -----------------------------------------------------------------------------
+// Transient by ITA with a fixed step
+// -----------------------------------------------------------------------------
+
+template <class Scalar>
+class Ita {
+public:
+    Ita(const Circuit<Scalar>& circuit, Scalar h, Scalar tau, long limit = 0)
+        : circuit_(circuit), h_(h), relaxation_(circuit, tau, limit)
+    {
+    }
+
+    // v0 holds every node, the fixed ones are overwritten
+    void start(const std::vector<Scalar>& v0, Scalar t0 = Scalar(0))
+    {
+        if (v0.size() != circuit_.size())
+            throw Error("initial state has " + std::to_string(v0.size()) + " nodes for " +
+                        std::to_string(circuit_.size()));
+        t0_ = t0;
+        steps_ = 0;
+        v_ = v0;  // @line L1
+        circuit_.apply_fixed(v_.data(), t0_);
+        vn_ = v_;
+        for (int i : circuit_.unknown())
+            relaxation_.activate(i);
+    }
+
+    // One time point, returns its node evaluations
+    long step()
+    {
+        using std::abs;
+        ++steps_;  // @line L2
+        const Scalar t = time();
+        const Scalar& tau = relaxation_.tau();
+
+        vn_ = v_;  // @line L3
+        circuit_.apply_fixed(v_.data(), t);
+        for (int i : circuit_.fixed_nodes())
+            if (v_[i] != vn_[i])
+                relaxation_.activate_fanout(i);
+        circuit_.begin_step();
+
+        const long evaluations = relaxation_.relax(v_.data(), vn_.data(), h_, to_double(t));
+
+        for (int i : circuit_.unknown())  // @line L10
+            if (abs(v_[i] - vn_[i]) > tau)
+                relaxation_.activate_fanout(i);
+        return evaluations;
+    }
+
+    Scalar time() const { return t0_ + Scalar(steps_) * h_; }
+    long steps() const { return steps_; }
+    const Scalar& step_size() const { return h_; }
+    const std::vector<Scalar>& volts() const { return v_; }
+    const std::vector<Scalar>& previous() const { return vn_; }
+
+private:
+    const Circuit<Scalar>& circuit_;
+    Scalar h_;
+    Relaxation<Scalar> relaxation_;
+    std::vector<Scalar> v_, vn_;
+    Scalar t0_{0};
+    long steps_ = 0;
+};
+
+// Waveforms of every node at t = kh, k = 0 .. steps
+template <class Scalar>
+struct Waveforms {
+    std::vector<Scalar> time;
+    std::vector<std::vector<Scalar>> volts;
+    long evaluations = 0;
+};
+
+template <class Scalar>
+Waveforms<Scalar> ita(const Circuit<Scalar>& circuit, const std::vector<Scalar>& v0, Scalar h, long steps, Scalar tau,
+                      long limit = 0)
+{
+    Ita<Scalar> solver(circuit, h, tau, limit);
+    solver.start(v0);
+    Waveforms<Scalar> out;
+    out.time.push_back(solver.time());
+    out.volts.push_back(solver.volts());
+    for (long k = 0; k < steps; ++k) {
+        out.evaluations += solver.step();
+        out.time.push_back(solver.time());
+        out.volts.push_back(solver.volts());
+    }
+    return out;  // @line L11
+}
+
+// -----------------------------------------------------------------------------
+// Dominance ratio
+// -----------------------------------------------------------------------------
+
+// Largest over unknown i of sum_{j != i, j unknown} |J_ij| / J_ii. A node
+// with J_ii <= 0 gives infinity, or an Error for a scalar without one.
+template <class Scalar>
+Scalar dominance(const Circuit<Scalar>& circuit, Row<Scalar>& row, const Scalar* v, const Scalar* vn, const Scalar& h)
+{
+    using std::abs;
+    Scalar rho(0);
+    for (int i : circuit.unknown()) {
+        circuit.row(row, i, v, vn, h, true);
+        if (!(row.diagonal > Scalar(0))) {
+            if constexpr (std::numeric_limits<Scalar>::has_infinity)
+                return std::numeric_limits<Scalar>::infinity();
+            else
+                throw Error("node " + circuit.name(i) + " has no positive self-derivative");
+        }
+        Scalar off(0);
+        for (int j : row.touched())
+            if (j != i && !circuit.fixed(j))
+                off += abs(row.partial(j));
+        const Scalar ratio = off / row.diagonal;
+        if (ratio > rho)
+            rho = ratio;
+    }
+    return rho;
+}
+
+template <class Scalar>
+Scalar dominance(const Circuit<Scalar>& circuit, const std::vector<Scalar>& v, const std::vector<Scalar>& vn,
+                 const Scalar& h)
+{
+    Row<Scalar> row;
+    row.resize(circuit.size());
+    return dominance(circuit, row, v.data(), vn.data(), h);
+}
+
+// Largest value offered and the time of its first occurrence
+struct Peak {
+    double value = 0;
+    double time = 0;
+    bool seen = false;
+
+    void offer(double candidate, double at)
+    {
+        if (std::isnan(candidate))
+            throw Error("dominance ratio is not a number");
+        if (!seen || candidate > value) {
+            value = candidate;
+            time = at;
+            seen = true;
+        }
+    }
+};
+
+}  // namespace isocsm::ita

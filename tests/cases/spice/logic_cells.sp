@@ -1,0 +1,18 @@
+* Made-up cells for the logic derivation
+
+* Y at half of A, so a high A gives no rail
+.subckt HALFx1 VSS VDD A Y
+r1 A Y 10k
+r2 Y VSS 10k
+.ends
+
+* Y follows A, and B drives nothing
+.subckt FOLLOWx1 VSS VDD A B Y
+e1 Y VSS A VSS 1
+rb B VSS 10k
+.ends
+
+* Y follows A
+.subckt FOLLOWx2 VSS VDD A Y
+e1 Y VSS A VSS 1
+.ends

@@ -1,0 +1,2 @@
+* divider resistors
+.param rtop=1k rbottom=3k

@@ -1,0 +1,302 @@
+// =============================================================================
+// test_playback.cpp  CSM playback against closed forms and full Newton
+// =============================================================================
+#include <gtest/gtest.h>
+
+#include <algorithm>
+#include <chrono>
+#include <cmath>
+#include <sstream>
+#include <string>
+
+#include "base/error.hpp"
+#include "csm/model.hpp"
+#include "ita/playback.hpp"
+
+using isocsm::Error;
+using isocsm::csm::Model;
+using isocsm::csm::Table;
+using namespace isocsm::ita;
+
+namespace {
+
+// Linear inverter model: I_Y = g (VDD - V_A - V_Y), C_YY = c_out + miller,
+// C_YA = -miller
+constexpr double vdd = 0.7;
+constexpr double g = 1e-4;          // S
+constexpr double c_out = 0.5e-15;   // F
+constexpr double miller = 0.1e-15;  // F
+constexpr double load = 1.5e-15;    // F
+
+Table constant(const std::vector<double>& a, const std::vector<double>& b, double value)
+{
+    return Table({a, b}, std::vector<double>(a.size() * b.size(), value));
+}
+
+Model linear_inverter(double y_high = 1.25 * vdd)
+{
+    const auto a = Table::uniform(-0.25 * vdd, 1.25 * vdd, 46);
+    const auto y = Table::uniform(-0.25 * vdd, y_high, 46);
+    std::vector<double> current;
+    for (double va : a)
+        for (double vy : y)
+            current.push_back(g * (vdd - va - vy));
+
+    Model model;
+    model.cell = "INVx1_ASAP7_75t_R";
+    model.corner = "tt_0p70v_25c";
+    model.vdd = vdd;
+    model.input = "A";
+    model.output = "Y";
+    model.nodes = {"Y"};
+    Model::Term term;
+    term.current = {"Y", {"A", "Y"}, Table({a, y}, current)};
+    model.currents = {term};
+
+    const auto coarse_a = Table::uniform(-0.25 * vdd, 1.25 * vdd, 16);
+    const auto coarse_y = Table::uniform(-0.25 * vdd, y_high, 16);
+    model.cap_axes = {"A", "Y"};
+    model.capacitance = {{constant(coarse_a, coarse_y, 0.3e-15), constant(coarse_a, coarse_y, -miller)},
+                         {constant(coarse_a, coarse_y, -miller), constant(coarse_a, coarse_y, c_out + miller)}};
+    return model;
+}
+
+// Rising input from 0 at t1 to VDD at t2
+Pwl ramp(double t1, double t2)
+{
+    Pwl pwl;
+    pwl.time = {0, t1, t2};
+    pwl.volts = {0, 0, vdd};
+    return pwl;
+}
+
+double max_difference(const std::vector<double>& a, const std::vector<double>& b)
+{
+    double worst = 0;
+    for (std::size_t k = 0; k < std::min(a.size(), b.size()); ++k)
+        worst = std::max(worst, std::abs(a[k] - b[k]));
+    return worst;
+}
+
+// Two-stage linear model on three-axis tables of 46 points:
+// I_X = g (VDD - V_A - V_X) - g2 (V_X - V_Y), I_Y = g2 (V_X - V_Y) - g3 V_Y
+Model linear_stack()
+{
+    const auto axis = Table::uniform(-0.25 * vdd, 1.25 * vdd, 46);
+    const double g2 = 2e-4, g3 = 0.2e-4;
+    std::vector<double> ix, iy;
+    for (double va : axis)
+        for (double vx : axis)
+            for (double vy : axis) {
+                ix.push_back(g * (vdd - va - vx) - g2 * (vx - vy));
+                iy.push_back(g2 * (vx - vy) - g3 * vy);
+            }
+
+    Model model;
+    model.cell = "NAND2xp33_ASAP7_75t_R";
+    model.corner = "tt_0p70v_25c";
+    model.vdd = vdd;
+    model.input = "A";
+    model.output = "Y";
+    model.nodes = {"X", "Y"};
+    Model::Term x, y;
+    x.current = {"X", {"A", "X", "Y"}, Table({axis, axis, axis}, ix)};
+    y.current = {"Y", {"A", "X", "Y"}, Table({axis, axis, axis}, iy)};
+    model.currents = {x, y};
+
+    const auto coarse = Table::uniform(-0.25 * vdd, 1.25 * vdd, 13);
+    const std::vector<std::vector<double>> c{
+        {0.3e-15, -0.05e-15, -0.05e-15}, {-0.05e-15, 0.4e-15, -0.1e-15}, {-0.05e-15, -0.1e-15, 0.6e-15}};
+    model.cap_axes = {"A", "X", "Y"};
+    model.capacitance.assign(3, {});
+    for (int k = 0; k < 3; ++k)
+        for (int j = 0; j < 3; ++j)
+            model.capacitance[k].push_back(
+                Table({coarse, coarse, coarse}, std::vector<double>(13 * 13 * 13, c[k][j])));
+    return model;
+}
+
+}  // namespace
+
+// -----------------------------------------------------------------------------
+// Linear inverter
+// -----------------------------------------------------------------------------
+
+TEST(Playback, LinearModelMatchesClosedForm)
+{
+    const double t1 = 10e-12, t2 = 60e-12;
+    const Pwl input = ramp(t1, t2);
+    const auto result = play(linear_inverter(), input, load);
+    const auto& y = result.volts.at("Y");
+    ASSERT_EQ(y.size(), result.time.size());
+    ASSERT_EQ(result.volts.at("A").size(), result.time.size());
+    EXPECT_NEAR(y.front(), vdd, 1e-12);
+
+    // continuous response: (C + CL) V' = g (VDD - V_A - V) + miller V_A'
+    const double total = c_out + miller + load;
+    const double tau = total / g;
+    const double slope = vdd / (t2 - t1);
+    const double shift = miller * slope / g;
+    auto during = [&](double t) {
+        const double x = (t - t1) / tau;
+        return vdd - slope * (t - t1) + shift + slope * tau - (shift + slope * tau) * std::exp(-x);
+    };
+    const double at_end = during(t2);
+    auto exact = [&](double t) {
+        if (t <= t1)
+            return vdd;
+        if (t <= t2)
+            return during(t);
+        return at_end * std::exp(-(t - t2) / tau);
+    };
+
+    // backward Euler global error bound h tau max|V''| / 2
+    const double h = PlayOptions{}.step;
+    const double curvature = std::max(shift + slope * tau, at_end) / (tau * tau);
+    const double bound = h * tau * curvature / 2;
+    double worst = 0;
+    for (std::size_t k = 0; k < y.size(); ++k)
+        worst = std::max(worst, std::abs(y[k] - exact(result.time[k])));
+    EXPECT_LT(worst, bound);
+    EXPECT_GT(worst, 0.05 * bound);
+    std::cout << "closed form: largest difference " << worst * 1e3 << " mV, bound " << bound * 1e3 << " mV\n";
+
+    // the backward Euler recursion itself, step by step
+    double v = vdd, worst_recursion = 0;
+    for (std::size_t k = 1; k < y.size(); ++k) {
+        const double va = input.at(result.time[k]), va_previous = input.at(result.time[k - 1]);
+        v = (total * v / h + g * (vdd - va) + miller * (va - va_previous) / h) / (total / h + g);
+        worst_recursion = std::max(worst_recursion, std::abs(y[k] - v));
+    }
+    EXPECT_LT(worst_recursion, 20 * PlayOptions{}.tau);
+
+    // settled: the last 200 steps within 0.1% of VDD of the final value, not one step earlier
+    const double band = 1e-3 * vdd;
+    auto settled = [&](std::size_t last) {
+        for (std::size_t k = last - 200; k <= last; ++k)
+            if (std::abs(y[k] - y[last]) > band)
+                return false;
+        return true;
+    };
+    EXPECT_TRUE(settled(y.size() - 1));
+    EXPECT_FALSE(settled(y.size() - 2));
+    EXPECT_GT(result.time.back(), t2);
+
+    // C/h + g on one node: no off-diagonal term among unknown nodes
+    EXPECT_EQ(result.rho_max, 0.0);
+    EXPECT_GT(result.evaluations, 0);
+}
+
+TEST(Playback, ItaMatchesFullNewton)
+{
+    for (const Model& model : {linear_inverter(), linear_stack()}) {
+        const Pwl input = ramp(10e-12, 40e-12);
+        PlayOptions options;
+        const auto relaxed = play(model, input, load, options);
+        options.reference = true;
+        const auto reference = play(model, input, load, options);
+        for (const auto& node : model.nodes) {
+            const double difference = max_difference(relaxed.volts.at(node), reference.volts.at(node));
+            EXPECT_LT(difference, 20 * options.tau) << model.cell << " " << node;
+            std::cout << model.cell << " " << node << ": ITA against full Newton " << difference * 1e9 << " nV, "
+                      << relaxed.evaluations << " evaluations\n";
+        }
+        EXPECT_NEAR(relaxed.rho_max, reference.rho_max, 1e-6);
+    }
+}
+
+TEST(Playback, StackRhoIsTheCouplingRatio)
+{
+    // rho of row X: (|C_XY|/h + g2) / (C_XX/h + g + g2) at the coarse constant tables
+    const auto result = play(linear_stack(), ramp(10e-12, 40e-12), load);
+    const double h = 0.1e-12;
+    const double row_x = (0.1e-15 / h + 2e-4) / (0.4e-15 / h + 1e-4 + 2e-4);
+    const double row_y = (0.1e-15 / h + 2e-4) / ((0.6e-15 + load) / h + 2e-4 + 0.2e-4);
+    EXPECT_NEAR(result.rho_max, std::max(row_x, row_y), 1e-12);
+}
+
+// -----------------------------------------------------------------------------
+// Limits
+// -----------------------------------------------------------------------------
+
+TEST(Playback, OutputLeavingItsTableFails)
+{
+    // a Y axis that ends at VDD: the Miller bump at the input edge leaves it
+    const Model model = linear_inverter(vdd);
+    try {
+        play(model, ramp(10e-12, 60e-12), load);
+        FAIL() << "playback outside the table passed";
+    } catch (const Error& error) {
+        const std::string message = error.what();
+        EXPECT_NE(message.find("node Y at 0.700"), std::string::npos) << message;
+        EXPECT_NE(message.find("t = 10.1 ps"), std::string::npos) << message;
+    }
+
+    // the same model with a falling input stays inside
+    Pwl falling;
+    falling.time = {0, 10e-12, 60e-12};
+    falling.volts = {vdd, vdd, 0};
+    EXPECT_NO_THROW(play(linear_inverter(vdd + vdd / 30), falling, load));
+}
+
+TEST(Playback, StepLimitJustPast)
+{
+    const Model model = linear_inverter();
+    const Pwl input = ramp(10e-12, 60e-12);
+    const auto result = play(model, input, load);
+    const long steps = long(result.time.size()) - 1;
+
+    PlayOptions options;
+    options.step_limit = steps;
+    EXPECT_NO_THROW(play(model, input, load, options));
+    options.step_limit = steps - 1;
+    EXPECT_THROW(play(model, input, load, options), Error);
+}
+
+TEST(Playback, BadInputsFail)
+{
+    const Model model = linear_inverter();
+    Pwl backwards;
+    backwards.time = {0, 20e-12, 10e-12};
+    backwards.volts = {0, vdd, vdd};
+    EXPECT_THROW(play(model, backwards, load), Error);
+    EXPECT_THROW(play(model, Pwl{}, load), Error);
+    EXPECT_THROW(play(model, ramp(10e-12, 20e-12), -1e-15), Error);
+
+    PlayOptions group;
+    group.strict = false;
+    EXPECT_THROW(play(model, ramp(10e-12, 20e-12), load, group), Error);
+
+    Model unknown = model;
+    unknown.currents[0].current.controls[0] = "B";
+    EXPECT_THROW(play(unknown, ramp(10e-12, 20e-12), load), Error);
+}
+
+TEST(Playback, PwlSteps)
+{
+    Pwl pwl;
+    pwl.time = {0, 10e-12, 10e-12, 20e-12};
+    pwl.volts = {0, 0, 0.5, 0.7};
+    EXPECT_EQ(pwl.at(-1e-12), 0);
+    EXPECT_EQ(pwl.at(5e-12), 0);
+    EXPECT_EQ(pwl.at(10e-12), 0.5);
+    EXPECT_NEAR(pwl.at(15e-12), 0.6, 1e-15);
+    EXPECT_EQ(pwl.at(30e-12), 0.7);
+}
+
+// -----------------------------------------------------------------------------
+// Speed
+// -----------------------------------------------------------------------------
+
+TEST(Playback, SpeedOfOneNldmPoint)
+{
+    // 320 ps input ramp and 2.88 fF, as at the slow corner of a kit grid
+    const Model model = linear_stack();
+    const Pwl input = ramp(10e-12, 410e-12);
+    const auto start = std::chrono::steady_clock::now();
+    const auto result = play(model, input, 2.88e-15);
+    const double seconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - start).count();
+    std::cout << "two-node model: " << result.time.size() - 1 << " steps, " << result.evaluations
+              << " evaluations, " << seconds * 1e3 << " ms\n";
+    EXPECT_GT(result.time.size(), 4000u);
+}

@@ -1,0 +1,358 @@
+// =============================================================================
+// test_spice.cpp  Deck rendering and cached ngspice runs
+// =============================================================================
+#include <gtest/gtest.h>
+
+#include <cstdlib>
+#include <filesystem>
+#include <string>
+
+#include "base/error.hpp"
+#include "base/files.hpp"
+#include "spice/spice.hpp"
+
+namespace fs = std::filesystem;
+using namespace isocsm;
+using namespace isocsm::spice;
+
+namespace {
+
+const fs::path cases = fs::path(ISOCSM_CASES_DIR) / "spice";
+
+class TempFolder {
+public:
+    TempFolder()
+    {
+        std::string pattern = (fs::temp_directory_path() / "isocsm-spice-XXXXXX").string();
+        if (!mkdtemp(pattern.data()))
+            throw Error("mkdtemp failed");
+        path_ = pattern;
+    }
+    ~TempFolder()
+    {
+        std::error_code ignored;
+        fs::remove_all(path_, ignored);
+    }
+    const fs::path& path() const { return path_; }
+
+private:
+    fs::path path_;
+};
+
+// Restores $ISOCSM_ROOT when the test ends
+class RootGuard {
+public:
+    RootGuard()
+    {
+        if (const char* root = std::getenv("ISOCSM_ROOT"))
+            saved_ = root, had_ = true;
+    }
+    ~RootGuard()
+    {
+        if (had_)
+            setenv("ISOCSM_ROOT", saved_.c_str(), 1);
+        else
+            unsetenv("ISOCSM_ROOT");
+    }
+
+private:
+    std::string saved_;
+    bool had_ = false;
+};
+
+std::string divider_text(const std::string& extra, const std::string& write)
+{
+    return render(read_text(cases / "divider.sp"), {
+        {"title", "test"},
+        {"supply", "1"},
+        {"extra", extra},
+        {"write", write},
+    });
+}
+
+Deck divider_deck(const std::string& extra = "", const std::string& write = "wrdata result.txt v(out)",
+                  std::size_t rows = 1, std::size_t columns = 2)
+{
+    Deck deck;
+    deck.title = "divider";
+    deck.text = divider_text(extra, write);
+    deck.links = {{"values.inc", cases / "values.inc"}};
+    deck.result_file = "result.txt";
+    deck.rows = rows;
+    deck.columns = columns;
+    return deck;
+}
+
+RunOptions options_in(const fs::path& folder)
+{
+    RunOptions options;
+    options.cache_root = folder / "cache";
+    options.jobs = 2;
+    options.progress = false;
+    return options;
+}
+
+// Message of the Error that run throws; empty when it does not throw
+std::string failure_of(const Deck& deck, const RunOptions& options)
+{
+    try {
+        run(deck, options);
+    } catch (const Error& error) {
+        return error.what();
+    }
+    return {};
+}
+
+void expect_failure_not_cached(const Deck& deck, const RunOptions& options, const std::string& reason)
+{
+    std::string key = cache_key(deck);
+    for (int attempt = 0; attempt < 2; ++attempt) {
+        std::string message = failure_of(deck, options);
+        ASSERT_FALSE(message.empty()) << "attempt " << attempt;
+        EXPECT_NE(message.find(reason), std::string::npos) << message;
+        fs::path log = options.cache_root / "failed" / key / "ngspice.log";
+        EXPECT_NE(message.find(log.string()), std::string::npos) << message;
+        EXPECT_TRUE(fs::is_regular_file(log));
+        EXPECT_FALSE(fs::exists(options.cache_root / key));
+    }
+}
+
+}  // namespace
+
+// -----------------------------------------------------------------------------
+// Rendering
+// -----------------------------------------------------------------------------
+
+TEST(Render, ReplacesEveryName)
+{
+    EXPECT_EQ(render("a {{x}} b {{y}} {{x}}", {{"x", "1"}, {"y", "2"}}), "a 1 b 2 1");
+    EXPECT_EQ(render("no names", {}), "no names");
+}
+
+TEST(Render, MissingValueFails)
+{
+    EXPECT_THROW(render("a {{x}} b {{y}}", {{"x", "1"}}), Error);
+}
+
+TEST(Render, UnusedValueFails)
+{
+    EXPECT_THROW(render("a {{x}}", {{"x", "1"}, {"y", "2"}}), Error);
+}
+
+TEST(Render, UnclosedNameFails)
+{
+    EXPECT_THROW(render("a {{x", {{"x", "1"}}), Error);
+}
+
+TEST(Render, MissingTemplateFails)
+{
+    EXPECT_THROW(render_file("nosuchdeck.sp", {}), Error);
+}
+
+// -----------------------------------------------------------------------------
+// Cache keys
+// -----------------------------------------------------------------------------
+
+TEST(CacheKey, TwoRootsGiveOneKey)
+{
+    RootGuard guard;
+    TempFolder folder;
+    fs::path roots[2] = {folder.path() / "one", folder.path() / "two"};
+    Deck decks[2];
+    for (int i = 0; i < 2; ++i) {
+        fs::create_directories(roots[i] / "decks");
+        fs::create_directories(roots[i] / "kit");
+        fs::copy_file(cases / "divider.sp", roots[i] / "decks" / "divider.sp");
+        fs::copy_file(cases / "values.inc", roots[i] / "kit" / "values.inc");
+        setenv("ISOCSM_ROOT", roots[i].c_str(), 1);
+
+        decks[i] = divider_deck();
+        decks[i].text = render_file("divider.sp", {
+            {"title", "test"},
+            {"supply", "1"},
+            {"extra", ""},
+            {"write", "wrdata result.txt v(out)"},
+        });
+        decks[i].links = {{"values.inc", roots[i] / "kit" / "values.inc"}};
+        EXPECT_EQ(decks[i].text.find(folder.path().string()), std::string::npos);
+    }
+    EXPECT_EQ(decks[0].text, decks[1].text);
+    EXPECT_EQ(cache_key(decks[0]), cache_key(decks[1]));
+
+    // the copy finds the first root's entry
+    RunOptions options = options_in(folder.path());
+    EXPECT_FALSE(run(decks[0], options).cached);
+    EXPECT_TRUE(run(decks[1], options).cached);
+
+    // one changed character in a linked file
+    std::string values = read_text(roots[1] / "kit" / "values.inc");
+    auto position = values.find("rbottom=3k");
+    ASSERT_NE(position, std::string::npos);
+    values[position + 8] = '4';
+    write_text(roots[1] / "kit" / "values.inc", values);
+    EXPECT_NE(cache_key(decks[0]), cache_key(decks[1]));
+
+    Result changed = run(decks[1], options);
+    EXPECT_FALSE(changed.cached);
+    ASSERT_EQ(changed.rows.size(), 1u);
+    EXPECT_NEAR(changed.rows[0][1], 0.8, 1e-9);
+}
+
+TEST(CacheKey, LinkNameAndDeckTextCount)
+{
+    Deck deck = divider_deck();
+    Deck renamed = deck;
+    renamed.links[0].name = "other.inc";
+    EXPECT_NE(cache_key(deck), cache_key(renamed));
+
+    Deck edited = deck;
+    edited.text += "\n";
+    EXPECT_NE(cache_key(deck), cache_key(edited));
+}
+
+TEST(CacheKey, MissingLinkedFileFails)
+{
+    Deck deck = divider_deck();
+    deck.links[0].target = cases / "nosuchfile.inc";
+    EXPECT_THROW(cache_key(deck), Error);
+}
+
+// -----------------------------------------------------------------------------
+// Runs
+// -----------------------------------------------------------------------------
+
+TEST(Run, GoodRunIsCachedAndRead)
+{
+    TempFolder folder;
+    RunOptions options = options_in(folder.path());
+    Deck deck = divider_deck();
+
+    Result first = run(deck, options);
+    EXPECT_FALSE(first.cached);
+    EXPECT_EQ(first.folder, options.cache_root / cache_key(deck));
+    ASSERT_EQ(first.rows.size(), 1u);
+    ASSERT_EQ(first.rows[0].size(), 2u);
+    EXPECT_NEAR(first.rows[0][1], 0.75, 1e-9);
+    EXPECT_TRUE(fs::is_regular_file(first.folder / "manifest"));
+    EXPECT_FALSE(fs::exists(first.folder / "values.inc"));
+
+    Result second = run(deck, options);
+    EXPECT_TRUE(second.cached);
+    EXPECT_EQ(second.rows, first.rows);
+}
+
+TEST(Run, CorruptManifestIsRunAgain)
+{
+    TempFolder folder;
+    RunOptions options = options_in(folder.path());
+    Deck deck = divider_deck();
+    Result first = run(deck, options);
+    std::string manifest = read_text(first.folder / "manifest");
+
+    write_text(first.folder / "manifest", manifest + "link 0 stray.inc\n");
+    Result second = run(deck, options);
+    EXPECT_FALSE(second.cached);
+    EXPECT_EQ(second.rows, first.rows);
+    EXPECT_EQ(read_text(first.folder / "manifest"), manifest);
+    EXPECT_TRUE(run(deck, options).cached);
+}
+
+TEST(Run, CorruptResultIsRunAgain)
+{
+    TempFolder folder;
+    RunOptions options = options_in(folder.path());
+    Deck deck = divider_deck();
+    Result first = run(deck, options);
+
+    write_text(first.folder / "result.txt", "");
+    Result second = run(deck, options);
+    EXPECT_FALSE(second.cached);
+    EXPECT_EQ(second.rows, first.rows);
+}
+
+TEST(Run, NgspiceErrorFails)
+{
+    TempFolder folder;
+    expect_failure_not_cached(divider_deck("m1 out in 0 0 nosuchmodel"), options_in(folder.path()),
+                              "exit status 1");
+}
+
+TEST(Run, NonZeroExitFails)
+{
+    TempFolder folder;
+    Deck deck = divider_deck("", "wrdata result.txt v(out)\nquit 3");
+    expect_failure_not_cached(deck, options_in(folder.path()), "exit status 3");
+}
+
+TEST(Run, ErrorLineWithZeroExitFails)
+{
+    TempFolder folder;
+    Deck deck = divider_deck("", "wrdata result.txt v(out)\nlet x = nosuchvector[2]");
+    expect_failure_not_cached(deck, options_in(folder.path()), "log line");
+}
+
+TEST(Run, MissingRowFails)
+{
+    TempFolder folder;
+    expect_failure_not_cached(divider_deck("", "wrdata result.txt v(out)", 2, 2), options_in(folder.path()),
+                              "1 rows, expected 2");
+}
+
+TEST(Run, ExtraRowFails)
+{
+    TempFolder folder;
+    std::string write = "let two = vector(2)\nsetscale two\nlet level = two + v(out)\nwrdata result.txt level";
+    Deck deck = divider_deck("", write, 1, 2);
+    expect_failure_not_cached(deck, options_in(folder.path()), "2 rows, expected 1");
+}
+
+TEST(Run, ColumnMismatchFails)
+{
+    TempFolder folder;
+    RunOptions options = options_in(folder.path());
+    expect_failure_not_cached(divider_deck("", "wrdata result.txt v(out)", 1, 3), options, "2 columns, expected 3");
+    expect_failure_not_cached(divider_deck("", "wrdata result.txt v(out) v(in)", 1, 2), options,
+                              "4 columns, expected 2");
+}
+
+TEST(Run, NonFiniteNumberFails)
+{
+    TempFolder folder;
+    Deck deck = divider_deck("", "let big = v(out) * 1e308 * 1e10\nwrdata result.txt big", 1, 2);
+    expect_failure_not_cached(deck, options_in(folder.path()), "not a finite number 'inf'");
+}
+
+TEST(Run, MissingResultFileFails)
+{
+    TempFolder folder;
+    Deck deck = divider_deck("", "print v(out)");
+    expect_failure_not_cached(deck, options_in(folder.path()), "result file missing");
+}
+
+TEST(Run, EmptyShapeFails)
+{
+    TempFolder folder;
+    RunOptions options = options_in(folder.path());
+    EXPECT_NE(failure_of(divider_deck("", "wrdata result.txt v(out)", 0, 2), options).find("0 rows"),
+              std::string::npos);
+    EXPECT_NE(failure_of(divider_deck("", "wrdata result.txt v(out)", 1, 0), options).find("0 columns"),
+              std::string::npos);
+    EXPECT_FALSE(fs::exists(options.cache_root));
+}
+
+TEST(RunAll, OrderKeptAndFailureRethrown)
+{
+    TempFolder folder;
+    RunOptions options = options_in(folder.path());
+    std::vector<Deck> decks = {divider_deck("", "wrdata result.txt v(out)"),
+                               divider_deck("", "wrdata result.txt v(in)")};
+    auto results = run_all(decks, options);
+    ASSERT_EQ(results.size(), 2u);
+    EXPECT_NEAR(results[0].rows[0][1], 0.75, 1e-9);
+    EXPECT_NEAR(results[1].rows[0][1], 1.0, 1e-9);
+
+    decks.push_back(divider_deck("m1 out in 0 0 nosuchmodel"));
+    EXPECT_THROW(run_all(decks, options), Error);
+    EXPECT_FALSE(fs::exists(options.cache_root / cache_key(decks[2])));
+    EXPECT_EQ(deck_keys(decks)[2], cache_key(decks[2]));
+}

@@ -1,0 +1,322 @@
+// =============================================================================
+// test_nldm.cpp  Ramps, crossings and grid refinement of NLDM tables
+// =============================================================================
+#include <gtest/gtest.h>
+
+#include <algorithm>
+#include <cmath>
+#include <map>
+#include <set>
+#include <utility>
+
+#include "base/error.hpp"
+#include "timing/nldm.hpp"
+
+using namespace isocsm;
+using timing::Point;
+
+namespace {
+
+constexpr double ps = 1e-12;
+constexpr double ff = 1e-15;
+
+kit::Header header_of(double lower, double upper, double derate)
+{
+    kit::Header header;
+    header.nom_voltage = 0.7;
+    header.input_threshold_rise = header.input_threshold_fall = 50;
+    header.output_threshold_rise = header.output_threshold_fall = 50;
+    header.slew_lower_rise = header.slew_lower_fall = lower;
+    header.slew_upper_rise = header.slew_upper_fall = upper;
+    header.slew_derate = derate;
+    return header;
+}
+
+// Tent of height one on a grid cell, zero on and outside its edges
+double tent(double x, double low, double high)
+{
+    double centre = (low + high) / 2, half = (high - low) / 2;
+    return std::max(0.0, 1 - std::abs(x - centre) / half);
+}
+
+// Bilinear delay and transition, exact under interpolation
+Point plane(double slew, double load)
+{
+    return {5 * ps + 0.5 * slew + 4e3 * load + 2e14 * slew * load, 3 * ps + 0.8 * slew + 9e3 * load};
+}
+
+// Timer that fails when a point is asked for twice
+struct CountingTimer {
+    explicit CountingTimer(std::function<Point(double, double)> timed) : function(std::move(timed)) {}
+
+    std::function<Point(double, double)> function;
+    std::set<std::pair<double, double>> asked;
+    bool repeated = false;
+
+    timing::Timer timer()
+    {
+        return [this](double slew, double load) {
+            if (!asked.insert({slew, load}).second)
+                repeated = true;
+            return function(slew, load);
+        };
+    }
+};
+
+const std::vector<double> kit_slews = {5 * ps, 10 * ps, 20 * ps, 40 * ps};
+const std::vector<double> kit_loads = {0.72 * ff, 1.44 * ff, 2.88 * ff};
+
+bool contains(const std::vector<double>& axis, const std::vector<double>& points)
+{
+    return std::all_of(points.begin(), points.end(),
+                       [&](double x) { return std::find(axis.begin(), axis.end(), x) != axis.end(); });
+}
+
+}  // namespace
+
+// -----------------------------------------------------------------------------
+// Ramps
+// -----------------------------------------------------------------------------
+
+TEST(Ramp, TenNinetyUnitDerate)
+{
+    auto ramp = timing::ramp_for(20 * ps, true, header_of(10, 90, 1));
+    EXPECT_DOUBLE_EQ(ramp.duration, 25 * ps);
+    EXPECT_GE(ramp.start, 0);
+}
+
+TEST(Ramp, ThirtySeventyHalfDerate)
+{
+    // 40 ps index: threshold span 20 ps, 40% of the swing, so 50 ps rail to rail
+    auto ramp = timing::ramp_for(40 * ps, false, header_of(30, 70, 0.5));
+    EXPECT_DOUBLE_EQ(ramp.duration, 50 * ps);
+}
+
+TEST(Ramp, FallUsesFallThresholds)
+{
+    auto header = header_of(10, 90, 1);
+    header.slew_lower_fall = 20;
+    header.slew_upper_fall = 80;
+    EXPECT_DOUBLE_EQ(timing::ramp_for(30 * ps, false, header).duration, 50 * ps);
+    EXPECT_DOUBLE_EQ(timing::ramp_for(30 * ps, true, header).duration, 37.5 * ps);
+}
+
+TEST(Ramp, BadInputsFail)
+{
+    EXPECT_THROW(timing::ramp_for(20 * ps, true, header_of(90, 10, 1)), Error);
+    EXPECT_THROW(timing::ramp_for(20 * ps, true, header_of(10, 90, 0)), Error);
+    EXPECT_THROW(timing::ramp_for(0, true, header_of(10, 90, 1)), Error);
+    EXPECT_THROW(timing::ramp_for(std::nan(""), true, header_of(10, 90, 1)), Error);
+}
+
+// -----------------------------------------------------------------------------
+// Crossings
+// -----------------------------------------------------------------------------
+
+TEST(Crossing, RisingByHand)
+{
+    // 0.35 V lies a quarter of the way from 0.3 V to 0.5 V, between 2 ps and 3 ps
+    std::vector<double> time = {0, 1 * ps, 2 * ps, 3 * ps, 4 * ps};
+    std::vector<double> volts = {0, 0.1, 0.3, 0.5, 0.7};
+    EXPECT_NEAR(timing::crossing(time, volts, 0.35, true), 2.25 * ps, 1e-27);
+}
+
+TEST(Crossing, FallingByHand)
+{
+    // A rise through 0.35 V comes first and is passed over
+    std::vector<double> time = {0, 1 * ps, 2 * ps, 3 * ps, 4 * ps};
+    std::vector<double> volts = {0.3, 0.7, 0.6, 0.2, 0};
+    EXPECT_NEAR(timing::crossing(time, volts, 0.35, false), 2.625 * ps, 1e-27);
+}
+
+TEST(Crossing, MissingCrossingFails)
+{
+    std::vector<double> time = {0, 1 * ps, 2 * ps};
+    std::vector<double> volts = {0.7, 0.5, 0.4};
+    EXPECT_THROW(timing::crossing(time, volts, 0.3, false), Error);
+    EXPECT_THROW(timing::crossing(time, volts, 0.45, true), Error);
+}
+
+TEST(Crossing, GarbledWaveformFails)
+{
+    EXPECT_THROW(timing::crossing({0, 1 * ps}, {0, 0.5, 0.7}, 0.35, true), Error);
+    EXPECT_THROW(timing::crossing({}, {}, 0.35, true), Error);
+}
+
+// -----------------------------------------------------------------------------
+// Grid refinement
+// -----------------------------------------------------------------------------
+
+TEST(Refinement, BilinearTableKeepsKitGrid)
+{
+    CountingTimer counting{plane};
+    auto tables = timing::time_arc(counting.timer(), true, kit_slews, kit_loads);
+    EXPECT_TRUE(tables.output_rising);
+    EXPECT_EQ(tables.delay.slews, kit_slews);
+    EXPECT_EQ(tables.delay.loads, kit_loads);
+    EXPECT_EQ(tables.transition.slews, kit_slews);
+    EXPECT_DOUBLE_EQ(tables.delay.values[2][1], plane(20 * ps, 1.44 * ff).delay);
+    EXPECT_DOUBLE_EQ(tables.transition.values[3][2], plane(40 * ps, 2.88 * ff).transition);
+
+    // 12 grid points, 9 + 8 edge middles, 6 centres
+    EXPECT_EQ(counting.asked.size(), 35u);
+    EXPECT_FALSE(counting.repeated);
+}
+
+TEST(Refinement, CentreMissAddsBothMiddles)
+{
+    // Bump at the centre of the cell 10..20 ps by 1.44..2.88 fF, zero at every edge middle
+    auto bump = [](double slew, double load) {
+        auto point = plane(slew, load);
+        point.delay += 1 * ps * tent(slew, 10 * ps, 20 * ps) * tent(load, 1.44 * ff, 2.88 * ff);
+        return point;
+    };
+    CountingTimer counting{bump};
+    auto tables = timing::time_arc(counting.timer(), false, kit_slews, kit_loads);
+
+    std::vector<double> slews = {5 * ps, 10 * ps, 15 * ps, 20 * ps, 40 * ps};
+    std::vector<double> loads = {0.72 * ff, 1.44 * ff, 2.16 * ff, 2.88 * ff};
+    ASSERT_EQ(tables.delay.slews.size(), slews.size());
+    ASSERT_EQ(tables.delay.loads.size(), loads.size());
+    for (std::size_t i = 0; i < slews.size(); ++i)
+        EXPECT_NEAR(tables.delay.slews[i], slews[i], 1e-24);
+    for (std::size_t j = 0; j < loads.size(); ++j)
+        EXPECT_NEAR(tables.delay.loads[j], loads[j], 1e-27);
+    EXPECT_TRUE(contains(tables.delay.slews, kit_slews));
+    EXPECT_TRUE(contains(tables.delay.loads, kit_loads));
+    EXPECT_NEAR(tables.delay.values[2][2], bump(15 * ps, 2.16 * ff).delay, 1e-18);
+    EXPECT_FALSE(tables.output_rising);
+    EXPECT_FALSE(counting.repeated);
+}
+
+TEST(Refinement, TransitionMissAlsoRefines)
+{
+    auto bump = [](double slew, double load) {
+        auto point = plane(slew, load);
+        point.transition += 1 * ps * tent(slew, 20 * ps, 40 * ps) * tent(load, 0.72 * ff, 1.44 * ff);
+        return point;
+    };
+    auto tables = timing::time_arc(bump, true, kit_slews, kit_loads);
+    EXPECT_EQ(tables.transition.slews.size(), 5u);
+    EXPECT_EQ(tables.transition.loads.size(), 4u);
+    EXPECT_EQ(tables.delay.slews, tables.transition.slews);
+}
+
+TEST(Refinement, AbsoluteLimitJustPast)
+{
+    // Centre delay near 21 ps, so the 0.6 ps floor is the allowance
+    auto with_bump = [](double height) {
+        return [height](double slew, double load) {
+            auto point = plane(slew, load);
+            point.delay += height * tent(slew, 10 * ps, 20 * ps) * tent(load, 1.44 * ff, 2.88 * ff);
+            return point;
+        };
+    };
+    EXPECT_EQ(timing::time_arc(with_bump(0.59 * ps), true, kit_slews, kit_loads).delay.slews.size(), 4u);
+    EXPECT_EQ(timing::time_arc(with_bump(0.61 * ps), true, kit_slews, kit_loads).delay.slews.size(), 5u);
+}
+
+TEST(Refinement, ShareLimitJustPast)
+{
+    // Centre delay 200 ps, so 1.5% (3 ps) is the allowance
+    auto with_bump = [](double height) {
+        return [height](double slew, double load) {
+            Point point{200 * ps, 10 * ps};
+            point.delay += height * tent(slew, 10 * ps, 20 * ps) * tent(load, 1.44 * ff, 2.88 * ff);
+            return point;
+        };
+    };
+    EXPECT_EQ(timing::time_arc(with_bump(2.9 * ps), true, kit_slews, kit_loads).delay.loads.size(), 3u);
+    EXPECT_EQ(timing::time_arc(with_bump(3.1 * ps), true, kit_slews, kit_loads).delay.loads.size(), 4u);
+}
+
+TEST(Refinement, SixteenPointsStillMissingFails)
+{
+    // A step in delay between loads never settles under bisection
+    auto step = [](double slew, double load) {
+        Point point = plane(slew, load);
+        if (load > 2.0 * ff)
+            point.delay += 5 * ps;
+        return point;
+    };
+    try {
+        timing::time_arc(step, true, kit_slews, kit_loads);
+        FAIL() << "a table that misses at 16 points must fail";
+    } catch (const Error& error) {
+        std::string message = error.what();
+        EXPECT_NE(message.find("still misses"), std::string::npos) << message;
+        EXPECT_NE(message.find("16"), std::string::npos) << message;
+        EXPECT_NE(message.find("worst delay"), std::string::npos) << message;
+    }
+}
+
+TEST(Refinement, WorstMissIsNamedInEitherOrder)
+{
+    // A 16-point slew axis cannot grow, so the first misses fail at once. The
+    // flat table gives both bumps the same 0.6 ps allowance.
+    std::vector<double> slews;
+    for (int i = 1; i <= 16; ++i)
+        slews.push_back(10 * i * ps);
+    std::vector<double> loads = {1 * ff, 2 * ff};
+
+    auto two_bumps = [](double first, double second) {
+        return [first, second](double slew, double load) {
+            Point point{10 * ps, 10 * ps};
+            point.delay += first * tent(slew, 20 * ps, 30 * ps) * tent(load, 1 * ff, 2 * ff);
+            point.delay += second * tent(slew, 100 * ps, 110 * ps) * tent(load, 1 * ff, 2 * ff);
+            return point;
+        };
+    };
+    auto message_of = [&](double first, double second) {
+        try {
+            timing::time_arc(two_bumps(first, second), true, slews, loads);
+        } catch (const Error& error) {
+            return std::string(error.what());
+        }
+        return std::string("no error");
+    };
+
+    auto larger_first = message_of(3 * ps, 2 * ps);
+    EXPECT_NE(larger_first.find("at 25 ps, 1.5 fF"), std::string::npos) << larger_first;
+    auto larger_second = message_of(2 * ps, 3 * ps);
+    EXPECT_NE(larger_second.find("at 105 ps, 1.5 fF"), std::string::npos) << larger_second;
+}
+
+TEST(Refinement, KitPointsAreNeverRemoved)
+{
+    auto tables = timing::time_arc(
+        [](double slew, double load) {
+            return Point{5 * ps + 10 * ps * std::sqrt(slew / ps) + 4e3 * load, 3 * ps + 0.8 * slew};
+        },
+        true, kit_slews, kit_loads);
+    EXPECT_TRUE(contains(tables.delay.slews, kit_slews));
+    EXPECT_TRUE(contains(tables.delay.loads, kit_loads));
+    EXPECT_TRUE(std::is_sorted(tables.delay.slews.begin(), tables.delay.slews.end()));
+    EXPECT_LE(tables.delay.slews.size(), 16u);
+}
+
+TEST(Refinement, FailingPointFailsTable)
+{
+    auto broken = [](double slew, double load) {
+        if (slew > 30 * ps)
+            throw Error("output crossing missing");
+        return plane(slew, load);
+    };
+    EXPECT_THROW(timing::time_arc(broken, true, kit_slews, kit_loads), Error);
+
+    auto not_finite = [](double slew, double load) {
+        auto point = plane(slew, load);
+        if (load > 2 * ff)
+            point.transition = std::nan("");
+        return point;
+    };
+    EXPECT_THROW(timing::time_arc(not_finite, true, kit_slews, kit_loads), Error);
+}
+
+TEST(Refinement, GarbledGridFails)
+{
+    EXPECT_THROW(timing::time_arc(plane, true, {}, kit_loads), Error);
+    EXPECT_THROW(timing::time_arc(plane, true, {10 * ps, 5 * ps}, kit_loads), Error);
+    EXPECT_THROW(timing::time_arc(plane, true, kit_slews, {1 * ff, 1 * ff}), Error);
+    EXPECT_THROW(timing::time_arc(plane, true, {0, 5 * ps}, kit_loads), Error);
+}
