@@ -3,6 +3,9 @@
 // =============================================================================
 #include "base/files.hpp"
 
+#include <unistd.h>
+
+#include <atomic>
 #include <cstdlib>
 #include <fstream>
 #include <sstream>
@@ -25,8 +28,11 @@ void write_text(const std::filesystem::path& path, const std::string& text)
 {
     if (path.has_parent_path())
         std::filesystem::create_directories(path.parent_path());
+    // One temporary name a writer, so that two processes writing the same
+    // file never share it
+    static std::atomic<unsigned> sequence{0};
     auto temporary = path;
-    temporary += ".part";
+    temporary += ".part." + std::to_string(getpid()) + "." + std::to_string(sequence++);
     {
         std::ofstream out(temporary, std::ios::binary | std::ios::trunc);
         if (!out)

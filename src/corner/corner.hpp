@@ -17,7 +17,8 @@ struct Corner {
     double temp = 0;      // C
     bool kit_check = false;  // equals a shipped corner, characterised with --against-kit
 
-    std::string name() const;  // ss_0p63v_125c, tt_0p63v_m40c
+    // ss_0p63v_125c, tt_0p63v_m40c; further decimals are kept (ss_0p632v_37p5c)
+    std::string name() const;
 };
 
 class Refusal : public Error {

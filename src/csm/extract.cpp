@@ -276,4 +276,11 @@ Model assemble(const Setup& setup, const ArcState& arc, const Stage& stage,
     return model;
 }
 
+Model extract(const Setup& setup, const ArcState& arc, const Stage& stage)
+{
+    auto currents = spice::run(current_deck(setup, arc, stage), setup.run);
+    auto capacitances = spice::run(capacitance_deck(setup, arc, stage), setup.run);
+    return assemble(setup, arc, stage, currents, capacitances);
+}
+
 }  // namespace isocsm::csm

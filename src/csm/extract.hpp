@@ -38,6 +38,9 @@ spice::Deck capacitance_deck(const Setup& setup, const ArcState& arc, const Stag
 Model assemble(const Setup& setup, const ArcState& arc, const Stage& stage,
                const spice::Result& currents, const spice::Result& capacitances);
 
+// Both decks run with setup.run, then assemble
+Model extract(const Setup& setup, const ArcState& arc, const Stage& stage);
+
 // Source names used in the decks
 std::string input_source();                       // vin
 std::string node_source(const std::string& node); // vn_Y

@@ -5,6 +5,7 @@
 
 #include <algorithm>
 #include <atomic>
+#include <cmath>
 #include <chrono>
 #include <exception>
 #include <fstream>
@@ -27,6 +28,7 @@
 #include "kit/header.hpp"
 #include "liberty/writer.hpp"
 #include "timing/nldm.hpp"
+#include "verify/compare.hpp"
 
 namespace isocsm::flow {
 
@@ -167,6 +169,19 @@ struct CellWork {
     std::string miss;              // empty while the cell passes
     double extract_seconds = 0;
 };
+
+// Table entry at a grid point that the refinement kept
+timing::Point table_point(const timing::ArcTables& tables, double slew, double load)
+{
+    auto index = [](const std::vector<double>& axis, double value, const char* name) {
+        for (std::size_t i = 0; i < axis.size(); ++i)
+            if (std::abs(axis[i] - value) <= 1e-9 * std::abs(value))
+                return i;
+        throw Error(std::string("the timed table lost its kit ") + name + " point");
+    };
+    std::size_t s = index(tables.delay.slews, slew, "slew"), l = index(tables.delay.loads, load, "load");
+    return {tables.delay.values.at(s).at(l), tables.transition.values.at(s).at(l)};
+}
 
 std::string kind_of(const std::string& cell)
 {
@@ -430,6 +445,64 @@ int characterise(const corner::Corner& corner, const Options& options)
             fail(jobs[tables[i].first].cell, message_of(failures[i]));
     double timing_seconds = seconds_since(timing_start);
 
+    // CSM tables against transistor-level runs: every slew at the lightest
+    // load and the two slew extremes at the heaviest load, both output edges
+    auto check_start = std::chrono::steady_clock::now();
+    struct Check {
+        std::size_t job;
+        bool output_rising;
+        std::size_t slew, load;  // grid indices
+        spice::Deck deck;
+        verify::Comparison comparison;
+    };
+    std::vector<Check> checks;
+    for (std::size_t j = 0; j < jobs.size(); ++j) {
+        if (!live(jobs[j]))
+            continue;
+        const auto& grid = jobs[j].grid;
+        std::size_t last_slew = grid.slews.size() - 1, last_load = grid.loads.size() - 1;
+        std::vector<std::pair<std::size_t, std::size_t>> points;
+        for (std::size_t s = 0; s <= last_slew; ++s)
+            points.emplace_back(s, 0);
+        points.emplace_back(0, last_load);
+        points.emplace_back(last_slew, last_load);
+        for (bool output_rising : {true, false})
+            for (auto [s, l] : points) {
+                bool input_rising = jobs[j].positive == output_rising;
+                double slew = grid.slews[s] * header.time_scale, load = grid.loads[l] * header.capacitance_scale;
+                auto expected = table_point(output_rising ? jobs[j].rise : jobs[j].fall, slew, load);
+                checks.push_back({j, output_rising, s, l,
+                                  verify::transistor_deck(cells[jobs[j].cell].setup, jobs[j].arc, jobs[j].stage,
+                                                          input_rising, slew, load, header, expected),
+                                  {}});
+            }
+    }
+    failures = parallel(checks.size(), options.jobs, [&](std::size_t i) {
+        auto& check = checks[i];
+        const auto& job = jobs[check.job];
+        bool input_rising = job.positive == check.output_rising;
+        auto spice_point = verify::transistor_point(spice::run(check.deck, run), job.arc, job.stage, input_rising,
+                                                    cells[job.cell].setup.vdd, header);
+        const auto& tables = check.output_rising ? job.rise : job.fall;
+        double slew = job.grid.slews[check.slew] * header.time_scale;
+        double load = job.grid.loads[check.load] * header.capacitance_scale;
+        check.comparison = verify::compare(table_point(tables, slew, load), spice_point, slew, load, check.output_rising);
+    });
+    fs::create_directories(build / "verify");
+    std::ofstream check_report(build / "verify" / (corner.name() + ".txt"));
+    for (std::size_t i = 0; i < checks.size(); ++i) {
+        const auto& check = checks[i];
+        const auto& job = jobs[check.job];
+        if (failures[i]) {
+            fail(job.cell, message_of(failures[i]));
+            continue;
+        }
+        check_report << job.model.cell << " " << job.arc.label() << " " << check.comparison.describe() << "\n";
+        if (!check.comparison.pass())
+            fail(job.cell, job.arc.label() + " misses the arc bound against transistors: " + check.comparison.describe());
+    }
+    double check_seconds = seconds_since(check_start);
+
     // Liberty
     std::vector<std::string> fragments;
     std::ofstream misses(build / "misses.txt", std::ios::app);
@@ -480,7 +553,8 @@ int characterise(const corner::Corner& corner, const Options& options)
 
     std::cerr << corner.name() << ": " << fragments.size() << " cells written to " << corner::library_path(corner)
               << ", " << left_out << " left out; extraction " << extract_seconds << " s, trajectory "
-              << trajectory_seconds << " s, timing " << timing_seconds << " s, total " << seconds_since(start)
+              << trajectory_seconds << " s, timing " << timing_seconds << " s, transistor checks " << check_seconds
+              << " s, total " << seconds_since(start)
               << " s\n";
     return left_out;
 }

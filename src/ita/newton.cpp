@@ -61,7 +61,10 @@ struct Newton::Solver {
     bool solve()
     {
         if (dense) {
+            // PartialPivLU passes over a zero pivot without a word, so it is looked for here
             lu.compute(matrix);
+            if ((lu.matrixLU().diagonal().array() == 0.0).any())
+                return false;
             step = lu.solve(rhs);
         } else {
             sparse.setFromTriplets(triplets.begin(), triplets.end());
@@ -87,8 +90,10 @@ Newton::Newton(const Circuit<double>& circuit, NewtonOptions options)
     solver_->dense = m <= options_.dense_limit;
     if (solver_->dense)
         solver_->matrix.resize(m, m);
-    else
+    else {
+        solver_->sparse.resize(m, m);
         solver_->triplets.reserve(std::size_t(m) * 8);
+    }
     solver_->rhs.resize(m);
 }
 

@@ -40,7 +40,8 @@ struct Grid {
 };
 
 // index_1 and index_2 of the kit cell's own cell_rise group for the arc from
-// related_pin, overriding its template
+// related_pin, overriding its template. A template whose variables are not
+// input_net_transition and total_output_net_capacitance is an Error.
 Grid kit_grid(const Group& library, const std::string& cell, const std::string& related_pin);
 
 // The cell's output function as the kit states it, for comparison only
@@ -54,7 +55,8 @@ struct ShippedCorner {
 };
 
 // Every .lib and .lib.gz in the NLDM folder, symbolic links included, one
-// entry per distinct triple with the first file name in sorted order.
+// entry per distinct triple with the first file name in sorted order. A
+// folder without any is an Error.
 std::vector<ShippedCorner> shipped_corners(const KitPaths& kit);
 
 }  // namespace isocsm::kit

@@ -91,6 +91,7 @@ TEST(Corner, ShippedVoltageWithinOneMillivolt)
 {
     EXPECT_NE(refusal_of("ss", 0.6305, 100), "");
     EXPECT_NE(refusal_of("ss", 0.6295, 100), "");
+    EXPECT_NE(refusal_of("ss", 0.631, 100), "");
     EXPECT_EQ(refusal_of("ss", 0.632, 100), "");
     EXPECT_EQ(refusal_of("ss", 0.628, 100), "");
 

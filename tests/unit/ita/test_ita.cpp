@@ -215,3 +215,39 @@ TEST(Ita, PeakKeepsTheLargest)
 
     EXPECT_THROW(infinite.offer(NAN, 3e-12), isocsm::Error);
 }
+
+// -----------------------------------------------------------------------------
+// Sparse reference
+// -----------------------------------------------------------------------------
+
+TEST(Ita, SparseAndDenseNewtonAgree)
+{
+    // RC ladder of 250 nodes driven by a step at its head
+    Circuit<double> circuit;
+    const int ground = circuit.add_fixed("0", [](const double&) { return 0.0; });
+    const int source = circuit.add_fixed("in", [](const double& t) { return t > 0 ? 1.0 : 0.0; });
+    int previous = source;
+    for (int k = 0; k < 250; ++k) {
+        const int node = circuit.add_node("n" + std::to_string(k));
+        circuit.emplace<Conductance<double>>(previous, node, 1e-3);
+        circuit.emplace<Capacitor<double>>(node, ground, 1e-15);
+        previous = node;
+    }
+    circuit.build();
+
+    const std::vector<double> v0(circuit.size(), 0.0);
+    const auto sparse = full_newton(circuit, v0, 1e-12, 20);
+    NewtonOptions dense;
+    dense.dense_limit = 1000;
+    const auto reference = full_newton(circuit, v0, 1e-12, 20, dense);
+    const auto relaxed = ita(circuit, v0, 1e-12, 20, 1e-12);
+    double worst = 0, worst_relaxed = 0;
+    for (std::size_t k = 0; k < reference.volts.size(); ++k)
+        for (int i : circuit.unknown()) {
+            worst = std::max(worst, std::abs(sparse.volts[k][i] - reference.volts[k][i]));
+            worst_relaxed = std::max(worst_relaxed, std::abs(relaxed.volts[k][i] - reference.volts[k][i]));
+        }
+    EXPECT_LT(worst, 1e-12);
+    EXPECT_LT(worst_relaxed, 20e-12);
+    EXPECT_GT(reference.volts.back()[2], 0.5);
+}

@@ -300,3 +300,13 @@ TEST(Playback, SpeedOfOneNldmPoint)
               << " evaluations, " << seconds * 1e3 << " ms\n";
     EXPECT_GT(result.time.size(), 4000u);
 }
+
+TEST(Playback, ModelWithoutDcPointFails)
+{
+    // a current table of zeros leaves the DC Jacobian singular
+    Model model = linear_inverter();
+    const auto& table = model.currents[0].current.table;
+    model.currents[0].current.table =
+        Table(table.axes(), std::vector<double>(table.values().size(), 0.0));
+    EXPECT_THROW(play(model, ramp(10e-12, 20e-12), load), Error);
+}

@@ -1,0 +1,93 @@
+// =============================================================================
+// compare.cpp  CSM timing against transistor-level transients
+// =============================================================================
+#include "verify/compare.hpp"
+
+#include <algorithm>
+#include <cmath>
+#include <sstream>
+
+#include "base/error.hpp"
+#include "csm/transient.hpp"
+
+namespace isocsm::verify {
+
+namespace {
+
+constexpr double sample_step = 0.1e-12;  // s
+constexpr double settle_time = 1000e-12; // s after the ramp
+
+}  // namespace
+
+double arc_allowance(double reference)
+{
+    return std::max(arc_share * std::fabs(reference), arc_floor);
+}
+
+spice::Deck transistor_deck(const csm::Setup& setup, const csm::ArcState& arc, const csm::Stage& stage,
+                            bool input_rising, double slew, double load, const kit::Header& header,
+                            const timing::Point& expected)
+{
+    auto ramp = timing::ramp_for(slew, input_rising, header);
+    csm::Edge edge{input_rising, ramp.start, ramp.duration};
+    double settle = std::max(settle_time, 4 * (expected.delay + expected.transition));
+    double stop = std::ceil((ramp.start + ramp.duration + settle) / 1e-12) * 1e-12;
+    return csm::transient_deck(setup, arc, stage, edge, load, stop, sample_step);
+}
+
+timing::Point transistor_point(const spice::Result& result, const csm::ArcState& arc, const csm::Stage& stage,
+                               bool input_rising, double vdd, const kit::Header& header)
+{
+    auto waves = csm::read_waveforms(result, arc, stage);
+    const auto& input = waves.volts.at(arc.input);
+    const auto& output = waves.volts.at(arc.output);
+    bool output_rising = output.front() < vdd / 2;
+
+    double input_pct = input_rising ? header.input_threshold_rise : header.input_threshold_fall;
+    double output_pct = output_rising ? header.output_threshold_rise : header.output_threshold_fall;
+    double lower_pct = output_rising ? header.slew_lower_rise : header.slew_lower_fall;
+    double upper_pct = output_rising ? header.slew_upper_rise : header.slew_upper_fall;
+
+    timing::Point point;
+    try {
+        double input_time = timing::crossing(waves.time, input, vdd * input_pct / 100, input_rising);
+        double output_time = timing::crossing(waves.time, output, vdd * output_pct / 100, output_rising);
+        double first = timing::crossing(waves.time, output, vdd * (output_rising ? lower_pct : upper_pct) / 100,
+                                        output_rising);
+        double second = timing::crossing(waves.time, output, vdd * (output_rising ? upper_pct : lower_pct) / 100,
+                                         output_rising);
+        point.delay = output_time - input_time;
+        point.transition = (second - first) / header.slew_derate;
+    } catch (const Error& error) {
+        throw Error("transistor-level " + arc.label() + " (" + result.folder.string() + "): " + error.what());
+    }
+    return point;
+}
+
+Comparison compare(const timing::Point& csm, const timing::Point& spice, double slew, double load, bool output_rising)
+{
+    Comparison comparison;
+    comparison.slew = slew;
+    comparison.load = load;
+    comparison.output_rising = output_rising;
+    comparison.csm = csm;
+    comparison.spice = spice;
+    comparison.delay_ratio = std::fabs(csm.delay - spice.delay) / arc_allowance(spice.delay);
+    comparison.transition_ratio = std::fabs(csm.transition - spice.transition) / arc_allowance(spice.transition);
+    return comparison;
+}
+
+std::string Comparison::describe() const
+{
+    auto percent = [](double value, double reference) { return 100 * (value - reference) / reference; };
+    std::ostringstream text;
+    text.precision(4);
+    text << (output_rising ? "output rising" : "output falling") << " at " << slew * 1e12 << " ps, " << load * 1e15
+         << " fF: delay " << csm.delay * 1e12 << " ps against " << spice.delay * 1e12 << " ps ("
+         << percent(csm.delay, spice.delay) << "%, " << delay_ratio << " of its allowance), transition "
+         << csm.transition * 1e12 << " ps against " << spice.transition * 1e12 << " ps ("
+         << percent(csm.transition, spice.transition) << "%, " << transition_ratio << " of its allowance)";
+    return text.str();
+}
+
+}  // namespace isocsm::verify

@@ -1,0 +1,41 @@
+// =============================================================================
+// compare.hpp  CSM timing against transistor-level transients
+// =============================================================================
+#pragma once
+
+#include <string>
+
+#include "csm/extract.hpp"
+#include "kit/header.hpp"
+#include "timing/nldm.hpp"
+
+namespace isocsm::verify {
+
+// Arc bound: 5% of the transistor-level value or 2 ps, whichever is larger
+constexpr double arc_share = 0.05;
+constexpr double arc_floor = 2e-12;  // s
+double arc_allowance(double reference);
+
+// Transistor-level delay and transition of one arc point, with the same ramp,
+// thresholds and derate as the NLDM tables. The run lasts 1 ns after the
+// ramp, or four times the expected delay plus transition where that is
+// longer. A missing crossing is an Error.
+spice::Deck transistor_deck(const csm::Setup& setup, const csm::ArcState& arc, const csm::Stage& stage,
+                            bool input_rising, double slew, double load, const kit::Header& header,
+                            const timing::Point& expected = {});
+timing::Point transistor_point(const spice::Result& result, const csm::ArcState& arc, const csm::Stage& stage,
+                               bool input_rising, double vdd, const kit::Header& header);
+
+struct Comparison {
+    double slew = 0, load = 0;       // s, F
+    bool output_rising = false;
+    timing::Point csm, spice;
+    double delay_ratio = 0;          // |error| over its allowance
+    double transition_ratio = 0;
+    bool pass() const { return delay_ratio <= 1 && transition_ratio <= 1; }
+    std::string describe() const;
+};
+
+Comparison compare(const timing::Point& csm, const timing::Point& spice, double slew, double load, bool output_rising);
+
+}  // namespace isocsm::verify

@@ -1,0 +1,24 @@
+* op_point {{cell}} {{corner}} {{arc}}
+* Current that the cell drives into its input and output, one .op a bias
+
+.include model.pm
+.include cell.sp
+.temp {{temp}}
+
+vdd VDD 0 {{vdd}}
+vss VSS 0 0
+xdut {{ports}} {{cell}}
+
+* held input and output, side inputs at their rails
+va {{input}} 0 dc 0
+vy {{output}} 0 dc 0
+{{side}}
+
+.control
+pre_osdi bsimcmg.osdi
+set num_threads=1
+set wr_singlescale
+set appendwrite
+{{points}}
+.endc
+.end

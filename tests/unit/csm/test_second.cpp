@@ -1,0 +1,438 @@
+// =============================================================================
+// test_second.cpp  Second calculations of CSM tables and pin capacitance
+// =============================================================================
+#include <gtest/gtest.h>
+
+#include <cmath>
+#include <cstdio>
+#include <filesystem>
+#include <iostream>
+#include <sstream>
+#include <string>
+#include <vector>
+
+#include "base/error.hpp"
+#include "base/files.hpp"
+#include "csm/extract.hpp"
+#include "csm/model.hpp"
+#include "csm/pin_capacitance.hpp"
+#include "csm/setup.hpp"
+#include "csm/structure.hpp"
+#include "csm/transient.hpp"
+#include "kit/kit.hpp"
+#include "spice/spice.hpp"
+
+namespace fs = std::filesystem;
+using namespace isocsm;
+using namespace isocsm::csm;
+
+namespace {
+
+// -----------------------------------------------------------------------------
+// Shared arc
+// -----------------------------------------------------------------------------
+
+constexpr double vdd = 0.7;  // V, tt_0p70v_25c
+
+fs::path build_folder()
+{
+    return fs::read_symlink("/proc/self/exe").parent_path();
+}
+
+struct Arc {
+    Setup setup;
+    ArcState state{"A", "Y", {{"B", 1}, {"C", 1}}};
+    Stage stage;
+    Model model;
+};
+
+// NAND3xp33 input A with B and C high, a 2D model of (A, Y)
+const Arc& nand3()
+{
+    static const Arc arc = [] {
+        Arc made;
+        spice::RunOptions run;
+        run.cache_root = build_folder() / "second_cache";
+        run.jobs = 1;
+        run.progress = false;
+        made.setup = make_setup(kit::KitPaths::from_environment(), "NAND3xp33_ASAP7_75t_R", "tt_0p70v_25c", "tt",
+                                vdd, 25, build_folder() / "second_build", run);
+        auto view = kit::flatten(read_text(made.setup.netlist_file), made.setup.cell);
+        made.stage = derive_stage(view, made.state.input, made.state.output, made.state.side);
+        made.model = extract(made.setup, made.state, made.stage);
+        return made;
+    }();
+    return arc;
+}
+
+std::size_t axis_of(const Model& model, const std::string& name)
+{
+    for (std::size_t k = 0; k < model.cap_axes.size(); ++k)
+        if (model.cap_axes[k] == name)
+            return k;
+    throw Error("no capacitance axis " + name);
+}
+
+const Table& output_current(const Model& model)
+{
+    for (const auto& term : model.currents)
+        if (term.current.node == model.output && term.weight == 1
+            && term.current.controls == std::vector<std::string>{model.input, model.output})
+            return term.current.table;
+    throw Error("no single output current table over (input, output)");
+}
+
+double relative(double value, double reference)
+{
+    return std::fabs(value - reference) / std::fabs(reference);
+}
+
+std::string side_lines(const Arc& arc)
+{
+    std::string text;
+    for (const auto& [pin, level] : arc.state.side)
+        text += "vs_" + pin + " " + pin + " 0 dc " + spice_number(level ? vdd : 0.0) + "\n";
+    return text;
+}
+
+std::map<std::string, std::string> case_values(const Arc& arc)
+{
+    auto values = deck_values(arc.setup);
+    values["arc"] = arc.state.label();
+    values["input"] = arc.state.input;
+    values["output"] = arc.state.output;
+    values["side"] = side_lines(arc);
+    return values;
+}
+
+std::string case_deck(const std::string& name)
+{
+    return read_text(fs::path(ISOCSM_CASES_DIR) / "second" / name);
+}
+
+// -----------------------------------------------------------------------------
+// Operating points
+// -----------------------------------------------------------------------------
+
+struct Bias {
+    std::size_t input = 0;   // index on current_axis
+    std::size_t output = 0;
+};
+
+// i(vy) of one .op a bias, from tests/cases/second/op_point.sp
+std::vector<double> op_currents(const Arc& arc, const std::vector<Bias>& points)
+{
+    auto axis = current_axis(vdd);
+    std::ostringstream lines;
+    for (const auto& point : points)
+        lines << "alter va dc = " << spice_number(axis.at(point.input)) << "\n"
+              << "alter vy dc = " << spice_number(axis.at(point.output)) << "\n"
+              << "op\nwrdata result.txt i(vy) i(va)\ndestroy all\n";
+
+    auto values = case_values(arc);
+    values["points"] = lines.str();
+    spice::Deck deck;
+    deck.title = "op_point " + arc.setup.cell + " " + arc.state.label();
+    deck.text = spice::render(case_deck("op_point.sp"), values);
+    deck.links = deck_links(arc.setup);
+    deck.result_file = "result.txt";
+    deck.rows = points.size();
+    deck.columns = 3;
+
+    std::vector<double> currents;
+    for (const auto& row : spice::run(deck, arc.setup.run).rows)
+        currents.push_back(row[1]);
+    return currents;
+}
+
+// -----------------------------------------------------------------------------
+// Step charge
+// -----------------------------------------------------------------------------
+
+constexpr double step_volts = 2e-3;   // V
+constexpr double step_start = 10e-12; // s
+constexpr double step_ramp = 1e-12;  // s
+constexpr double step_stop = 60e-12;  // s
+constexpr double step_sample = 0.01e-12;
+constexpr double rest_span = 5e-12;   // s averaged before the step and at the end
+
+// Charge that the cell drives into the input and the output while one of
+// them steps by step_volts from the bias. The resistive part is taken out as
+// the DC current before the step plus its change at the end of the window,
+// scaled by the share of the step reached at each sample.
+struct StepCharge {
+    double input = 0;   // C
+    double output = 0;  // C
+};
+
+StepCharge step_charge(const Arc& arc, double input_volts, double output_volts, bool step_output)
+{
+    auto wave = [](double volts, bool stepped) {
+        if (!stepped)
+            return "dc " + spice_number(volts);
+        return "pwl(0 " + spice_number(volts) + " " + spice_number(step_start) + " " + spice_number(volts) + " "
+               + spice_number(step_start + step_ramp) + " " + spice_number(volts + step_volts) + ")";
+    };
+    auto values = case_values(arc);
+    values["input_wave"] = wave(input_volts, !step_output);
+    values["output_wave"] = wave(output_volts, step_output);
+    values["step"] = spice_number(step_sample);
+    values["stop"] = spice_number(step_stop);
+
+    spice::Deck deck;
+    deck.title = "step_charge " + arc.setup.cell + " " + arc.state.label() + (step_output ? " output" : " input");
+    deck.text = spice::render(case_deck("step_charge.sp"), values);
+    deck.links = deck_links(arc.setup);
+    deck.result_file = "result.txt";
+    deck.rows = static_cast<std::size_t>(std::llround(step_stop / step_sample)) + 1;
+    deck.columns = 5;
+    auto rows = spice::run(deck, arc.setup.run).rows;
+
+    // columns: time, v(input), v(output), i(va), i(vy)
+    std::size_t stepped = step_output ? 2 : 1;
+    double start_volts = step_output ? output_volts : input_volts;
+    auto mean = [&](std::size_t column, double from, double to) {
+        double sum = 0;
+        int count = 0;
+        for (const auto& row : rows)
+            if (row[0] >= from && row[0] <= to) {
+                sum += row[column];
+                ++count;
+            }
+        if (count == 0)
+            throw Error("step charge: no samples from " + std::to_string(from) + " s");
+        return sum / count;
+    };
+    auto charge = [&](std::size_t column) {
+        double before = mean(column, step_start - rest_span, step_start - step_sample);
+        double after = mean(column, step_stop - rest_span, step_stop);
+        auto capacitive = [&](const std::vector<double>& row) {
+            double share = (row[stepped] - start_volts) / step_volts;
+            return row[column] - before - (after - before) * share;
+        };
+        double total = 0;
+        for (std::size_t i = 1; i < rows.size(); ++i)
+            if (rows[i - 1][0] >= step_start - rest_span)
+                total += 0.5 * (capacitive(rows[i - 1]) + capacitive(rows[i])) * (rows[i][0] - rows[i - 1][0]);
+        return total;
+    };
+    return {charge(3), charge(4)};
+}
+
+// -----------------------------------------------------------------------------
+// Swing charge
+// -----------------------------------------------------------------------------
+
+// Charge into the input along a transistor-level swing from the model's
+// input row: C_AA dV_A + C_AY dV_Y at the midpoint of every sample interval
+double swing_charge(const Model& model, const Waveforms& waves, std::size_t cross_column)
+{
+    std::size_t in = axis_of(model, model.input);
+    std::size_t out = axis_of(model, model.output);
+    const auto& input = waves.volts.at(model.input);
+    const auto& output = waves.volts.at(model.output);
+    double total = 0;
+    for (std::size_t i = 1; i < waves.time.size(); ++i) {
+        std::vector<double> point(model.cap_axes.size());
+        point[in] = 0.5 * (input[i] + input[i - 1]);
+        point[out] = 0.5 * (output[i] + output[i - 1]);
+        total += model.capacitance[in][in].value(point) * (input[i] - input[i - 1])
+                 + model.capacitance[in][cross_column].value(point) * (output[i] - output[i - 1]);
+    }
+    return total;
+}
+
+Waveforms swing(const Arc& arc, bool rising)
+{
+    Edge edge{rising, 10e-12, pin_edge};
+    auto deck = transient_deck(arc.setup, arc.state, arc.stage, edge, 1e-18, pin_window, pin_step);
+    return read_waveforms(spice::run(deck, arc.setup.run), arc.state, arc.stage);
+}
+
+PinCapacitance kit_pin(const Arc& arc)
+{
+    auto result = spice::run(pin_capacitance_deck(arc.setup, arc.state), arc.setup.run);
+    return pin_capacitance(result, vdd, arc.state.label());
+}
+
+}  // namespace
+
+// -----------------------------------------------------------------------------
+// Current table entry against .op
+// -----------------------------------------------------------------------------
+
+// Same bias, same model card and the same solver, so the two differ only by
+// the convergence of a sweep against a fresh .op. Measured: below 1e-6 of
+// the entry. The bound of 1e-3 is the ngspice reltol and stays far inside a
+// neighbouring grid entry (about 10% away) and a factor of two.
+constexpr double op_bound = 1e-3;
+
+const std::vector<Bias> op_biases{{20, 30}, {30, 20}, {37, 23}};
+
+TEST(Second, CurrentEntryMatchesOperatingPoint)
+{
+    const auto& arc = nand3();
+    const auto& table = output_current(arc.model);
+    auto currents = op_currents(arc, op_biases);
+    auto axis = current_axis(vdd);
+    for (std::size_t k = 0; k < op_biases.size(); ++k) {
+        double entry = table.at({op_biases[k].input, op_biases[k].output});
+        std::printf("I_Y(A=%.4f V, Y=%.4f V): table %.6e A, op %.6e A, relative %.2e\n",
+                    axis[op_biases[k].input], axis[op_biases[k].output], entry, currents[k],
+                    relative(entry, currents[k]));
+        EXPECT_LT(relative(entry, currents[k]), op_bound) << "bias " << k;
+    }
+
+    // A high, Y at mid-rail: the pull-down stack sinks current from Y
+    EXPECT_GT(axis[op_biases[2].input], 0.9 * vdd);
+    EXPECT_LT(currents[2], 0);
+    EXPECT_LT(table.at({op_biases[2].input, op_biases[2].output}), 0);
+}
+
+TEST(Second, CurrentEntryWrongEntryFails)
+{
+    const auto& arc = nand3();
+    const auto& table = output_current(arc.model);
+    auto currents = op_currents(arc, op_biases);
+    for (std::size_t k = 0; k < op_biases.size(); ++k) {
+        double swapped = table.at({op_biases[k].output, op_biases[k].input});
+        double neighbour = table.at({op_biases[k].input, op_biases[k].output + 1});
+        double doubled = 2 * table.at({op_biases[k].input, op_biases[k].output});
+        std::printf("bias %zu: swapped axes %.2e, next output point %.2e, doubled %.2e\n", k,
+                    relative(swapped, currents[k]), relative(neighbour, currents[k]), relative(doubled, currents[k]));
+        EXPECT_GT(relative(swapped, currents[k]), op_bound) << "bias " << k;
+        EXPECT_GT(relative(neighbour, currents[k]), op_bound) << "bias " << k;
+        EXPECT_GT(relative(doubled, currents[k]), op_bound) << "bias " << k;
+    }
+}
+
+// -----------------------------------------------------------------------------
+// Capacitance entry against step charge
+// -----------------------------------------------------------------------------
+
+// Bias indices on capacitance_axis(0.7, 2): A at 0.315 V and Y at 0.525 V
+constexpr std::size_t cap_input_index = 7;
+constexpr std::size_t cap_output_index = 10;
+
+// The AC entry is the small-signal slope at 100 MHz, the step charge its
+// quasi-static integral over 2 mV. Measured: within 0.5% on every entry.
+// The bound of 3% is far inside a factor of two and the other entries.
+constexpr double cap_bound = 0.03;
+
+struct StepMatrix {
+    double input_input = 0, output_input = 0, input_output = 0, output_output = 0;  // F, C_kj
+};
+
+StepMatrix step_matrix(const Arc& arc)
+{
+    auto axis = capacitance_axis(vdd, 2);
+    double input_volts = axis.at(cap_input_index);
+    double output_volts = axis.at(cap_output_index);
+    auto input_step = step_charge(arc, input_volts, output_volts, false);
+    auto output_step = step_charge(arc, input_volts, output_volts, true);
+    return {-input_step.input / step_volts, -input_step.output / step_volts, -output_step.input / step_volts,
+            -output_step.output / step_volts};
+}
+
+TEST(Second, CapacitanceEntryMatchesStepCharge)
+{
+    const auto& arc = nand3();
+    const auto& model = arc.model;
+    std::size_t in = axis_of(model, "A");
+    std::size_t out = axis_of(model, "Y");
+    auto step = step_matrix(arc);
+
+    std::vector<std::size_t> index(2);
+    index[in] = cap_input_index;
+    index[out] = cap_output_index;
+    struct Entry {
+        const char* name;
+        double table, second;
+    };
+    std::vector<Entry> entries{
+        {"C_AA", model.capacitance[in][in].at(index), step.input_input},
+        {"C_YA", model.capacitance[out][in].at(index), step.output_input},
+        {"C_AY", model.capacitance[in][out].at(index), step.input_output},
+        {"C_YY", model.capacitance[out][out].at(index), step.output_output},
+    };
+    for (const auto& entry : entries) {
+        std::printf("%s: table %.4f fF, step %.4f fF, relative %.2e\n", entry.name, entry.table * 1e15,
+                    entry.second * 1e15, relative(entry.table, entry.second));
+        EXPECT_LT(relative(entry.table, entry.second), cap_bound) << entry.name;
+    }
+
+    // signs: own entries positive, Miller coupling negative
+    EXPECT_GT(step.input_input, 0);
+    EXPECT_GT(step.output_output, 0);
+    EXPECT_LT(step.output_input, 0);
+    EXPECT_LT(step.input_output, 0);
+}
+
+TEST(Second, CapacitanceEntryWrongEntryFails)
+{
+    const auto& arc = nand3();
+    const auto& model = arc.model;
+    std::size_t in = axis_of(model, "A");
+    std::size_t out = axis_of(model, "Y");
+    auto step = step_matrix(arc);
+
+    std::vector<std::size_t> index(2);
+    index[in] = cap_input_index;
+    index[out] = cap_output_index;
+    std::vector<std::size_t> swapped(2);
+    swapped[in] = cap_output_index;
+    swapped[out] = cap_input_index;
+
+    double cross_for_own = relative(model.capacitance[in][out].at(index), step.output_output);
+    double doubled = relative(2 * model.capacitance[out][out].at(index), step.output_output);
+    double swapped_bias = relative(model.capacitance[out][out].at(swapped), step.output_output);
+    double sense = relative(-model.capacitance[out][in].at(index), step.output_input);
+    std::printf("C_YY from C_AY %.2e, doubled %.2e, swapped bias %.2e; C_YA of the wrong sense %.2e\n",
+                cross_for_own, doubled, swapped_bias, sense);
+    EXPECT_GT(cross_for_own, cap_bound);
+    EXPECT_GT(doubled, cap_bound);
+    EXPECT_GT(swapped_bias, cap_bound);
+    EXPECT_GT(sense, cap_bound);
+}
+
+// -----------------------------------------------------------------------------
+// Pin capacitance against the input row over the swing
+// -----------------------------------------------------------------------------
+
+// pin_capacitance integrates the transistor-level current of the input, the
+// swing charge the model's quasi-static input row along the same voltages.
+// Measured: within 2%. The bound of 5% is the arc bound of the accuracy budget.
+constexpr double pin_bound = 0.05;
+
+TEST(Second, PinCapacitanceMatchesInputRow)
+{
+    const auto& arc = nand3();
+    const auto& model = arc.model;
+    std::size_t out = axis_of(model, "Y");
+    auto pin = kit_pin(arc);
+    double rise = swing_charge(model, swing(arc, true), out) / vdd;
+    double fall = -swing_charge(model, swing(arc, false), out) / vdd;
+    std::printf("rise: pin %.4f fF, input row %.4f fF, relative %.2e\n", pin.rise * 1e15, rise * 1e15,
+                relative(rise, pin.rise));
+    std::printf("fall: pin %.4f fF, input row %.4f fF, relative %.2e\n", pin.fall * 1e15, fall * 1e15,
+                relative(fall, pin.fall));
+    EXPECT_LT(relative(rise, pin.rise), pin_bound);
+    EXPECT_LT(relative(fall, pin.fall), pin_bound);
+}
+
+TEST(Second, PinCapacitanceWrongRowFails)
+{
+    const auto& arc = nand3();
+    const auto& model = arc.model;
+    std::size_t in = axis_of(model, "A");
+    auto pin = kit_pin(arc);
+    auto rising = swing(arc, true);
+
+    // input row without its Miller term, and the whole row doubled
+    double own_only = swing_charge(model, rising, in) / vdd;
+    double doubled = 2 * swing_charge(model, rising, axis_of(model, "Y")) / vdd;
+    std::printf("rise: own term only %.2e, doubled %.2e\n", relative(own_only, pin.rise),
+                relative(doubled, pin.rise));
+    EXPECT_GT(relative(doubled, pin.rise), pin_bound);
+    EXPECT_GT(relative(own_only, pin.rise), pin_bound);
+}
