@@ -42,9 +42,12 @@ std::map<std::string, std::string> values_for(const Setup& setup, const ArcState
     return values;
 }
 
+// The stop lies half a step past the last point, because ngspice drops the
+// last point of a sweep whose rounded steps overshoot its stop
 std::string sweep_command(const std::string& source, const std::vector<double>& axis, double step)
 {
-    return source + " " + spice_number(axis.front()) + " " + spice_number(axis.back()) + " " + spice_number(step);
+    return source + " " + spice_number(axis.front()) + " " + spice_number(axis.back() + 0.5 * step) + " "
+        + spice_number(step);
 }
 
 // Axis values must be reproduced by the scale column of a DC sweep
@@ -68,9 +71,9 @@ std::string ArcState::label() const
     return text;
 }
 
-std::vector<double> current_axis(double vdd)
+std::vector<double> current_axis(double vdd, std::size_t points)
 {
-    return Table::uniform(-0.25 * vdd, 1.25 * vdd, current_points);
+    return Table::uniform(-0.25 * vdd, 1.25 * vdd, points);
 }
 
 std::size_t capacitance_points(std::size_t dimensions)
@@ -115,11 +118,11 @@ std::string source_lines(const Setup& setup, const ArcState& arc, const Stage& s
 // Current tables
 // -----------------------------------------------------------------------------
 
-spice::Deck current_deck(const Setup& setup, const ArcState& arc, const Stage& stage)
+spice::Deck current_deck(const Setup& setup, const ArcState& arc, const Stage& stage, std::size_t points)
 {
     check_stage(arc, stage);
-    auto axis = current_axis(setup.vdd);
-    double step = setup.vdd / 30;
+    auto axis = current_axis(setup.vdd, points);
+    double step = axis[1] - axis[0];
     std::size_t count = stage.nodes.size();
 
     std::string currents;
@@ -220,7 +223,7 @@ spice::Deck capacitance_deck(const Setup& setup, const ArcState& arc, const Stag
 // -----------------------------------------------------------------------------
 
 Model assemble(const Setup& setup, const ArcState& arc, const Stage& stage,
-               const spice::Result& currents, const spice::Result& capacitances)
+               const spice::Result& currents, const spice::Result& capacitances, std::size_t points)
 {
     check_stage(arc, stage);
     std::size_t count = stage.nodes.size();
@@ -237,7 +240,7 @@ Model assemble(const Setup& setup, const ArcState& arc, const Stage& stage,
     model.runs = {currents.folder.filename().string(), capacitances.folder.filename().string()};
 
     // current tables over (input, nodes...)
-    auto axis = current_axis(setup.vdd);
+    auto axis = current_axis(setup.vdd, points);
     std::string title = setup.cell + " " + setup.corner + " " + arc.label();
     check_scale(currents, axis, title);
     std::vector<std::string> controls{arc.input};

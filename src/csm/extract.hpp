@@ -24,19 +24,22 @@ struct ArcState {
 
 // Axes of the current tables and of the capacitance tables
 constexpr std::size_t current_points = 46;
-std::vector<double> current_axis(double vdd);
+std::vector<double> current_axis(double vdd, std::size_t points = current_points);
 std::size_t capacitance_points(std::size_t dimensions);   // 16 in 2D, 13 in 3D
 std::vector<double> capacitance_axis(double vdd, std::size_t dimensions);
 
 constexpr double ac_frequency = 100e6;  // Hz
 
 // One ngspice session each. A stage with more than two CSM nodes is an Error.
-spice::Deck current_deck(const Setup& setup, const ArcState& arc, const Stage& stage);
+// points other than current_points serve only the tests of the trajectory check.
+spice::Deck current_deck(const Setup& setup, const ArcState& arc, const Stage& stage,
+                         std::size_t points = current_points);
 spice::Deck capacitance_deck(const Setup& setup, const ArcState& arc, const Stage& stage);
 
 // Model from the two results, which must come from the decks above
 Model assemble(const Setup& setup, const ArcState& arc, const Stage& stage,
-               const spice::Result& currents, const spice::Result& capacitances);
+               const spice::Result& currents, const spice::Result& capacitances,
+               std::size_t points = current_points);
 
 // Both decks run with setup.run, then assemble
 Model extract(const Setup& setup, const ArcState& arc, const Stage& stage);

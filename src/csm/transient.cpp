@@ -227,4 +227,16 @@ TrajectoryReport compare_trajectory(const Model& model, const std::vector<std::v
     return report;
 }
 
+TrajectoryReport check_trajectory(const Setup& setup, const ArcState& arc, const Stage& stage, const Model& model,
+                                  const Edge& edge, double load)
+{
+    double stop = edge.start + 2 * edge.duration + 500e-12;
+    auto waves = read_waveforms(spice::run(transient_deck(setup, arc, stage, edge, load, stop, 0.1e-12), setup.run),
+                                arc, stage);
+    auto instants = instants_of(waves, arc, edge, setup.vdd);
+    auto points = points_at(waves, arc, stage, instants);
+    auto forced = spice::run(forced_deck(setup, arc, stage, points), setup.run);
+    return compare_trajectory(model, points, forced, instants);
+}
+
 }  // namespace isocsm::csm

@@ -64,6 +64,11 @@ std::vector<std::vector<double>> points_at(const Waveforms& waves, const ArcStat
 TrajectoryReport compare_trajectory(const Model& model, const std::vector<std::vector<double>>& points,
                                     const spice::Result& forced, const std::vector<double>& instants);
 
+// Transient at the edge into load, forced points at the instants, and the
+// comparison; runs with setup.run
+TrajectoryReport check_trajectory(const Setup& setup, const ArcState& arc, const Stage& stage, const Model& model,
+                                  const Edge& edge, double load);
+
 // Model current into node at the given voltages of (input, nodes...)
 double model_current(const Model& model, const std::string& node, const std::vector<double>& volts);
 

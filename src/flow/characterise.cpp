@@ -348,41 +348,30 @@ int characterise(const corner::Corner& corner, const Options& options)
     struct Trajectory {
         std::size_t job;
         csm::Edge edge;
-        spice::Deck transient;
-        std::vector<double> instants;
-        std::vector<std::vector<double>> points;
-        spice::Deck forced;
+        double load;
     };
     std::vector<Trajectory> trajectories;
     for (std::size_t j = 0; j < jobs.size(); ++j) {
         if (!live(jobs[j]))
             continue;
-        const auto& cell = cells[jobs[j].cell];
         const auto& grid = jobs[j].grid;
         double slew = *std::max_element(grid.slews.begin(), grid.slews.end()) * header.time_scale;
         double load = *std::min_element(grid.loads.begin(), grid.loads.end()) * header.capacitance_scale;
         for (bool rising : {true, false}) {
             auto ramp = timing::ramp_for(slew, rising, header);
-            csm::Edge edge{rising, ramp.start, ramp.duration};
-            double stop = ramp.start + 2 * ramp.duration + 500e-12;
-            Trajectory trajectory{j, edge, csm::transient_deck(cell.setup, jobs[j].arc, jobs[j].stage, edge, load, stop, 0.1e-12), {}, {}, {}};
-            trajectories.push_back(std::move(trajectory));
+            trajectories.push_back({j, csm::Edge{rising, ramp.start, ramp.duration}, load});
         }
     }
     failures = parallel(trajectories.size(), options.jobs, [&](std::size_t i) {
-        auto& trajectory = trajectories[i];
-        auto& job = jobs[trajectory.job];
-        const auto& setup = cells[job.cell].setup;
-        auto waves = csm::read_waveforms(spice::run(trajectory.transient, run), job.arc, job.stage);
-        trajectory.instants = csm::instants_of(waves, job.arc, trajectory.edge, setup.vdd);
-        trajectory.points = csm::points_at(waves, job.arc, job.stage, trajectory.instants);
-        trajectory.forced = csm::forced_deck(setup, job.arc, job.stage, trajectory.points);
-        auto forced = spice::run(trajectory.forced, run);
-        auto report = csm::compare_trajectory(job.model, trajectory.points, forced, trajectory.instants);
-        std::cerr << corner.name() << " " << job.model.cell << " " << job.arc.label()
-                  << (trajectory.edge.rising ? " rise " : " fall ") << report.describe() << "\n";
+        const auto& trajectory = trajectories[i];
+        const auto& job = jobs[trajectory.job];
+        auto report = csm::check_trajectory(cells[job.cell].setup, job.arc, job.stage, job.model, trajectory.edge,
+                                            trajectory.load);
+        std::string edge = trajectory.edge.rising ? " input rising " : " input falling ";
+        std::cerr << corner.name() << " " << job.model.cell << " " << job.arc.label() << edge << report.describe()
+                  << "\n";
         if (!report.pass())
-            throw Error(job.arc.label() + (trajectory.edge.rising ? " input rising " : " input falling ") + report.describe());
+            throw Error(job.arc.label() + edge + report.describe());
     });
     for (std::size_t i = 0; i < trajectories.size(); ++i)
         if (failures[i])

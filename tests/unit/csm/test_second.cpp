@@ -6,6 +6,8 @@
 #include <cmath>
 #include <cstdio>
 #include <filesystem>
+#include <map>
+#include <stdexcept>
 #include <iostream>
 #include <sstream>
 #include <string>
@@ -152,14 +154,16 @@ std::vector<double> op_currents(const Arc& arc, const std::vector<Bias>& points)
 constexpr double step_volts = 2e-3;   // V
 constexpr double step_start = 10e-12; // s
 constexpr double step_ramp = 1e-12;  // s
-constexpr double step_stop = 60e-12;  // s
+constexpr double step_stop = 30e-12;  // s
 constexpr double step_sample = 0.01e-12;
 constexpr double rest_span = 5e-12;   // s averaged before the step and at the end
 
 // Charge that the cell drives into the input and the output while one of
 // them steps by step_volts from the bias. The resistive part is taken out as
 // the DC current before the step plus its change at the end of the window,
-// scaled by the share of the step reached at each sample.
+// scaled by the share of the step reached at each sample. No window is short
+// enough to make it negligible, because the stepped input changes the output
+// current by gm dv (about 15 times the Miller charge over this window).
 struct StepCharge {
     double input = 0;   // C
     double output = 0;  // C
@@ -225,7 +229,7 @@ StepCharge step_charge(const Arc& arc, double input_volts, double output_volts, 
 
 // Charge into the input along a transistor-level swing from the model's
 // input row: C_AA dV_A + C_AY dV_Y at the midpoint of every sample interval
-double swing_charge(const Model& model, const Waveforms& waves, std::size_t cross_column)
+double swing_charge(const Model& model, const Waveforms& waves, bool miller = true)
 {
     std::size_t in = axis_of(model, model.input);
     std::size_t out = axis_of(model, model.output);
@@ -237,7 +241,7 @@ double swing_charge(const Model& model, const Waveforms& waves, std::size_t cros
         point[in] = 0.5 * (input[i] + input[i - 1]);
         point[out] = 0.5 * (output[i] + output[i - 1]);
         total += model.capacitance[in][in].value(point) * (input[i] - input[i - 1])
-                 + model.capacitance[in][cross_column].value(point) * (output[i] - output[i - 1]);
+                 + (miller ? model.capacitance[in][out].value(point) * (output[i] - output[i - 1]) : 0.0);
     }
     return total;
 }
@@ -261,11 +265,11 @@ PinCapacitance kit_pin(const Arc& arc)
 // Current table entry against .op
 // -----------------------------------------------------------------------------
 
-// Same bias, same model card and the same solver, so the two differ only by
-// the convergence of a sweep against a fresh .op. Measured: below 1e-6 of
-// the entry. The bound of 1e-3 is the ngspice reltol and stays far inside a
-// neighbouring grid entry (about 10% away) and a factor of two.
-constexpr double op_bound = 1e-3;
+// Same bias, model card and solver, so the two differ only by the
+// convergence of a sweep against a fresh .op. Measured: 1.1e-6 of the entry
+// at worst. The bound of 1e-4 leaves ample margin and still catches the next
+// grid point on the output axis, which is 0.85% away at the closest bias.
+constexpr double op_bound = 1e-4;
 
 const std::vector<Bias> op_biases{{20, 30}, {30, 20}, {37, 23}};
 
@@ -315,9 +319,9 @@ constexpr std::size_t cap_input_index = 7;
 constexpr std::size_t cap_output_index = 10;
 
 // The AC entry is the small-signal slope at 100 MHz, the step charge its
-// quasi-static integral over 2 mV. Measured: within 0.5% on every entry.
-// The bound of 3% is far inside a factor of two and the other entries.
-constexpr double cap_bound = 0.03;
+// quasi-static integral over 2 mV. Measured: 4.4e-4 at worst (C_AA). The
+// bound of 0.5% still catches C_YY read at the transposed bias, 1.6% away.
+constexpr double cap_bound = 0.005;
 
 struct StepMatrix {
     double input_input = 0, output_input = 0, input_output = 0, output_output = 0;  // F, C_kj
@@ -400,18 +404,19 @@ TEST(Second, CapacitanceEntryWrongEntryFails)
 // -----------------------------------------------------------------------------
 
 // pin_capacitance integrates the transistor-level current of the input, the
-// swing charge the model's quasi-static input row along the same voltages.
-// Measured: within 2%. The bound of 5% is the arc bound of the accuracy budget.
-constexpr double pin_bound = 0.05;
+// swing charge the model's quasi-static input row along the voltages of a
+// separate transient. Measured: 3.2e-4 at worst (rise). The bound of 1%
+// leaves room for the lag of the unforced stack nodes against the quasi-static
+// tables, and is far inside the 36% that the Miller term carries.
+constexpr double pin_bound = 0.01;
 
 TEST(Second, PinCapacitanceMatchesInputRow)
 {
     const auto& arc = nand3();
     const auto& model = arc.model;
-    std::size_t out = axis_of(model, "Y");
     auto pin = kit_pin(arc);
-    double rise = swing_charge(model, swing(arc, true), out) / vdd;
-    double fall = -swing_charge(model, swing(arc, false), out) / vdd;
+    double rise = swing_charge(model, swing(arc, true)) / vdd;
+    double fall = -swing_charge(model, swing(arc, false)) / vdd;
     std::printf("rise: pin %.4f fF, input row %.4f fF, relative %.2e\n", pin.rise * 1e15, rise * 1e15,
                 relative(rise, pin.rise));
     std::printf("fall: pin %.4f fF, input row %.4f fF, relative %.2e\n", pin.fall * 1e15, fall * 1e15,
@@ -424,15 +429,35 @@ TEST(Second, PinCapacitanceWrongRowFails)
 {
     const auto& arc = nand3();
     const auto& model = arc.model;
-    std::size_t in = axis_of(model, "A");
     auto pin = kit_pin(arc);
     auto rising = swing(arc, true);
 
     // input row without its Miller term, and the whole row doubled
-    double own_only = swing_charge(model, rising, in) / vdd;
-    double doubled = 2 * swing_charge(model, rising, axis_of(model, "Y")) / vdd;
+    double own_only = swing_charge(model, rising, false) / vdd;
+    double doubled = 2 * swing_charge(model, rising) / vdd;
     std::printf("rise: own term only %.2e, doubled %.2e\n", relative(own_only, pin.rise),
                 relative(doubled, pin.rise));
     EXPECT_GT(relative(doubled, pin.rise), pin_bound);
     EXPECT_GT(relative(own_only, pin.rise), pin_bound);
+}
+
+// -----------------------------------------------------------------------------
+// Garbled inputs
+// -----------------------------------------------------------------------------
+
+TEST(Second, GarbledInputsFail)
+{
+    const auto& arc = nand3();
+
+    // bias off the 46-point grid
+    EXPECT_THROW(op_currents(arc, {{current_points, 0}}), std::out_of_range);
+
+    // case deck without its bias lines
+    EXPECT_THROW(spice::render(case_deck("op_point.sp"), case_values(arc)), Error);
+
+    // model without an output table over (input, output)
+    Model stripped = arc.model;
+    stripped.currents.clear();
+    EXPECT_THROW(output_current(stripped), Error);
+    EXPECT_THROW(axis_of(stripped, "B"), Error);
 }

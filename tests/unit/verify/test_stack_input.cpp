@@ -4,12 +4,12 @@
 #include <gtest/gtest.h>
 
 #include "base/files.hpp"
-#include "base/pending.hpp"
 #include "csm/extract.hpp"
 #include "csm/structure.hpp"
 #include "kit/header.hpp"
 #include "timing/nldm.hpp"
 #include "verify/compare.hpp"
+#include "../listed.hpp"
 
 using namespace isocsm;
 
@@ -21,20 +21,6 @@ struct CornerCase {
     double vdd;
     double temp;
 };
-
-// A miss listed in signoff/pending is skipped with its figure; a listed case
-// that passes fails, so that its row is removed
-void judge(const std::string& key, const verify::Comparison& comparison)
-{
-    auto row = listed(key);
-    if (comparison.pass()) {
-        EXPECT_TRUE(row.empty()) << key << " passes (" << comparison.describe() << "), so its pending row must go";
-        return;
-    }
-    if (!row.empty())
-        GTEST_SKIP() << "listed miss " << key << ": " << comparison.describe();
-    ADD_FAILURE() << key << " misses: " << comparison.describe();
-}
 
 class StackInput : public ::testing::TestWithParam<CornerCase> {};
 
@@ -66,9 +52,9 @@ TEST_P(StackInput, PlaybackAgainstTransistors)
         auto spice_point = verify::transistor_point(result, arc, stage, true, setup.vdd, header);
         auto comparison = verify::compare(csm_point, spice_point, slew, load, false);
         std::cout << corner.name << " C rise " << comparison.describe() << "\n";
-        judge(std::string("own:stack_input:NAND3xp33_ASAP7_75t_R/C/") + corner.name + "/" +
-                  std::to_string(static_cast<int>(slew * 1e12 + 0.5)) + "ps",
-              comparison);
+        ISOCSM_EXPECT_OR_LISTED(std::string("own:stack_input:NAND3xp33_ASAP7_75t_R/C/") + corner.name + "/" +
+                                    std::to_string(static_cast<int>(slew * 1e12 + 0.5)) + "ps",
+                                comparison.pass(), comparison.describe());
     }
 }
 
