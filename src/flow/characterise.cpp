@@ -537,8 +537,13 @@ int characterise(const corner::Corner& corner, const Options& options)
             std::cerr << corner.name() << " " << cell.name << " left out: " << cell.miss << "\n";
         }
     }
+    // A library without cells is not written, so that sign-off finds the
+    // corner missing rather than empty
     auto path = options.root / corner::library_path(corner);
-    liberty::write_library(path, corner, header, fragments);
+    if (fragments.empty())
+        std::cerr << corner.name() << ": no cell passed, no library written\n";
+    else
+        liberty::write_library(path, corner, header, fragments);
 
     std::cerr << corner.name() << ": " << fragments.size() << " cells written to " << corner::library_path(corner)
               << ", " << left_out << " left out; extraction " << extract_seconds << " s, trajectory "

@@ -1,0 +1,46 @@
+// =============================================================================
+// test_exclusion.cpp  A cell with one failing arc leaves the library whole
+// =============================================================================
+#include <gtest/gtest.h>
+
+#include <filesystem>
+
+#include "base/files.hpp"
+#include "flow/characterise.hpp"
+#include "kit/header.hpp"
+
+using namespace isocsm;
+
+// OAI21xp5 inputs A1 and A2 can be modelled, but input B has three side
+// states, which this flow does not build. The whole cell must be left out
+// and listed, never written with its B arcs missing.
+TEST(Exclusion, OneFailingArcLeavesTheWholeCellOut)
+{
+    auto root = std::filesystem::path(::testing::TempDir()) / "exclusion_root";
+    std::filesystem::remove_all(root);
+    std::filesystem::create_directories(root / "cells");
+    std::filesystem::copy_file(project_root() / "cells/cells.toml", root / "cells/cells.toml");
+
+    corner::Corner corner{"ss", 0.63, 125, false};
+    flow::Options options;
+    options.root = root;
+    options.cells = {"OAI21xp5_ASAP7_75t_SL"};
+    options.jobs = 2;
+    EXPECT_EQ(flow::characterise(corner, options), 1);
+
+    EXPECT_FALSE(std::filesystem::exists(root / corner::library_path(corner)));
+    auto misses = read_text(root / "build/misses.txt");
+    EXPECT_NE(misses.find("ss_0p63v_125c OAI21xp5_ASAP7_75t_SL"), std::string::npos);
+    EXPECT_NE(misses.find("input B has 3 sensitising side states"), std::string::npos) << misses;
+}
+
+TEST(Exclusion, ConfigurationCorners)
+{
+    auto corners = flow::corners_of_config(project_root(), "signoff/isocsm_ci.toml");
+    ASSERT_EQ(corners.size(), 2u);
+    EXPECT_EQ(corners[0].name, "ss_0p63v_125c");
+    EXPECT_FALSE(corners[0].against_kit);
+    EXPECT_EQ(corners[1].name, "tt_0p70v_25c");
+    EXPECT_TRUE(corners[1].against_kit);
+    EXPECT_THROW(flow::corners_of_config(project_root(), "signoff/missing.toml"), Error);
+}
