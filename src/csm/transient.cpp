@@ -146,7 +146,9 @@ std::vector<double> instants_of(const Waveforms& waves, const ArcState& arc, con
     for (std::size_t i = 0; i < output.size(); ++i)
         if (std::fabs(output[i] - final_value) > band)
             settled = i + 1;
-    if (settled == 0 || settled >= output.size())
+    // the output must hold its final value over the last samples of the run
+    constexpr std::size_t hold = 20;
+    if (settled == 0 || settled + hold > output.size())
         throw Error(arc.label() + ": the output never moves or never settles in the transient");
 
     double first = edge.start;

@@ -246,6 +246,14 @@ std::vector<std::string> default_cells(const fs::path& root)
 // Characterisation
 // -----------------------------------------------------------------------------
 
+GridPoint slowest_lightest(const kit::Grid& grid)
+{
+    if (grid.slews.empty() || grid.loads.empty())
+        throw Error("empty kit grid");
+    return {*std::max_element(grid.slews.begin(), grid.slews.end()),
+            *std::min_element(grid.loads.begin(), grid.loads.end())};
+}
+
 int characterise(const corner::Corner& corner, const Options& options)
 {
     auto start = std::chrono::steady_clock::now();
@@ -354,9 +362,9 @@ int characterise(const corner::Corner& corner, const Options& options)
     for (std::size_t j = 0; j < jobs.size(); ++j) {
         if (!live(jobs[j]))
             continue;
-        const auto& grid = jobs[j].grid;
-        double slew = *std::max_element(grid.slews.begin(), grid.slews.end()) * header.time_scale;
-        double load = *std::min_element(grid.loads.begin(), grid.loads.end()) * header.capacitance_scale;
+        auto point = slowest_lightest(jobs[j].grid);
+        double slew = point.slew * header.time_scale;
+        double load = point.load * header.capacitance_scale;
         for (bool rising : {true, false}) {
             auto ramp = timing::ramp_for(slew, rising, header);
             trajectories.push_back({j, csm::Edge{rising, ramp.start, ramp.duration}, load});

@@ -8,6 +8,7 @@
 #include <vector>
 
 #include "corner/corner.hpp"
+#include "kit/header.hpp"
 
 namespace isocsm::flow {
 
@@ -27,6 +28,14 @@ std::vector<CornerRequest> corners_of_config(const std::filesystem::path& root, 
 // Embedded defaults: cells/corners.toml and the [default] cells of cells/cells.toml
 std::vector<CornerRequest> default_corners(const std::filesystem::path& root);
 std::vector<std::string> default_cells(const std::filesystem::path& root);
+
+// Slowest input and lightest load of a kit grid, where every model is
+// checked along its trajectory; an empty grid is an Error
+struct GridPoint {
+    double slew = 0;
+    double load = 0;
+};
+GridPoint slowest_lightest(const kit::Grid& grid);
 
 struct Options {
     std::filesystem::path root;    // project root

@@ -107,7 +107,7 @@ TEST(PinCharge, TriangleOfChargeByHand)
             current += 1e-6;
         result.rows.push_back({t, current});
     }
-    auto capacitance = csm::pin_capacitance(result, 0.7, "by hand");
+    auto capacitance = csm::pin_capacitance(result, 0.7, "synthetic triangle");
     EXPECT_NEAR(capacitance.rise, 2e-18 / 0.7, 0.02 * 2e-18 / 0.7);
     EXPECT_NEAR(capacitance.fall, 2e-18 / 0.7, 0.02 * 2e-18 / 0.7);
 }
@@ -157,4 +157,34 @@ TEST(Trajectory, HalfGridModelFails)
         ISOCSM_EXPECT_OR_LISTED(std::string("own:trajectory:half_grid/C/") + (rising ? "rise" : "fall"),
                                 !bad.pass(), "the 23-point model passes, " + bad.describe());
     }
+}
+
+// -----------------------------------------------------------------------------
+// Instants
+// -----------------------------------------------------------------------------
+
+TEST(Trajectory, InstantsSpanTheEdgeAndSettling)
+{
+    csm::ArcState arc{"A", "Y", {}};
+    csm::Waveforms waves;
+    for (int i = 0; i <= 100; ++i) {
+        double t = i * 1e-12;
+        waves.time.push_back(t);
+        waves.volts["A"].push_back(t < 10e-12 ? 0 : 0.7);
+        waves.volts["Y"].push_back(t < 10e-12 ? 0.7 : (t < 50e-12 ? 0.7 * (50e-12 - t) / 40e-12 : 0.0));
+    }
+    csm::Edge edge{true, 10e-12, 1e-12};
+    auto instants = csm::instants_of(waves, arc, edge, 0.7);
+    ASSERT_EQ(instants.size(), csm::trajectory_instants);
+    EXPECT_GT(instants.front(), 10e-12);
+    // Y comes within 2% of its final value at 49.2 ps, the first sample inside is 50 ps
+    EXPECT_LT(instants.back(), 50e-12);
+    EXPECT_GT(instants.back(), 48e-12);
+
+    auto flat = waves;
+    flat.volts["Y"].assign(flat.time.size(), 0.7);
+    EXPECT_THROW(csm::instants_of(flat, arc, edge, 0.7), Error);
+    auto moving = waves;
+    moving.volts["Y"].back() = 0.3;
+    EXPECT_THROW(csm::instants_of(moving, arc, edge, 0.7), Error);
 }

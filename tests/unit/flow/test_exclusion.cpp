@@ -44,3 +44,14 @@ TEST(Exclusion, ConfigurationCorners)
     EXPECT_TRUE(corners[1].against_kit);
     EXPECT_THROW(flow::corners_of_config(project_root(), "signoff/missing.toml"), Error);
 }
+
+TEST(Exclusion, SlowestLightestInBothOrders)
+{
+    auto up = flow::slowest_lightest({{5, 320, 40}, {0.36, 23.04, 2.88}});
+    EXPECT_DOUBLE_EQ(up.slew, 320);
+    EXPECT_DOUBLE_EQ(up.load, 0.36);
+    auto down = flow::slowest_lightest({{40, 5, 320}, {23.04, 2.88, 0.36}});
+    EXPECT_DOUBLE_EQ(down.slew, 320);
+    EXPECT_DOUBLE_EQ(down.load, 0.36);
+    EXPECT_THROW(flow::slowest_lightest({{}, {1.0}}), Error);
+}

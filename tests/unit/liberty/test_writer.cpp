@@ -281,7 +281,12 @@ TEST(Writer, WritesMergedFile)
     auto path = folder / "tt_0p63v_m40c" / "isocsm_asap7_tt_0p63v_m40c.lib";
     liberty::write_library(path, test_corner(), header, fragments);
     EXPECT_EQ(read_text(path), liberty::merge_library(test_corner(), header, fragments));
-    EXPECT_FALSE(std::filesystem::exists(path.string() + ".part"));
+    std::size_t files = 0;
+    for (const auto& entry : std::filesystem::directory_iterator(path.parent_path())) {
+        EXPECT_EQ(entry.path(), path) << "left behind: " << entry.path();
+        ++files;
+    }
+    EXPECT_EQ(files, 1u);
     std::filesystem::remove_all(folder);
 }
 

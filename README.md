@@ -1,10 +1,26 @@
 # isocsm
 
-isocsm characterises ASAP7 standard cells as current-source models (CSM) at corners that the user names, plays the models back in its own iterated-timing-analysis solver, and writes Liberty for corners that the kit does not ship. Every table comes from the project's own ngspice runs on the kit's extracted netlists, with BSIM-CMG loaded through the kit's bsimcmg.osdi and the 7nm_TT, 7nm_FF and 7nm_SS model cards. The method is described in doc/ and the design review in doc/design_review.rst.
+isocsm characterises ASAP7 standard cells as current-source models (CSM) at corners that the user names, plays the models back in its own iterated-timing-analysis solver, and writes Liberty for corners that the kit does not ship. Every table comes from the project's own ngspice runs on the kit's extracted netlists, with BSIM-CMG loaded through the kit's bsimcmg.osdi and the 7nm_TT, 7nm_FF and 7nm_SS model cards. The design review is kept in doc/design_review.rst and the CI figures in doc/ci.rst.
 
-## 1 Status
+## 1 Design
 
-The build, the sign-off configurations and the CI script are in place. The stages are being built in the order of the issues, and signoff/pending lists every part of the specification that is not built or not met yet. Until the characterisation stage writes Liberty, `make lib` and CI fail at the characterise step.
+A cell is read from the kit's .sp netlist with its PM_ parasitic subcircuits. Its truth table, function, unateness and sensitising side states come from ngspice operating points. For each arc and side state, the CSM nodes are the output and, for an inner input of a stack, the stack node between the input's transistor and the output. One ngspice session sweeps every forcing current of a model on 46 points an axis from -0.25 VDD to 1.25 VDD, and one session of AC runs at 100 MHz gives the capacitance matrix over the input and every CSM node (16 points an axis in two dimensions, 13 in three). Each model is checked along a transistor-level trajectory before it is used.
+
+The models are played back in the ITA solver with a 0.1 ps backward Euler step under straight ramps on the kit cell's own index grid, which is refined where bilinear interpolation misses by more than 1.5% or 0.6 ps. Every arc is then compared with transistor-level transients at every slew into the lightest load and at both slew extremes into the heaviest load. A cell is written only when all of its arcs pass, with pin capacitance from the charge that the input draws over a full swing. A cell that fails any step is left out whole and listed in build/misses.txt.
+
+The stages are the libraries under src/ in the table below.
+
+| folder | stage |
+|---|---|
+| src/kit | kit netlists, Liberty headers and grids, shipped corners, LEF area |
+| src/corner | corner names, range checks and refusals |
+| src/spice | deck rendering, cached ngspice runs, worker pool |
+| src/csm | logic, CSM nodes, extraction, trajectory check, pin capacitance |
+| src/ita | ITA and full-Newton solvers, CSM playback |
+| src/timing | NLDM tables and grid refinement |
+| src/liberty | cell fragments and the merged library of a corner |
+| src/verify | comparison with transistor-level transients |
+| src/flow | the characterise command from netlist to Liberty |
 
 ## 2 Requirements
 
@@ -16,13 +32,31 @@ The packages below are installed by .ci/run from Debian. ngspice, OpenSTA (sta),
 | libeigen3-dev, libboost-dev | solver, exact rationals |
 | libtomlplusplus-dev, libcli11-dev, nlohmann-json3-dev, libfmt-dev | configuration, command line, model files |
 | libssl-dev, zlib1g-dev | cache keys, gzip Liberty |
-| libgtest-dev | unit tests |
+| libgtest-dev, libgmock-dev | unit tests |
 | gnuplot-nox, parallel | plots, external executors |
 
 ## 3 Use
 
-The test command is `make check`, which builds the project and runs every unit test with ctest. The main job is `make lib`, which characterises the default cells of cells/cells.toml at the corners of cells/corners.toml. A corner that the kit ships is characterised only with --against-kit, and its library is written under build/check/ as isocsm_check_CORNER, so that it cannot be taken for a deliverable.
+The test command is `make check`, which builds the project and runs every unit test with ctest. Some tests run ngspice and share the result cache in build/cache.
+
+The main job is `make lib`, which characterises the default cells of cells/cells.toml at the corners of cells/corners.toml. The command behind it takes its corners from either file or from the command line.
+
+| command | result |
+|---|---|
+| `isocsm characterise` | default cells at the default corners |
+| `isocsm characterise --config signoff/isocsm_ci.toml --corner ss_0p63v_125c` | one corner of a sign-off configuration |
+| `isocsm characterise --process tt --vdd 0.63 --temp -40` | a corner named on the command line |
+| `--against-kit` | a corner that the kit ships, written as a check |
+| `--cells A,B` and `--jobs N` | other cells, and the number of workers |
+
+A corner is refused before any run when the kit ships it, when its temperature is outside -40 C to 125 C, when its supply is outside 0.5 to 1.2 times the kit's nominal 0.7 V, or when its process is not tt, ff or ss. A shipped corner is characterised only with --against-kit, or when a configuration places its `lib` under build/check/, and its library is written there as isocsm_check_CORNER so that it cannot be taken for a deliverable. New corners are written to build/lib/CORNER/isocsm_asap7_CORNER.lib.
 
 ## 4 Sign-off
 
 Sign-off uses the machine's `signoff` command, a tool that the project needs and does not re-implement. `signoff run signoff/isocsm_ci.toml` judges the CI sample and `signoff run signoff/isocsm.toml` the full library. The last line of its output decides: only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure stands on signoff/pending, and no release is cut while that list holds a row.
+
+signoff/pending also lists the project's own test cases that miss (keys starting with own:). Such a test is skipped with its measured figure while its row stands, and fails once it passes, so that the row is removed.
+
+## 5 Status
+
+The three cells of the first issue (NAND3xp33_ASAP7_75t_R, INVx1_ASAP7_75t_SL and NAND2xp33_ASAP7_75t_R) are characterised at ss_0p63v_125c and, as a kit check, at tt_0p70v_25c. The other cells of the CI sample, the benches, the faults and the phase-2 cells stand on signoff/pending.
