@@ -20,7 +20,9 @@ check: all
 lib: all
 	$(ISOCSM) characterise --jobs $(JOBS)
 
-release: lib
+# Every corner of the full configuration, then the release bars
+release: all
+	$(ISOCSM) characterise --config signoff/isocsm.toml --jobs $(JOBS)
 	signoff run signoff/isocsm.toml --release
 
 clean:

@@ -35,13 +35,6 @@ void check_stage(const ArcState& arc, const Stage& stage)
                     + " CSM nodes; tables of more than three axes are not built");
 }
 
-std::map<std::string, std::string> values_for(const Setup& setup, const ArcState& arc)
-{
-    auto values = deck_values(setup);
-    values["arc"] = arc.label();
-    return values;
-}
-
 // The stop lies half a step past the last point, because ngspice drops the
 // last point of a sweep whose rounded steps overshoot its stop
 std::string sweep_command(const std::string& source, const std::vector<double>& axis, double step)
@@ -88,6 +81,26 @@ std::size_t capacitance_points(std::size_t dimensions)
 std::vector<double> capacitance_axis(double vdd, std::size_t dimensions)
 {
     return Table::uniform(-0.25 * vdd, 1.25 * vdd, capacitance_points(dimensions));
+}
+
+spice::Deck arc_deck(const std::string& template_name, const Setup& setup, const ArcState& arc,
+                     const std::map<std::string, std::string>& values, std::size_t rows, std::size_t columns,
+                     const std::string& suffix)
+{
+    auto all = deck_values(setup);
+    all["arc"] = arc.label();
+    for (const auto& [name, value] : values)
+        all[name] = value;
+
+    spice::Deck deck;
+    deck.title = template_name.substr(0, template_name.find('.')) + " " + setup.cell + " " + setup.corner + " "
+        + arc.label() + suffix;
+    deck.text = spice::render_file(template_name, all);
+    deck.links = deck_links(setup);
+    deck.result_file = "result.txt";
+    deck.rows = rows;
+    deck.columns = columns;
+    return deck;
 }
 
 std::string input_source()
@@ -144,20 +157,13 @@ spice::Deck current_deck(const Setup& setup, const ArcState& arc, const Stage& s
         }
     }
 
-    auto values = values_for(setup, arc);
-    values["sources"] = source_lines(setup, arc, stage, 0.0, std::vector<double>(count, 0.0), false);
-    values["sweep"] = sweep.str();
-
-    spice::Deck deck;
-    deck.title = "dc_sweep " + setup.cell + " " + setup.corner + " " + arc.label();
-    deck.text = spice::render_file("dc_sweep.sp", values);
-    deck.links = deck_links(setup);
-    deck.result_file = "result.txt";
-    deck.rows = 1;
+    std::size_t rows = 1;
     for (std::size_t k = 0; k <= count; ++k)
-        deck.rows *= axis.size();
-    deck.columns = 1 + count;
-    return deck;
+        rows *= axis.size();
+    return arc_deck("dc_sweep.sp", setup, arc,
+                    {{"sources", source_lines(setup, arc, stage, 0.0, std::vector<double>(count, 0.0), false)},
+                     {"sweep", sweep.str()}},
+                    rows, 1 + count);
 }
 
 // -----------------------------------------------------------------------------
@@ -204,18 +210,10 @@ spice::Deck capacitance_deck(const Setup& setup, const ArcState& arc, const Stag
         }
     }
 
-    auto values = values_for(setup, arc);
-    values["sources"] = source_lines(setup, arc, stage, 0.0, std::vector<double>(stage.nodes.size(), 0.0), true);
-    values["sweep"] = sweep.str();
-
-    spice::Deck deck;
-    deck.title = "ac_caps " + setup.cell + " " + setup.corner + " " + arc.label();
-    deck.text = spice::render_file("ac_caps.sp", values);
-    deck.links = deck_links(setup);
-    deck.result_file = "result.txt";
-    deck.rows = points * dimensions;
-    deck.columns = 1 + dimensions;
-    return deck;
+    return arc_deck("ac_caps.sp", setup, arc,
+                    {{"sources", source_lines(setup, arc, stage, 0.0, std::vector<double>(stage.nodes.size(), 0.0), true)},
+                     {"sweep", sweep.str()}},
+                    points * dimensions, 1 + dimensions);
 }
 
 // -----------------------------------------------------------------------------

@@ -44,6 +44,14 @@ Model assemble(const Setup& setup, const ArcState& arc, const Stage& stage,
 // Both decks run with setup.run, then assemble
 Model extract(const Setup& setup, const ArcState& arc, const Stage& stage);
 
+// Deck of one arc from a template in decks/: the values every deck uses,
+// the arc label and the given values, the kit links, and rows x columns
+// numbers in result.txt. The title is the template's stem, the cell, the
+// corner, the arc and the suffix.
+spice::Deck arc_deck(const std::string& template_name, const Setup& setup, const ArcState& arc,
+                     const std::map<std::string, std::string>& values, std::size_t rows, std::size_t columns,
+                     const std::string& suffix = "");
+
 // Source names used in the decks
 std::string input_source();                       // vin
 std::string node_source(const std::string& node); // vn_Y

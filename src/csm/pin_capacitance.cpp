@@ -27,20 +27,9 @@ spice::Deck pin_capacitance_deck(const Setup& setup, const ArcState& arc)
     for (const auto& [pin, level] : arc.side)
         sources << "vs_" << pin << " " << pin << " 0 dc " << spice_number(level ? setup.vdd : 0.0) << "\n";
 
-    auto values = deck_values(setup);
-    values["arc"] = arc.label();
-    values["sources"] = sources.str();
-    values["step"] = spice_number(pin_step);
-    values["stop"] = spice_number(2 * pin_window);
-
-    spice::Deck deck;
-    deck.title = "pin_cap " + setup.cell + " " + setup.corner + " " + arc.label();
-    deck.text = spice::render_file("pin_cap.sp", values);
-    deck.links = deck_links(setup);
-    deck.result_file = "result.txt";
-    deck.rows = static_cast<std::size_t>(std::llround(2 * pin_window / pin_step)) + 1;
-    deck.columns = 2;
-    return deck;
+    return arc_deck("pin_cap.sp", setup, arc,
+                    {{"sources", sources.str()}, {"step", spice_number(pin_step)}, {"stop", spice_number(2 * pin_window)}},
+                    static_cast<std::size_t>(std::llround(2 * pin_window / pin_step)) + 1, 2);
 }
 
 PinCapacitance pin_capacitance(const spice::Result& result, double vdd, const std::string& label)

@@ -20,13 +20,6 @@ std::string probe_of(const ArcState& arc, const Stage& stage, const std::string&
     return "v(xdut." + stage.forced_at.at(node) + ")";
 }
 
-std::map<std::string, std::string> values_for(const Setup& setup, const ArcState& arc)
-{
-    auto values = deck_values(setup);
-    values["arc"] = arc.label();
-    return values;
-}
-
 }  // namespace
 
 // -----------------------------------------------------------------------------
@@ -49,23 +42,16 @@ spice::Deck transient_deck(const Setup& setup, const ArcState& arc, const Stage&
     for (const auto& node : stage.nodes)
         probes += " " + probe_of(arc, stage, node);
 
-    auto values = values_for(setup, arc);
-    values["output"] = arc.output;
-    values["load"] = spice_number(load);
-    values["sources"] = sources.str();
-    values["step"] = spice_number(step);
-    values["stop"] = spice_number(stop);
-    values["max_step"] = spice_number(std::max(step, 1e-12));
-    values["probes"] = probes;
-
-    spice::Deck deck;
-    deck.title = "tran_cell " + setup.cell + " " + setup.corner + " " + arc.label() + (edge.rising ? " rise" : " fall");
-    deck.text = spice::render_file("tran_cell.sp", values);
-    deck.links = deck_links(setup);
-    deck.result_file = "result.txt";
-    deck.rows = static_cast<std::size_t>(std::llround(stop / step)) + 1;
-    deck.columns = 2 + stage.nodes.size();
-    return deck;
+    return arc_deck("tran_cell.sp", setup, arc,
+                    {{"output", arc.output},
+                     {"load", spice_number(load)},
+                     {"sources", sources.str()},
+                     {"step", spice_number(step)},
+                     {"stop", spice_number(stop)},
+                     {"max_step", spice_number(std::max(step, 1e-12))},
+                     {"probes", probes}},
+                    static_cast<std::size_t>(std::llround(stop / step)) + 1, 2 + stage.nodes.size(),
+                    edge.rising ? " rise" : " fall");
 }
 
 Waveforms read_waveforms(const spice::Result& result, const ArcState& arc, const Stage& stage)
@@ -106,18 +92,10 @@ spice::Deck forced_deck(const Setup& setup, const ArcState& arc, const Stage& st
         lines << "op\nwrdata result.txt" << currents << "\ndestroy all\n";
     }
 
-    auto values = values_for(setup, arc);
-    values["sources"] = source_lines(setup, arc, stage, 0.0, std::vector<double>(stage.nodes.size(), 0.0), false);
-    values["points"] = lines.str();
-
-    spice::Deck deck;
-    deck.title = "op_forced " + setup.cell + " " + setup.corner + " " + arc.label();
-    deck.text = spice::render_file("op_forced.sp", values);
-    deck.links = deck_links(setup);
-    deck.result_file = "result.txt";
-    deck.rows = points.size();
-    deck.columns = 1 + stage.nodes.size();
-    return deck;
+    return arc_deck("op_forced.sp", setup, arc,
+                    {{"sources", source_lines(setup, arc, stage, 0.0, std::vector<double>(stage.nodes.size(), 0.0), false)},
+                     {"points", lines.str()}},
+                    points.size(), 1 + stage.nodes.size());
 }
 
 // -----------------------------------------------------------------------------

@@ -418,7 +418,6 @@ int characterise(const corner::Corner& corner, const Options& options)
     failures = parallel(tables.size(), options.jobs, [&](std::size_t i) {
         auto& job = jobs[tables[i].first];
         bool output_rising = tables[i].second;
-        const auto& cell = cells[job.cell];
         if (!live(job))
             return;
         std::vector<double> slews, loads;
