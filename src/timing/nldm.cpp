@@ -141,27 +141,31 @@ Point time_point(const csm::Model& model, bool input_rising, double slew, double
         throw Error(label + ": playback holds no waveform of " + model.output);
     const auto& output = found->second;
 
-    // Output edge from the DC point
-    bool output_rising = output.front() < model.vdd / 2;
-
     double input_pct = input_rising ? header.input_threshold_rise : header.input_threshold_fall;
+    try {
+        return measure(result.time, output, ramp.start + ramp.duration * input_pct / 100, model.vdd, header);
+    } catch (const Error& error) {
+        throw Error(label + ": " + model.output + " " + error.what());
+    }
+}
+
+Point measure(const std::vector<double>& time, const std::vector<double>& output, double input_time, double vdd,
+              const kit::Header& header)
+{
+    if (output.empty())
+        throw Error("empty output waveform");
+    bool output_rising = output.front() < vdd / 2;
     double output_pct = output_rising ? header.output_threshold_rise : header.output_threshold_fall;
     double lower_pct = output_rising ? header.slew_lower_rise : header.slew_lower_fall;
     double upper_pct = output_rising ? header.slew_upper_rise : header.slew_upper_fall;
 
+    double output_time = crossing(time, output, vdd * output_pct / 100, output_rising);
+    double first = crossing(time, output, vdd * (output_rising ? lower_pct : upper_pct) / 100, output_rising);
+    double second = crossing(time, output, vdd * (output_rising ? upper_pct : lower_pct) / 100, output_rising);
+
     Point point;
-    try {
-        double input_time = ramp.start + ramp.duration * input_pct / 100;
-        double output_time = crossing(result.time, output, model.vdd * output_pct / 100, output_rising);
-        double first = crossing(result.time, output, model.vdd * (output_rising ? lower_pct : upper_pct) / 100,
-                                output_rising);
-        double second = crossing(result.time, output, model.vdd * (output_rising ? upper_pct : lower_pct) / 100,
-                                 output_rising);
-        point.delay = output_time - input_time;
-        point.transition = (second - first) / header.slew_derate;
-    } catch (const Error& error) {
-        throw Error(label + ": " + model.output + " " + error.what());
-    }
+    point.delay = output_time - input_time;
+    point.transition = (second - first) / header.slew_derate;
     return point;
 }
 

@@ -29,6 +29,12 @@ Ramp ramp_for(double slew, bool rising, const kit::Header& header);
 // between samples, in the given direction. A missing crossing is an Error.
 double crossing(const std::vector<double>& time, const std::vector<double>& volts, double level, bool rising);
 
+// Delay from input_time to the output's delay threshold, and transition
+// between its slew thresholds over the derate. The output edge follows from
+// its first sample against VDD/2. A missing crossing is an Error.
+Point measure(const std::vector<double>& time, const std::vector<double>& output, double input_time, double vdd,
+              const kit::Header& header);
+
 // Times one point by playback
 Point time_point(const csm::Model& model, bool input_rising, double slew, double load, const kit::Header& header);
 

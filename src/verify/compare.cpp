@@ -41,27 +41,13 @@ timing::Point transistor_point(const spice::Result& result, const csm::ArcState&
     auto waves = csm::read_waveforms(result, arc, stage);
     const auto& input = waves.volts.at(arc.input);
     const auto& output = waves.volts.at(arc.output);
-    bool output_rising = output.front() < vdd / 2;
-
     double input_pct = input_rising ? header.input_threshold_rise : header.input_threshold_fall;
-    double output_pct = output_rising ? header.output_threshold_rise : header.output_threshold_fall;
-    double lower_pct = output_rising ? header.slew_lower_rise : header.slew_lower_fall;
-    double upper_pct = output_rising ? header.slew_upper_rise : header.slew_upper_fall;
-
-    timing::Point point;
     try {
         double input_time = timing::crossing(waves.time, input, vdd * input_pct / 100, input_rising);
-        double output_time = timing::crossing(waves.time, output, vdd * output_pct / 100, output_rising);
-        double first = timing::crossing(waves.time, output, vdd * (output_rising ? lower_pct : upper_pct) / 100,
-                                        output_rising);
-        double second = timing::crossing(waves.time, output, vdd * (output_rising ? upper_pct : lower_pct) / 100,
-                                         output_rising);
-        point.delay = output_time - input_time;
-        point.transition = (second - first) / header.slew_derate;
+        return timing::measure(waves.time, output, input_time, vdd, header);
     } catch (const Error& error) {
         throw Error("transistor-level " + arc.label() + " (" + result.folder.string() + "): " + error.what());
     }
-    return point;
 }
 
 Comparison compare(const timing::Point& csm, const timing::Point& spice, double slew, double load, bool output_rising)
