@@ -113,14 +113,21 @@ std::string node_source(const std::string& node)
     return "vn_" + node;
 }
 
+std::string side_lines(const Setup& setup, const ArcState& arc)
+{
+    std::ostringstream text;
+    for (const auto& [pin, level] : arc.side)
+        text << "vs_" << pin << " " << pin << " 0 dc " << spice_number(level ? setup.vdd : 0.0) << "\n";
+    return text.str();
+}
+
 std::string source_lines(const Setup& setup, const ArcState& arc, const Stage& stage,
                          double in_volts, const std::vector<double>& node_volts, bool ac)
 {
     std::string suffix = ac ? " ac 0" : "";
     std::ostringstream text;
     text << input_source() << " " << arc.input << " 0 dc " << spice_number(in_volts) << suffix << "\n";
-    for (const auto& [pin, level] : arc.side)
-        text << "vs_" << pin << " " << pin << " 0 dc " << spice_number(level ? setup.vdd : 0.0) << "\n";
+    text << side_lines(setup, arc);
     for (std::size_t k = 0; k < stage.nodes.size(); ++k)
         text << node_source(stage.nodes[k]) << " " << forcing_node(arc, stage, stage.nodes[k]) << " 0 dc "
              << spice_number(node_volts.at(k)) << suffix << "\n";

@@ -56,6 +56,9 @@ spice::Deck arc_deck(const std::string& template_name, const Setup& setup, const
 std::string input_source();                       // vin
 std::string node_source(const std::string& node); // vn_Y
 
+// Side inputs held at their rails
+std::string side_lines(const Setup& setup, const ArcState& arc);
+
 // Source lines: the input at in_volts, side inputs at their rails, and every
 // CSM node forced at its voltage (the output at its port, internal nodes at
 // the raw node of the driving drain)

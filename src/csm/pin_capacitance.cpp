@@ -24,8 +24,7 @@ spice::Deck pin_capacitance_deck(const Setup& setup, const ArcState& arc)
             << spice_number(edge_start + pin_edge) << " " << spice_number(setup.vdd) << " "
             << spice_number(fall_start) << " " << spice_number(setup.vdd) << " "
             << spice_number(fall_start + pin_edge) << " 0)\n";
-    for (const auto& [pin, level] : arc.side)
-        sources << "vs_" << pin << " " << pin << " 0 dc " << spice_number(level ? setup.vdd : 0.0) << "\n";
+    sources << side_lines(setup, arc);
 
     return arc_deck("pin_cap.sp", setup, arc,
                     {{"sources", sources.str()}, {"step", spice_number(pin_step)}, {"stop", spice_number(2 * pin_window)}},

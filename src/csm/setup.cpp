@@ -4,34 +4,11 @@
 #include "csm/setup.hpp"
 
 #include <cstdio>
-#include <sstream>
 
 #include "base/error.hpp"
 #include "base/files.hpp"
 
 namespace isocsm::csm {
-
-namespace {
-
-std::vector<std::string> subckt_ports(const std::string& netlist, const std::string& cell)
-{
-    std::istringstream text(netlist);
-    std::string line;
-    while (std::getline(text, line)) {
-        std::istringstream fields(line);
-        std::string keyword, name;
-        fields >> keyword >> name;
-        if ((keyword == ".subckt" || keyword == ".SUBCKT") && name == cell) {
-            std::vector<std::string> ports;
-            for (std::string port; fields >> port;)
-                ports.push_back(port);
-            return ports;
-        }
-    }
-    throw Error("no .subckt " + cell + " in its netlist");
-}
-
-}  // namespace
 
 Setup make_setup(const kit::KitPaths& kit, const std::string& cell, const std::string& corner,
                  const std::string& process, double vdd, double temp,
@@ -47,7 +24,7 @@ Setup make_setup(const kit::KitPaths& kit, const std::string& cell, const std::s
     setup.run = run;
 
     std::string netlist = kit::cell_netlist(kit, cell);
-    setup.ports = subckt_ports(netlist, cell);
+    setup.ports = kit::flatten(netlist, cell).ports;
     setup.netlist_file = build_root / "netlists" / (cell + ".sp");
     std::filesystem::create_directories(setup.netlist_file.parent_path());
     if (!std::filesystem::exists(setup.netlist_file) || read_text(setup.netlist_file) != netlist)

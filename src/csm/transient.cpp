@@ -35,8 +35,7 @@ spice::Deck transient_deck(const Setup& setup, const ArcState& arc, const Stage&
     sources << input_source() << " " << arc.input << " 0 pwl(0 " << spice_number(low) << " "
             << spice_number(edge.start) << " " << spice_number(low) << " "
             << spice_number(edge.start + edge.duration) << " " << spice_number(high) << ")\n";
-    for (const auto& [pin, level] : arc.side)
-        sources << "vs_" << pin << " " << pin << " 0 dc " << spice_number(level ? setup.vdd : 0.0) << "\n";
+    sources << side_lines(setup, arc);
 
     std::string probes = probe_of(arc, stage, arc.input);
     for (const auto& node : stage.nodes)
