@@ -1,5 +1,7 @@
 * dc_sweep {{cell}} {{corner}} {{arc}}
-* Current that the cell drives into each CSM node, swept over the controls
+* =============================================================================
+* dc_sweep.sp  Current tables of a CSM by nested DC sweeps
+* =============================================================================
 
 .include model.pm
 .include cell.sp

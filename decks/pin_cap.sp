@@ -1,5 +1,7 @@
 * pin_cap {{cell}} {{corner}} {{arc}}
-* Charge that the input source delivers over a rising and a falling swing
+* =============================================================================
+* pin_cap.sp  Input charge over a rising and a falling swing
+* =============================================================================
 
 .include model.pm
 .include cell.sp
@@ -9,6 +11,11 @@
 vdd VDD 0 {vdd}
 vss VSS 0 0
 xdut {{ports}} {{cell}}
+
+* Every node is shunted with 1e15 ohm (at most 1 fA), as in logic_tran.sp,
+* because at -40 C a node between two off transistors is held by leakage
+* alone and the compiled BSIM-CMG adds no gmin at its terminals.
+.options rshunt=1e15
 
 * input edges and side inputs
 {{sources}}

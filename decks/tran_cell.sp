@@ -1,5 +1,7 @@
 * tran_cell {{cell}} {{corner}} {{arc}}
-* Transistor-level transient of one arc into a linear load
+* =============================================================================
+* tran_cell.sp  Transistor-level transient of one arc
+* =============================================================================
 
 .include model.pm
 .include cell.sp
@@ -9,6 +11,12 @@
 vdd VDD 0 {vdd}
 vss VSS 0 0
 xdut {{ports}} {{cell}}
+
+* Every node is shunted with 1e15 ohm (at most 1 fA), as in logic_tran.sp,
+* because at -40 C a node between two off transistors is held by leakage
+* alone and the compiled BSIM-CMG adds no gmin at its terminals.
+.options rshunt=1e15
+
 cload {{output}} 0 {{load}}
 
 * input edge and side inputs

@@ -344,6 +344,12 @@ std::string vector_text(const std::vector<std::string>& inputs, std::size_t vect
     return text;
 }
 
+// Power-up transient of the truth table
+constexpr double logic_slot     = 500e-12;  // s a vector
+constexpr double logic_ramp     = 20e-12;   // s, supply and input edges
+constexpr double logic_max_step = 10e-12;   // s
+constexpr double logic_settle   = 0.01;     // of VDD over the second half of a slot
+
 std::string volts(double value)
 {
     char text[32];
@@ -474,66 +480,61 @@ Logic derive_logic(const Setup& setup, const std::string& output)
         throw Error(where + ": " + std::to_string(n) + " inputs, expected 1 to 10");
     std::size_t count = std::size_t(1) << n;
 
-    // deck
-    std::string vdd = spice_number(setup.vdd);
-    std::string sources, levels, columns, alters, collect, written = "out";
-    columns = "let out = vector(count)\n";
-    collect = "  let {$table}.out[k] = v(" + output + ")\n";
+    // one slot a vector: ramp to its levels, then hold
+    std::string sources, probes = "v(" + output + ")";
     for (std::size_t i = 0; i < n; ++i) {
-        std::string name = lower(inputs[i]);
-        sources += "vin_" + name + " " + inputs[i] + " 0 0\n";
-        levels += "compose level_" + name + " values";
-        for (std::size_t vector = 0; vector < count; ++vector)
-            levels += ((vector >> (n - 1 - i)) & 1) ? " 1" : " 0";
-        levels += "\n";
-        columns += "let in_" + name + " = vector(count)\n";
-        alters += "  alter vin_" + name + " dc = " + vdd + " * level_" + name + "[k]\n";
-        collect += "  let {$table}.in_" + name + "[k] = v(" + inputs[i] + ")\n";
-        written += " in_" + name;
+        std::string wave = "0 0";
+        for (std::size_t vector = 0; vector < count; ++vector) {
+            double level = ((vector >> (n - 1 - i)) & 1) ? setup.vdd : 0.0;
+            double start = vector * logic_slot;
+            wave += " " + spice_number(start + logic_ramp) + " " + spice_number(level);
+            wave += " " + spice_number(start + logic_slot) + " " + spice_number(level);
+        }
+        sources += "vin_" + lower(inputs[i]) + " " + inputs[i] + " 0 pwl(" + wave + ")\n";
+        probes += " v(" + inputs[i] + ")";
     }
-    // Multi-line values end without a newline, because the template has its own
-    auto block = [](std::string text) {
-        if (!text.empty() && text.back() == '\n')
-            text.pop_back();
-        return text;
-    };
+    sources.pop_back();
     auto values = deck_values(setup);
-    values["sources"] = block(sources);
-    values["count"] = std::to_string(count);
-    values["levels"] = block(levels);
-    values["columns"] = block(columns);
-    values["alters"] = block(alters);
-    values["collect"] = block(collect);
-    values["written"] = written;
+    values["sources"] = sources;
+    values["ramp"] = spice_number(logic_ramp);
+    values["sample"] = spice_number(logic_slot / 2);
+    values["stop"] = spice_number(count * logic_slot);
+    values["max_step"] = spice_number(logic_max_step);
+    values["probes"] = probes;
 
     spice::Deck deck;
-    deck.title = "logic_op " + setup.cell + " " + setup.corner;
-    deck.text = spice::render_file("logic_op.sp", values);
+    deck.title = "logic_tran " + setup.cell + " " + setup.corner;
+    deck.text = spice::render_file("logic_tran.sp", values);
     deck.links = deck_links(setup);
     deck.result_file = "result.txt";
-    deck.rows = count;
-    deck.columns = 2 * (n + 1);
+    deck.rows = 2 * count + 1;
+    deck.columns = n + 2;
     auto result = spice::run(deck, setup.run);
+    std::string log = (result.folder / "ngspice.log").string();
 
-    // levels; wrdata puts the index scale before every vector
+    // a vector is read at the end of its slot and must have settled since its middle
     std::vector<int> truth(count);
+    for (std::size_t row = 0; row < result.rows.size(); ++row)
+        if (std::fabs(result.rows[row][0] - row * logic_slot / 2) > 1e-3 * logic_slot)
+            throw Error(where + ": row " + std::to_string(row) + " of " + log + " is at "
+                        + spice_number(result.rows[row][0]) + " s");
     for (std::size_t vector = 0; vector < count; ++vector) {
-        const auto& row = result.rows[vector];
-        for (std::size_t column = 0; column < row.size(); column += 2)
-            if (row[column] != static_cast<double>(vector))
-                throw Error(where + ": row " + std::to_string(vector) + " of " + result.folder.string()
-                            + " holds vector " + std::to_string(row[column]));
+        const auto& middle = result.rows[2 * vector + 1];
+        const auto& end = result.rows[2 * vector + 2];
         for (std::size_t i = 0; i < n; ++i) {
             double expected = ((vector >> (n - 1 - i)) & 1) ? setup.vdd : 0.0;
-            double applied = row[3 + 2 * i];
+            double applied = end[2 + i];
             if (std::fabs(applied - expected) > 1e-6)
                 throw Error(where + ": input " + inputs[i] + " at " + volts(applied) + " for "
-                            + vector_text(inputs, vector) + ", log " + (result.folder / "ngspice.log").string());
+                            + vector_text(inputs, vector) + ", log " + log);
         }
-        truth[vector] = rail_level(row[1], setup.vdd);
+        if (std::fabs(end[1] - middle[1]) > logic_settle * setup.vdd)
+            throw Error(where + ": output " + output + " moved from " + volts(middle[1]) + " to " + volts(end[1])
+                        + " over the second half of the slot of " + vector_text(inputs, vector) + ", log " + log);
+        truth[vector] = rail_level(end[1], setup.vdd);
         if (truth[vector] < 0)
-            throw Error(where + ": output " + output + " at " + volts(row[1]) + " for " + vector_text(inputs, vector)
-                        + " is not within 10% of VDD of a rail, log " + (result.folder / "ngspice.log").string());
+            throw Error(where + ": output " + output + " at " + volts(end[1]) + " for " + vector_text(inputs, vector)
+                        + " is not within 10% of VDD of a rail, log " + log);
     }
     return logic_from_truth(inputs, output, truth);
 }

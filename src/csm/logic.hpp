@@ -43,9 +43,11 @@ std::string sdf_cond_of(const SideState& state);
 // Level of a settled output: 0 or 1 within 10% of VDD of that rail, else -1
 int rail_level(double voltage, double vdd);
 
-// Truth table from one ngspice session (decks/logic_op.sp) that sets every
-// input vector in turn. The inputs are the ports other than VDD, VSS and the
-// output. An output farther than 10% of VDD from both rails is an Error.
+// Truth table from one power-up transient (decks/logic_tran.sp) that holds
+// every input vector for a slot in turn. The inputs are the ports other than
+// VDD, VSS and the output. An output farther than 10% of VDD from both rails,
+// or one that still moves by more than 1% of VDD over the second half of its
+// slot, is an Error.
 Logic derive_logic(const Setup& setup, const std::string& output);
 
 // Value of a Liberty boolean expression (! ' ^ & * + | parentheses, space as

@@ -16,3 +16,9 @@ rb B VSS 10k
 .subckt FOLLOWx2 VSS VDD A Y
 e1 Y VSS A VSS 1
 .ends
+
+* Y follows A through 1 kohm and 1 pF, a time constant of twice a vector's slot
+.subckt SLOWx1 VSS VDD A Y
+r1 A Y 1k
+c1 Y VSS 1p
+.ends

@@ -214,16 +214,20 @@ TEST(RailLevel, TenPercentOfVdd)
 struct KitCell {
     std::string cell;
     std::string family;
+    std::string corner = "ss_0p63v_125c";
+    std::string process = "ss";
+    double vdd = 0.63;
+    double temp = 125;
 };
 
 void PrintTo(const KitCell& cell, std::ostream* out)
 {
-    *out << cell.cell;
+    *out << cell.cell << " " << cell.corner;
 }
 
 class DeriveLogic : public ::testing::TestWithParam<KitCell> {};
 
-TEST_P(DeriveLogic, MatchesKitFunctionAtSs)
+TEST_P(DeriveLogic, MatchesKitFunction)
 {
     const KitCell& param = GetParam();
     auto kit = kit::KitPaths::from_environment();
@@ -231,7 +235,8 @@ TEST_P(DeriveLogic, MatchesKitFunctionAtSs)
     run.cache_root = build_folder() / "logic_cache";
     run.jobs = 1;
     run.progress = false;
-    csm::Setup setup = make_setup(kit, param.cell, "ss_0p63v_125c", "ss", 0.63, 125, build_folder() / "logic_build", run);
+    csm::Setup setup = make_setup(kit, param.cell, param.corner, param.process, param.vdd, param.temp,
+                                  build_folder() / "logic_build", run);
 
     Logic logic = derive_logic(setup, "Y");
     expect_function_matches(logic);
@@ -250,8 +255,10 @@ TEST_P(DeriveLogic, MatchesKitFunctionAtSs)
 INSTANTIATE_TEST_SUITE_P(Kit, DeriveLogic,
                          ::testing::Values(KitCell{"NAND3xp33_ASAP7_75t_R", "SIMPLE"},
                                            KitCell{"NAND2xp33_ASAP7_75t_R", "SIMPLE"},
-                                           KitCell{"INVx1_ASAP7_75t_SL", "INVBUF"}),
-                         [](const auto& info) { return info.param.cell; });
+                                           KitCell{"INVx1_ASAP7_75t_SL", "INVBUF"},
+                                           KitCell{"NAND3xp33_ASAP7_75t_R", "SIMPLE", "ss_0p63v_m40c", "ss", 0.63, -40},
+                                           KitCell{"NAND3xp33_ASAP7_75t_R", "SIMPLE", "ff_0p63v_m40c", "ff", 0.63, -40}),
+                         [](const auto& info) { return info.param.cell + "_" + info.param.corner; });
 
 // A made-up cell from tests/cases, run with the kit's SS model card
 csm::Setup made_up_setup(const std::string& cell, const std::vector<std::string>& ports)
@@ -286,6 +293,12 @@ TEST(DeriveMadeUpCell, OutputBetweenRailsFails)
     EXPECT_NE(message.find("A=1"), std::string::npos) << message;
     EXPECT_NE(message.find("0.3150 V"), std::string::npos) << message;
     EXPECT_NE(message.find("ngspice.log"), std::string::npos) << message;
+}
+
+TEST(DeriveMadeUpCell, OutputStillMovingFails)
+{
+    std::string message = derive_failure(made_up_setup("SLOWx1", {"VSS", "VDD", "A", "Y"}), "Y");
+    EXPECT_NE(message.find("second half of the slot of A=1"), std::string::npos) << message;
 }
 
 TEST(DeriveMadeUpCell, InputWithoutEffectFails)

@@ -37,11 +37,14 @@ TEST(Exclusion, OneFailingArcLeavesTheWholeCellOut)
 TEST(Exclusion, ConfigurationCorners)
 {
     auto corners = flow::corners_of_config(project_root(), "signoff/isocsm_ci.toml");
-    ASSERT_EQ(corners.size(), 2u);
+    ASSERT_EQ(corners.size(), 3u);
     EXPECT_EQ(corners[0].name, "ss_0p63v_125c");
     EXPECT_FALSE(corners[0].against_kit);
-    EXPECT_EQ(corners[1].name, "tt_0p70v_25c");
-    EXPECT_TRUE(corners[1].against_kit);
+    EXPECT_EQ(corners[1].name, "ss_0p63v_m40c");
+    EXPECT_FALSE(corners[1].against_kit);
+    EXPECT_DOUBLE_EQ(corners[1].temp, -40);
+    EXPECT_EQ(corners[2].name, "tt_0p70v_25c");
+    EXPECT_TRUE(corners[2].against_kit);
     EXPECT_THROW(flow::corners_of_config(project_root(), "signoff/missing.toml"), Error);
 }
 
