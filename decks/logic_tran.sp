@@ -8,13 +8,11 @@
 .temp {{temp}}
 .param vdd={{vdd}}
 
-* At -40 C a node between two off transistors is held by leakage alone, and
-* the compiled BSIM-CMG adds no gmin at its terminals. An operating point
-* started from 0 V then diverges, so the supply and the inputs ramp up from
-* the all-zero state and every vector is reached from the last one. The
-* transient still stalls on such a node at ff_0p63v_m40c without the shunt of
-* 1e15 ohm on every node, which draws at most 1 fA.
-.options rshunt=1e15
+* An operating point started from 0 V diverges at -40 C on vectors that leave
+* a node between two off transistors. The supply and the inputs therefore
+* ramp up from the all-zero state, and every vector is reached from the last.
+* The maximum step is 1 ps, as in tran_cell.sp, because at 10 ps ngspice
+* stopped with 'timestep too small' on the stack node at tt_0p70v_25c.
 vdd VDD 0 pwl(0 0 {{ramp}} {vdd})
 vss VSS 0 0
 xdut {{ports}} {{cell}}

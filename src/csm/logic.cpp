@@ -347,7 +347,7 @@ std::string vector_text(const std::vector<std::string>& inputs, std::size_t vect
 // Power-up transient of the truth table
 constexpr double logic_slot     = 500e-12;  // s a vector
 constexpr double logic_ramp     = 20e-12;   // s, supply and input edges
-constexpr double logic_max_step = 10e-12;   // s
+constexpr double logic_max_step = 1e-12;    // s
 constexpr double logic_settle   = 0.01;     // of VDD over the second half of a slot
 
 std::string volts(double value)

@@ -4,7 +4,7 @@ isocsm characterises ASAP7 standard cells as current-source models (CSM) at corn
 
 ## 1 Design
 
-A cell is read from the kit's .sp netlist with its PM_ parasitic subcircuits. Its truth table, function, unateness and sensitising side states come from ngspice operating points. For each arc and side state, the CSM nodes are the output and, for an inner input of a stack, the stack node between the input's transistor and the output. One ngspice session sweeps every forcing current of a model on 46 points an axis from -0.25 VDD to 1.25 VDD, and one session of AC runs at 100 MHz gives the capacitance matrix over the input and every CSM node (16 points an axis in two dimensions, 13 in three). Each model is checked along a transistor-level trajectory before it is used.
+A cell is read from the kit's .sp netlist with its PM_ parasitic subcircuits. Its truth table, function, unateness and sensitising side states come from one ngspice transient that powers the cell up from 0 V and holds each input vector for 500 ps, because an operating point started from 0 V diverges at -40 C on vectors that leave a node between two off transistors. For each arc and side state, the CSM nodes are the output and, for an inner input of a stack, the stack node between the input's transistor and the output. One ngspice session sweeps every forcing current of a model on 46 points an axis from -0.25 VDD to 1.25 VDD, and one session of AC runs at 100 MHz gives the capacitance matrix over the input and every CSM node (16 points an axis in two dimensions, 13 in three). Each model is checked along a transistor-level trajectory before it is used.
 
 The models are played back in the ITA solver with a 0.1 ps backward Euler step under straight ramps on the kit cell's own index grid, which is refined where bilinear interpolation misses by more than 1.5% or 0.6 ps. Every arc is then compared with transistor-level transients at every slew into the lightest load and at both slew extremes into the heaviest load. A cell is written only when all of its arcs pass, with pin capacitance from the charge that the input draws over a full swing. A cell that fails any step is left out whole and listed in build/misses.txt.
 
@@ -33,7 +33,6 @@ The packages below are installed by .ci/run from Debian. ngspice, OpenSTA (sta),
 | libtomlplusplus-dev, libcli11-dev, nlohmann-json3-dev, libfmt-dev | configuration, command line, model files |
 | libssl-dev, zlib1g-dev | cache keys, gzip Liberty |
 | libgtest-dev, libgmock-dev | unit tests |
-| gnuplot-nox, parallel | plots, external executors |
 
 ## 3 Use
 
