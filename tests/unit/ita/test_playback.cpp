@@ -187,6 +187,44 @@ TEST(Playback, LinearModelMatchesClosedForm)
     EXPECT_GT(result.evaluations, 0);
 }
 
+TEST(Playback, AsymmetricCapacitanceAgainstHandIntegration)
+{
+    // Row Y of the matrix carries C_YA = -0.3 fF, the transposed entry C_AY
+    // is -0.05 fF. With a 0.7 V input ramp over 50 ps (14 mV/ps) the Miller
+    // lift of Y is -C_YA x 14 mV/ps / 0.1 mS = 42 mV, against 7 mV with C_AY.
+    // tau = (0.6 + 1.5) fF / 0.1 mS = 21 ps, so at the end of the ramp the
+    // two differ by 35 mV x (1 - exp(-50 / 21)) = 31.8 mV.
+    const double c_ya = -0.3e-15, c_ay = -0.05e-15, c_yy = 0.6e-15;
+    auto with_matrix = [&](double row_y, double row_a) {
+        Model model = linear_inverter();
+        const auto& axes = model.capacitance[0][0].axes();
+        model.capacitance = {{constant(axes[0], axes[1], 0.3e-15), constant(axes[0], axes[1], row_a)},
+                             {constant(axes[0], axes[1], row_y), constant(axes[0], axes[1], c_yy)}};
+        return model;
+    };
+
+    // (C_YY + CL) (v - vn) / h + C_YA (va - va_n) / h = g (VDD - va - v)
+    const Pwl input = ramp(10e-12, 60e-12);
+    auto largest_miss = [&](const PlayResult& result) {
+        const auto& y = result.volts.at("Y");
+        double v = vdd, worst = 0;
+        for (std::size_t k = 1; k < y.size(); ++k) {
+            const double h = result.time[k] - result.time[k - 1];
+            const double va = input.at(result.time[k]), va_previous = input.at(result.time[k - 1]);
+            v = ((c_yy + load) * v / h + g * (vdd - va) - c_ya * (va - va_previous) / h) / ((c_yy + load) / h + g);
+            worst = std::max(worst, std::abs(y[k] - v));
+        }
+        return worst;
+    };
+
+    const auto played = play(with_matrix(c_ya, c_ay), input, load);
+    EXPECT_LT(largest_miss(played), 20 * PlayOptions{}.tau);
+    const auto transposed = play(with_matrix(c_ay, c_ya), input, load);
+    EXPECT_GT(largest_miss(transposed), 0.02);
+    std::cout << "asymmetric matrix: " << largest_miss(played) * 1e9 << " nV from the hand integration, transposed "
+              << largest_miss(transposed) * 1e3 << " mV\n";
+}
+
 TEST(Playback, ItaMatchesFullNewton)
 {
     for (const Model& model : {linear_inverter(), linear_stack()}) {
