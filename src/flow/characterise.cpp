@@ -427,7 +427,7 @@ int characterise(const corner::Corner& corner, const Options& options)
             loads.push_back(load * header.capacitance_scale);
         bool input_rising = job.positive == output_rising;
         timing::Timer timer = [&](double slew, double load) {
-            return timing::time_point(job.model, input_rising, slew, load, header);
+            return timing::time_point(job.model, input_rising, output_rising, slew, load, header);
         };
         try {
             auto tables = timing::time_arc(timer, output_rising, slews, loads);
@@ -478,7 +478,7 @@ int characterise(const corner::Corner& corner, const Options& options)
         const auto& job = jobs[check.job];
         bool input_rising = job.positive == check.output_rising;
         auto spice_point = verify::transistor_point(spice::run(check.deck, run), job.arc, job.stage, input_rising,
-                                                    cells[job.cell].setup.vdd, header);
+                                                    check.output_rising, cells[job.cell].setup.vdd, header);
         const auto& tables = check.output_rising ? job.rise : job.fall;
         double slew = job.grid.slews[check.slew] * header.time_scale;
         double load = job.grid.loads[check.load] * header.capacitance_scale;

@@ -121,7 +121,8 @@ double crossing(const std::vector<double>& time, const std::vector<double>& volt
                 figure(level) + " V");
 }
 
-Point time_point(const csm::Model& model, bool input_rising, double slew, double load, const kit::Header& header)
+Point time_point(const csm::Model& model, bool input_rising, bool output_rising, double slew, double load,
+                 const kit::Header& header)
 {
     auto label = model.cell + " " + model.input + (input_rising ? " rise" : " fall") + " at " +
                  picoseconds(slew) + ", " + femtofarads(load);
@@ -143,18 +144,31 @@ Point time_point(const csm::Model& model, bool input_rising, double slew, double
 
     double input_pct = input_rising ? header.input_threshold_rise : header.input_threshold_fall;
     try {
-        return measure(result.time, output, ramp.start + ramp.duration * input_pct / 100, model.vdd, header);
+        return measure(result.time, output, ramp.start + ramp.duration * input_pct / 100, model.vdd, output_rising,
+                       header);
     } catch (const Error& error) {
         throw Error(label + ": " + model.output + " " + error.what());
     }
 }
 
 Point measure(const std::vector<double>& time, const std::vector<double>& output, double input_time, double vdd,
-              const kit::Header& header)
+              bool output_rising, const kit::Header& header)
 {
     if (output.empty())
         throw Error("empty output waveform");
-    bool output_rising = output.front() < vdd / 2;
+    if (!(vdd > 0))
+        throw Error("supply " + figure(vdd) + " V is not usable");
+
+    // edge against the arc's sense
+    double middle = vdd / 2;
+    bool found_rising = output.front() < middle && output.back() > middle;
+    bool found_falling = output.front() > middle && output.back() < middle;
+    if (output_rising ? !found_rising : !found_falling)
+        throw Error(std::string("output edge expected ") + (output_rising ? "rising" : "falling") + ", found " +
+                    (found_rising ? "rising" : found_falling ? "falling" : "no edge") + " (" +
+                    figure(output.front()) + " V to " + figure(output.back()) + " V about VDD/2 of " +
+                    figure(middle) + " V)");
+
     double output_pct = output_rising ? header.output_threshold_rise : header.output_threshold_fall;
     double lower_pct = output_rising ? header.slew_lower_rise : header.slew_lower_fall;
     double upper_pct = output_rising ? header.slew_upper_rise : header.slew_upper_fall;

@@ -30,13 +30,15 @@ Ramp ramp_for(double slew, bool rising, const kit::Header& header);
 double crossing(const std::vector<double>& time, const std::vector<double>& volts, double level, bool rising);
 
 // Delay from input_time to the output's delay threshold, and transition
-// between its slew thresholds over the derate. The output edge follows from
-// its first sample against VDD/2. A missing crossing is an Error.
+// between its slew thresholds over the derate, for the output edge that the
+// arc expects. An output that starts or ends on the wrong side of VDD/2, or a
+// missing crossing, is an Error.
 Point measure(const std::vector<double>& time, const std::vector<double>& output, double input_time, double vdd,
-              const kit::Header& header);
+              bool output_rising, const kit::Header& header);
 
 // Times one point by playback
-Point time_point(const csm::Model& model, bool input_rising, double slew, double load, const kit::Header& header);
+Point time_point(const csm::Model& model, bool input_rising, bool output_rising, double slew, double load,
+                 const kit::Header& header);
 
 struct Table2 {
     std::vector<double> slews, loads;          // s, F

@@ -36,7 +36,7 @@ spice::Deck transistor_deck(const csm::Setup& setup, const csm::ArcState& arc, c
 }
 
 timing::Point transistor_point(const spice::Result& result, const csm::ArcState& arc, const csm::Stage& stage,
-                               bool input_rising, double vdd, const kit::Header& header)
+                               bool input_rising, bool output_rising, double vdd, const kit::Header& header)
 {
     auto waves = csm::read_waveforms(result, arc, stage);
     const auto& input = waves.volts.at(arc.input);
@@ -44,7 +44,7 @@ timing::Point transistor_point(const spice::Result& result, const csm::ArcState&
     double input_pct = input_rising ? header.input_threshold_rise : header.input_threshold_fall;
     try {
         double input_time = timing::crossing(waves.time, input, vdd * input_pct / 100, input_rising);
-        return timing::measure(waves.time, output, input_time, vdd, header);
+        return timing::measure(waves.time, output, input_time, vdd, output_rising, header);
     } catch (const Error& error) {
         throw Error("transistor-level " + arc.label() + " (" + result.folder.string() + "): " + error.what());
     }

@@ -24,7 +24,7 @@ spice::Deck transistor_deck(const csm::Setup& setup, const csm::ArcState& arc, c
                             bool input_rising, double slew, double load, const kit::Header& header,
                             const timing::Point& expected = {});
 timing::Point transistor_point(const spice::Result& result, const csm::ArcState& arc, const csm::Stage& stage,
-                               bool input_rising, double vdd, const kit::Header& header);
+                               bool input_rising, bool output_rising, double vdd, const kit::Header& header);
 
 struct Comparison {
     double slew = 0, load = 0;       // s, F

@@ -144,6 +144,97 @@ TEST(Crossing, GarbledWaveformFails)
 }
 
 // -----------------------------------------------------------------------------
+// Measurement
+// -----------------------------------------------------------------------------
+
+namespace {
+
+// Every threshold differs from its rise or fall twin and from its input twin
+kit::Header uneven_header()
+{
+    auto header = header_of(30, 70, 0.5);
+    header.slew_lower_fall = 20;
+    header.slew_upper_fall = 80;
+    header.input_threshold_rise = 45;
+    header.input_threshold_fall = 55;
+    header.output_threshold_rise = 40;
+    header.output_threshold_fall = 60;
+    return header;
+}
+
+const std::vector<double> edge_time = {0, 10 * ps, 20 * ps, 60 * ps, 100 * ps};
+const std::vector<double> rising_edge = {0, 0, 0.5, 0.9, 1.0};   // V, VDD = 1 V
+const std::vector<double> falling_edge = {1.0, 1.0, 0.5, 0.1, 0};
+
+}  // namespace
+
+TEST(Measure, RisingOutputByHand)
+{
+    // VDD 1 V, input at 5 ps. Slope 0.05 V/ps from 10 to 20 ps, 0.01 V/ps from 20 to 60 ps.
+    //   delay: 40% = 0.4 V at 10 + 0.4 / 0.05 = 18 ps, so 18 - 5 = 13 ps
+    //   slew:  30% = 0.3 V at 16 ps, 70% = 0.7 V at 20 + 0.2 / 0.01 = 40 ps,
+    //          (40 - 16) / 0.5 = 48 ps
+    // Wrong answers: fall threshold 60% gives 25 ps, input threshold 45% gives 14 ps,
+    // fall slew 20/80 gives 72 ps, derate multiplied gives 12 ps.
+    auto point = timing::measure(edge_time, rising_edge, 5 * ps, 1.0, true, uneven_header());
+    EXPECT_NEAR(point.delay, 13 * ps, 1e-3 * ps);
+    EXPECT_NEAR(point.transition, 48 * ps, 1e-3 * ps);
+}
+
+TEST(Measure, FallingOutputByHand)
+{
+    // VDD 1 V, input at 5 ps. Slope -0.05 V/ps from 10 to 20 ps, -0.01 V/ps from 20 to 60 ps.
+    //   delay: 60% = 0.6 V at 10 + 0.4 / 0.05 = 18 ps, so 18 - 5 = 13 ps
+    //   slew:  80% = 0.8 V at 14 ps, 20% = 0.2 V at 20 + 0.3 / 0.01 = 50 ps,
+    //          (50 - 14) / 0.5 = 72 ps
+    // Wrong answers: rise threshold 40% gives 25 ps, input threshold 55% gives 14 ps,
+    // rise slew 30/70 gives 48 ps, derate multiplied gives 18 ps.
+    auto point = timing::measure(edge_time, falling_edge, 5 * ps, 1.0, false, uneven_header());
+    EXPECT_NEAR(point.delay, 13 * ps, 1e-3 * ps);
+    EXPECT_NEAR(point.transition, 72 * ps, 1e-3 * ps);
+}
+
+TEST(Measure, WrongSenseFails)
+{
+    auto header = uneven_header();
+    auto message_of = [&](const std::vector<double>& output, bool output_rising) {
+        try {
+            timing::measure(edge_time, output, 5 * ps, 1.0, output_rising, header);
+        } catch (const Error& error) {
+            return std::string(error.what());
+        }
+        return std::string("no error");
+    };
+
+    auto falling_as_rising = message_of(falling_edge, true);
+    EXPECT_NE(falling_as_rising.find("expected rising, found falling"), std::string::npos) << falling_as_rising;
+    auto rising_as_falling = message_of(rising_edge, false);
+    EXPECT_NE(rising_as_falling.find("expected falling, found rising"), std::string::npos) << rising_as_falling;
+
+    // Right start, wrong end: every crossing of the expected edge is present
+    auto up_and_back = rising_edge;
+    up_and_back.back() = 0.2;
+    auto rise_ends_low = message_of(up_and_back, true);
+    EXPECT_NE(rise_ends_low.find("expected rising, found no edge"), std::string::npos) << rise_ends_low;
+    auto down_and_back = falling_edge;
+    down_and_back.back() = 0.8;
+    auto fall_ends_high = message_of(down_and_back, false);
+    EXPECT_NE(fall_ends_high.find("expected falling, found no edge"), std::string::npos) << fall_ends_high;
+}
+
+TEST(Measure, GarbledWaveformFails)
+{
+    auto header = uneven_header();
+    EXPECT_THROW(timing::measure({}, {}, 0, 1.0, true, header), Error);
+    EXPECT_THROW(timing::measure(edge_time, rising_edge, 0, 0, true, header), Error);
+
+    // Starting exactly at VDD/2 decides no edge
+    auto from_middle = rising_edge;
+    from_middle.front() = 0.5;
+    EXPECT_THROW(timing::measure(edge_time, from_middle, 0, 1.0, true, header), Error);
+}
+
+// -----------------------------------------------------------------------------
 // Grid refinement
 // -----------------------------------------------------------------------------
 

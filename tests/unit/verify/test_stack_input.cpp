@@ -47,9 +47,9 @@ TEST_P(StackInput, PlaybackAgainstTransistors)
 
     for (double slew : {160e-12, 320e-12}) {
         double load = 0.36e-15;
-        auto csm_point = timing::time_point(model, true, slew, load, header);
+        auto csm_point = timing::time_point(model, true, false, slew, load, header);
         auto result = spice::run(verify::transistor_deck(setup, arc, stage, true, slew, load, header), run);
-        auto spice_point = verify::transistor_point(result, arc, stage, true, setup.vdd, header);
+        auto spice_point = verify::transistor_point(result, arc, stage, true, false, setup.vdd, header);
         auto comparison = verify::compare(csm_point, spice_point, slew, load, false);
         std::cout << corner.name << " C rise " << comparison.describe() << "\n";
         ISOCSM_EXPECT_OR_LISTED(std::string("own:stack_input:NAND3xp33_ASAP7_75t_R/C/") + corner.name + "/" +

@@ -1,0 +1,92 @@
+// =============================================================================
+// test_compare.cpp  Transistor-level measurement
+// =============================================================================
+#include <gtest/gtest.h>
+
+#include <string>
+
+#include "base/error.hpp"
+#include "verify/compare.hpp"
+
+using namespace isocsm;
+
+namespace {
+
+constexpr double ps = 1e-12;
+
+kit::Header uneven_header()
+{
+    kit::Header header;
+    header.nom_voltage = 1.0;
+    header.input_threshold_rise = 45;
+    header.input_threshold_fall = 55;
+    header.output_threshold_rise = 40;
+    header.output_threshold_fall = 60;
+    header.slew_lower_rise = 30;
+    header.slew_upper_rise = 70;
+    header.slew_lower_fall = 20;
+    header.slew_upper_fall = 80;
+    header.slew_derate = 0.5;
+    return header;
+}
+
+// Transient rows of time, input A and output Y at 0, 10, 20, 60 and 100 ps
+spice::Result transient(const std::vector<double>& input, const std::vector<double>& output)
+{
+    const std::vector<double> time = {0, 10 * ps, 20 * ps, 60 * ps, 100 * ps};
+    spice::Result result;
+    for (std::size_t k = 0; k < time.size(); ++k)
+        result.rows.push_back({time[k], input[k], output[k]});
+    return result;
+}
+
+const csm::ArcState arc{"A", "Y", {}};
+const csm::Stage stage{{"Y"}, {}, {}};
+const std::vector<double> input_rise = {0, 0.5, 1.0, 1.0, 1.0};
+const std::vector<double> input_fall = {1.0, 0.5, 0, 0, 0};
+const std::vector<double> output_rise = {0, 0, 0.5, 0.9, 1.0};
+const std::vector<double> output_fall = {1.0, 1.0, 0.5, 0.1, 0};
+
+}  // namespace
+
+// -----------------------------------------------------------------------------
+// Transistor-level measurement
+// -----------------------------------------------------------------------------
+
+TEST(TransistorPoint, InputThresholdsByHand)
+{
+    // VDD 1 V, input slope 0.05 V/ps from 0 to 20 ps.
+    //   A rising through 45% = 0.45 V at 9 ps; Y falling through 60% = 0.6 V at 18 ps: delay 9 ps.
+    //   Y from 80% at 14 ps to 20% at 50 ps over the 0.5 derate: 72 ps.
+    //   The fall threshold 55% on the input would give 7 ps.
+    auto header = uneven_header();
+    auto fall = verify::transistor_point(transient(input_rise, output_fall), arc, stage, true, false, 1.0, header);
+    EXPECT_NEAR(fall.delay, 9 * ps, 1e-3 * ps);
+    EXPECT_NEAR(fall.transition, 72 * ps, 1e-3 * ps);
+
+    //   A falling through 55% = 0.55 V at 9 ps; Y rising through 40% = 0.4 V at 18 ps: delay 9 ps.
+    //   Y from 30% at 16 ps to 70% at 40 ps over the 0.5 derate: 48 ps.
+    //   The rise threshold 45% on the input would give 7 ps.
+    auto rise = verify::transistor_point(transient(input_fall, output_rise), arc, stage, false, true, 1.0, header);
+    EXPECT_NEAR(rise.delay, 9 * ps, 1e-3 * ps);
+    EXPECT_NEAR(rise.transition, 48 * ps, 1e-3 * ps);
+}
+
+TEST(TransistorPoint, WrongOutputEdgeFails)
+{
+    auto header = uneven_header();
+    auto message_of = [&](const std::vector<double>& input, const std::vector<double>& output, bool input_rising,
+                          bool output_rising) {
+        try {
+            verify::transistor_point(transient(input, output), arc, stage, input_rising, output_rising, 1.0, header);
+        } catch (const Error& error) {
+            return std::string(error.what());
+        }
+        return std::string("no error");
+    };
+
+    auto as_buffer_rising = message_of(input_rise, output_fall, true, true);
+    EXPECT_NE(as_buffer_rising.find("expected rising, found falling"), std::string::npos) << as_buffer_rising;
+    auto as_buffer_falling = message_of(input_fall, output_rise, false, false);
+    EXPECT_NE(as_buffer_falling.find("expected falling, found rising"), std::string::npos) << as_buffer_falling;
+}
