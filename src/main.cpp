@@ -41,6 +41,11 @@ double nominal_supply(const kit::KitPaths& kit)
 int characterise(const CharacteriseArguments& arguments)
 {
     auto root = project_root();
+
+    // arc bound of the transistor checks, before any corner
+    auto arc_bound = flow::arc_bound_of_config(root, arguments.config.empty() ? "signoff/isocsm.toml"
+                                                                              : arguments.config);
+
     std::vector<flow::CornerRequest> requests;
     if (!arguments.process.empty()) {
         requests.push_back({"", arguments.process, arguments.vdd, arguments.temp, arguments.against_kit});
@@ -78,6 +83,7 @@ int characterise(const CharacteriseArguments& arguments)
 
     flow::Options options;
     options.root = root;
+    options.arc_bound = arc_bound;
     options.cells = arguments.cells.empty() ? flow::default_cells(root) : arguments.cells;
     options.jobs = arguments.jobs > 0 ? arguments.jobs : static_cast<int>(std::max(1u, std::thread::hardware_concurrency()));
     int left_out = 0;

@@ -9,10 +9,12 @@
 #include <chrono>
 #include <exception>
 #include <fstream>
+#include <functional>
 #include <iostream>
 #include <map>
 #include <memory>
 #include <mutex>
+#include <optional>
 #include <sstream>
 #include <thread>
 
@@ -58,8 +60,11 @@ double number_in(const toml::table& table, const char* key, const fs::path& file
     throw Error(file.string() + ": corner without a numeric " + key);
 }
 
-void collect_corners(const fs::path& root, const fs::path& file, std::map<std::string, CornerRequest>& corners,
-                     std::map<std::string, bool>& checks, int depth)
+// Visits a configuration file after the files that it includes, which are
+// named relative to the project root
+using Visitor = std::function<void(const fs::path& file, const toml::table& table)>;
+
+void walk_config(const fs::path& root, const fs::path& file, const Visitor& visit, int depth)
 {
     if (depth > 8)
         throw Error(file.string() + ": includes nest too deep");
@@ -72,13 +77,20 @@ void collect_corners(const fs::path& root, const fs::path& file, std::map<std::s
         else if (auto list = include.as_array())
             for (const auto& item : *list)
                 names.push_back(item.value<std::string>().value_or(""));
+        else
+            throw Error(file.string() + ": include is neither a file name nor a list of them");
         for (const auto& name : names) {
             if (name.empty())
                 throw Error(file.string() + ": include is not a file name");
-            collect_corners(root, name, corners, checks, depth + 1);
+            walk_config(root, name, visit, depth + 1);
         }
     }
+    visit(file, table);
+}
 
+void collect_corners(const fs::path& file, const toml::table& table, std::map<std::string, CornerRequest>& corners,
+                     std::map<std::string, bool>& checks)
+{
     if (auto list = table["corner"].as_array()) {
         for (const auto& item : *list) {
             const auto* entry = item.as_table();
@@ -99,6 +111,25 @@ void collect_corners(const fs::path& root, const fs::path& file, std::map<std::s
                         checks[*name] = true;
         }
     }
+}
+
+// Smallest value of a [limits] key over the files; a value that is not a
+// positive number is an Error even where another file holds a smaller one
+void collect_limit(const fs::path& file, const toml::table& table, const char* key, std::optional<double>& least)
+{
+    auto limits = table["limits"];
+    if (!limits)
+        return;
+    if (!limits.as_table())
+        throw Error(file.string() + ": limits is not a table");
+    auto entry = limits[key];
+    if (!entry)
+        return;
+    auto value = entry.value<double>();
+    if (!value || !std::isfinite(*value) || !(*value > 0))
+        throw Error(file.string() + ": [limits] " + key + " is not a positive number");
+    if (!least || *value < *least)
+        least = *value;
 }
 
 // -----------------------------------------------------------------------------
@@ -198,7 +229,9 @@ std::vector<CornerRequest> corners_of_config(const fs::path& root, const fs::pat
 {
     std::map<std::string, CornerRequest> corners;
     std::map<std::string, bool> checks;
-    collect_corners(root, config, corners, checks, 0);
+    walk_config(
+        root, config,
+        [&](const fs::path& file, const toml::table& table) { collect_corners(file, table, corners, checks); }, 0);
     std::vector<CornerRequest> list;
     for (auto& [name, request] : corners) {
         request.against_kit = checks.count(name) > 0;
@@ -207,6 +240,22 @@ std::vector<CornerRequest> corners_of_config(const fs::path& root, const fs::pat
     if (list.empty())
         throw Error(config.string() + ": no corner with process, vdd and temp");
     return list;
+}
+
+verify::ArcBound arc_bound_of_config(const fs::path& root, const fs::path& config)
+{
+    std::optional<double> percent, picoseconds;
+    walk_config(
+        root, config,
+        [&](const fs::path& file, const toml::table& table) {
+            collect_limit(file, table, "arc_error_pct", percent);
+            collect_limit(file, table, "arc_error_ps", picoseconds);
+        },
+        0);
+    if (!percent || !picoseconds)
+        throw Error(config.string() + ": no [limits] " + (percent ? "arc_error_ps" : "arc_error_pct") +
+                    " in the configuration or its includes");
+    return {*percent / 100, *picoseconds * 1e-12};
 }
 
 std::vector<CornerRequest> default_corners(const fs::path& root)
@@ -257,6 +306,7 @@ GridPoint slowest_lightest(const kit::Grid& grid)
 int characterise(const corner::Corner& corner, const Options& options)
 {
     auto start = std::chrono::steady_clock::now();
+    verify::check_bound(options.arc_bound);
     auto kit = kit::KitPaths::from_environment();
     fs::path build = options.root / "build";
     spice::RunOptions run;
@@ -482,7 +532,8 @@ int characterise(const corner::Corner& corner, const Options& options)
         const auto& tables = check.output_rising ? job.rise : job.fall;
         double slew = job.grid.slews[check.slew] * header.time_scale;
         double load = job.grid.loads[check.load] * header.capacitance_scale;
-        check.comparison = verify::compare(table_point(tables, slew, load), spice_point, slew, load, check.output_rising);
+        check.comparison = verify::compare(table_point(tables, slew, load), spice_point, slew, load, check.output_rising,
+                                           options.arc_bound);
     });
     fs::create_directories(build / "verify");
     std::ofstream check_report(build / "verify" / (corner.name() + ".txt"));

@@ -9,6 +9,7 @@
 
 #include "corner/corner.hpp"
 #include "kit/header.hpp"
+#include "verify/compare.hpp"
 
 namespace isocsm::flow {
 
@@ -24,6 +25,12 @@ struct CornerRequest {
 // Corners of a signoff configuration and the files it includes. A corner
 // whose `lib` lies under build/check/ is a kit check.
 std::vector<CornerRequest> corners_of_config(const std::filesystem::path& root, const std::filesystem::path& config);
+
+// Arc bound of the transistor checks from arc_error_pct and arc_error_ps in
+// the [limits] of a signoff configuration and the files it includes, the
+// smallest value of each over the files. A missing key or a value that is
+// not a positive number is an Error.
+verify::ArcBound arc_bound_of_config(const std::filesystem::path& root, const std::filesystem::path& config);
 
 // Embedded defaults: cells/corners.toml and the [default] cells of cells/cells.toml
 std::vector<CornerRequest> default_corners(const std::filesystem::path& root);
@@ -41,6 +48,7 @@ struct Options {
     std::filesystem::path root;    // project root
     std::vector<std::string> cells;
     int jobs = 1;
+    verify::ArcBound arc_bound;    // from the configuration, never a default
 };
 
 // Characterises every cell at the corner and writes its library. A cell

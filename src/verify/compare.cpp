@@ -19,9 +19,20 @@ constexpr double settle_time = 1000e-12; // s after the ramp
 
 }  // namespace
 
-double arc_allowance(double reference)
+void check_bound(const ArcBound& bound)
 {
-    return std::max(arc_share * std::fabs(reference), arc_floor);
+    bool usable = std::isfinite(bound.share) && bound.share > 0 && std::isfinite(bound.floor) && bound.floor > 0;
+    if (!usable) {
+        std::ostringstream text;
+        text << "arc bound of " << 100 * bound.share << "% or " << bound.floor * 1e12 << " ps is not usable";
+        throw Error(text.str());
+    }
+}
+
+double arc_allowance(double reference, const ArcBound& bound)
+{
+    check_bound(bound);
+    return std::max(bound.share * std::fabs(reference), bound.floor);
 }
 
 spice::Deck transistor_deck(const csm::Setup& setup, const csm::ArcState& arc, const csm::Stage& stage,
@@ -50,7 +61,8 @@ timing::Point transistor_point(const spice::Result& result, const csm::ArcState&
     }
 }
 
-Comparison compare(const timing::Point& csm, const timing::Point& spice, double slew, double load, bool output_rising)
+Comparison compare(const timing::Point& csm, const timing::Point& spice, double slew, double load, bool output_rising,
+                   const ArcBound& bound)
 {
     Comparison comparison;
     comparison.slew = slew;
@@ -58,8 +70,8 @@ Comparison compare(const timing::Point& csm, const timing::Point& spice, double 
     comparison.output_rising = output_rising;
     comparison.csm = csm;
     comparison.spice = spice;
-    comparison.delay_ratio = std::fabs(csm.delay - spice.delay) / arc_allowance(spice.delay);
-    comparison.transition_ratio = std::fabs(csm.transition - spice.transition) / arc_allowance(spice.transition);
+    comparison.delay_ratio = std::fabs(csm.delay - spice.delay) / arc_allowance(spice.delay, bound);
+    comparison.transition_ratio = std::fabs(csm.transition - spice.transition) / arc_allowance(spice.transition, bound);
     return comparison;
 }
 

@@ -11,10 +11,15 @@
 
 namespace isocsm::verify {
 
-// Arc bound: 5% of the transistor-level value or 2 ps, whichever is larger
-constexpr double arc_share = 0.05;
-constexpr double arc_floor = 2e-12;  // s
-double arc_allowance(double reference);
+// Arc bound of a sign-off configuration, the larger of a share of the
+// transistor-level value and a floor. An unset or unusable bound is an Error
+// wherever it is applied.
+struct ArcBound {
+    double share = 0;  // 0.05 for 5%
+    double floor = 0;  // s
+};
+void check_bound(const ArcBound& bound);
+double arc_allowance(double reference, const ArcBound& bound);
 
 // Transistor-level delay and transition of one arc point, with the same ramp,
 // thresholds and derate as the NLDM tables. The run lasts 1 ns after the
@@ -36,6 +41,7 @@ struct Comparison {
     std::string describe() const;
 };
 
-Comparison compare(const timing::Point& csm, const timing::Point& spice, double slew, double load, bool output_rising);
+Comparison compare(const timing::Point& csm, const timing::Point& spice, double slew, double load, bool output_rising,
+                   const ArcBound& bound);
 
 }  // namespace isocsm::verify

@@ -26,6 +26,7 @@ TEST(Exclusion, OneFailingArcLeavesTheWholeCellOut)
     options.root = root;
     options.cells = {"OAI21xp5_ASAP7_75t_SL"};
     options.jobs = 2;
+    options.arc_bound = flow::arc_bound_of_config(project_root(), "signoff/isocsm_ci.toml");
     EXPECT_EQ(flow::characterise(corner, options), 1);
 
     EXPECT_FALSE(std::filesystem::exists(root / corner::library_path(corner)));

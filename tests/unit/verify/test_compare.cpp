@@ -1,8 +1,9 @@
 // =============================================================================
-// test_compare.cpp  Transistor-level measurement
+// test_compare.cpp  Arc bound and transistor-level measurement
 // =============================================================================
 #include <gtest/gtest.h>
 
+#include <cmath>
 #include <string>
 
 #include "base/error.hpp"
@@ -13,6 +14,7 @@ using namespace isocsm;
 namespace {
 
 constexpr double ps = 1e-12;
+const verify::ArcBound five_two{0.05, 2 * ps};
 
 kit::Header uneven_header()
 {
@@ -48,6 +50,40 @@ const std::vector<double> output_rise = {0, 0, 0.5, 0.9, 1.0};
 const std::vector<double> output_fall = {1.0, 1.0, 0.5, 0.1, 0};
 
 }  // namespace
+
+// -----------------------------------------------------------------------------
+// Arc bound
+// -----------------------------------------------------------------------------
+
+TEST(ArcBound, AllowanceIsTheLargerOfShareAndFloor)
+{
+    EXPECT_DOUBLE_EQ(verify::arc_allowance(100 * ps, five_two), 5 * ps);
+    EXPECT_DOUBLE_EQ(verify::arc_allowance(20 * ps, five_two), 2 * ps);
+    EXPECT_DOUBLE_EQ(verify::arc_allowance(-100 * ps, five_two), 5 * ps);
+}
+
+TEST(ArcBound, JustPastEachLimit)
+{
+    timing::Point spice{100 * ps, 20 * ps};
+    auto inside = verify::compare({104.9 * ps, 21.9 * ps}, spice, 1 * ps, 1e-15, true, five_two);
+    EXPECT_TRUE(inside.pass());
+    auto delay_out = verify::compare({105.1 * ps, 20 * ps}, spice, 1 * ps, 1e-15, true, five_two);
+    EXPECT_FALSE(delay_out.pass());
+    auto transition_out = verify::compare({100 * ps, 22.1 * ps}, spice, 1 * ps, 1e-15, true, five_two);
+    EXPECT_FALSE(transition_out.pass());
+    auto early = verify::compare({94.9 * ps, 20 * ps}, spice, 1 * ps, 1e-15, true, five_two);
+    EXPECT_FALSE(early.pass());
+}
+
+TEST(ArcBound, UnsetOrGarbledBoundFails)
+{
+    timing::Point spice{100 * ps, 20 * ps};
+    EXPECT_THROW(verify::compare(spice, spice, 1 * ps, 1e-15, true, verify::ArcBound{}), Error);
+    EXPECT_THROW(verify::check_bound({0.05, 0}), Error);
+    EXPECT_THROW(verify::check_bound({-0.05, 2 * ps}), Error);
+    EXPECT_THROW(verify::check_bound({std::nan(""), 2 * ps}), Error);
+    EXPECT_NO_THROW(verify::check_bound(five_two));
+}
 
 // -----------------------------------------------------------------------------
 // Transistor-level measurement

@@ -44,13 +44,14 @@ TEST_P(StackInput, PlaybackAgainstTransistors)
     auto stage = csm::derive_stage(view, arc.input, arc.output, arc.side);
     ASSERT_EQ(stage.nodes.size(), 2u);
     auto model = csm::extract(setup, arc, stage);
+    verify::ArcBound bound{0.05, 2e-12};
 
     for (double slew : {160e-12, 320e-12}) {
         double load = 0.36e-15;
         auto csm_point = timing::time_point(model, true, false, slew, load, header);
         auto result = spice::run(verify::transistor_deck(setup, arc, stage, true, slew, load, header), run);
         auto spice_point = verify::transistor_point(result, arc, stage, true, false, setup.vdd, header);
-        auto comparison = verify::compare(csm_point, spice_point, slew, load, false);
+        auto comparison = verify::compare(csm_point, spice_point, slew, load, false, bound);
         std::cout << corner.name << " C rise " << comparison.describe() << "\n";
         ISOCSM_EXPECT_OR_LISTED(std::string("own:stack_input:NAND3xp33_ASAP7_75t_R/C/") + corner.name + "/" +
                                     std::to_string(static_cast<int>(slew * 1e12 + 0.5)) + "ps",
@@ -62,27 +63,3 @@ INSTANTIATE_TEST_SUITE_P(CiCorners, StackInput,
                          ::testing::Values(CornerCase{"ss_0p63v_125c", "ss", 0.63, 125},
                                            CornerCase{"tt_0p70v_25c", "tt", 0.70, 25}),
                          [](const auto& info) { return std::string(info.param.name); });
-
-// -----------------------------------------------------------------------------
-// Arc bound
-// -----------------------------------------------------------------------------
-
-TEST(ArcBound, AllowanceIsTheLargerOfShareAndFloor)
-{
-    EXPECT_DOUBLE_EQ(verify::arc_allowance(100e-12), 5e-12);
-    EXPECT_DOUBLE_EQ(verify::arc_allowance(20e-12), 2e-12);
-    EXPECT_DOUBLE_EQ(verify::arc_allowance(-100e-12), 5e-12);
-}
-
-TEST(ArcBound, JustPastEachLimit)
-{
-    timing::Point spice{100e-12, 20e-12};
-    auto inside = verify::compare({104.9e-12, 21.9e-12}, spice, 1e-12, 1e-15, true);
-    EXPECT_TRUE(inside.pass());
-    auto delay_out = verify::compare({105.1e-12, 20e-12}, spice, 1e-12, 1e-15, true);
-    EXPECT_FALSE(delay_out.pass());
-    auto transition_out = verify::compare({100e-12, 22.1e-12}, spice, 1e-12, 1e-15, true);
-    EXPECT_FALSE(transition_out.pass());
-    auto early = verify::compare({94.9e-12, 20e-12}, spice, 1e-12, 1e-15, true);
-    EXPECT_FALSE(early.pass());
-}

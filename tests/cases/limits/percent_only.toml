@@ -1,0 +1,6 @@
+# =============================================================================
+# percent_only.toml  Arc share alone
+# =============================================================================
+
+[limits]
+arc_error_pct = 4

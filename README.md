@@ -6,7 +6,7 @@ isocsm characterises ASAP7 standard cells as current-source models (CSM) at corn
 
 A cell is read from the kit's .sp netlist with its PM_ parasitic subcircuits. Its truth table, function, unateness and sensitising side states come from ngspice operating points. For each arc and side state, the CSM nodes are the output and, for an inner input of a stack, the stack node between the input's transistor and the output. One ngspice session sweeps every forcing current of a model on 46 points an axis from -0.25 VDD to 1.25 VDD, and one session of AC runs at 100 MHz gives the capacitance matrix over the input and every CSM node (16 points an axis in two dimensions, 13 in three). Each model is checked along a transistor-level trajectory before it is used.
 
-The models are played back in the ITA solver with a 0.1 ps backward Euler step under straight ramps on the kit cell's own index grid, which is refined where bilinear interpolation misses by more than 1.5% or 0.6 ps. Every arc is then compared with transistor-level transients at every slew into the lightest load and at both slew extremes into the heaviest load. A cell is written only when all of its arcs pass, with pin capacitance from the charge that the input draws over a full swing. A cell that fails any step is left out whole and listed in build/misses.txt.
+The models are played back in the ITA solver with a 0.1 ps backward Euler step under straight ramps on the kit cell's own index grid, which is refined where bilinear interpolation misses by more than 1.5% or 0.6 ps. Every arc is then compared with transistor-level transients at every slew into the lightest load and at both slew extremes into the heaviest load. The bound of that comparison is read from arc_error_pct and arc_error_ps in the [limits] of the sign-off configuration being characterised and of the files that it includes, taking the smallest value of each, and signoff/isocsm.toml is read when no configuration is given. A missing or garbled value stops the run. Each measurement checks that the output edge is the one that the arc's sense gives, so that a swapped edge fails rather than being timed. A cell is written only when all of its arcs pass, with pin capacitance from the charge that the input draws over a full swing. A cell that fails any step is left out whole and listed in build/misses.txt.
 
 The stages are the libraries under src/ in the table below.
 
