@@ -2,7 +2,7 @@
 Design Review Table
 ==================
 
-Findings R1 to R15 come from the design review of the plan, each shown there with a failing case. Findings N1 to N4 came from building the first cells, and S1 to S3 from a second reading of the plan. The table gives each finding, its severity, the fix, and the test or run that covers it. A finding whose test is not built yet names the row of signoff/pending that holds it.
+Findings R1 to R20 come from the design reviews of the plan, each shown there with a failing case. Findings N1 to N4 came from building the first cells, S1 to S3 from a second reading of the plan, and V1 to V11 from the review of the first cells, which ran the landed project from a clean clone at points and corners that CI did not use. The table gives each finding, its severity, the fix, and the test or run that covers it. A finding whose test is not built yet names the row of signoff/pending that holds it.
 
 .. list-table::
    :header-rows: 1
@@ -88,6 +88,31 @@ Findings R1 to R15 come from the design review of the plan, each shown there wit
      - medium
      - one session a model, network split, budgets from measurement
      - extraction time of each corner in the CI log; model memory is not measured yet
+   * - R16
+     - a variable step with a truncation-error rule misses the 0.1 ps timing share
+     - high
+     - the step grows only while every node is latent and the input is flat
+     - not built (plan:ita:step_growth)
+   * - R17
+     - a third CI corner overruns the 60-minute budget as first booked
+     - high
+     - budget restated for three corners, CI lines recorded per run
+     - section 2 of doc/ci.rst, run on two cores
+   * - R18
+     - a whole-corner cost of 0.5 of the direct method is out of reach
+     - medium
+     - targets become benchmark goals, not pending rows
+     - not built (plan:bench:cost)
+   * - R19
+     - nlohmann CBOR models read slower than a playback
+     - medium
+     - CBOR header with raw float64 blocks
+     - not built (plan:models:raw_blocks)
+   * - R20
+     - the Miller fault can survive a coarser capacitance grid
+     - medium
+     - aim the fault at a row whose patched ratio is at least 1.3, re-measured with the grids
+     - not built (plan:fault:miller_dropped)
    * - N1
      - ngspice drops the last point of a DC sweep whose rounded steps overshoot the stop (22 of 23 points seen)
      - high
@@ -123,3 +148,63 @@ Findings R1 to R15 come from the design review of the plan, each shown there wit
      - high
      - a cell is written at a corner only when every arc and side state passes, otherwise it is left out whole and listed
      - Exclusion.OneFailingArcLeavesTheWholeCellOut
+   * - V1
+     - the logic operating points of NAND3xp33_ASAP7_75t_R diverge at ss_0p63v_m40c on vectors that leave a node between two off transistors (A=1, B=0, C=0), so the cell is left out
+     - high
+     - the truth table comes from one power-up transient that reaches each vector from the last, at a 1 ps maximum step (at 10 ps ngspice stopped with 'timestep too small' at tt_0p70v_25c); the current, capacitance, trajectory, pin and transistor decks ran unchanged at ss_0p63v_m40c and ff_0p63v_m40c
+     - Kit/DeriveLogic.MatchesKitFunction at ss_0p63v_m40c and ff_0p63v_m40c, DeriveMadeUpCell.OutputStillMovingFails, the CI sample at ss_0p63v_m40c
+   * - V1a
+     - the arcs check of `signoff` could not start its transients of NAND3xp33_ASAP7_75t_R at ss_0p63v_m40c ('Transient op failed, timestep too small' on vectors such as A rising with B=0)
+     - high
+     - both configurations set ngspice's itl1 to 1000 in [spice]; the operating point failed at 500 and converged at 800
+     - arcs check of the CI sample at ss_0p63v_m40c
+   * - V2
+     - a copied binary wrote its cache, verify report and misses into the tree it was built from
+     - medium
+     - the project root is the working directory or --root, never a compiled path
+     - @V2@
+   * - V3
+     - build/misses.txt was appended and never cleared, so a stale row stayed
+     - medium
+     - each characterise run of a corner replaces that corner's rows
+     - @V3@
+   * - V4
+     - the listed-miss macro returned from the whole test, so the falling edge of Trajectory.HalfGridModelFails was never evaluated and its pending figure was stale
+     - medium
+     - every case is evaluated and printed, and a listed case skips only itself
+     - @V4@
+   * - V5
+     - the pending reader took a missing file as empty and accepted a row without a reason
+     - medium
+     - a missing file, a row without a reason and a garbled row fail with file and line
+     - @V5@
+   * - V6
+     - a left-out cell was not listed by name with its error, and a wildcard or not-built row could cover it
+     - high
+     - .ci/run runs the misses check after characterisation
+     - @V6@
+   * - V7
+     - timing::measure took the output edge from the first sample, so a sense or edge error passed the transistor checks
+     - high
+     - measure takes the arc's output edge and fails on a waveform of the other sense
+     - Measure.WrongSenseFails, Measure.RisingOutputByHand and Measure.FallingOutputByHand (30/70 rise, 20/80 fall, derate 0.5), TimePoint.SwappedSenseFails, TransistorPoint.WrongOutputEdgeFails, TimePoint.ResistiveInverterAgainstRungeKutta on an inverter whose pull-up is half its pull-down
+   * - V8
+     - the playback tests used symmetric capacitance matrices, so a transposed C_kj passed
+     - medium
+     - a test with C_YA of -0.3 fF and C_AY of -0.05 fF against backward Euler integrated in the test; the transposed matrix misses by 31.7 mV
+     - Playback.AsymmetricCapacitanceAgainstHandIntegration
+   * - V9
+     - the bounds of the project's arc checks were literals in src/verify
+     - medium
+     - the bound is the smallest arc_error_pct and arc_error_ps over the configuration and its includes
+     - ArcLimits.ThreePercentJustPastEachLimit, ArcLimits.MissingKeyFails, ArcLimits.GarbledValueFails, ArcBound.UnsetOrGarbledBoundFails
+   * - V10
+     - doc/ci.rst counted pin capacitances among the re-simulated arcs without saying that `signoff` compares them only roughly, quoted a run three commits old, and the README listed gnuplot and GNU parallel, which nothing used
+     - low
+     - doc/ci.rst names its run and separates the capacitance items; the two packages are dropped
+     - doc/ci.rst
+   * - V11
+     - the deck templates had no ruled banner
+     - low
+     - a banner follows the title line of every deck
+     - decks/
