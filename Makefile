@@ -12,9 +12,11 @@ all:
 	cmake -S . -B $(BUILD) -DCMAKE_BUILD_TYPE=Release
 	cmake --build $(BUILD) -j $(JOBS)
 
-# Unit tests and solver checks
+# Unit tests and solver checks, then the figure of every case that may stand
+# on the pending list, which ctest shows only for failed tests
 check: all
 	cd $(BUILD) && ctest --output-on-failure -j $(JOBS)
+	grep -h '^case ' $(BUILD)/Testing/Temporary/LastTest.log
 
 # Default cells at the default corners (cells/cells.toml, cells/corners.toml)
 lib: all
