@@ -11,6 +11,7 @@
 #include "base/files.hpp"
 #include "corner/corner.hpp"
 #include "flow/characterise.hpp"
+#include "flow/misses.hpp"
 #include "kit/header.hpp"
 
 using namespace isocsm;
@@ -88,6 +89,25 @@ int characterise(const CharacteriseArguments& arguments)
     return 0;
 }
 
+// -----------------------------------------------------------------------------
+// misses
+// -----------------------------------------------------------------------------
+
+int misses(const std::string& config)
+{
+    auto verdict = flow::check_misses(project_root(), config);
+    for (const auto& line : verdict.lines)
+        std::cout << line << "\n";
+    for (const auto& failure : verdict.failures)
+        std::cout << "FAIL " << failure << "\n";
+    if (!verdict.pass()) {
+        std::cout << "misses check failed: " << verdict.failures.size() << " finding(s)\n";
+        return 1;
+    }
+    std::cout << "misses check passed\n";
+    return 0;
+}
+
 }  // namespace
 
 int main(int argc, char** argv)
@@ -106,6 +126,10 @@ int main(int argc, char** argv)
     command->add_option("--cells", arguments.cells, "cells (default: cells/cells.toml)")->delimiter(',');
     command->add_option("--jobs", arguments.jobs, "workers (default: number of cores)");
 
+    std::string misses_config;
+    auto* misses_command = app.add_subcommand("misses", "check build/misses.txt against signoff/pending");
+    misses_command->add_option("--config", misses_config, "signoff configuration, whose stem is NAME")->required();
+
     try {
         app.parse(argc, argv);
     } catch (const CLI::ParseError& error) {
@@ -115,6 +139,8 @@ int main(int argc, char** argv)
     try {
         if (command->parsed())
             return characterise(arguments);
+        if (misses_command->parsed())
+            return misses(misses_config);
     } catch (const corner::Refusal& refusal) {
         std::cerr << "isocsm: " << refusal.what() << "\n";
         return 3;

@@ -25,6 +25,7 @@
 #include "csm/pin_capacitance.hpp"
 #include "csm/structure.hpp"
 #include "csm/transient.hpp"
+#include "flow/misses.hpp"
 #include "kit/header.hpp"
 #include "liberty/writer.hpp"
 #include "timing/nldm.hpp"
@@ -265,6 +266,14 @@ int characterise(const corner::Corner& corner, const Options& options)
     run.progress = false;
     auto kinds = parse_toml(options.root / "cells/cells.toml");
 
+    // This run's cells replace the corner's rows of both records before any
+    // work, so that a run that stops half way leaves no misses of an older run
+    std::vector<CellRecord> attempted, misses;
+    for (const auto& name : options.cells)
+        attempted.push_back({corner.name(), name, ""});
+    replace_records(build / "attempted.txt", Record::attempted, corner.name(), attempted);
+    replace_records(build / "misses.txt", Record::misses, corner.name(), {});
+
     // cells, logic and CSM nodes
     std::vector<CellWork> cells;
     std::vector<ModelJob> jobs;
@@ -310,8 +319,12 @@ int characterise(const corner::Corner& corner, const Options& options)
         }
         cells.push_back(std::move(cell));
     }
-    if (!have_header)
+    if (!have_header) {
+        for (const auto& cell : cells)
+            misses.push_back({corner.name(), cell.name, cell.miss});
+        replace_records(build / "misses.txt", Record::misses, corner.name(), misses);
         throw Error("no kit library could be read for any cell at " + corner.name());
+    }
 
     auto fail = [&](std::size_t cell, const std::string& why) {
         static std::mutex lock;
@@ -501,7 +514,6 @@ int characterise(const corner::Corner& corner, const Options& options)
 
     // Liberty
     std::vector<std::string> fragments;
-    std::ofstream misses(build / "misses.txt", std::ios::app);
     int left_out = 0;
     for (std::size_t c = 0; c < cells.size(); ++c) {
         auto& cell = cells[c];
@@ -540,10 +552,12 @@ int characterise(const corner::Corner& corner, const Options& options)
         }
         if (!cell.miss.empty()) {
             ++left_out;
-            misses << corner.name() << " " << cell.name << " " << cell.miss << "\n";
+            misses.push_back({corner.name(), cell.name, cell.miss});
             std::cerr << corner.name() << " " << cell.name << " left out: " << cell.miss << "\n";
         }
     }
+    replace_records(build / "misses.txt", Record::misses, corner.name(), misses);
+
     // A library without cells is not written, so that sign-off finds the
     // corner missing rather than empty
     auto path = options.root / corner::library_path(corner);

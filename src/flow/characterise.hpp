@@ -43,10 +43,11 @@ struct Options {
     int jobs = 1;
 };
 
-// Characterises every cell at the corner and writes its library. A cell
-// whose extraction, trajectory check, timing or refinement fails is left out
-// and appended to build/misses.txt with its reason. Returns the number of
-// cells left out.
+// Characterises every cell at the corner and writes its library. The cells
+// replace the corner's rows of build/attempted.txt. A cell whose extraction,
+// trajectory check, timing or refinement fails is left out and listed with
+// its reason in build/misses.txt, whose rows of the corner are replaced.
+// Returns the number of cells left out.
 int characterise(const corner::Corner& corner, const Options& options);
 
 }  // namespace isocsm::flow
