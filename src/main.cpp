@@ -114,6 +114,9 @@ int main(int argc, char** argv)
 {
     CLI::App app{"isocsm: current-source models and Liberty for ASAP7 cells"};
     app.require_subcommand(1);
+    app.fallthrough();
+    std::string root;
+    app.add_option("--root", root, "project root (default: the working directory)");
 
     CharacteriseArguments arguments;
     auto* command = app.add_subcommand("characterise", "extract CSMs, time them and write Liberty");
@@ -137,6 +140,8 @@ int main(int argc, char** argv)
     }
 
     try {
+        if (!root.empty())
+            set_project_root(root);
         if (command->parsed())
             return characterise(arguments);
         if (misses_command->parsed())

@@ -1,13 +1,13 @@
 // =============================================================================
-// files.cpp  Whole-file reads and writes
+// files.cpp  Whole-file reads and writes, project root
 // =============================================================================
 #include "base/files.hpp"
 
 #include <unistd.h>
 
 #include <atomic>
-#include <cstdlib>
 #include <fstream>
+#include <mutex>
 #include <sstream>
 
 #include "base/error.hpp"
@@ -44,11 +44,40 @@ void write_text(const std::filesystem::path& path, const std::string& text)
     std::filesystem::rename(temporary, path);
 }
 
+// -----------------------------------------------------------------------------
+// Project root
+// -----------------------------------------------------------------------------
+
+namespace {
+
+std::mutex root_lock;
+std::filesystem::path chosen_root;
+
+std::filesystem::path checked_root(const std::filesystem::path& folder)
+{
+    auto root = std::filesystem::absolute(folder).lexically_normal();
+    if (root.has_relative_path() && root.filename().empty())
+        root = root.parent_path();
+    if (!std::filesystem::is_regular_file(root / "cells" / "cells.toml"))
+        throw Error(root.string() + " is not an isocsm project: it has no cells/cells.toml");
+    return root;
+}
+
+}  // namespace
+
 std::filesystem::path project_root()
 {
-    if (const char* root = std::getenv("ISOCSM_ROOT"); root && *root)
-        return root;
-    return ISOCSM_SOURCE_DIR;
+    std::lock_guard<std::mutex> guard(root_lock);
+    if (!chosen_root.empty())
+        return chosen_root;
+    return checked_root(std::filesystem::current_path());
+}
+
+void set_project_root(const std::filesystem::path& folder)
+{
+    auto root = checked_root(folder);
+    std::lock_guard<std::mutex> guard(root_lock);
+    chosen_root = root;
 }
 
 }  // namespace isocsm

@@ -1,5 +1,5 @@
 // =============================================================================
-// files.hpp  Whole-file reads and writes
+// files.hpp  Whole-file reads and writes, project root
 // =============================================================================
 #pragma once
 
@@ -13,7 +13,9 @@ std::string read_text(const std::filesystem::path& path);
 // Writes to a sibling temporary file and renames it into place
 void write_text(const std::filesystem::path& path, const std::string& text);
 
-// Root of the project: $ISOCSM_ROOT, else the source tree the binary was built from
+// Root of the project: the folder given to set_project_root, else the
+// working directory. A folder without cells/cells.toml is an Error.
 std::filesystem::path project_root();
+void set_project_root(const std::filesystem::path& folder);
 
 }  // namespace isocsm

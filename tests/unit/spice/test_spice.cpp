@@ -39,25 +39,14 @@ private:
     fs::path path_;
 };
 
-// Restores $ISOCSM_ROOT when the test ends
+// Restores the project root when the test ends
 class RootGuard {
 public:
-    RootGuard()
-    {
-        if (const char* root = std::getenv("ISOCSM_ROOT"))
-            saved_ = root, had_ = true;
-    }
-    ~RootGuard()
-    {
-        if (had_)
-            setenv("ISOCSM_ROOT", saved_.c_str(), 1);
-        else
-            unsetenv("ISOCSM_ROOT");
-    }
+    RootGuard() : saved_(project_root()) {}
+    ~RootGuard() { set_project_root(saved_); }
 
 private:
-    std::string saved_;
-    bool had_ = false;
+    fs::path saved_;
 };
 
 std::string divider_text(const std::string& extra, const std::string& write)
@@ -162,9 +151,11 @@ TEST(CacheKey, TwoRootsGiveOneKey)
     for (int i = 0; i < 2; ++i) {
         fs::create_directories(roots[i] / "decks");
         fs::create_directories(roots[i] / "kit");
+        fs::create_directories(roots[i] / "cells");
         fs::copy_file(cases / "divider.sp", roots[i] / "decks" / "divider.sp");
         fs::copy_file(cases / "values.inc", roots[i] / "kit" / "values.inc");
-        setenv("ISOCSM_ROOT", roots[i].c_str(), 1);
+        fs::copy_file(project_root() / "cells" / "cells.toml", roots[i] / "cells" / "cells.toml");
+        set_project_root(roots[i]);
 
         decks[i] = divider_deck();
         decks[i].text = render_file("divider.sp", {

@@ -6,7 +6,7 @@ isocsm characterises ASAP7 standard cells as current-source models (CSM) at corn
 
 A cell is read from the kit's .sp netlist with its PM_ parasitic subcircuits. Its truth table, function, unateness and sensitising side states come from ngspice operating points. For each arc and side state, the CSM nodes are the output and, for an inner input of a stack, the stack node between the input's transistor and the output. One ngspice session sweeps every forcing current of a model on 46 points an axis from -0.25 VDD to 1.25 VDD, and one session of AC runs at 100 MHz gives the capacitance matrix over the input and every CSM node (16 points an axis in two dimensions, 13 in three). Each model is checked along a transistor-level trajectory before it is used.
 
-The models are played back in the ITA solver with a 0.1 ps backward Euler step under straight ramps on the kit cell's own index grid, which is refined where bilinear interpolation misses by more than 1.5% or 0.6 ps. Every arc is then compared with transistor-level transients at every slew into the lightest load and at both slew extremes into the heaviest load. A cell is written only when all of its arcs pass, with pin capacitance from the charge that the input draws over a full swing. A cell that fails any step is left out whole and listed in build/misses.txt.
+The models are played back in the ITA solver with a 0.1 ps backward Euler step under straight ramps on the kit cell's own index grid, which is refined where bilinear interpolation misses by more than 1.5% or 0.6 ps. Every arc is then compared with transistor-level transients at every slew into the lightest load and at both slew extremes into the heaviest load. A cell is written only when all of its arcs pass, with pin capacitance from the charge that the input draws over a full swing. A cell that fails any step is left out whole and listed with its reason in build/misses.txt. Every run of a corner replaces that corner's rows of build/misses.txt and of build/attempted.txt, which lists the cells that the run attempted.
 
 The stages are the libraries under src/ in the table below.
 
@@ -20,7 +20,7 @@ The stages are the libraries under src/ in the table below.
 | src/timing | NLDM tables and grid refinement |
 | src/liberty | cell fragments and the merged library of a corner |
 | src/verify | comparison with transistor-level transients |
-| src/flow | the characterise command from netlist to Liberty |
+| src/flow | the characterise command from netlist to Liberty, and the misses check |
 
 ## 2 Requirements
 
@@ -39,7 +39,9 @@ The packages below are installed by .ci/run from Debian. ngspice, OpenSTA (sta),
 
 The test command is `make check`, which builds the project and runs every unit test with ctest. Some tests run ngspice and share the result cache in build/cache.
 
-The main job is `make lib`, which characterises the default cells of cells/cells.toml at the corners of cells/corners.toml. The command behind it takes its corners from either file or from the command line.
+The project root is the working directory, or the folder given with `isocsm --root DIR`. Every path is taken relative to it, and the cache, libraries, reports and records are written under its build/, so a copied binary works on the copy in which it is started. A folder without cells/cells.toml is refused as a root.
+
+The main job is `make lib`, which characterises the default cells of cells/cells.toml at the corners of cells/corners.toml. The command behind it takes its corners from either file or from the command line. It always characterises the cells given by --cells, or else the default cells, even with --config.
 
 | command | result |
 |---|---|
@@ -48,6 +50,7 @@ The main job is `make lib`, which characterises the default cells of cells/cells
 | `isocsm characterise --process tt --vdd 0.63 --temp -40` | a corner named on the command line |
 | `--against-kit` | a corner that the kit ships, written as a check |
 | `--cells A,B` and `--jobs N` | other cells, and the number of workers |
+| `isocsm misses --config signoff/isocsm_ci.toml` | the misses check of section 4 |
 
 A corner is refused before any run when the kit ships it, when its temperature is outside -40 C to 125 C, when its supply is outside 0.5 to 1.2 times the kit's nominal 0.7 V, or when its process is not tt, ff or ss. A shipped corner is characterised only with --against-kit, or when a configuration places its `lib` under build/check/, and its library is written there as isocsm_check_CORNER so that it cannot be taken for a deliverable. New corners are written to build/lib/CORNER/isocsm_asap7_CORNER.lib.
 
@@ -55,7 +58,9 @@ A corner is refused before any run when the kit ships it, when its temperature i
 
 Sign-off uses the machine's `signoff` command, a tool that the project needs and does not re-implement. `signoff run signoff/isocsm_ci.toml` judges the CI sample and `signoff run signoff/isocsm.toml` the full library. The last line of its output decides: only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure stands on signoff/pending, and no release is cut while that list holds a row.
 
-signoff/pending also lists the project's own test cases that miss (keys starting with own:). Such a test is skipped with its measured figure while its row stands, and fails once it passes, so that the row is removed.
+After characterisation, .ci/run runs the misses check, `isocsm misses --config signoff/NAME.toml`. It fails unless every cell of build/misses.txt stands on signoff/pending under a row of its own, NAME:liberty:CELL/CORNER/present without a wildcard, whose reason gives the measured error as a figure with its unit (%, ps, uA, fF and the like) or as a figure of its allowance. It also fails when a row that says "not built" covers a cell that build/attempted.txt lists. Only the corners of the configuration are judged, and a missing or garbled file fails the check.
+
+signoff/pending also lists the project's own test cases that miss (keys starting with own:). Every case of such a test is evaluated and prints its figure, which `make check` repeats after the test run. A case that misses under its row is skipped on its own, so the test ends skipped only when no other case fails. A case that passes under a row fails, so that the row is removed.
 
 ## 5 Status
 
