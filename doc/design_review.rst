@@ -162,27 +162,27 @@ Findings R1 to R20 come from the design reviews of the plan, each shown there wi
      - a copied binary wrote its cache, verify report and misses into the tree it was built from
      - medium
      - the project root is the working directory or --root, never a compiled path
-     - @V2@
+     - Command.CopyOfTheProjectWritesNothingOutsideTheCopy, Command.FolderThatIsNotAProjectFails, ProjectRoot.FolderWithoutCellsIsRefused
    * - V3
      - build/misses.txt was appended and never cleared, so a stale row stayed
      - medium
      - each characterise run of a corner replaces that corner's rows
-     - @V3@
+     - Misses.CornerRowsAreReplacedAndOthersStay, Misses.GarbledRecordIsNotOverwritten
    * - V4
      - the listed-miss macro returned from the whole test, so the falling edge of Trajectory.HalfGridModelFails was never evaluated and its pending figure was stale
      - medium
      - every case is evaluated and printed, and a listed case skips only itself
-     - @V4@
+     - Listed.ListedAndUnlistedMissBothEvaluatedAndPrinted, Listed.EveryMissListedLeavesOnlySkips, Listed.ListedCaseThatPassesFails; make check prints every case line
    * - V5
      - the pending reader took a missing file as empty and accepted a row without a reason
      - medium
      - a missing file, a row without a reason and a garbled row fail with file and line
-     - @V5@
+     - Pending.MissingFileFails, Pending.RowWithoutReasonFails, Pending.GarbledKeyFails, Pending.RepeatedKeyFails
    * - V6
      - a left-out cell was not listed by name with its error, and a wildcard or not-built row could cover it
      - high
      - .ci/run runs the misses check after characterisation
-     - @V6@
+     - Misses.OwnRowWithItsErrorPasses, Misses.LeftOutCellUnderAWildcardFails, Misses.LeftOutCellUnderANotBuiltRowFails, Misses.LeftOutCellWithoutARowFails, Misses.AttemptedCellUnderANotBuiltWildcardFails; isocsm misses in .ci/run
    * - V7
      - timing::measure took the output edge from the first sample, so a sense or edge error passed the transistor checks
      - high

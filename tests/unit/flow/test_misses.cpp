@@ -233,7 +233,7 @@ TEST(Misses, GarbledInputFails)
     TempFolder named;
     lay_out(named.path(), "misses_own_row.pending", "misses_attempted.txt", "misses_left_out.txt");
     write_text(named.path() / "signoff/isocsm_ci.toml",
-               read_text(named.path() / "signoff/isocsm_ci.toml") + "name = \"isocsm_sample\"\n");
+               "name = \"isocsm_sample\"\n" + read_text(named.path() / "signoff/isocsm_ci.toml"));
     EXPECT_THROW(check_misses(named.path(), "signoff/isocsm_ci.toml"), Error);
 }
 

@@ -6,6 +6,7 @@
 #include "base/files.hpp"
 #include "csm/extract.hpp"
 #include "csm/structure.hpp"
+#include "flow/characterise.hpp"
 #include "kit/header.hpp"
 #include "timing/nldm.hpp"
 #include "verify/compare.hpp"
@@ -26,7 +27,7 @@ class StackInput : public ::testing::TestWithParam<CornerCase> {};
 
 }  // namespace
 
-// C rising at 160 ps and 320 ps into 0.36 fF, both CI corners (R9, R14)
+// C rising at 160 ps and 320 ps into 0.36 fF, every CI corner (R9, R14)
 TEST_P(StackInput, PlaybackAgainstTransistors)
 {
     const auto& corner = GetParam();
@@ -44,7 +45,7 @@ TEST_P(StackInput, PlaybackAgainstTransistors)
     auto stage = csm::derive_stage(view, arc.input, arc.output, arc.side);
     ASSERT_EQ(stage.nodes.size(), 2u);
     auto model = csm::extract(setup, arc, stage);
-    verify::ArcBound bound{0.05, 2e-12};
+    auto bound = flow::arc_bound_of_config(project_root(), "signoff/isocsm_ci.toml");
 
     for (double slew : {160e-12, 320e-12}) {
         double load = 0.36e-15;
@@ -61,5 +62,6 @@ TEST_P(StackInput, PlaybackAgainstTransistors)
 
 INSTANTIATE_TEST_SUITE_P(CiCorners, StackInput,
                          ::testing::Values(CornerCase{"ss_0p63v_125c", "ss", 0.63, 125},
+                                           CornerCase{"ss_0p63v_m40c", "ss", 0.63, -40},
                                            CornerCase{"tt_0p70v_25c", "tt", 0.70, 25}),
                          [](const auto& info) { return std::string(info.param.name); });

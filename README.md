@@ -55,7 +55,7 @@ A corner is refused before any run when the kit ships it, when its temperature i
 
 ## 4 Sign-off
 
-Sign-off uses the machine's `signoff` command, a tool that the project needs and does not re-implement. `signoff run signoff/isocsm_ci.toml` judges the CI sample and `signoff run signoff/isocsm.toml` the full library. The last line of its output decides: only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure stands on signoff/pending, and no release is cut while that list holds a row.
+Sign-off uses the machine's `signoff` command, a tool that the project needs and does not re-implement. `signoff run signoff/isocsm_ci.toml` judges the CI sample and `signoff run signoff/isocsm.toml` the full library. The last line of its output decides: only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure stands on signoff/pending, and no release is cut while that list holds a row. Both configurations raise ngspice's operating-point iteration limit (itl1) to 1000 in their [spice] table, because the arc transients of `signoff` could not start at ss_0p63v_m40c with the default of 100.
 
 After characterisation, .ci/run runs the misses check, `isocsm misses --config signoff/NAME.toml`. It fails unless every cell of build/misses.txt stands on signoff/pending under a row of its own, NAME:liberty:CELL/CORNER/present without a wildcard, whose reason gives the measured error as a figure with its unit (%, ps, uA, fF and the like) or as a figure of its allowance. It also fails when a row that says "not built" covers a cell that build/attempted.txt lists. Only the corners of the configuration are judged, and a missing or garbled file fails the check.
 
@@ -63,4 +63,4 @@ signoff/pending also lists the project's own test cases that miss (keys starting
 
 ## 5 Status
 
-The three cells of the first issue (NAND3xp33_ASAP7_75t_R, INVx1_ASAP7_75t_SL and NAND2xp33_ASAP7_75t_R) are characterised at ss_0p63v_125c and, as a kit check, at tt_0p70v_25c. The other cells of the CI sample, the benches, the faults and the phase-2 cells stand on signoff/pending.
+The three cells of the first issue (NAND3xp33_ASAP7_75t_R, INVx1_ASAP7_75t_SL and NAND2xp33_ASAP7_75t_R) are characterised at ss_0p63v_125c, ss_0p63v_m40c and, as a kit check, at tt_0p70v_25c. The other cells of the CI sample, the benches, the faults and the phase-2 cells stand on signoff/pending.
