@@ -13,6 +13,7 @@
 
 #include "base/error.hpp"
 #include "base/files.hpp"
+#include "../temp_folder.hpp"
 
 namespace fs = std::filesystem;
 using namespace isocsm;
@@ -24,24 +25,9 @@ const fs::path build_tree = ISOCSM_BINARY_DIR;
 const fs::path command = ISOCSM_COMMAND;
 const std::string cheap_run = "characterise --process ss --vdd 0.63 --temp 125 --cells INVx1_ASAP7_75t_SL --jobs 2";
 
-class TempFolder {
+class TempFolder : public testing_support::TempFolder {
 public:
-    TempFolder()
-    {
-        std::string pattern = (fs::temp_directory_path() / "isocsm-root-XXXXXX").string();
-        if (!mkdtemp(pattern.data()))
-            throw Error("mkdtemp failed");
-        path_ = pattern;
-    }
-    ~TempFolder()
-    {
-        std::error_code ignored;
-        fs::remove_all(path_, ignored);
-    }
-    const fs::path& path() const { return path_; }
-
-private:
-    fs::path path_;
+    TempFolder() : testing_support::TempFolder("isocsm-root") {}
 };
 
 struct Entry {

@@ -10,6 +10,7 @@
 #include "base/error.hpp"
 #include "base/files.hpp"
 #include "flow/misses.hpp"
+#include "../temp_folder.hpp"
 
 namespace fs = std::filesystem;
 using namespace isocsm;
@@ -20,24 +21,9 @@ namespace {
 const fs::path cases = fs::path(ISOCSM_CASES_DIR) / "pending";
 const std::vector<std::string> ci_corners{"ss_0p63v_125c", "ss_0p63v_m40c", "tt_0p70v_25c"};
 
-class TempFolder {
+class TempFolder : public testing_support::TempFolder {
 public:
-    TempFolder()
-    {
-        std::string pattern = (fs::temp_directory_path() / "isocsm-misses-XXXXXX").string();
-        if (!mkdtemp(pattern.data()))
-            throw Error("mkdtemp failed");
-        path_ = pattern;
-    }
-    ~TempFolder()
-    {
-        std::error_code ignored;
-        fs::remove_all(path_, ignored);
-    }
-    const fs::path& path() const { return path_; }
-
-private:
-    fs::path path_;
+    TempFolder() : testing_support::TempFolder("isocsm-misses") {}
 };
 
 MissesVerdict verdict_of(const std::string& pending, const std::string& attempted = "misses_attempted.txt")

@@ -10,6 +10,7 @@
 #include "base/error.hpp"
 #include "base/files.hpp"
 #include "spice/spice.hpp"
+#include "../temp_folder.hpp"
 
 namespace fs = std::filesystem;
 using namespace isocsm;
@@ -19,24 +20,9 @@ namespace {
 
 const fs::path cases = fs::path(ISOCSM_CASES_DIR) / "spice";
 
-class TempFolder {
+class TempFolder : public testing_support::TempFolder {
 public:
-    TempFolder()
-    {
-        std::string pattern = (fs::temp_directory_path() / "isocsm-spice-XXXXXX").string();
-        if (!mkdtemp(pattern.data()))
-            throw Error("mkdtemp failed");
-        path_ = pattern;
-    }
-    ~TempFolder()
-    {
-        std::error_code ignored;
-        fs::remove_all(path_, ignored);
-    }
-    const fs::path& path() const { return path_; }
-
-private:
-    fs::path path_;
+    TempFolder() : testing_support::TempFolder("isocsm-spice") {}
 };
 
 // Restores the project root when the test ends
