@@ -11,26 +11,17 @@
 
 #include "base/error.hpp"
 #include "timing/nldm.hpp"
+#include "../headers.hpp"
 
 using namespace isocsm;
+using testing_support::header_of;
+using testing_support::uneven_header;
 using timing::Point;
 
 namespace {
 
 constexpr double ps = 1e-12;
 constexpr double ff = 1e-15;
-
-kit::Header header_of(double lower, double upper, double derate)
-{
-    kit::Header header;
-    header.nom_voltage = 0.7;
-    header.input_threshold_rise = header.input_threshold_fall = 50;
-    header.output_threshold_rise = header.output_threshold_fall = 50;
-    header.slew_lower_rise = header.slew_lower_fall = lower;
-    header.slew_upper_rise = header.slew_upper_fall = upper;
-    header.slew_derate = derate;
-    return header;
-}
 
 // Tent of height one on a grid cell, zero on and outside its edges
 double tent(double x, double low, double high)
@@ -148,19 +139,6 @@ TEST(Crossing, GarbledWaveformFails)
 // -----------------------------------------------------------------------------
 
 namespace {
-
-// Every threshold differs from its rise or fall twin and from its input twin
-kit::Header uneven_header()
-{
-    auto header = header_of(30, 70, 0.5);
-    header.slew_lower_fall = 20;
-    header.slew_upper_fall = 80;
-    header.input_threshold_rise = 45;
-    header.input_threshold_fall = 55;
-    header.output_threshold_rise = 40;
-    header.output_threshold_fall = 60;
-    return header;
-}
 
 const std::vector<double> edge_time = {0, 10 * ps, 20 * ps, 60 * ps, 100 * ps};
 const std::vector<double> rising_edge = {0, 0, 0.5, 0.9, 1.0};   // V, VDD = 1 V

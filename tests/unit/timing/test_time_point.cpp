@@ -10,8 +10,11 @@
 
 #include "base/error.hpp"
 #include "timing/nldm.hpp"
+#include "../headers.hpp"
 
 using namespace isocsm;
+using testing_support::header_of;
+using testing_support::uneven_header;
 
 namespace {
 
@@ -20,18 +23,6 @@ constexpr double ff = 1e-15;
 constexpr double vdd = 0.7;
 constexpr double pull_up = 0.5e-4;    // S
 constexpr double pull_down = 1e-4;    // S
-
-kit::Header header_of(double lower, double upper, double derate)
-{
-    kit::Header header;
-    header.nom_voltage = vdd;
-    header.input_threshold_rise = header.input_threshold_fall = 50;
-    header.output_threshold_rise = header.output_threshold_fall = 50;
-    header.slew_lower_rise = header.slew_lower_fall = lower;
-    header.slew_upper_rise = header.slew_upper_fall = upper;
-    header.slew_derate = derate;
-    return header;
-}
 
 // Current into Y: (VDD - Y) g_up (1 - A/VDD) - Y g_down A/VDD. Bilinear, so a
 // 2 x 2 table holds it exactly.
@@ -87,20 +78,6 @@ timing::Point reference(bool input_rising, double slew, double load, const kit::
     double second = timing::crossing(time, volts, vdd * end_pct / 100, output_rising);
     double middle = timing::crossing(time, volts, vdd * output_pct / 100, output_rising);
     return {middle - (ramp.start + ramp.duration * input_pct / 100), (second - first) / header.slew_derate};
-}
-
-// 30/70 rise and 20/80 fall slew thresholds at a 0.5 derate, and delay
-// thresholds that differ between input and output and between edges
-kit::Header uneven_header()
-{
-    auto header = header_of(30, 70, 0.5);
-    header.slew_lower_fall = 20;
-    header.slew_upper_fall = 80;
-    header.input_threshold_rise = 45;
-    header.input_threshold_fall = 55;
-    header.output_threshold_rise = 40;
-    header.output_threshold_fall = 60;
-    return header;
 }
 
 }  // namespace

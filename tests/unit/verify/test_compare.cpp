@@ -8,29 +8,15 @@
 
 #include "base/error.hpp"
 #include "verify/compare.hpp"
+#include "../headers.hpp"
 
 using namespace isocsm;
+using testing_support::uneven_header;
 
 namespace {
 
 constexpr double ps = 1e-12;
 const verify::ArcBound five_two{0.05, 2 * ps};
-
-kit::Header uneven_header()
-{
-    kit::Header header;
-    header.nom_voltage = 1.0;
-    header.input_threshold_rise = 45;
-    header.input_threshold_fall = 55;
-    header.output_threshold_rise = 40;
-    header.output_threshold_fall = 60;
-    header.slew_lower_rise = 30;
-    header.slew_upper_rise = 70;
-    header.slew_lower_fall = 20;
-    header.slew_upper_fall = 80;
-    header.slew_derate = 0.5;
-    return header;
-}
 
 // Transient rows of time, input A and output Y at 0, 10, 20, 60 and 100 ps
 spice::Result transient(const std::vector<double>& input, const std::vector<double>& output)
