@@ -182,7 +182,7 @@ Findings R1 to R20 come from the design reviews of the plan, each shown there wi
      - a left-out cell was not listed by name with its error, and a wildcard or not-built row could cover it
      - high
      - .ci/run runs the misses check after characterisation
-     - Misses.OwnRowWithItsErrorPasses, Misses.LeftOutCellUnderAWildcardFails, Misses.LeftOutCellUnderANotBuiltRowFails, Misses.LeftOutCellWithoutARowFails, Misses.AttemptedCellUnderANotBuiltWildcardFails; isocsm misses in .ci/run
+     - Misses.OwnRowWithItsErrorPasses, Misses.LeftOutCellUnderAWildcardFails, Misses.LeftOutCellUnderANotBuiltRowFails, Misses.LeftOutCellWithoutARowFails, Misses.AttemptedCellUnderANotBuiltWildcardFails, Misses.AttemptedCellUnderAWildcardFails; isocsm misses in .ci/run
    * - V7
      - timing::measure took the output edge from the first sample, so a sense or edge error passed the transistor checks
      - high

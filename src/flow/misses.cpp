@@ -229,16 +229,21 @@ MissesVerdict check_misses(const std::string& name, const std::vector<std::strin
         }
     }
 
-    // no attempted cell under a not-built row
+    // no attempted cell under a not-built or wildcard row
     for (const auto& [corner, cell] : tried) {
         auto key = present_key(name, {corner, cell, ""});
         for (const auto& row : pending) {
-            if (!says_not_built(row.reason) || !key_matches(row.key, key))
+            if (!key_matches(row.key, key))
                 continue;
-            if (row.key == key && missed.count({corner, cell}))
-                continue;  // reported with the miss
-            verdict.failures.push_back(at_line(row) + " says not built, but the flow attempted " + cell + " at "
-                                       + corner);
+            if (says_not_built(row.reason)) {
+                if (row.key == key && missed.count({corner, cell}))
+                    continue;  // reported with the miss
+                verdict.failures.push_back(at_line(row) + " says not built, but the flow attempted " + cell + " at "
+                                           + corner);
+            } else if (row.key != key) {
+                verdict.failures.push_back(at_line(row) + " is a wildcard over " + cell + " at " + corner
+                                           + ", which the flow attempted");
+            }
         }
     }
 

@@ -140,6 +140,15 @@ TEST(Misses, AttemptedCellUnderANotBuiltWildcardFails)
     EXPECT_TRUE(says(verdict, "says not built, but the flow attempted INVx1_ASAP7_75t_SL at ss_0p63v_m40c"));
 }
 
+TEST(Misses, AttemptedCellUnderAWildcardFails)
+{
+    auto verdict = verdict_of("misses_attempted_wildcard.pending");
+    EXPECT_FALSE(verdict.pass());
+    EXPECT_EQ(verdict.failures.size(), 2u) << joined(verdict.failures);
+    EXPECT_TRUE(says(verdict, "is a wildcard over INVx1_ASAP7_75t_SL at ss_0p63v_125c, which the flow attempted"));
+    EXPECT_TRUE(says(verdict, "is a wildcard over INVx1_ASAP7_75t_SL at ss_0p63v_m40c, which the flow attempted"));
+}
+
 TEST(Misses, LeftOutCellThatWasNotAttemptedFails)
 {
     auto verdict = verdict_of("misses_own_row.pending", "misses_stale_attempted.txt");
