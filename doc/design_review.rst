@@ -166,8 +166,8 @@ Findings R1 to R20 come from the design reviews of the plan, each shown there wi
    * - V3
      - build/misses.txt was appended and never cleared, so a stale row stayed
      - medium
-     - each characterise run of a corner replaces that corner's rows
-     - Misses.CornerRowsAreReplacedAndOthersStay, Misses.GarbledRecordIsNotOverwritten
+     - each characterise run of a corner replaces that corner's rows, and a library of an earlier run is removed when no cell passes
+     - Misses.CornerRowsAreReplacedAndOthersStay, Misses.GarbledRecordIsNotOverwritten, Exclusion.OneFailingArcLeavesTheWholeCellOut
    * - V4
      - the listed-miss macro returned from the whole test, so the falling edge of Trajectory.HalfGridModelFails was never evaluated and its pending figure was stale
      - medium

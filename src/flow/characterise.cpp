@@ -609,13 +609,15 @@ int characterise(const corner::Corner& corner, const Options& options)
     }
     replace_records(build / "misses.txt", Record::misses, corner.name(), misses);
 
-    // A library without cells is not written, so that sign-off finds the
-    // corner missing rather than empty
+    // A library without cells is not written, and one left by an earlier run
+    // is removed, so that sign-off finds the corner missing rather than stale
     auto path = options.root / corner::library_path(corner);
-    if (fragments.empty())
+    if (fragments.empty()) {
+        fs::remove(path);
         std::cerr << corner.name() << ": no cell passed, no library written\n";
-    else
+    } else {
         liberty::write_library(path, corner, header, fragments);
+    }
 
     std::cerr << corner.name() << ": " << fragments.size() << " cells written to " << corner::library_path(corner)
               << ", " << left_out << " left out; extraction " << extract_seconds << " s, trajectory "

@@ -27,6 +27,9 @@ TEST(Exclusion, OneFailingArcLeavesTheWholeCellOut)
     options.cells = {"OAI21xp5_ASAP7_75t_SL"};
     options.jobs = 2;
     options.arc_bound = flow::arc_bound_of_config(project_root(), "signoff/isocsm_ci.toml");
+
+    // a library of an earlier run must not survive a run in which no cell passed
+    write_text(root / corner::library_path(corner), "library (stale) { }\n");
     EXPECT_EQ(flow::characterise(corner, options), 1);
 
     EXPECT_FALSE(std::filesystem::exists(root / corner::library_path(corner)));
