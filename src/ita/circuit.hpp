@@ -99,6 +99,9 @@ public:
     // Called once a time step, before any row of the step
     virtual void begin_step() {}
 
+    // Nodes that the element joins into one channel-connected group
+    virtual std::vector<int> channel_nodes() const { return {}; }
+
     virtual void stamp(Row<Scalar>& row, const Scalar* v, const Scalar* vn, const Scalar& h) const = 0;
 
 private:
@@ -142,6 +145,8 @@ class Conductance : public Element<Scalar> {
 public:
     Conductance(int a, int b, Scalar siemens) : Element<Scalar>({a, b}, {a, b}), a_(a), b_(b), g_(siemens) {}
 
+    std::vector<int> channel_nodes() const override { return {a_, b_}; }
+
     void stamp(Row<Scalar>& row, const Scalar* v, const Scalar*, const Scalar&) const override
     {
         const Scalar current = g_ * (v[a_] - v[b_]);
@@ -169,6 +174,8 @@ public:
         : Element<Scalar>({p, q}, {c, d}), p_(p), q_(q), c_(c), d_(d), g_(siemens)
     {
     }
+
+    std::vector<int> channel_nodes() const override { return {p_, q_}; }
 
     void stamp(Row<Scalar>& row, const Scalar* v, const Scalar*, const Scalar&) const override
     {
@@ -246,6 +253,7 @@ public:
             std::sort(list.begin(), list.end());
             list.erase(std::unique(list.begin(), list.end()), list.end());
         }
+        build_groups();
         built_ = true;
     }
 
@@ -256,6 +264,11 @@ public:
     const std::vector<int>& unknown() const { return unknown_; }
     const std::vector<int>& fixed_nodes() const { return fixed_; }
     const std::vector<int>& fanout(int node) const { return fanout_[node]; }
+
+    // Channel-connected group of an unknown node (-1 for a fixed node) and
+    // the unknown nodes of a group, in index order
+    int group_of(int node) const { return group_[node]; }
+    const std::vector<int>& group(int id) const { return groups_[id]; }
     const std::vector<std::unique_ptr<Element<Scalar>>>& elements() const { return elements_; }
 
     void apply_fixed(Scalar* v, const Scalar& time) const
@@ -292,6 +305,45 @@ private:
         return node;
     }
 
+    // Unknown nodes joined through the channel nodes of elements, by
+    // union-find. A path through a fixed node joins nothing.
+    void build_groups()
+    {
+        const std::size_t n = names_.size();
+        std::vector<int> parent(n);
+        for (std::size_t i = 0; i < n; ++i)
+            parent[i] = int(i);
+        auto root = [&parent](int i) {
+            while (parent[i] != i)
+                i = parent[i] = parent[parent[i]];
+            return i;
+        };
+        for (const auto& element : elements_) {
+            int first = -1;
+            for (int j : element->channel_nodes()) {
+                if (fixed(j))
+                    continue;
+                if (first < 0)
+                    first = j;
+                else
+                    parent[root(j)] = root(first);
+            }
+        }
+
+        group_.assign(n, -1);
+        groups_.clear();
+        std::vector<int> id_of_root(n, -1);
+        for (int i : unknown_) {
+            const int r = root(i);
+            if (id_of_root[r] < 0) {
+                id_of_root[r] = int(groups_.size());
+                groups_.emplace_back();
+            }
+            group_[i] = id_of_root[r];
+            groups_[group_[i]].push_back(i);
+        }
+    }
+
     void check(int node) const
     {
         if (node < 0 || std::size_t(node) >= names_.size())
@@ -305,6 +357,8 @@ private:
     std::vector<std::unique_ptr<Element<Scalar>>> elements_;
     std::vector<std::vector<Element<Scalar>*>> at_;
     std::vector<std::vector<int>> fanout_;
+    std::vector<int> group_;
+    std::vector<std::vector<int>> groups_;
     bool built_ = false;
 };
 

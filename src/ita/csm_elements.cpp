@@ -30,11 +30,18 @@ std::vector<int> carrying_of(const std::vector<int>& axes, const std::vector<int
 // -----------------------------------------------------------------------------
 
 CsmCurrent::CsmCurrent(int node, std::vector<int> controls, const csm::Table& table, double weight)
-    : Element<double>({node}, controls), controls_(std::move(controls)), table_(&table), weight_(weight)
+    : Element<double>({node}, controls), node_(node), controls_(std::move(controls)), table_(&table), weight_(weight)
 {
     if (controls_.size() != table.dimensions())
         throw Error("current table has " + std::to_string(table.dimensions()) + " axes for " +
                     std::to_string(controls_.size()) + " controls");
+}
+
+std::vector<int> CsmCurrent::channel_nodes() const
+{
+    std::vector<int> nodes{node_};
+    nodes.insert(nodes.end(), controls_.begin(), controls_.end());
+    return nodes;
 }
 
 void CsmCurrent::stamp(Row<double>& row, const double* v, const double*, const double&) const

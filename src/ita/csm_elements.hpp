@@ -16,9 +16,13 @@ class CsmCurrent : public Element<double> {
 public:
     CsmCurrent(int node, std::vector<int> controls, const csm::Table& table, double weight = 1);
 
+    // The stage nodes of one cell form one group
+    std::vector<int> channel_nodes() const override;
+
     void stamp(Row<double>& row, const double* v, const double* vn, const double& h) const override;
 
 private:
+    int node_;
     std::vector<int> controls_;
     const csm::Table* table_;
     double weight_;

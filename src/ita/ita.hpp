@@ -5,9 +5,10 @@
 
 #include <cmath>
 #include <cstddef>
+#include <functional>
 #include <limits>
-#include <sstream>
 #include <string>
+#include <utility>
 #include <vector>
 
 #include "base/error.hpp"
@@ -31,24 +32,27 @@ inline long evaluation_limit(std::size_t unknown, long factor = 200)
 // Relaxation at one time point
 // -----------------------------------------------------------------------------
 
+enum class Mode { strict, group };
+
+struct RelaxOptions {
+    long limit = 0;                 // evaluations a time point, 0 for 200 an unknown node
+    Mode mode = Mode::strict;
+    int group_iterations = 50;      // Newton iterations of one group solve
+    double group_tolerance = 1e-12; // V, largest step of the last group iteration
+    int group_solves = 10;          // group solves a time point
+    std::function<void(const std::string&)> log;  // one line a group solve
+};
+
 template <class Scalar>
 class Relaxation {
 public:
-    // limit 0 takes the default of 200 evaluations an unknown node
-    Relaxation(const Circuit<Scalar>& circuit, Scalar tau, long limit = 0)
-        : circuit_(circuit), tau_(tau), limit_(limit > 0 ? limit : evaluation_limit(circuit.unknown().size()))
-    {
-        if (!circuit.built())
-            throw Error("circuit is not built");
-        const std::size_t n = circuit.size();
-        active_.assign(n, 0);
-        queued_.assign(n, 0);
-        queue_.assign(n + 1, 0);
-        row_.resize(n);
-    }
+    Relaxation(const Circuit<Scalar>& circuit, Scalar tau, RelaxOptions options);
+    Relaxation(const Circuit<Scalar>& circuit, Scalar tau, long limit = 0);
 
     long limit() const { return limit_; }
     const Scalar& tau() const { return tau_; }
+    long group_solves() const { return group_solves_; }
+    long group_iterations() const { return group_iterations_; }
 
     void activate(int node) { active_[node] = !circuit_.fixed(node); }
     void activate_fanout(int node)
@@ -60,76 +64,24 @@ public:
 
     // Relaxes the active nodes until the queue is empty, then clears the
     // active set. Returns the node evaluations.
-    long relax(Scalar* v, const Scalar* vn, const Scalar& h, double time = 0)
-    {
-        using std::abs;
-        const std::size_t capacity = queue_.size();
-        std::size_t head = 0, tail = 0;
-
-        // @line L4
-        for (int i : circuit_.unknown()) {
-            if (active_[i]) {
-                queue_[tail++] = i;
-                queued_[i] = 1;
-                active_[i] = 0;
-            }
-        }
-
-        long evaluations = 0;
-        while (head != tail) {  // @line L5
-            const int i = queue_[head];  // @line L6
-            head = head + 1 == capacity ? 0 : head + 1;
-            queued_[i] = 0;
-
-            circuit_.row(row_, i, v, vn, h, false);  // @line L7
-            if (row_.diagonal == Scalar(0)) {
-                clear(head, tail);
-                throw NonConvergence("node " + circuit_.name(i) + " has a zero self-derivative at t = " +
-                                     format(time) + " s");
-            }
-            const Scalar delta = -row_.residual / row_.diagonal;  // @line L8
-            v[i] += delta;
-
-            if (++evaluations > limit_) {
-                clear(head, tail);
-                throw NonConvergence("relaxation passed " + std::to_string(limit_) + " node evaluations at t = " +
-                                     format(time) + " s");
-            }
-
-            if (abs(delta) > tau_) {  // @line L9
-                for (int j : circuit_.fanout(i)) {
-                    if (!queued_[j]) {
-                        queued_[j] = 1;
-                        queue_[tail] = j;
-                        tail = tail + 1 == capacity ? 0 : tail + 1;
-                    }
-                }
-            }
-        }
-        return evaluations;
-    }
+    long relax_time_point(Scalar* v, const Scalar* vn, const Scalar& h, double time = 0);
 
 private:
-    void clear(std::size_t head, std::size_t tail)
-    {
-        for (; head != tail; head = head + 1 == queue_.size() ? 0 : head + 1)
-            queued_[queue_[head]] = 0;
-    }
-
-    static std::string format(double x)
-    {
-        std::ostringstream text;
-        text.precision(6);
-        text << x;
-        return text.str();
-    }
+    void push(int node);
+    int pop();
+    void clear();
+    void solve_group(Scalar* v, const Scalar* vn, const Scalar& h, double time);
 
     const Circuit<Scalar>& circuit_;
     Scalar tau_;
+    RelaxOptions options_;
     long limit_;
     std::vector<char> active_, queued_;
     std::vector<int> queue_;
+    std::size_t head_ = 0, tail_ = 0;
     Row<Scalar> row_;
+    std::vector<Scalar> before_;
+    long group_solves_ = 0, group_iterations_ = 0;
 };
 
 // -----------------------------------------------------------------------------
@@ -141,6 +93,10 @@ class Ita {
 public:
     Ita(const Circuit<Scalar>& circuit, Scalar h, Scalar tau, long limit = 0)
         : circuit_(circuit), h_(h), relaxation_(circuit, tau, limit)
+    {
+    }
+    Ita(const Circuit<Scalar>& circuit, Scalar h, Scalar tau, RelaxOptions options)
+        : circuit_(circuit), h_(h), relaxation_(circuit, tau, std::move(options))
     {
     }
 
@@ -174,7 +130,7 @@ public:
                 relaxation_.activate_fanout(i);
         circuit_.begin_step();
 
-        const long evaluations = relaxation_.relax(v_.data(), vn_.data(), h_, to_double(t));
+        const long evaluations = relaxation_.relax_time_point(v_.data(), vn_.data(), h_, to_double(t));
 
         for (int i : circuit_.unknown())  // @line L10
             if (abs(v_[i] - vn_[i]) > tau)
@@ -187,6 +143,7 @@ public:
     const Scalar& step_size() const { return h_; }
     const std::vector<Scalar>& volts() const { return v_; }
     const std::vector<Scalar>& previous() const { return vn_; }
+    const Relaxation<Scalar>& relaxation() const { return relaxation_; }
 
 private:
     const Circuit<Scalar>& circuit_;

@@ -77,15 +77,20 @@ struct Newton::Solver {
     }
 };
 
-Newton::Newton(const Circuit<double>& circuit, NewtonOptions options)
-    : circuit_(circuit), options_(options), solver_(std::make_unique<Solver>())
+Newton::Newton(const Circuit<double>& circuit, NewtonOptions options) : Newton(circuit, circuit.unknown(), options) {}
+
+Newton::Newton(const Circuit<double>& circuit, std::vector<int> nodes, NewtonOptions options)
+    : circuit_(circuit), options_(options), nodes_(std::move(nodes)), solver_(std::make_unique<Solver>())
 {
     if (!circuit.built())
         throw Error("circuit is not built");
     index_.assign(circuit.size(), -1);
     int m = 0;
-    for (int i : circuit.unknown())
+    for (int i : nodes_) {
+        if (i < 0 || std::size_t(i) >= circuit.size() || circuit.fixed(i) || index_[i] >= 0)
+            throw Error("Newton node " + std::to_string(i) + " is not an unknown node listed once");
         index_[i] = m++;
+    }
     row_.resize(circuit.size());
     solver_->dense = m <= options_.dense_limit;
     if (solver_->dense)
@@ -101,15 +106,15 @@ Newton::~Newton() = default;
 
 int Newton::solve(double* v, const double* vn, double h, bool dc, double time)
 {
-    const auto& unknown = circuit_.unknown();
-    const int m = int(unknown.size());
+    const auto& nodes = nodes_;
+    const int m = int(nodes.size());
     if (m == 0)
         return 0;
 
     for (int iteration = 1; iteration <= options_.iterations; ++iteration) {
         solver_->reset(m);
         for (int r = 0; r < m; ++r) {
-            circuit_.row(row_, unknown[r], v, vn, h, true, dc);
+            circuit_.row(row_, nodes[r], v, vn, h, true, dc);
             solver_->rhs[r] = -row_.residual;
             for (int j : row_.touched())
                 if (index_[j] >= 0)
@@ -122,7 +127,7 @@ int Newton::solve(double* v, const double* vn, double h, bool dc, double time)
         const double scale =
             options_.step_limit > 0 && largest > options_.step_limit ? options_.step_limit / largest : 1.0;
         for (int r = 0; r < m; ++r)
-            v[unknown[r]] += scale * solver_->step[r];
+            v[nodes[r]] += scale * solver_->step[r];
         if (largest <= options_.tolerance)
             return iteration;
     }
@@ -145,6 +150,7 @@ void FullNewton::start(const std::vector<double>& v0, double t0)
         throw Error("initial state has " + std::to_string(v0.size()) + " nodes for " +
                     std::to_string(circuit_.size()));
     t0_ = t0;
+    time_ = t0;
     steps_ = 0;
     v_ = v0;
     circuit_.apply_fixed(v_.data(), t0_);
@@ -153,12 +159,20 @@ void FullNewton::start(const std::vector<double>& v0, double t0)
 
 long FullNewton::step()
 {
+    return step_to(t0_ + double(steps_ + 1) * h_);
+}
+
+long FullNewton::step_to(double t)
+{
+    const double h = t - time_;
+    if (!(h > 0))
+        throw Error("time point " + seconds(t) + " is not after " + seconds(time_));
     ++steps_;
-    const double t = time();
+    time_ = t;
     vn_ = v_;
     circuit_.apply_fixed(v_.data(), t);
     circuit_.begin_step();
-    return newton_.solve(v_.data(), vn_.data(), h_, false, t);
+    return newton_.solve(v_.data(), vn_.data(), h, false, t);
 }
 
 Waveforms<double> full_newton(const Circuit<double>& circuit, const std::vector<double>& v0, double h, long steps,

@@ -23,6 +23,9 @@ struct NewtonOptions {
 class Newton {
 public:
     Newton(const Circuit<double>& circuit, NewtonOptions options = {});
+
+    // The equations of these unknown nodes alone, every other node held
+    Newton(const Circuit<double>& circuit, std::vector<int> nodes, NewtonOptions options = {});
     ~Newton();
 
     // Solves F(v) = 0 in place from the start in v. dc leaves the reactive
@@ -33,6 +36,7 @@ private:
     struct Solver;
     const Circuit<double>& circuit_;
     NewtonOptions options_;
+    std::vector<int> nodes_;
     std::vector<int> index_;
     Row<double> row_;
     std::unique_ptr<Solver> solver_;
@@ -48,7 +52,10 @@ public:
     // One time point, returns its Newton iterations
     long step();
 
-    double time() const { return t0_ + double(steps_) * h_; }
+    // One time point at t, later than the last, with the step that reaches it
+    long step_to(double t);
+
+    double time() const { return time_; }
     long steps() const { return steps_; }
     double step_size() const { return h_; }
     const std::vector<double>& volts() const { return v_; }
@@ -60,6 +67,7 @@ private:
     Newton newton_;
     std::vector<double> v_, vn_;
     double t0_ = 0;
+    double time_ = 0;
     long steps_ = 0;
 };
 

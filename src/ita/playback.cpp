@@ -109,8 +109,6 @@ void check_options(const PlayOptions& options)
         throw Error("relaxation tolerance " + figure(options.tau) + " V is not positive");
     if (options.evaluation_factor < 1)
         throw Error("evaluation factor " + std::to_string(options.evaluation_factor) + " is not positive");
-    if (!options.strict)
-        throw Error("group mode of the relaxation is not available, only strict mode");
 }
 
 // Voltage range that every table reading a node accepts
@@ -330,10 +328,17 @@ PlayResult play(const csm::Model& model, const Pwl& input, double load, const Pl
         stepper.start(v, t0);
         return run(bench, stepper, model, input, options, unknown);
     }
-    Ita<double> stepper(circuit, options.step, options.tau, evaluation_limit(bench.unknown.size(),
-                                                                             options.evaluation_factor));
+    std::vector<std::string> log;
+    RelaxOptions relax;
+    relax.limit = evaluation_limit(bench.unknown.size(), options.evaluation_factor);
+    relax.mode = options.strict ? Mode::strict : Mode::group;
+    relax.log = [&log, &model](const std::string& line) { log.push_back(model.cell + " " + model.input + ": " + line); };
+    Ita<double> stepper(circuit, options.step, options.tau, relax);
     stepper.start(v, t0);
-    return run(bench, stepper, model, input, options, 1);
+    auto result = run(bench, stepper, model, input, options, 1);
+    result.group_solves = stepper.relaxation().group_solves();
+    result.log = std::move(log);
+    return result;
 }
 
 }  // namespace isocsm::ita

@@ -26,7 +26,7 @@ struct PlayOptions {
     double settle_band = 1e-3;      // share of VDD
     double tau = 1e-9;              // V, relaxation tolerance
     int evaluation_factor = 200;    // evaluation limit = factor x unknown nodes
-    bool strict = true;             // NonConvergence at the limit
+    bool strict = false;            // NonConvergence at the limit instead of group Newton
     bool reference = false;         // full Newton on every time point instead of ITA
 };
 
@@ -36,6 +36,8 @@ struct PlayResult {
     double rho_max = 0;
     double rho_time = 0;                               // s
     long evaluations = 0;                              // node evaluations, Newton rows included
+    long group_solves = 0;
+    std::vector<std::string> log;                      // a line a group solve
 };
 
 // Plays the model with its input driven by the waveform and a linear

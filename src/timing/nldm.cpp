@@ -6,6 +6,7 @@
 #include <algorithm>
 #include <cmath>
 #include <cstdio>
+#include <iostream>
 #include <map>
 #include <set>
 #include <utility>
@@ -137,6 +138,8 @@ Point time_point(const csm::Model& model, bool input_rising, bool output_rising,
     input.volts = {low, low, high};
 
     auto result = ita::play(model, input, load);
+    for (const auto& line : result.log)
+        std::cerr << label << ": " << line << '\n';
     auto found = result.volts.find(model.output);
     if (found == result.volts.end() || found->second.empty())
         throw Error(label + ": playback holds no waveform of " + model.output);

@@ -68,7 +68,7 @@ TEST(Ita, HandExampleOnRationals)
     Relaxation<Rational> relaxation(circuit, Rational(1, 100), 100);
     relaxation.activate(1);
     relaxation.activate(2);
-    EXPECT_EQ(relaxation.relax(v.data(), vn.data(), Rational(1)), 6);
+    EXPECT_EQ(relaxation.relax_time_point(v.data(), vn.data(), Rational(1)), 6);
     EXPECT_EQ(v[1], Rational(91, 243));
     EXPECT_EQ(v[2], Rational(91, 729));
 
@@ -95,13 +95,13 @@ TEST(Ita, EvaluationLimitJustPast)
     Relaxation<Rational> enough(circuit, Rational(1, 100), 6);
     enough.activate(1);
     enough.activate(2);
-    EXPECT_EQ(enough.relax(v.data(), vn.data(), Rational(1)), 6);
+    EXPECT_EQ(enough.relax_time_point(v.data(), vn.data(), Rational(1)), 6);
 
     v = vn;
     Relaxation<Rational> short_of(circuit, Rational(1, 100), 5);
     short_of.activate(1);
     short_of.activate(2);
-    EXPECT_THROW(short_of.relax(v.data(), vn.data(), Rational(1)), NonConvergence);
+    EXPECT_THROW(short_of.relax_time_point(v.data(), vn.data(), Rational(1)), NonConvergence);
 }
 
 TEST(Ita, FanoutFromCarryingAndControllingNodes)

@@ -301,10 +301,6 @@ TEST(Playback, BadInputsFail)
     EXPECT_THROW(play(model, Pwl{}, load), Error);
     EXPECT_THROW(play(model, ramp(10e-12, 20e-12), -1e-15), Error);
 
-    PlayOptions group;
-    group.strict = false;
-    EXPECT_THROW(play(model, ramp(10e-12, 20e-12), load, group), Error);
-
     Model unknown = model;
     unknown.currents[0].current.controls[0] = "B";
     EXPECT_THROW(play(unknown, ramp(10e-12, 20e-12), load), Error);
