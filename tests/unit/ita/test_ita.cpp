@@ -4,6 +4,7 @@
 #include <gtest/gtest.h>
 
 #include <cmath>
+#include <string>
 #include <vector>
 
 #include <boost/multiprecision/cpp_int.hpp>
@@ -11,6 +12,7 @@
 #include "base/error.hpp"
 #include "ita/circuit.hpp"
 #include "ita/ita.hpp"
+#include "ita/level1.hpp"
 #include "ita/newton.hpp"
 
 using namespace isocsm::ita;
@@ -146,6 +148,117 @@ TEST(Ita, GyratorNeedsDominance)
         EXPECT_NO_THROW(full_newton(circuit, {0.0, 1.0, 0.0}, h, 3));
         EXPECT_THROW(ita(circuit, {0.0, 1.0, 0.0}, h, 3, 1e-10), NonConvergence) << "h " << h;
     }
+}
+
+// -----------------------------------------------------------------------------
+// Group mode
+// -----------------------------------------------------------------------------
+
+namespace {
+
+RelaxOptions group_mode(std::vector<std::string>& log)
+{
+    RelaxOptions options;
+    options.limit = 2000;
+    options.mode = Mode::group;
+    options.log = [&log](const std::string& line) { log.push_back(line); };
+    return options;
+}
+
+}  // namespace
+
+TEST(Ita, GroupModeSolvesTheGyrator)
+{
+    for (double h : {1.0, 2.0}) {
+        const auto circuit = gyrator();
+        std::vector<std::string> log;
+        Ita<double> solver(circuit, h, 1e-10, group_mode(log));
+        solver.start({0.0, 1.0, 0.0});
+        FullNewton reference(circuit, h);
+        reference.start({0.0, 1.0, 0.0});
+        for (int k = 1; k <= 3; ++k) {
+            solver.step();
+            reference.step();
+            for (int i : {1, 2})
+                EXPECT_NEAR(solver.volts()[i], reference.volts()[i], 1e-9) << "h " << h << " step " << k;
+        }
+        EXPECT_EQ(solver.relaxation().group_solves(), 3) << "h " << h;
+        ASSERT_EQ(log.size(), 3u);
+        const std::string head = "t = " + std::string(h == 1.0 ? "1" : "2") + " s: group Newton on 1 2 in ";
+        EXPECT_EQ(log[0].substr(0, head.size()), head);
+        EXPECT_NE(log[0].find(" iterations"), std::string::npos) << log[0];
+    }
+}
+
+TEST(Ita, GroupIterationLimitJustPast)
+{
+    // a linear group needs one Newton step and one more to see it stand
+    const auto circuit = gyrator();
+    std::vector<std::string> log;
+    auto options = group_mode(log);
+
+    options.group_iterations = 2;
+    Ita<double> enough(circuit, 1.0, 1e-10, options);
+    enough.start({0.0, 1.0, 0.0});
+    EXPECT_NO_THROW(enough.step());
+
+    options.group_iterations = 1;
+    Ita<double> short_of(circuit, 1.0, 1e-10, options);
+    short_of.start({0.0, 1.0, 0.0});
+    EXPECT_THROW(short_of.step(), NonConvergence);
+}
+
+TEST(Ita, GroupSolveLimitJustPast)
+{
+    const auto circuit = gyrator();
+    std::vector<std::string> log;
+    auto options = group_mode(log);
+
+    options.group_solves = 1;
+    Ita<double> enough(circuit, 1.0, 1e-10, options);
+    enough.start({0.0, 1.0, 0.0});
+    EXPECT_NO_THROW(enough.step());
+
+    options.group_solves = 0;
+    Ita<double> short_of(circuit, 1.0, 1e-10, options);
+    short_of.start({0.0, 1.0, 0.0});
+    EXPECT_THROW(short_of.step(), NonConvergence);
+}
+
+TEST(Ita, GroupModeNeedsDoubles)
+{
+    const auto circuit = two_nodes<Rational>();
+    RelaxOptions options;
+    options.mode = Mode::group;
+    EXPECT_THROW(Relaxation<Rational>(circuit, Rational(1, 100), options), isocsm::Error);
+}
+
+TEST(Ita, ChannelConnectedGroups)
+{
+    // inverter a into b, resistor b to c, capacitor c to d, source e driven by d
+    Circuit<double> circuit;
+    const int ground = circuit.add_fixed("0", [](const double&) { return 0.0; });
+    const int supply = circuit.add_fixed("vdd", [](const double&) { return 1.8; });
+    const int a = circuit.add_node("a");
+    const int b = circuit.add_node("b");
+    const int c = circuit.add_node("c");
+    const int d = circuit.add_node("d");
+    const int e = circuit.add_node("e");
+    const Level1<double> device{200e-6, 0.5, 0.05};
+    circuit.emplace<Mosfet<double>>(Channel::n, b, a, ground, device);
+    circuit.emplace<Mosfet<double>>(Channel::p, b, a, supply, device);
+    circuit.emplace<Conductance<double>>(b, c, 1e-3);
+    circuit.emplace<Capacitor<double>>(c, d, 1e-15);
+    circuit.emplace<Vccs<double>>(e, ground, d, ground, 1e-3);
+    circuit.emplace<Conductance<double>>(a, ground, 1e-3);
+    circuit.build();
+
+    EXPECT_EQ(circuit.group_of(ground), -1);
+    EXPECT_EQ(circuit.group_of(supply), -1);
+    EXPECT_EQ(circuit.group(circuit.group_of(b)), (std::vector<int>{b, c}));
+    EXPECT_EQ(circuit.group(circuit.group_of(a)), (std::vector<int>{a}));
+    EXPECT_EQ(circuit.group(circuit.group_of(d)), (std::vector<int>{d}));
+    EXPECT_EQ(circuit.group(circuit.group_of(e)), (std::vector<int>{e}));
 }
 
 TEST(Ita, ExactSolutionOfTheHandExample)
