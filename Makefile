@@ -6,7 +6,11 @@ BUILD   ?= build/release
 JOBS    ?= $(shell nproc)
 ISOCSM  := $(BUILD)/isocsm
 
-.PHONY: all check lib release clean
+# Paths under the root are hashed relative to it, so that a copy of the
+# project finds the objects of this one in ccache
+export CCACHE_BASEDIR := $(CURDIR)
+
+.PHONY: all check lib release fault-build clean
 
 all:
 	cmake -S . -B $(BUILD) -DCMAKE_BUILD_TYPE=Release
@@ -26,6 +30,13 @@ lib: all
 release: all
 	$(ISOCSM) characterise --config signoff/isocsm.toml --jobs $(JOBS)
 	signoff run signoff/isocsm.toml --release
+
+# Fresh tree for a fault planted in a copy of the project, because a tree
+# configured elsewhere keeps the original's absolute paths and rebuilds nothing
+fault-build:
+	rm -rf build/fault
+	cmake -S . -B build/fault -DCMAKE_BUILD_TYPE=Release
+	cmake --build build/fault --target isocsm -j $(JOBS)
 
 clean:
 	rm -rf build

@@ -13,6 +13,7 @@
 #include "flow/characterise.hpp"
 #include "flow/misses.hpp"
 #include "kit/header.hpp"
+#include "verify/chain.hpp"
 
 using namespace isocsm;
 
@@ -114,6 +115,32 @@ int misses(const std::string& config)
     return 0;
 }
 
+// -----------------------------------------------------------------------------
+// validate chain
+// -----------------------------------------------------------------------------
+
+int validate_chain(const std::string& circuit)
+{
+    auto root = project_root();
+    verify::ChainOptions options;
+    options.circuit = root / circuit;
+    options.run.cache_root = root / "build" / "cache";
+    options.run.jobs = 1;
+    options.run.progress = false;
+
+    auto figures = verify::run_chain(options);
+    std::cout << verify::chain_report(figures);
+    auto misses = verify::chain_misses(figures);
+    for (const auto& miss : misses)
+        std::cout << "FAIL chain: " << miss << "\n";
+    if (!misses.empty()) {
+        std::cout << "chain check failed: " << misses.size() << " bound(s) missed\n";
+        return 1;
+    }
+    std::cout << "chain check passed\n";
+    return 0;
+}
+
 }  // namespace
 
 int main(int argc, char** argv)
@@ -139,6 +166,12 @@ int main(int argc, char** argv)
     auto* misses_command = app.add_subcommand("misses", "check build/misses.txt against signoff/pending");
     misses_command->add_option("--config", misses_config, "signoff configuration, whose stem is NAME")->required();
 
+    std::string chain_circuit = "tests/cases/ita/chain4.sp";
+    auto* validate_command = app.add_subcommand("validate", "solver checks against full Newton and ngspice");
+    validate_command->require_subcommand(1);
+    auto* chain_command = validate_command->add_subcommand("chain", "the level-1 chain of the reference document");
+    chain_command->add_option("--circuit", chain_circuit, "SPICE subset file of the chain, from the root");
+
     try {
         app.parse(argc, argv);
     } catch (const CLI::ParseError& error) {
@@ -152,6 +185,8 @@ int main(int argc, char** argv)
             return characterise(arguments);
         if (misses_command->parsed())
             return misses(misses_config);
+        if (chain_command->parsed())
+            return validate_chain(chain_circuit);
     } catch (const corner::Refusal& refusal) {
         std::cerr << "isocsm: " << refusal.what() << "\n";
         return 3;

@@ -209,7 +209,7 @@ std::string log_failure(const fs::path& log)
     return {};
 }
 
-// Reads exactly rows x columns finite numbers; the reason on failure
+// Reads rows x columns finite numbers; the reason on failure
 std::string read_result(const fs::path& file, const Deck& deck, std::vector<std::vector<double>>& rows)
 {
     rows.clear();
@@ -237,8 +237,9 @@ std::string read_result(const fs::path& file, const Deck& deck, std::vector<std:
                 + " columns, expected " + std::to_string(deck.columns);
         rows.push_back(std::move(row));
     }
-    if (rows.size() != deck.rows)
-        return file.string() + ": " + std::to_string(rows.size()) + " rows, expected " + std::to_string(deck.rows);
+    if (deck.rows_at_least ? rows.size() < deck.rows : rows.size() != deck.rows)
+        return file.string() + ": " + std::to_string(rows.size()) + " rows, expected " +
+               (deck.rows_at_least ? "at least " : "") + std::to_string(deck.rows);
     return {};
 }
 

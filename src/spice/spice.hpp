@@ -32,6 +32,7 @@ struct Deck {
     std::vector<Link> links;
     std::string result_file;         // written by wrdata in the run folder
     std::size_t rows = 0;            // exactly this many data rows
+    bool rows_at_least = false;      // rows is the least count, for a transient at ngspice's own steps
     std::size_t columns = 0;         // exactly this many numbers a row
 };
 
@@ -57,7 +58,7 @@ struct RunOptions {
 
 // Runs one deck with ngspice -b in a fresh folder, or reads its cached entry.
 // Success: exit 0, no log line matching error, fatal, singular or timestep
-// too small, and exactly rows x columns finite numbers. A failure throws
+// too small, and exactly rows (or at least rows) x columns finite numbers. A failure throws
 // Error with the log path and is never cached. A corrupt entry is deleted and
 // run again, with a line on stderr.
 Result run(const Deck& deck, const RunOptions& options);

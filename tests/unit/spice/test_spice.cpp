@@ -283,6 +283,19 @@ TEST(Run, ExtraRowFails)
     expect_failure_not_cached(deck, options_in(folder.path()), "2 rows, expected 1");
 }
 
+TEST(Run, LeastRowCountJustMet)
+{
+    TempFolder folder;
+    std::string write = "let two = vector(2)\nsetscale two\nlet level = two + v(out)\nwrdata result.txt level";
+    Deck enough = divider_deck("", write, 2, 2);
+    enough.rows_at_least = true;
+    EXPECT_EQ(run(enough, options_in(folder.path())).rows.size(), 2u);
+
+    Deck short_of = divider_deck("", write, 3, 2);
+    short_of.rows_at_least = true;
+    expect_failure_not_cached(short_of, options_in(folder.path()), "2 rows, expected at least 3");
+}
+
 TEST(Run, ColumnMismatchFails)
 {
     TempFolder folder;
