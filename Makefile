@@ -5,8 +5,9 @@
 BUILD   ?= build/release
 JOBS    ?= $(shell nproc)
 ISOCSM  := $(BUILD)/isocsm
+BENCH   := $(BUILD)/bench/bench_ita_vs_newton
 
-.PHONY: all check lib release clean
+.PHONY: all check lib release bench clean
 
 all:
 	cmake -S . -B $(BUILD) -DCMAKE_BUILD_TYPE=Release
@@ -26,6 +27,15 @@ lib: all
 release: all
 	$(ISOCSM) characterise --config signoff/isocsm.toml --jobs $(JOBS)
 	signoff run signoff/isocsm.toml --release
+
+# ITA against full Newton. The run is named after HEAD, with -dirty when the
+# tree has tracked or untracked changes, and the report is replaced only by a
+# run that ends well.
+bench: all
+	mkdir -p reports
+	$(BENCH) ita_vs_newton@$$(git rev-parse --short HEAD)$$(test -z "$$(git status --porcelain)" || echo -dirty) \
+	  > reports/ita_vs_newton.part || { rm -f reports/ita_vs_newton.part; exit 1; }
+	mv reports/ita_vs_newton.part reports/ita_vs_newton.txt
 
 clean:
 	rm -rf build

@@ -38,6 +38,8 @@ The packages below are installed by .ci/run from Debian. ngspice, OpenSTA (sta),
 
 The test command is `make check`, which builds the project and runs every unit test with ctest. Some tests run ngspice and share the result cache in build/cache.
 
+`make bench` builds the solver benchmark, which runs ITA and full Newton on level-1 inverter chains of 8, 100 and 1000 stages, and writes its figures to reports/ita_vs_newton.txt under the name of the commit it ran from. It is not part of `make check`.
+
 The project root is the working directory, or the folder given with `isocsm --root DIR`. Every path is taken relative to it, and the cache, libraries, reports and records are written under its build/, so a copied binary works on the copy in which it is started. A folder without cells/cells.toml is refused as a root.
 
 The main job is `make lib`, which characterises the default cells of cells/cells.toml at the corners of cells/corners.toml. The command behind it takes its corners from either file or from the command line. It always characterises the cells given by --cells, or else the default cells, even with --config.
