@@ -5,12 +5,13 @@
 BUILD   ?= build/release
 JOBS    ?= $(shell nproc)
 ISOCSM  := $(BUILD)/isocsm
+BENCH   := $(BUILD)/bench/bench_ita_vs_newton
 
 # Paths under the root are hashed relative to it, so that a copy of the
 # project finds the objects of this one in ccache
 export CCACHE_BASEDIR := $(CURDIR)
 
-.PHONY: all check lib release fault-build clean
+.PHONY: all check lib release bench fault-build clean
 
 all:
 	cmake -S . -B $(BUILD) -DCMAKE_BUILD_TYPE=Release
@@ -37,6 +38,15 @@ fault-build:
 	rm -rf build/fault
 	cmake -S . -B build/fault -DCMAKE_BUILD_TYPE=Release
 	cmake --build build/fault --target isocsm -j $(JOBS)
+
+# ITA against full Newton. The run is named after HEAD, with -dirty when the
+# tree has tracked or untracked changes, and the report is replaced only by a
+# run that ends well.
+bench: all
+	mkdir -p reports
+	$(BENCH) ita_vs_newton@$$(git rev-parse --short HEAD)$$(test -z "$$(git status --porcelain)" || echo -dirty) \
+	  > reports/ita_vs_newton.part || { rm -f reports/ita_vs_newton.part; exit 1; }
+	mv reports/ita_vs_newton.part reports/ita_vs_newton.txt
 
 clean:
 	rm -rf build
