@@ -11,7 +11,7 @@ BENCH   := $(BUILD)/bench/bench_ita_vs_newton
 # project finds the objects of this one in ccache
 export CCACHE_BASEDIR := $(CURDIR)
 
-.PHONY: all check lib release bench fault-build clean
+.PHONY: all check lib release bench fault-build fault-chain clean
 
 all:
 	cmake -S . -B $(BUILD) -DCMAKE_BUILD_TYPE=Release
@@ -38,6 +38,12 @@ fault-build:
 	rm -rf build/fault
 	cmake -S . -B build/fault -DCMAKE_BUILD_TYPE=Release
 	cmake --build build/fault --target isocsm -j $(JOBS)
+
+# The chain check on the fault tree's binary. signoff also runs it in a clean
+# copy, where no build step comes first, so the tree is built where missing.
+fault-chain:
+	test -x build/fault/isocsm || $(MAKE) fault-build
+	build/fault/isocsm validate chain
 
 # ITA against full Newton. The run is named after HEAD, with -dirty when the
 # tree has tracked or untracked changes, and the report is replaced only by a

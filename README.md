@@ -8,6 +8,8 @@ A cell is read from the kit's .sp netlist with its PM_ parasitic subcircuits. It
 
 The models are played back in the ITA solver with a 0.1 ps backward Euler step under straight ramps on the kit cell's own index grid, which is refined where bilinear interpolation misses by more than 1.5% or 0.6 ps. Every arc is then compared with transistor-level transients at every slew into the lightest load and at both slew extremes into the heaviest load. The bound of that comparison is read from arc_error_pct and arc_error_ps in the [limits] of the sign-off configuration being characterised and of the files that it includes, taking the smallest value of each, and signoff/isocsm.toml is read when no configuration is given. A missing or garbled value stops the run. Each measurement checks that the output edge is the one that the arc's sense gives, so that a swapped edge fails rather than being timed. A cell is written only when all of its arcs pass, with pin capacitance from the charge that the input draws over a full swing. A cell that fails any step is left out whole and listed with its reason in build/misses.txt. Every run of a corner replaces that corner's rows of build/misses.txt and of build/attempted.txt, which lists the cells that the run attempted.
 
+The solver is iterated timing analysis as the reference document "Iterated timing analysis" states it (section The algorithm). Capacitors, conductances, controlled sources, level-1 MOSFETs and CSM tables are elements of one interface, which ITA, full Newton and group Newton share. In playback the solver runs in group mode: a time point whose relaxation passes 200 node evaluations an unknown node is finished by Newton's method on the channel-connected groups of the nodes still queued, and a line on standard error names the time, the group and the iteration count. Strict mode, which the solver tests use, raises NonConvergence instead. A reader for a SPICE subset (R, C, G, M with level-1 .model cards, V sources with DC, PWL, EXP or PULSE, .ic and .tran) lets one circuit file run both in ngspice and in the solver. doc/solver.rst gives the solver's figures on the reference document's circuits.
+
 The stages are the libraries under src/ in the table below.
 
 | folder | stage |
@@ -16,10 +18,10 @@ The stages are the libraries under src/ in the table below.
 | src/corner | corner names, range checks and refusals |
 | src/spice | deck rendering, cached ngspice runs, worker pool |
 | src/csm | logic, CSM nodes, extraction, trajectory check, pin capacitance |
-| src/ita | ITA and full-Newton solvers, CSM playback |
+| src/ita | ITA, group and full-Newton solvers, level-1 MOSFET, SPICE subset reader, CSM playback |
 | src/timing | NLDM tables and grid refinement |
 | src/liberty | cell fragments and the merged library of a corner |
-| src/verify | comparison with transistor-level transients |
+| src/verify | comparison with transistor-level transients, solver checks against ngspice |
 | src/flow | the characterise command from netlist to Liberty, and the misses check |
 
 ## 2 Requirements
@@ -33,10 +35,13 @@ The packages below are installed by .ci/run from Debian. ngspice, OpenSTA (sta),
 | libtomlplusplus-dev, libcli11-dev, nlohmann-json3-dev, libfmt-dev | configuration, command line, model files |
 | libssl-dev, zlib1g-dev | cache keys, gzip Liberty |
 | libgtest-dev, libgmock-dev | unit tests |
+| python3 | the test that regenerates the random RC cases of the solver |
 
 ## 3 Use
 
 The test command is `make check`, which builds the project and runs every unit test with ctest. Some tests run ngspice and share the result cache in build/cache.
+
+`isocsm validate chain` runs the four-stage level-1 chain of tests/cases/ita/chain4.sp in ngspice (decks/chain_gear1.sp, backward Euler by method=gear maxord=1), in full Newton and in ITA, prints each figure as "name = number" and fails when a bound of section 4 is missed.
 
 `make bench` builds the solver benchmark, which runs ITA and full Newton on level-1 inverter chains of 8, 100 and 1000 stages, and writes its figures to reports/ita_vs_newton.txt under the name of the commit it ran from. It is not part of `make check`.
 
@@ -59,10 +64,21 @@ A corner is refused before any run when the kit ships it, when its temperature i
 
 Sign-off uses the machine's `signoff` command, a tool that the project needs and does not re-implement. `signoff run signoff/isocsm_ci.toml` judges the CI sample and `signoff run signoff/isocsm.toml` the full library. The last line of its output decides: only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure stands on signoff/pending, and no release is cut while that list holds a row. Both configurations raise ngspice's operating-point iteration limit (itl1) to 1000 in their [spice] table, because the arc transients of `signoff` could not start at ss_0p63v_m40c with the default of 100.
 
+Both configurations run `isocsm validate chain` as a [[bench]] whose figures are bounded by [[spec]] rows. They are accuracy gates, and a miss fails CI. The table gives the bounds.
+
+| figure | bound |
+|---|---|
+| full Newton at the fixed 1 ps step against ngspice interpolated onto the 1 ps grid | 1 mV on every node and point, 0.05 ps on each 0.9 V crossing |
+| full Newton on ngspice's own time points against ngspice | 0.2 mV and 0.02 ps |
+| largest ngspice step | 1 ps |
+| ITA at tau 1e-6 V and 1e-8 V against full Newton | 20 tau on every node and point, 0.01 ps on each crossing |
+
+The [[fault]] one_sweep applies tests/faults/one_sweep.patch, after which each time point of the relaxation ends after one sweep of its active nodes. `make fault-build` builds it in a fresh tree, build/fault, because a tree configured in the original project keeps absolute paths and would relink the clean objects in `signoff`'s copy. The Makefile sets CCACHE_BASEDIR to the project root, so only the patched file is compiled again. The chain check must then fail with a crossing error beyond 2 ps on out3.
+
 After characterisation, .ci/run runs the misses check, `isocsm misses --config signoff/NAME.toml`. It fails unless every cell of build/misses.txt stands on signoff/pending under a row of its own, NAME:liberty:CELL/CORNER/present without a wildcard, whose reason gives the measured error as a figure with its unit (%, ps, uA, fF and the like) or as a figure of its allowance. It also fails when a wildcard row, or a row that says "not built", covers a cell that build/attempted.txt lists. Only the corners of the configuration are judged, and a missing or garbled file fails the check.
 
 signoff/pending also lists the project's own test cases that miss (keys starting with own:). Every case of such a test is evaluated and prints its figure, which `make check` repeats after the test run. A case that misses under its row is skipped on its own, so the test ends skipped only when no other case fails. A case that passes under a row fails, so that the row is removed.
 
 ## 5 Status
 
-The three cells of the first issue (NAND3xp33_ASAP7_75t_R, INVx1_ASAP7_75t_SL and NAND2xp33_ASAP7_75t_R) are characterised at ss_0p63v_125c, ss_0p63v_m40c and, as a kit check, at tt_0p70v_25c. The other cells of the CI sample, the benches, the faults and the phase-2 cells stand on signoff/pending.
+The three cells of the first issue (NAND3xp33_ASAP7_75t_R, INVx1_ASAP7_75t_SL and NAND2xp33_ASAP7_75t_R) are characterised at ss_0p63v_125c, ss_0p63v_m40c and, as a kit check, at tt_0p70v_25c. The solver passes its checks on the reference document's circuits, and the one-sweep fault is caught. The other cells of the CI sample, the waveform, path and playback benches, the other two faults and the phase-2 cells stand on signoff/pending.
