@@ -17,12 +17,12 @@ Findings R1 to R20 come from the design reviews of the plan, each shown there wi
      - fault builds in signoff's copy relink the clean binary
      - high
      - fresh CMake tree in the copy with ccache, regenerating what the check reads
-     - every [[fault]] caught in CI; not built (plan:fault rows)
+     - [[fault]] one_sweep caught by ``signoff run`` in CI (make fault-build, make fault-chain); the Miller and swapped-lookup faults are not built (plan:fault rows)
    * - R2
      - chain check demands a uniform ngspice time grid
      - high
      - compare on interpolated waveforms and on ngspice's own time vector
-     - chain against ngspice; not built (plan:bench:chain)
+     - [[bench]] chain with spec rows chain_grid, chain_grid_crossing, chain_steps, chain_steps_crossing and chain_ngspice_step in both configurations; Traces.* and Chain.* unit tests
    * - R3
      - waveform window blind to falling edges and high-side glitches
      - high

@@ -6,6 +6,8 @@
 #include <cmath>
 #include <cstdio>
 
+#include "base/text.hpp"
+
 namespace isocsm::corner {
 
 namespace {
@@ -19,13 +21,6 @@ constexpr double highest_supply    = 1.2;
 
 // Rounding slack on limits that are products of decimal figures
 constexpr double slack = 1e-9;
-
-std::string figure(double value)
-{
-    char text[32];
-    std::snprintf(text, sizeof text, "%g", value);
-    return text;
-}
 
 // Decimal figure with at least the given decimals and no trailing zeros past them
 std::string decimals(double value, int least)

@@ -13,6 +13,7 @@
 
 #include "base/error.hpp"
 #include "base/files.hpp"
+#include "base/text.hpp"
 #include "ita/level1.hpp"
 
 namespace isocsm::ita {
@@ -26,13 +27,6 @@ std::string lower(std::string text)
     for (auto& c : text)
         c = static_cast<char>(std::tolower(static_cast<unsigned char>(c)));
     return text;
-}
-
-std::string figure(double x)
-{
-    std::ostringstream text;
-    text << x;
-    return text.str();
 }
 
 bool is_digit(char c)

@@ -13,20 +13,9 @@
 #include <Eigen/SparseLU>
 
 #include "base/error.hpp"
+#include "base/text.hpp"
 
 namespace isocsm::ita {
-
-namespace {
-
-std::string seconds(double time)
-{
-    std::ostringstream text;
-    text.precision(6);
-    text << time << " s";
-    return text.str();
-}
-
-}  // namespace
 
 // -----------------------------------------------------------------------------
 // Linear solve

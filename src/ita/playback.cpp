@@ -9,6 +9,7 @@
 #include <sstream>
 
 #include "base/error.hpp"
+#include "base/text.hpp"
 #include "ita/circuit.hpp"
 #include "ita/csm_elements.hpp"
 #include "ita/ita.hpp"
@@ -17,14 +18,6 @@
 namespace isocsm::ita {
 
 namespace {
-
-std::string figure(double x)
-{
-    std::ostringstream text;
-    text.precision(6);
-    text << x;
-    return text.str();
-}
 
 // -----------------------------------------------------------------------------
 // Sliding range of one node

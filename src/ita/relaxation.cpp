@@ -11,20 +11,13 @@
 #include <boost/multiprecision/cpp_int.hpp>
 
 #include "base/error.hpp"
+#include "base/text.hpp"
 #include "ita/ita.hpp"
 #include "ita/newton.hpp"
 
 namespace isocsm::ita {
 
 namespace {
-
-std::string seconds(double x)
-{
-    std::ostringstream text;
-    text.precision(6);
-    text << x << " s";
-    return text.str();
-}
 
 RelaxOptions with_limit(long limit)
 {

@@ -12,6 +12,7 @@
 #include <utility>
 
 #include "base/error.hpp"
+#include "base/text.hpp"
 #include "ita/playback.hpp"
 
 namespace isocsm::timing {
@@ -22,13 +23,6 @@ constexpr double ramp_lead      = 1e-12;   // s, input held at its rail before t
 constexpr double miss_share     = 0.015;   // interpolation share of the arc bound
 constexpr double miss_floor     = 0.6e-12; // s
 constexpr std::size_t axis_limit = 16;     // points an axis
-
-std::string figure(double value)
-{
-    char text[32];
-    std::snprintf(text, sizeof text, "%.6g", value);
-    return text;
-}
 
 std::string picoseconds(double seconds) { return figure(seconds * 1e12) + " ps"; }
 std::string femtofarads(double farads) { return figure(farads * 1e15) + " fF"; }

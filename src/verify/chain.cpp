@@ -8,6 +8,7 @@
 #include <sstream>
 
 #include "base/error.hpp"
+#include "base/text.hpp"
 #include "ita/ita.hpp"
 #include "ita/netlist.hpp"
 #include "ita/newton.hpp"
@@ -16,15 +17,7 @@ namespace isocsm::verify {
 
 namespace {
 
-std::string number(double x, int digits = 6)
-{
-    std::ostringstream text;
-    text.precision(digits);
-    text << x;
-    return text.str();
-}
-
-std::string picoseconds(double seconds) { return number(seconds * 1e12) + " ps"; }
+std::string picoseconds(double seconds) { return figure(seconds * 1e12) + " ps"; }
 
 // Output waveforms of a solver run
 Traces traces_of(const ita::Waveforms<double>& run, const ita::Netlist& netlist,
@@ -70,9 +63,9 @@ spice::Deck chain_deck(const ChainOptions& options, const std::vector<std::strin
     deck.title = "chain_gear1 " + options.circuit.filename().string();
     deck.text = spice::render_file("chain_gear1.sp", {
                                                          {"circuit", options.circuit.stem().string()},
-                                                         {"step", number(options.step, 17)},
-                                                         {"stop", number(options.step * double(options.steps), 17)},
-                                                         {"max_step", number(options.step, 17)},
+                                                         {"step", figure(options.step, 17)},
+                                                         {"stop", figure(options.step * double(options.steps), 17)},
+                                                         {"max_step", figure(options.step, 17)},
                                                          {"probes", probes},
                                                      });
     deck.links = {{"circuit.sp", options.circuit}};
@@ -178,8 +171,8 @@ std::vector<std::string> chain_misses(const ChainFigures& figures, const ChainBo
     std::vector<std::string> misses;
     auto volts = [&](const std::string& what, const Worst& worst, double bound) {
         if (!(worst.value <= bound))
-            misses.push_back(what + ": " + number(worst.value * 1e3) + " mV on " + worst.node + " at " +
-                             picoseconds(worst.time) + ", above " + number(bound * 1e3) + " mV");
+            misses.push_back(what + ": " + figure(worst.value * 1e3) + " mV on " + worst.node + " at " +
+                             picoseconds(worst.time) + ", above " + figure(bound * 1e3) + " mV");
     };
 
     // A crossing error past 2 ps names that size, so that a gross error reads
@@ -204,7 +197,7 @@ std::vector<std::string> chain_misses(const ChainFigures& figures, const ChainBo
     crossing("full Newton on ngspice's time points", figures.steps_crossing, bounds.steps_crossing);
 
     for (const auto& ita : figures.ita) {
-        const std::string what = "ITA tau " + number(ita.tau) + " V against full Newton";
+        const std::string what = "ITA tau " + figure(ita.tau) + " V against full Newton";
         volts(what, ita.difference, bounds.ita_taus * ita.tau);
         crossing(what, ita.crossing, bounds.ita_crossing);
     }
@@ -218,7 +211,7 @@ std::vector<std::string> chain_misses(const ChainFigures& figures, const ChainBo
 std::string chain_report(const ChainFigures& figures)
 {
     std::ostringstream out;
-    auto line = [&out](const std::string& name, double value) { out << name << " = " << number(value, 8) << '\n'; };
+    auto line = [&out](const std::string& name, double value) { out << name << " = " << figure(value, 8) << '\n'; };
 
     line("ngspice_points", double(figures.ngspice_points));
     line("ngspice_step_ps", figures.ngspice_step.value * 1e12);
@@ -228,7 +221,7 @@ std::string chain_report(const ChainFigures& figures)
     line("steps_crossing_ps", figures.steps_crossing.value * 1e12);
     line("newton_iterations", double(figures.newton_iterations));
     for (const auto& ita : figures.ita) {
-        const std::string tag = "ita_" + number(-std::log10(ita.tau), 3) + "_";
+        const std::string tag = "ita_" + figure(-std::log10(ita.tau), 3) + "_";
         line(tag + "difference_taus", ita.difference.value / ita.tau);
         line(tag + "crossing_fs", ita.crossing.value * 1e15);
         line(tag + "evaluations", double(ita.evaluations));
@@ -237,13 +230,13 @@ std::string chain_report(const ChainFigures& figures)
     // crossings of each output
     out << "crossings of " << figures.outputs.size() << " outputs (ps): node, full Newton, ngspice";
     for (const auto& ita : figures.ita)
-        out << ", ITA tau " << number(ita.tau);
+        out << ", ITA tau " << figure(ita.tau);
     out << '\n';
     for (std::size_t n = 0; n < figures.outputs.size(); ++n) {
-        out << "  " << figures.outputs[n] << ", " << number(figures.newton_crossings[n] * 1e12, 8) << ", "
-            << number(figures.ngspice_crossings[n] * 1e12, 8);
+        out << "  " << figures.outputs[n] << ", " << figure(figures.newton_crossings[n] * 1e12, 8) << ", "
+            << figure(figures.ngspice_crossings[n] * 1e12, 8);
         for (const auto& crossings : figures.ita_crossings)
-            out << ", " << number(crossings[n] * 1e12, 8);
+            out << ", " << figure(crossings[n] * 1e12, 8);
         out << '\n';
     }
     return out.str();

@@ -8,20 +8,9 @@
 #include <sstream>
 
 #include "base/error.hpp"
+#include "base/text.hpp"
 
 namespace isocsm::verify {
-
-namespace {
-
-std::string seconds(double x)
-{
-    std::ostringstream text;
-    text.precision(6);
-    text << x << " s";
-    return text.str();
-}
-
-}  // namespace
 
 void check_traces(const Traces& traces, const std::string& what)
 {

@@ -190,39 +190,39 @@ TEST(Ita, GroupModeSolvesTheGyrator)
     }
 }
 
+// First step of the gyrator at h = 1 s, where strict relaxation diverges
+bool gyrator_steps(const RelaxOptions& options)
+{
+    const auto circuit = gyrator();
+    Ita<double> solver(circuit, 1.0, 1e-10, options);
+    solver.start({0.0, 1.0, 0.0});
+    try {
+        solver.step();
+        return true;
+    } catch (const NonConvergence&) {
+        return false;
+    }
+}
+
 TEST(Ita, GroupIterationLimitJustPast)
 {
     // a linear group needs one Newton step and one more to see it stand
-    const auto circuit = gyrator();
     std::vector<std::string> log;
     auto options = group_mode(log);
-
     options.group_iterations = 2;
-    Ita<double> enough(circuit, 1.0, 1e-10, options);
-    enough.start({0.0, 1.0, 0.0});
-    EXPECT_NO_THROW(enough.step());
-
+    EXPECT_TRUE(gyrator_steps(options));
     options.group_iterations = 1;
-    Ita<double> short_of(circuit, 1.0, 1e-10, options);
-    short_of.start({0.0, 1.0, 0.0});
-    EXPECT_THROW(short_of.step(), NonConvergence);
+    EXPECT_FALSE(gyrator_steps(options));
 }
 
 TEST(Ita, GroupSolveLimitJustPast)
 {
-    const auto circuit = gyrator();
     std::vector<std::string> log;
     auto options = group_mode(log);
-
     options.group_solves = 1;
-    Ita<double> enough(circuit, 1.0, 1e-10, options);
-    enough.start({0.0, 1.0, 0.0});
-    EXPECT_NO_THROW(enough.step());
-
+    EXPECT_TRUE(gyrator_steps(options));
     options.group_solves = 0;
-    Ita<double> short_of(circuit, 1.0, 1e-10, options);
-    short_of.start({0.0, 1.0, 0.0});
-    EXPECT_THROW(short_of.step(), NonConvergence);
+    EXPECT_FALSE(gyrator_steps(options));
 }
 
 TEST(Ita, GroupModeNeedsDoubles)

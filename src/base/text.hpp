@@ -1,0 +1,16 @@
+// =============================================================================
+// text.hpp  Figures in messages and reports
+// =============================================================================
+#pragma once
+
+#include <string>
+
+namespace isocsm {
+
+// Shortest form of a number with at most digits significant digits, as %g
+std::string figure(double value, int digits = 6);
+
+// A time with its unit, as in "1e-12 s"
+std::string seconds(double value);
+
+}  // namespace isocsm
