@@ -5,7 +5,7 @@ CI Run Time and Sign-off
 1 Run
 =====
 
-CI runs .ci/run on a clean clone with an empty HOME, so ccache starts cold. The figures below come from run isocsm_ci@c8b0237, made on this machine from a clean clone of that commit with the script held to two cores (taskset -c 0,1, so nproc gives 2 jobs) and with shared/ beside the clone, so the lock was compared. The Debian packages were already installed on this machine, so the install step only confirmed them. The CI sample is NAND3xp33_ASAP7_75t_R, INVx1_ASAP7_75t_SL and NAND2xp33_ASAP7_75t_R at ss_0p63v_125c, ss_0p63v_m40c and, as a kit check, tt_0p70v_25c.
+CI runs .ci/run on a clean clone with an empty HOME, so ccache starts cold. The figures below come from run isocsm_ci@802c4ee, made on this machine from a clean clone of that commit with the script held to two cores (taskset -c 0,1, so nproc gives 2 jobs) and with shared/ beside the clone, so the lock was compared. The Debian packages were already installed on this machine, so the install step only confirmed them. The CI sample is NAND3xp33_ASAP7_75t_R, INVx1_ASAP7_75t_SL and NAND2xp33_ASAP7_75t_R at ss_0p63v_125c, ss_0p63v_m40c and, as a kit check, tt_0p70v_25c.
 
 2 Wall Time of Each Step
 ========================
@@ -19,34 +19,36 @@ The table gives the wall time of each step of that run against the 60-minute lim
      - wall time
      - note
    * - install
-     - 2 s
+     - 3 s
      - packages present, nothing downloaded
    * - build and `make check`
      - 2 min 57 s
-     - ctest 75 s for 202 tests
+     - ctest 80 s for 253 tests
    * - characterise ss_0p63v_125c
-     - 49 s
-     - extraction 30 s, trajectory 1 s, timing 8 s, transistor checks 8 s
+     - 45 s
+     - extraction 27 s, trajectory 1 s, timing 7 s, transistor checks 8 s
    * - characterise ss_0p63v_m40c
-     - 54 s
-     - extraction 33 s, trajectory 1 s, timing 7 s, transistor checks 9 s
+     - 44 s
+     - extraction 26 s, trajectory 1 s, timing 6 s, transistor checks 8 s
    * - characterise tt_0p70v_25c
-     - 53 s
-     - extraction 34 s, trajectory 1 s, timing 7 s, transistor checks 7 s
+     - 49 s
+     - extraction 32 s, trajectory 1 s, timing 7 s, transistor checks 7 s
    * - misses check
      - below 1 s
      - 9 cells attempted at 3 corners, none left out
    * - signoff run
-     - 6 s
-     - whole configuration, SIGNOFF OPEN
+     - 18 s
+     - whole configuration, SIGNOFF OPEN, of which the one_sweep fault 13 s
    * - total
-     - 5 min 42 s
+     - 5 min 36 s
      -
 
 The tests that extract NAND3xp33_ASAP7_75t_R input C at the three corners fill build/cache first, so the characterise steps read those models from the cache. The extraction time of each corner is printed in the CI log on the line that ends each characterise step.
 
 3 Sign-off Figures
 ==================
+
+The spec check passed all 9 rows of the chain bench (``isocsm validate chain``), whose figures are given in doc/solver.rst. The faults check caught one_sweep in 13 s. That time holds two builds of a fresh tree in copies of the project, one clean and one patched. The ccache statistics of the run were not read, but against the 2 min 57 s of the first build the time shows that the objects came from the cache.
 
 The arcs check of `signoff` judged 162 items, and every one passed. Of these, 144 are delays and slews that it simulated again in ngspice, and 18 are pin capacitances, which it only compares within a factor of 1.35 with a range of charge over swing from its own runs. The widest such range spans a factor of 1.74 (0.1923 to 0.3339 fF, NAND2xp33_ASAP7_75t_R pin B at ss_0p63v_125c). Every written pin capacitance lies at the upper end of its range, at most 0.15% beyond it, so these items show the order of the figure and no more. The project's own check of pin capacitance is the second calculation Second.PinCapacitanceMatchesInputRow.
 

@@ -73,7 +73,7 @@ Both configurations run `isocsm validate chain` as a [[bench]] whose figures are
 | largest ngspice step | 1 ps |
 | ITA at tau 1e-6 V and 1e-8 V against full Newton | 20 tau on every node and point, 0.01 ps on each crossing |
 
-The [[fault]] one_sweep applies tests/faults/one_sweep.patch, after which each time point of the relaxation ends after one sweep of its active nodes. `make fault-build` builds it in a fresh tree, build/fault, because a tree configured in the original project keeps absolute paths and would relink the clean objects in `signoff`'s copy. The Makefile sets CCACHE_BASEDIR to the project root, so only the patched file is compiled again. The chain check must then fail with a crossing error beyond 2 ps on out3.
+The [[fault]] one_sweep applies tests/faults/one_sweep.patch, after which each time point of the relaxation ends after one sweep of its active nodes. `make fault-build` builds it in a fresh tree, build/fault, because a tree configured in the original project keeps absolute paths and would relink the clean objects in `signoff`'s copy. The Makefile sets CCACHE_BASEDIR to the project root, so only the patched file is compiled again. Its command, `make fault-chain`, runs the chain check on that tree's binary and builds the tree first where it is missing, because `signoff` also runs the command in a clean copy with no build step. The chain check must then fail with a crossing error beyond 2 ps on out3.
 
 After characterisation, .ci/run runs the misses check, `isocsm misses --config signoff/NAME.toml`. It fails unless every cell of build/misses.txt stands on signoff/pending under a row of its own, NAME:liberty:CELL/CORNER/present without a wildcard, whose reason gives the measured error as a figure with its unit (%, ps, uA, fF and the like) or as a figure of its allowance. It also fails when a wildcard row, or a row that says "not built", covers a cell that build/attempted.txt lists. Only the corners of the configuration are judged, and a missing or garbled file fails the check.
 
