@@ -2,7 +2,7 @@
 Design Review Table
 ==================
 
-Findings R1 to R20 come from the design reviews of the plan, each shown there with a failing case. Findings N1 to N4 came from building the first cells, S1 to S3 from a second reading of the plan, and V1 to V11 from the review of the first cells, which ran the landed project from a clean clone at points and corners that CI did not use. The table gives each finding, its severity, the fix, and the test or run that covers it. A finding whose test is not built yet names the row of signoff/pending that holds it.
+Findings R1 to R20 come from the design reviews of the plan, each shown there with a failing case. Findings N1 to N4 came from building the first cells and N5 from the solver's fault, S1 to S3 from a second reading of the plan, and V1 to V11 from the review of the first cells, which ran the landed project from a clean clone at points and corners that CI did not use. The table gives each finding, its severity, the fix, and the test or run that covers it. A finding whose test is not built yet names the row of signoff/pending that holds it.
 
 .. list-table::
    :header-rows: 1
@@ -133,6 +133,11 @@ Findings R1 to R20 come from the design reviews of the plan, each shown there wi
      - medium
      - none yet; the case stands as a listed miss
      - Trajectory.HalfGridModelFails, own:trajectory:half_grid in signoff/pending
+   * - N5
+     - ``signoff`` runs a fault's command once in a clean copy without the build step, so a command on build/fault/isocsm found no binary and the fault ended in error
+     - medium
+     - the command is ``make fault-chain``, which builds the fresh tree where it is missing
+     - [[fault]] one_sweep in both configurations, caught in CI
    * - S1
      - the CSM scheme cannot be extracted for DFFHQNx1 and ICGx1: the flattened DFFHQNx1_ASAP7_75t_L has 6 internal nets that drive gates besides QN, so 7 CSM nodes and an 8-axis capacitance table (ICGx1_ASAP7_75t_R has 5)
      - high
