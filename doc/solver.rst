@@ -30,7 +30,7 @@ A SPICE subset is read so that one circuit file runs in ngspice and in the solve
 2 Evaluation Limit and Group Mode
 =================================
 
-A time point may take at most 200 node evaluations an unknown node. In strict mode, which the tests of section 3 use, passing that limit raises NonConvergence. In group mode, which playback uses, the nodes still queued are gathered with every node of their channel-connected groups, and that union is solved by Newton's method with a dense LU (at most 50 iterations, until the largest step is at most 1e-12 V). One line names the time point, the group and the iteration count, and the relaxation then resumes from the fanout of every node that moved. A channel-connected group joins unknown nodes through the drain and source of a MOSFET, a conductance, the output of a controlled source and the stage nodes of one CSM cell. A path through a fixed node joins nothing. A group solve that fails, or more than 10 group solves at one time point, raises NonConvergence.
+A time point may take at most 200 node evaluations an unknown node. In strict mode, which the tests of section 3 use, passing that limit raises NonConvergence. In group mode, which playback uses, the nodes still queued are gathered with every node of their channel-connected groups, and that union is solved by Newton's method with a dense LU (at most 50 iterations, until the largest step is at most 1e-12 V). One line names the time point, the group and the iteration count, and the relaxation then resumes from the fanout of every node that moved. A channel-connected group joins unknown nodes through the drain and source of a MOSFET, a conductance, the output of a controlled source and the stage nodes of one CSM cell. A path through a fixed node joins nothing. A group solve that fails, or more than 10 group solves at one time point, raises NonConvergence. Playback.GroupModeAtATightLimit plays a two-node CSM at a limit of two evaluations a time point, where every solve takes the stage nodes X and Y together, and its output stays within 1 uV of the relaxed playback.
 
 3 Figures on the Reference Circuits
 ===================================

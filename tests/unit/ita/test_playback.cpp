@@ -253,6 +253,29 @@ TEST(Playback, StackRhoIsTheCouplingRatio)
     EXPECT_NEAR(result.rho_max, std::max(row_x, row_y), 1e-12);
 }
 
+TEST(Playback, GroupModeAtATightLimit)
+{
+    // two evaluations a time point force group Newton on the stage nodes X and Y
+    PlayOptions tight;
+    tight.evaluation_factor = 1;
+    const auto grouped = play(linear_stack(), ramp(10e-12, 40e-12), load, tight);
+    const auto relaxed = play(linear_stack(), ramp(10e-12, 40e-12), load);
+    EXPECT_EQ(relaxed.group_solves, 0);
+    EXPECT_GT(grouped.group_solves, 0);
+    ASSERT_FALSE(grouped.log.empty());
+    EXPECT_NE(grouped.log[0].find(": group Newton on X Y in "), std::string::npos) << grouped.log[0];
+
+    const auto& a = grouped.volts.at("Y");
+    const auto& b = relaxed.volts.at("Y");
+    double largest = 0;
+    for (std::size_t k = 0; k < std::min(a.size(), b.size()); ++k)
+        largest = std::max(largest, std::abs(a[k] - b[k]));
+    EXPECT_LT(largest, 1e-6);
+
+    tight.strict = true;
+    EXPECT_THROW(play(linear_stack(), ramp(10e-12, 40e-12), load, tight), isocsm::NonConvergence);
+}
+
 // -----------------------------------------------------------------------------
 // Limits
 // -----------------------------------------------------------------------------
