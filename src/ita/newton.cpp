@@ -95,15 +95,14 @@ Newton::~Newton() = default;
 
 int Newton::solve(double* v, const double* vn, double h, bool dc, double time)
 {
-    const auto& nodes = nodes_;
-    const int m = int(nodes.size());
+    const int m = int(nodes_.size());
     if (m == 0)
         return 0;
 
     for (int iteration = 1; iteration <= options_.iterations; ++iteration) {
         solver_->reset(m);
         for (int r = 0; r < m; ++r) {
-            circuit_.row(row_, nodes[r], v, vn, h, true, dc);
+            circuit_.row(row_, nodes_[r], v, vn, h, true, dc);
             solver_->rhs[r] = -row_.residual;
             for (int j : row_.touched())
                 if (index_[j] >= 0)
@@ -116,7 +115,7 @@ int Newton::solve(double* v, const double* vn, double h, bool dc, double time)
         const double scale =
             options_.step_limit > 0 && largest > options_.step_limit ? options_.step_limit / largest : 1.0;
         for (int r = 0; r < m; ++r)
-            v[nodes[r]] += scale * solver_->step[r];
+            v[nodes_[r]] += scale * solver_->step[r];
         if (largest <= options_.tolerance)
             return iteration;
     }
@@ -148,14 +147,18 @@ void FullNewton::start(const std::vector<double>& v0, double t0)
 
 long FullNewton::step()
 {
-    return step_to(t0_ + double(steps_ + 1) * h_);
+    return advance(t0_ + double(steps_ + 1) * h_, h_);
 }
 
 long FullNewton::step_to(double t)
 {
-    const double h = t - time_;
-    if (!(h > 0))
+    if (!(t > time_))
         throw Error("time point " + seconds(t) + " is not after " + seconds(time_));
+    return advance(t, t - time_);
+}
+
+long FullNewton::advance(double t, double h)
+{
     ++steps_;
     time_ = t;
     vn_ = v_;

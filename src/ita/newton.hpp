@@ -62,6 +62,8 @@ public:
     const std::vector<double>& previous() const { return vn_; }
 
 private:
+    long advance(double t, double h);
+
     const Circuit<double>& circuit_;
     double h_;
     Newton newton_;

@@ -325,7 +325,7 @@ PlayResult play(const csm::Model& model, const Pwl& input, double load, const Pl
     RelaxOptions relax;
     relax.limit = evaluation_limit(bench.unknown.size(), options.evaluation_factor);
     relax.mode = options.strict ? Mode::strict : Mode::group;
-    relax.log = [&log, &model](const std::string& line) { log.push_back(model.cell + " " + model.input + ": " + line); };
+    relax.log = [&log](const std::string& line) { log.push_back(line); };
     Ita<double> stepper(circuit, options.step, options.tau, relax);
     stepper.start(v, t0);
     auto result = run(bench, stepper, model, input, options, 1);
