@@ -14,7 +14,7 @@ namespace isocsm::csm {
 // Channel-connected component that drives at least one CSM node. Its
 // current tables run over controls, then nodes.
 struct Component {
-    std::vector<std::string> controls;  // switching input first, then CSM nodes that gate it, in model order
+    std::vector<std::string> controls;  // switching input if it gates it, then CSM nodes that gate it, in model order
     std::vector<std::string> nodes;     // its own CSM nodes, in model order
 };
 
