@@ -72,7 +72,7 @@ Findings R1 to R20 come from the design reviews of the plan, each shown there wi
      - four-axis tables cannot be played in ngspice
      - high
      - pull-up and pull-down split, table3D slices with hat weights
-     - slice-sum playback test; not built (plan:bench:playback)
+     - Slices.OffTheGridMatchesTable, Slices.FourthAxisOnGridPointMatchesTable and Slices.WrongWeightsAreCaught. Playback of a cell's tables in ngspice is not built (plan:bench:playback)
    * - R13
      - 16 points on stack axes give wrong currents
      - high

@@ -5,6 +5,7 @@
 
 #include <filesystem>
 #include <iostream>
+#include <map>
 #include <string>
 #include <vector>
 
@@ -225,20 +226,24 @@ void PrintTo(const KitCell& cell, std::ostream* out)
     *out << cell.cell << " " << cell.corner;
 }
 
+Logic derive_kit_logic(const KitCell& param)
+{
+    spice::RunOptions run;
+    run.cache_root = build_folder() / "logic_cache";
+    run.jobs = 1;
+    run.progress = false;
+    csm::Setup setup = make_setup(kit::KitPaths::from_environment(), param.cell, param.corner, param.process,
+                                  param.vdd, param.temp, build_folder() / "logic_build", run);
+    return derive_logic(setup, "Y");
+}
+
 class DeriveLogic : public ::testing::TestWithParam<KitCell> {};
 
 TEST_P(DeriveLogic, MatchesKitFunction)
 {
     const KitCell& param = GetParam();
     auto kit = kit::KitPaths::from_environment();
-    spice::RunOptions run;
-    run.cache_root = build_folder() / "logic_cache";
-    run.jobs = 1;
-    run.progress = false;
-    csm::Setup setup = make_setup(kit, param.cell, param.corner, param.process, param.vdd, param.temp,
-                                  build_folder() / "logic_build", run);
-
-    Logic logic = derive_logic(setup, "Y");
+    Logic logic = derive_kit_logic(param);
     expect_function_matches(logic);
 
     auto file = kit::kit_library(kit, param.family, kit::flavour_of(param.cell), "ss");
@@ -257,8 +262,52 @@ INSTANTIATE_TEST_SUITE_P(Kit, DeriveLogic,
                                            KitCell{"NAND2xp33_ASAP7_75t_R", "SIMPLE"},
                                            KitCell{"INVx1_ASAP7_75t_SL", "INVBUF"},
                                            KitCell{"NAND3xp33_ASAP7_75t_R", "SIMPLE", "ss_0p63v_m40c", "ss", 0.63, -40},
-                                           KitCell{"NAND3xp33_ASAP7_75t_R", "SIMPLE", "ff_0p63v_m40c", "ff", 0.63, -40}),
+                                           KitCell{"NAND3xp33_ASAP7_75t_R", "SIMPLE", "ff_0p63v_m40c", "ff", 0.63, -40},
+                                           KitCell{"XOR2xp5_ASAP7_75t_R", "SIMPLE"},
+                                           KitCell{"BUFx4_ASAP7_75t_L", "INVBUF"},
+                                           KitCell{"AOI22xp5_ASAP7_75t_L", "AO"},
+                                           KitCell{"OAI21xp5_ASAP7_75t_SL", "OA"},
+                                           KitCell{"MAJIxp5_ASAP7_75t_SL", "SIMPLE"}),
                          [](const auto& info) { return info.param.cell + "_" + info.param.corner; });
+
+// -----------------------------------------------------------------------------
+// Side states of the multi-state cells
+// -----------------------------------------------------------------------------
+
+TEST(DeriveSideStates, Aoi22InputA1HasThreeStates)
+{
+    // Y = !(A1 A2 + B1 B2): A1 switches Y while A2 is high and B1 B2 is not 11
+    Logic logic = derive_kit_logic({"AOI22xp5_ASAP7_75t_L", "AO"});
+    const Arc& a1 = arc_of(logic, "A1");
+    EXPECT_EQ(a1.sense, "negative_unate");
+
+    std::vector<std::map<std::string, int>> expected{
+        {{"A2", 1}, {"B1", 0}, {"B2", 0}},
+        {{"A2", 1}, {"B1", 0}, {"B2", 1}},
+        {{"A2", 1}, {"B1", 1}, {"B2", 0}},
+    };
+    ASSERT_EQ(a1.states.size(), expected.size());
+    for (std::size_t k = 0; k < expected.size(); ++k) {
+        EXPECT_EQ(a1.states[k].levels, expected[k]) << "state " << k << ", when " << when_of(a1.states[k]);
+        EXPECT_FALSE(a1.states[k].positive) << "state " << k;
+    }
+}
+
+TEST(DeriveSideStates, Xor2IsNonUnateWithOneStateOfEachSense)
+{
+    Logic logic = derive_kit_logic({"XOR2xp5_ASAP7_75t_R", "SIMPLE"});
+    ASSERT_EQ(logic.arcs.size(), 2u);
+    for (const auto& arc : logic.arcs) {
+        EXPECT_EQ(arc.sense, "non_unate") << arc.input;
+        ASSERT_EQ(arc.states.size(), 2u) << arc.input;
+        const std::string other = arc.input == "A" ? "B" : "A";
+        for (const auto& state : arc.states) {
+            ASSERT_EQ(state.levels.size(), 1u) << arc.input;
+            EXPECT_EQ(state.positive, state.levels.at(other) == 0) << arc.input << " when " << when_of(state);
+        }
+        EXPECT_NE(arc.states[0].positive, arc.states[1].positive) << arc.input;
+    }
+}
 
 // A made-up cell from tests/cases, run with the kit's SS model card
 csm::Setup made_up_setup(const std::string& cell, const std::vector<std::string>& ports)

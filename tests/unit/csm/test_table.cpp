@@ -3,6 +3,7 @@
 // =============================================================================
 #include <gtest/gtest.h>
 
+#include <algorithm>
 #include <cmath>
 #include <vector>
 
@@ -44,6 +45,73 @@ Table table3()
             for (double r : c)
                 values.push_back(f3(p, q, r));
     return Table({a, b, c}, values);
+}
+
+// Squares and a cube that no cell follows, with coefficients chosen so that
+// no two grid values agree
+double f4(double a, double b, double c, double d)
+{
+    return 1.1 + 2.3 * a + 3.7 * b + 5.3 * c + 7.1 * d + 11.3 * a * b + 13.7 * c * d + 17.9 * a * b * c * d + a * a +
+           b * b * c + 0.5 * d * d * d + 0.3 * a * c * c;
+}
+
+// Axis a uniform, b and d with unequal steps, c with four points
+const std::vector<std::vector<double>> grid4{{0, 1, 2}, {-1, 0, 1.5}, {0, 0.5, 1, 1.5}, {1, 2, 4}};
+
+Table table4()
+{
+    std::vector<double> values;
+    for (double a : grid4[0])
+        for (double b : grid4[1])
+            for (double c : grid4[2])
+                for (double d : grid4[3])
+                    values.push_back(f4(a, b, c, d));
+    return Table(grid4, values);
+}
+
+// Weight of grid point k at x and its slope: the hat of k, with the first
+// and last interval extended past the ends of the axis
+struct Hat {
+    double weight = 0;
+    double slope = 0;
+};
+
+Hat hat(const std::vector<double>& axis, std::size_t k, double x)
+{
+    std::size_t i = 0;
+    while (i + 2 < axis.size() && x >= axis[i + 1])
+        ++i;
+    const double width = axis[i + 1] - axis[i];
+    const double t = (x - axis[i]) / width;
+    if (k == i)
+        return {1 - t, -1 / width};
+    if (k == i + 1)
+        return {t, 1 / width};
+    return {};
+}
+
+// Sum over every grid point of its value times the product of its hats
+double hat_sum(const std::vector<double>& point, std::vector<double>& gradient)
+{
+    double value = 0;
+    gradient.assign(4, 0.0);
+    for (std::size_t i = 0; i < grid4[0].size(); ++i)
+        for (std::size_t j = 0; j < grid4[1].size(); ++j)
+            for (std::size_t k = 0; k < grid4[2].size(); ++k)
+                for (std::size_t l = 0; l < grid4[3].size(); ++l) {
+                    const Hat h[4] = {hat(grid4[0], i, point[0]), hat(grid4[1], j, point[1]),
+                                      hat(grid4[2], k, point[2]), hat(grid4[3], l, point[3])};
+                    const double corner = f4(grid4[0][i], grid4[1][j], grid4[2][k], grid4[3][l]);
+                    value += corner * h[0].weight * h[1].weight * h[2].weight * h[3].weight;
+                    for (std::size_t a = 0; a < 4; ++a) {
+                        double product = h[a].slope;
+                        for (std::size_t b = 0; b < 4; ++b)
+                            if (b != a)
+                                product *= h[b].weight;
+                        gradient[a] += corner * product;
+                    }
+                }
+    return value;
 }
 
 void expect_point(const Table& table, std::vector<double> point, double value, std::vector<double> gradient)
@@ -138,6 +206,56 @@ TEST(Table, GridValuesAndRawPointers)
     EXPECT_NEAR(table.value(point, gradient), 113.375, 1e-12 * 113.375);
     EXPECT_NEAR(gradient[2], 62.25, 1e-12 * 62.25);
     EXPECT_NEAR(table.value(point), 113.375, 1e-12 * 113.375);
+}
+
+// -----------------------------------------------------------------------------
+// Four axes
+// -----------------------------------------------------------------------------
+
+TEST(Table, FourAxesCornersAllDiffer)
+{
+    auto values = table4().values();
+    std::sort(values.begin(), values.end());
+    EXPECT_EQ(std::adjacent_find(values.begin(), values.end()), values.end());
+}
+
+TEST(Table, FourAxesOffTheGrid)
+{
+    const Table table = table4();
+    for (const std::vector<double>& point :
+         {std::vector<double>{0.5, -0.25, 0.75, 1.5}, std::vector<double>{1.25, 0.6, 0.2, 2.5}}) {
+        std::vector<double> gradient;
+        const double value = hat_sum(point, gradient);
+        expect_point(table, point, value, gradient);
+    }
+}
+
+TEST(Table, FourAxesLastIntervalOfEveryAxis)
+{
+    const Table table = table4();
+    const std::vector<double> point{1.7, 0.9, 1.2, 3.1};
+    std::vector<double> gradient;
+    const double value = hat_sum(point, gradient);
+    expect_point(table, point, value, gradient);
+
+    // By hand: the multilinear terms are exact, and a^2, b^2, c^2 and d^3
+    // are linear across the cell (a 1..2, b 0..1.5, c 1..1.5, d 2..4)
+    const double a = 1.7, b = 0.9, c = 1.2, d = 3.1;
+    const double multilinear =
+        1.1 + 2.3 * a + 3.7 * b + 5.3 * c + 7.1 * d + 11.3 * a * b + 13.7 * c * d + 17.9 * a * b * c * d;
+    const double a2 = 1 + 0.7 * 3, b2 = 0.6 * 2.25, c2 = 1 + 0.4 * 1.25, d3 = 8 + 0.55 * 56;
+    EXPECT_NEAR(value, multilinear + a2 + b2 * c + 0.5 * d3 + 0.3 * a * c2, 1e-12 * value);
+}
+
+TEST(Table, FourAxesOutsideExtendsTheEdgeIntervals)
+{
+    // a past the top, b below the bottom, c inside, d past the top
+    const Table table = table4();
+    const std::vector<double> point{2.5, -1.5, 0.25, 5.0};
+    std::vector<double> gradient;
+    const double value = hat_sum(point, gradient);
+    expect_point(table, point, value, gradient);
+    EXPECT_FALSE(table.inside(point.data()));
 }
 
 // -----------------------------------------------------------------------------
