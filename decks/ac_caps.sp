@@ -12,6 +12,17 @@ vdd VDD 0 {vdd}
 vss VSS 0 0
 xdut {{ports}} {{cell}}
 
+* Forced nodes can leave internal device nodes of the OSDI model without a
+* DC path, which ngspice reports as a singular matrix. gshunt adds 1e-12 S to
+* every diagonal of the matrix and draws at most 1 pA a node.
+.options gshunt=1e-12
+
+* Each AC run solves its operating point afresh. Newton from the initial
+* junction voltages hit singular-matrix warnings on forced stack nodes, so
+* the operating point goes straight to gmin stepping, which ends at the true
+* gmin and changes no converged point.
+.options noopiter
+
 * input, side inputs and forced CSM nodes
 {{sources}}
 

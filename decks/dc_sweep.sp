@@ -13,9 +13,16 @@ vss VSS 0 0
 xdut {{ports}} {{cell}}
 
 * A forced node can leave an internal transistor node without a DC path at
-* the start of a sweep, which ngspice reports as a singular matrix. A shunt
-* of 1e15 ohm on every node keeps the matrix regular and draws at most 2 fA.
-.options rshunt=1e15
+* the start of a sweep, which ngspice reports as a singular matrix. gshunt
+* adds 1e-12 S to every diagonal of the matrix, internal device nodes of the
+* OSDI model included (rshunt reaches only circuit nodes), and draws at most
+* 1 pA a node.
+.options gshunt=1e-12
+
+* Newton gets 200 iterations a sweep point before gmin stepping, which on
+* stack nodes forced far from their bias ran into singular-matrix warnings.
+* The limit changes no converged point.
+.options itl2=200
 
 * input, side inputs and forced CSM nodes
 {{sources}}

@@ -3,6 +3,7 @@
 // =============================================================================
 #include "csm/extract.hpp"
 
+#include <algorithm>
 #include <cmath>
 #include <sstream>
 
@@ -13,6 +14,7 @@ namespace isocsm::csm {
 namespace {
 
 constexpr double pi = 3.14159265358979323846;
+constexpr double held_share = 0.05;  // of VDD, off the rail where a two-sided sweep holds a stack node
 
 // Forcing point of a CSM node: the output at its port, an internal node at
 // the raw node where the stage drives it
@@ -30,9 +32,20 @@ void check_stage(const ArcState& arc, const Stage& stage)
 {
     if (stage.nodes.empty() || stage.nodes.back() != arc.output)
         throw Error(arc.label() + ": the last CSM node must be the output " + arc.output);
-    if (stage.nodes.size() > 2)
+    if (stage.components.empty())
+        throw Error(arc.label() + ": the stage has no component");
+    std::size_t count = 0;
+    for (const auto& component : stage.components) {
+        if (component.controls.empty() || component.nodes.empty())
+            throw Error(arc.label() + ": a component without controls or nodes");
+        count += component.nodes.size();
+    }
+    if (count != stage.nodes.size())
+        throw Error(arc.label() + ": the components hold " + std::to_string(count) + " of "
+                    + std::to_string(stage.nodes.size()) + " CSM nodes");
+    if (stage.nodes.size() > 3)
         throw Error(arc.label() + ": " + std::to_string(stage.nodes.size())
-                    + " CSM nodes; tables of more than three axes are not built");
+                    + " CSM nodes; capacitance tables of more than four axes are not built");
 }
 
 // The stop lies half a step past the last point, because ngspice drops the
@@ -75,6 +88,8 @@ std::size_t capacitance_points(std::size_t dimensions)
         return 16;
     if (dimensions == 3)
         return 13;
+    if (dimensions == 4)
+        return 7;
     throw Error("no capacitance grid for " + std::to_string(dimensions) + " axes");
 }
 
@@ -138,39 +153,102 @@ std::string source_lines(const Setup& setup, const ArcState& arc, const Stage& s
 // Current tables
 // -----------------------------------------------------------------------------
 
-spice::Deck current_deck(const Setup& setup, const ArcState& arc, const Stage& stage, std::size_t points)
+std::vector<Sweep> sweeps_of(const ArcState& arc, const Stage& stage, double vdd)
 {
     check_stage(arc, stage);
+    std::vector<Sweep> sweeps;
+    for (std::size_t c = 0; c < stage.components.size(); ++c) {
+        const auto& component = stage.components[c];
+        auto is = [&](const std::string& node, char side) {
+            auto found = stage.side.find(node);
+            return found != stage.side.end() && found->second == side;
+        };
+        bool pull_down = false, pull_up = false;
+        for (const auto& node : component.nodes) {
+            pull_down = pull_down || is(node, 'n');
+            pull_up = pull_up || is(node, 'p');
+        }
+
+        auto sweep = [&](std::vector<std::string> swept, std::map<std::string, double> held) {
+            Sweep entry;
+            entry.component = c;
+            entry.axes = component.controls;
+            entry.axes.insert(entry.axes.end(), swept.begin(), swept.end());
+            entry.held = std::move(held);
+            if (entry.axes.size() > 3)
+                throw Error(arc.label() + ": a current table over " + std::to_string(entry.axes.size())
+                            + " axes; tables of more than three axes are not built");
+            sweeps.push_back(std::move(entry));
+        };
+        if (!(pull_down && pull_up)) {
+            sweep(component.nodes, {});
+            continue;
+        }
+
+        // Pull-up and pull-down share only the output and the gates, so the
+        // output current is S_n + S_p - S_0 exactly at DC for any held
+        // voltages. A stack node held exactly at its rail leaves the off
+        // transistor between them at zero bias, where BSIM-CMG's thermal row
+        // drew ngspice's singular-matrix warning, so they are held inside.
+        if (component.nodes.size() != 3 || !is(component.nodes[0], 'n') || !is(component.nodes[1], 'p'))
+            throw Error(arc.label() + ": a two-sided component must hold XN, XP and its output");
+        const auto& down = component.nodes[0];
+        const auto& up = component.nodes[1];
+        const auto& out = component.nodes[2];
+        const double low = held_share * vdd, high = (1 - held_share) * vdd;
+        sweep({down, out}, {{up, high}});
+        sweep({up, out}, {{down, low}});
+        sweep({out}, {{down, low}, {up, high}});
+    }
+    return sweeps;
+}
+
+spice::Deck current_deck(const Setup& setup, const ArcState& arc, const Stage& stage, std::size_t points)
+{
+    auto sweeps = sweeps_of(arc, stage, setup.vdd);
     auto axis = current_axis(setup.vdd, points);
     double step = axis[1] - axis[0];
-    std::size_t count = stage.nodes.size();
+
+    std::vector<std::string> names{arc.input};
+    names.insert(names.end(), stage.nodes.begin(), stage.nodes.end());
+    auto source_of = [&](const std::string& name) { return name == arc.input ? input_source() : node_source(name); };
 
     std::string currents;
     for (const auto& node : stage.nodes)
         currents += " i(" + node_source(node) + ")";
 
-    std::ostringstream sweep;
-    std::string output = node_source(arc.output);
-    if (count == 1) {
-        sweep << "dc " << sweep_command(output, axis, step) << " " << sweep_command(input_source(), axis, step) << "\n";
-        sweep << "wrdata result.txt" << currents << "\n";
-    } else {
-        std::string internal = node_source(stage.nodes[0]);
-        for (double in : axis) {
-            sweep << "alter " << input_source() << " dc = " << spice_number(in) << "\n";
-            sweep << "dc " << sweep_command(output, axis, step) << " " << sweep_command(internal, axis, step) << "\n";
-            sweep << "wrdata result.txt" << currents << "\n";
-            sweep << "destroy all\n";
+    // Every source off the axes is set before each sweep. The first axis
+    // loops over alter above a nested sweep of the last two, last fastest.
+    std::ostringstream text;
+    std::size_t rows = 0;
+    for (const auto& sweep : sweeps) {
+        for (const auto& name : names)
+            if (std::find(sweep.axes.begin(), sweep.axes.end(), name) == sweep.axes.end()) {
+                auto held = sweep.held.find(name);
+                text << "alter " << source_of(name) << " dc = "
+                     << spice_number(held == sweep.held.end() ? 0.0 : held->second) << "\n";
+            }
+        std::size_t count = sweep.axes.size();
+        std::string inner = source_of(sweep.axes[count - 1]), middle = source_of(sweep.axes[count - 2]);
+        std::string dc = "dc " + sweep_command(inner, axis, step) + " " + sweep_command(middle, axis, step) + "\n";
+        if (count == 2) {
+            text << dc << "wrdata result.txt" << currents << "\ndestroy all\n";
+        } else {
+            for (double outer : axis) {
+                text << "alter " << source_of(sweep.axes[0]) << " dc = " << spice_number(outer) << "\n";
+                text << dc << "wrdata result.txt" << currents << "\ndestroy all\n";
+            }
         }
+        std::size_t size = 1;
+        for (std::size_t k = 0; k < count; ++k)
+            size *= axis.size();
+        rows += size;
     }
 
-    std::size_t rows = 1;
-    for (std::size_t k = 0; k <= count; ++k)
-        rows *= axis.size();
     return arc_deck("dc_sweep.sp", setup, arc,
-                    {{"sources", source_lines(setup, arc, stage, 0.0, std::vector<double>(count, 0.0), false)},
-                     {"sweep", sweep.str()}},
-                    rows, 1 + count);
+                    {{"sources", source_lines(setup, arc, stage, 0.0, std::vector<double>(stage.nodes.size(), 0.0), false)},
+                     {"sweep", text.str()}},
+                    rows, 1 + stage.nodes.size());
 }
 
 // -----------------------------------------------------------------------------
@@ -231,8 +309,7 @@ Model assemble(const Setup& setup, const ArcState& arc, const Stage& stage,
                const spice::Result& currents, const spice::Result& capacitances, std::size_t points)
 {
     check_stage(arc, stage);
-    std::size_t count = stage.nodes.size();
-    std::size_t dimensions = count + 1;
+    std::size_t dimensions = stage.nodes.size() + 1;
 
     Model model;
     model.cell = setup.cell;
@@ -244,24 +321,54 @@ Model assemble(const Setup& setup, const ArcState& arc, const Stage& stage,
     model.nodes = stage.nodes;
     model.runs = {currents.folder.filename().string(), capacitances.folder.filename().string()};
 
-    // current tables over (input, nodes...)
+    // current tables, sweep by sweep in the order of the deck
     auto axis = current_axis(setup.vdd, points);
     std::string title = setup.cell + " " + setup.corner + " " + arc.label();
     check_scale(currents, axis, title);
+    std::size_t row = 0;
+    for (const auto& sweep : sweeps_of(arc, stage, setup.vdd)) {
+        std::size_t size = 1;
+        for (std::size_t k = 0; k < sweep.axes.size(); ++k)
+            size *= axis.size();
+        if (row + size > currents.rows.size())
+            throw Error(title + ": the current result ends inside a sweep (" + currents.folder.string() + ")");
+
+        // a two-sided sweep gives the stack node it moves and its share of the output
+        const auto& component = stage.components[sweep.component];
+        const auto& out = component.nodes.back();
+        std::vector<std::pair<std::string, double>> terms;
+        bool split = sweep.axes.size() < component.controls.size() + component.nodes.size();
+        for (const auto& node : component.nodes) {
+            bool swept = std::find(sweep.axes.begin(), sweep.axes.end(), node) != sweep.axes.end();
+            if (!split)
+                terms.emplace_back(node, 1.0);
+            else if (node == out)
+                terms.emplace_back(node, sweep.held.size() == 2 ? -1.0 : 1.0);
+            else if (swept)
+                terms.emplace_back(node, 1.0);
+        }
+        for (const auto& [node, weight] : terms) {
+            std::size_t column = 1 + static_cast<std::size_t>(
+                std::find(stage.nodes.begin(), stage.nodes.end(), node) - stage.nodes.begin());
+            std::vector<double> values;
+            values.reserve(size);
+            for (std::size_t r = row; r < row + size; ++r)
+                values.push_back(currents.rows[r][column]);
+            Model::Term term;
+            term.current.node = node;
+            term.current.controls = sweep.axes;
+            term.current.table = Table(std::vector<std::vector<double>>(sweep.axes.size(), axis), std::move(values));
+            term.weight = weight;
+            model.currents.push_back(std::move(term));
+        }
+        row += size;
+    }
+    if (row != currents.rows.size())
+        throw Error(title + ": the current result holds " + std::to_string(currents.rows.size()) + " rows, the sweeps "
+                    + std::to_string(row) + " (" + currents.folder.string() + ")");
     std::vector<std::string> controls{arc.input};
     for (const auto& node : stage.nodes)
         controls.push_back(node);
-    for (std::size_t k = 0; k < count; ++k) {
-        std::vector<double> values;
-        values.reserve(currents.rows.size());
-        for (const auto& row : currents.rows)
-            values.push_back(row[1 + k]);
-        Model::Term term;
-        term.current.node = stage.nodes[k];
-        term.current.controls = controls;
-        term.current.table = Table(std::vector<std::vector<double>>(dimensions, axis), std::move(values));
-        model.currents.push_back(std::move(term));
-    }
 
     // capacitance matrix: row (point, j) holds -Im(I_k)/omega for every k
     auto cap_axis = capacitance_axis(setup.vdd, dimensions);

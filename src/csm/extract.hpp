@@ -25,13 +25,27 @@ struct ArcState {
 // Axes of the current tables and of the capacitance tables
 constexpr std::size_t current_points = 46;
 std::vector<double> current_axis(double vdd, std::size_t points = current_points);
-std::size_t capacitance_points(std::size_t dimensions);   // 16 in 2D, 13 in 3D
+std::size_t capacitance_points(std::size_t dimensions);   // 16 in 2D, 13 in 3D, 7 in 4D
 std::vector<double> capacitance_axis(double vdd, std::size_t dimensions);
 
 constexpr double ac_frequency = 100e6;  // Hz
 
-// One ngspice session each. A stage with more than two CSM nodes is an Error.
-// points other than current_points serve only the tests of the trajectory check.
+// One DC sweep of the current session: the axes of its tables, last
+// fastest, and the CSM nodes held off the axes (others at 0 V). A component
+// with stacks on both sides gives three sweeps, S_n with XP held at 0.95 VDD,
+// S_p with XN held at 0.05 VDD and S_0 with both held, and its output current is
+// S_n + S_p - S_0; every other component gives one sweep over its controls
+// and nodes.
+struct Sweep {
+    std::size_t component = 0;
+    std::vector<std::string> axes;
+    std::map<std::string, double> held;  // V
+};
+std::vector<Sweep> sweeps_of(const ArcState& arc, const Stage& stage, double vdd);
+
+// One ngspice session each. A sweep of more than three axes, or a stage of
+// more than three CSM nodes, is an Error. points other than current_points
+// serve only the tests of the trajectory check.
 spice::Deck current_deck(const Setup& setup, const ArcState& arc, const Stage& stage,
                          std::size_t points = current_points);
 spice::Deck capacitance_deck(const Setup& setup, const ArcState& arc, const Stage& stage);

@@ -22,6 +22,7 @@
 
 #include "base/error.hpp"
 #include "base/files.hpp"
+#include "base/text.hpp"
 #include "csm/extract.hpp"
 #include "csm/logic.hpp"
 #include "csm/pin_capacitance.hpp"
@@ -178,18 +179,28 @@ double seconds_since(std::chrono::steady_clock::time_point start)
 }
 
 // -----------------------------------------------------------------------------
-// Cell state through the flow
+// Cells, arcs and models through the flow
 // -----------------------------------------------------------------------------
 
+// One side state of one input: a model, its own tables and checks
 struct ModelJob {
     std::size_t cell = 0;          // index into the cell list
-    csm::ArcState arc;
+    std::size_t arc = 0;           // index into the arc list
+    csm::ArcState state;
     csm::Stage stage;
-    std::string sense;             // of the input
-    bool positive = false;         // output follows the input
-    kit::Grid grid;                // the kit cell's own grid of this arc
+    bool positive = false;         // output follows the input under this state
     csm::Model model;
     timing::ArcTables rise, fall;  // output rising and falling
+};
+
+// One input of a cell with every sensitising side state
+struct InputArc {
+    std::size_t cell = 0;
+    std::string input;
+    std::string sense;             // over every state
+    kit::Grid grid;                // the kit cell's own grid of this input
+    std::vector<std::size_t> jobs; // one a state, in the logic's order
+    timing::ArcTables rise, fall;  // slowest state at each point
 };
 
 struct CellWork {
@@ -199,7 +210,41 @@ struct CellWork {
     csm::Logic logic;
     std::map<std::string, csm::PinCapacitance> pins;
     std::string miss;              // empty while the cell passes
-    double extract_seconds = 0;
+    double extract_seconds = 0;    // ngspice of its models, summed over workers
+    std::size_t models = 0;
+};
+
+struct Run {
+    const corner::Corner& corner;
+    const Options& options;
+    kit::KitPaths kit;
+    fs::path build;
+    spice::RunOptions spice;
+    kit::Header header;
+    std::vector<CellWork> cells;
+    std::vector<InputArc> arcs;
+    std::vector<ModelJob> jobs;
+    std::mutex lock;
+
+    Run(const corner::Corner& corner_, const Options& options_) : corner(corner_), options(options_) {}
+
+    bool live(const ModelJob& job) const { return cells[job.cell].miss.empty(); }
+    bool live(const InputArc& arc) const { return cells[arc.cell].miss.empty(); }
+
+    void fail(std::size_t cell, const std::string& why)
+    {
+        std::lock_guard<std::mutex> guard(lock);
+        if (cells[cell].miss.empty())
+            cells[cell].miss = why;
+    }
+
+    // The exception of each index fails the cell that cell_of gives
+    void fail_each(const std::vector<std::exception_ptr>& failures, const std::function<std::size_t(std::size_t)>& cell_of)
+    {
+        for (std::size_t i = 0; i < failures.size(); ++i)
+            if (failures[i])
+                fail(cell_of(i), message_of(failures[i]));
+    }
 };
 
 // Table entry at a grid point that the refinement kept
@@ -218,6 +263,392 @@ timing::Point table_point(const timing::ArcTables& tables, double slew, double l
 std::string kind_of(const std::string& cell)
 {
     return cell.substr(0, cell.find('_'));
+}
+
+std::string wall(double value)
+{
+    return figure(value, 3) + " s";
+}
+
+std::string sense_of(bool positive)
+{
+    return positive ? "positive_unate" : "negative_unate";
+}
+
+// -----------------------------------------------------------------------------
+// Flow stages
+// -----------------------------------------------------------------------------
+
+// Logic, side states, CSM nodes and kit grid of every cell; returns whether
+// any kit library could be read
+bool prepare(Run& run)
+{
+    auto kinds = parse_toml(run.options.root / "cells/cells.toml");
+    bool have_header = false;
+    for (const auto& name : run.options.cells) {
+        CellWork cell;
+        cell.name = name;
+        std::vector<InputArc> arcs;
+        std::vector<ModelJob> jobs;
+        try {
+            auto kind = kinds["kind"][kind_of(name)];
+            cell.family = kind["family"].value_or(std::string());
+            cell.output = kind["output"].value_or(std::string());
+            if (cell.family.empty() || cell.output.empty())
+                throw Error("cells/cells.toml has no kind " + kind_of(name));
+
+            auto flavour = kit::flavour_of(name);
+            auto kit_file = kit::kit_library(run.kit, cell.family, flavour,
+                                             run.corner.kit_check ? run.corner.process : "tt");
+            auto library = kit::read_liberty(kit_file);
+            if (!have_header) {
+                run.header = kit::read_header(library);
+                have_header = true;
+            }
+
+            cell.setup = csm::make_setup(run.kit, name, run.corner.name(), run.corner.process, run.corner.vdd,
+                                         run.corner.temp, run.build, run.spice);
+            cell.logic = csm::derive_logic(cell.setup, cell.output);
+            auto view = kit::flatten(read_text(cell.setup.netlist_file), name);
+
+            for (const auto& logic_arc : cell.logic.arcs) {
+                InputArc arc;
+                arc.cell = run.cells.size();
+                arc.input = logic_arc.input;
+                arc.sense = logic_arc.sense;
+                arc.grid = kit::kit_grid(library, name, logic_arc.input);
+                for (const auto& state : logic_arc.states) {
+                    ModelJob job;
+                    job.cell = arc.cell;
+                    job.arc = run.arcs.size() + arcs.size();
+                    job.state = csm::ArcState{logic_arc.input, cell.output, state.levels};
+                    job.stage = csm::derive_stage(view, logic_arc.input, cell.output, state.levels);
+                    job.positive = state.positive;
+                    arc.jobs.push_back(run.jobs.size() + jobs.size());
+                    jobs.push_back(std::move(job));
+                }
+                arcs.push_back(std::move(arc));
+            }
+            cell.models = jobs.size();
+        } catch (const std::exception& error) {
+            cell.miss = error.what();
+            arcs.clear();
+            jobs.clear();
+        }
+        run.cells.push_back(std::move(cell));
+        for (auto& arc : arcs)
+            run.arcs.push_back(std::move(arc));
+        for (auto& job : jobs)
+            run.jobs.push_back(std::move(job));
+    }
+    return have_header;
+}
+
+// Current and capacitance tables, one session each; returns the wall time
+double extract_models(Run& run)
+{
+    auto start = std::chrono::steady_clock::now();
+    std::vector<spice::Deck> decks;
+    for (const auto& job : run.jobs) {
+        const auto& setup = run.cells[job.cell].setup;
+        bool live = run.live(job);
+        decks.push_back(live ? csm::current_deck(setup, job.state, job.stage) : spice::Deck{});
+        decks.push_back(live ? csm::capacitance_deck(setup, job.state, job.stage) : spice::Deck{});
+    }
+    std::vector<spice::Result> results(decks.size());
+    auto failures = parallel(decks.size(), run.options.jobs, [&](std::size_t i) {
+        const auto& job = run.jobs[i / 2];
+        if (!run.live(job))
+            return;
+        auto deck_start = std::chrono::steady_clock::now();
+        results[i] = spice::run(decks[i], run.spice);
+        double seconds = seconds_since(deck_start);
+        std::lock_guard<std::mutex> guard(run.lock);
+        run.cells[job.cell].extract_seconds += seconds;
+    });
+    run.fail_each(failures, [&](std::size_t i) { return run.jobs[i / 2].cell; });
+
+    for (std::size_t i = 0; i < run.jobs.size(); ++i) {
+        auto& job = run.jobs[i];
+        if (!run.live(job))
+            continue;
+        try {
+            job.model = csm::assemble(run.cells[job.cell].setup, job.state, job.stage, results[2 * i],
+                                      results[2 * i + 1]);
+            csm::save_model(job.model, run.build / "models" / run.corner.name() / job.model.cell /
+                                           (job.state.label() + ".json"));
+        } catch (const std::exception& error) {
+            run.fail(job.cell, error.what());
+        }
+    }
+    for (const auto& cell : run.cells)
+        if (cell.models > 0)
+            std::cerr << run.corner.name() << " " << cell.name << ": extraction " << wall(cell.extract_seconds)
+                      << " of ngspice for " << cell.models << (cell.models == 1 ? " model" : " models") << "\n";
+    return seconds_since(start);
+}
+
+// Every model along a transistor trajectory at the slowest input and
+// lightest load, both edges
+double check_trajectories(Run& run)
+{
+    auto start = std::chrono::steady_clock::now();
+    struct Trajectory {
+        std::size_t job;
+        csm::Edge edge;
+        double load;
+    };
+    std::vector<Trajectory> trajectories;
+    for (std::size_t j = 0; j < run.jobs.size(); ++j) {
+        if (!run.live(run.jobs[j]))
+            continue;
+        auto point = slowest_lightest(run.arcs[run.jobs[j].arc].grid);
+        double slew = point.slew * run.header.time_scale;
+        double load = point.load * run.header.capacitance_scale;
+        for (bool rising : {true, false}) {
+            auto ramp = timing::ramp_for(slew, rising, run.header);
+            trajectories.push_back({j, csm::Edge{rising, ramp.start, ramp.duration}, load});
+        }
+    }
+    auto failures = parallel(trajectories.size(), run.options.jobs, [&](std::size_t i) {
+        const auto& trajectory = trajectories[i];
+        const auto& job = run.jobs[trajectory.job];
+        auto report = csm::check_trajectory(run.cells[job.cell].setup, job.state, job.stage, job.model,
+                                            trajectory.edge, trajectory.load);
+        std::string edge = trajectory.edge.rising ? " input rising " : " input falling ";
+        std::cerr << run.corner.name() << " " << job.model.cell << " " << job.state.label() << edge
+                  << report.describe() << "\n";
+        if (!report.pass())
+            throw Error(job.state.label() + edge + report.describe());
+    });
+    run.fail_each(failures, [&](std::size_t i) { return run.jobs[trajectories[i].job].cell; });
+    return seconds_since(start);
+}
+
+// Pin capacitance of every input at its first side state
+void measure_pins(Run& run)
+{
+    struct Pin {
+        std::size_t cell;
+        csm::ArcState state;
+        spice::Deck deck;
+    };
+    std::vector<Pin> pins;
+    for (const auto& arc : run.arcs) {
+        if (!run.live(arc))
+            continue;
+        const auto& job = run.jobs[arc.jobs.front()];
+        pins.push_back({job.cell, job.state, csm::pin_capacitance_deck(run.cells[job.cell].setup, job.state)});
+    }
+    auto failures = parallel(pins.size(), run.options.jobs, [&](std::size_t i) {
+        auto& cell = run.cells[pins[i].cell];
+        auto capacitance = csm::pin_capacitance(spice::run(pins[i].deck, run.spice), cell.setup.vdd,
+                                                cell.name + " pin " + pins[i].state.input);
+        std::lock_guard<std::mutex> guard(run.lock);
+        cell.pins[pins[i].state.input] = capacitance;
+    });
+    run.fail_each(failures, [&](std::size_t i) { return pins[i].cell; });
+}
+
+// NLDM tables of every side state and of the slowest state on one refined
+// grid an input and output edge
+double time_tables(Run& run)
+{
+    auto start = std::chrono::steady_clock::now();
+    std::vector<std::pair<std::size_t, bool>> tables;
+    for (std::size_t a = 0; a < run.arcs.size(); ++a)
+        if (run.live(run.arcs[a]))
+            for (bool output_rising : {true, false})
+                tables.emplace_back(a, output_rising);
+    auto failures = parallel(tables.size(), run.options.jobs, [&](std::size_t i) {
+        auto& arc = run.arcs[tables[i].first];
+        bool output_rising = tables[i].second;
+        if (!run.live(arc))
+            return;
+        std::vector<double> slews, loads;
+        for (double slew : arc.grid.slews)
+            slews.push_back(slew * run.header.time_scale);
+        for (double load : arc.grid.loads)
+            loads.push_back(load * run.header.capacitance_scale);
+
+        std::vector<timing::Timer> timers;
+        for (auto j : arc.jobs) {
+            const auto& job = run.jobs[j];
+            bool input_rising = job.positive == output_rising;
+            timers.push_back([&run, &job, input_rising, output_rising](double slew, double load) {
+                return timing::time_point(job.model, input_rising, output_rising, slew, load, run.header);
+            });
+        }
+        try {
+            auto timed = timing::time_states(timers, output_rising, slews, loads);
+            for (std::size_t k = 0; k < arc.jobs.size(); ++k) {
+                auto& job = run.jobs[arc.jobs[k]];
+                (output_rising ? job.rise : job.fall) = std::move(timed.states[k]);
+            }
+            (output_rising ? arc.rise : arc.fall) = std::move(timed.slowest);
+        } catch (const std::exception& error) {
+            throw Error(arc.input + (output_rising ? " output rising: " : " output falling: ") + error.what());
+        }
+    });
+    run.fail_each(failures, [&](std::size_t i) { return run.arcs[tables[i].first].cell; });
+    return seconds_since(start);
+}
+
+// Every side state's tables against transistor-level runs: every slew at
+// the lightest load and the two slew extremes at the heaviest load, both
+// output edges
+double check_transistors(Run& run)
+{
+    auto start = std::chrono::steady_clock::now();
+    struct Check {
+        std::size_t job;
+        bool output_rising;
+        std::size_t slew, load;  // grid indices
+        spice::Deck deck;
+        verify::Comparison comparison;
+    };
+    std::vector<Check> checks;
+    for (std::size_t j = 0; j < run.jobs.size(); ++j) {
+        const auto& job = run.jobs[j];
+        if (!run.live(job))
+            continue;
+        const auto& grid = run.arcs[job.arc].grid;
+        std::size_t last_slew = grid.slews.size() - 1, last_load = grid.loads.size() - 1;
+        std::vector<std::pair<std::size_t, std::size_t>> points;
+        for (std::size_t s = 0; s <= last_slew; ++s)
+            points.emplace_back(s, 0);
+        points.emplace_back(0, last_load);
+        points.emplace_back(last_slew, last_load);
+        for (bool output_rising : {true, false})
+            for (auto [s, l] : points) {
+                bool input_rising = job.positive == output_rising;
+                double slew = grid.slews[s] * run.header.time_scale;
+                double load = grid.loads[l] * run.header.capacitance_scale;
+                auto expected = table_point(output_rising ? job.rise : job.fall, slew, load);
+                checks.push_back({j, output_rising, s, l,
+                                  verify::transistor_deck(run.cells[job.cell].setup, job.state, job.stage,
+                                                          input_rising, slew, load, run.header, expected),
+                                  {}});
+            }
+    }
+    auto failures = parallel(checks.size(), run.options.jobs, [&](std::size_t i) {
+        auto& check = checks[i];
+        const auto& job = run.jobs[check.job];
+        const auto& grid = run.arcs[job.arc].grid;
+        bool input_rising = job.positive == check.output_rising;
+        auto spice_point = verify::transistor_point(spice::run(check.deck, run.spice), job.state, job.stage,
+                                                    input_rising, check.output_rising,
+                                                    run.cells[job.cell].setup.vdd, run.header);
+        double slew = grid.slews[check.slew] * run.header.time_scale;
+        double load = grid.loads[check.load] * run.header.capacitance_scale;
+        check.comparison = verify::compare(table_point(check.output_rising ? job.rise : job.fall, slew, load),
+                                           spice_point, slew, load, check.output_rising, run.options.arc_bound);
+    });
+
+    fs::create_directories(run.build / "verify");
+    std::ofstream report(run.build / "verify" / (run.corner.name() + ".txt"));
+    for (std::size_t i = 0; i < checks.size(); ++i) {
+        const auto& check = checks[i];
+        const auto& job = run.jobs[check.job];
+        if (failures[i]) {
+            run.fail(job.cell, message_of(failures[i]));
+            continue;
+        }
+        report << job.model.cell << " " << job.state.label() << " " << check.comparison.describe() << "\n";
+        if (!check.comparison.pass())
+            run.fail(job.cell, job.state.label() + " misses the arc bound against transistors: " +
+                                   check.comparison.describe());
+    }
+    return seconds_since(start);
+}
+
+// Timing groups of one input: a group with `when` and sdf_cond for each
+// side state where there are several, and the group without `when` that
+// holds the slowest state
+std::vector<liberty::Timing> timing_groups(const Run& run, const InputArc& arc)
+{
+    std::vector<liberty::Timing> groups;
+    if (arc.jobs.size() > 1) {
+        const auto& logic = run.cells[arc.cell].logic;
+        const csm::Arc* logic_arc = nullptr;
+        for (const auto& candidate : logic.arcs)
+            if (candidate.input == arc.input)
+                logic_arc = &candidate;
+        if (!logic_arc || logic_arc->states.size() != arc.jobs.size())
+            throw Error("input " + arc.input + " lost its side states");
+        for (std::size_t k = 0; k < arc.jobs.size(); ++k) {
+            const auto& job = run.jobs[arc.jobs[k]];
+            liberty::Timing group;
+            group.related_pin = arc.input;
+            group.timing_sense = sense_of(job.positive);
+            group.when = csm::when_of(logic_arc->states[k]);
+            group.sdf_cond = csm::sdf_cond_of(logic_arc->states[k]);
+            group.rise = job.rise;
+            group.fall = job.fall;
+            groups.push_back(std::move(group));
+        }
+    }
+    liberty::Timing slowest;
+    slowest.related_pin = arc.input;
+    slowest.timing_sense = arc.sense;
+    slowest.rise = arc.rise;
+    slowest.fall = arc.fall;
+    groups.push_back(std::move(slowest));
+    return groups;
+}
+
+// Liberty of the cells that passed; returns the records of those left out
+std::vector<CellRecord> write_liberty(Run& run)
+{
+    std::vector<std::string> fragments;
+    std::vector<CellRecord> misses;
+    for (std::size_t c = 0; c < run.cells.size(); ++c) {
+        auto& cell = run.cells[c];
+        if (cell.miss.empty()) {
+            try {
+                liberty::Cell entry;
+                entry.name = cell.name;
+                entry.area = kit::cell_area(run.kit, cell.name);
+                for (const auto& input : cell.logic.inputs) {
+                    auto found = cell.pins.find(input);
+                    if (found == cell.pins.end())
+                        throw Error("pin " + input + " has no capacitance");
+                    liberty::InputPin pin;
+                    pin.name = input;
+                    pin.rise_capacitance = found->second.rise;
+                    pin.fall_capacitance = found->second.fall;
+                    pin.capacitance = 0.5 * (found->second.rise + found->second.fall);
+                    entry.inputs.push_back(pin);
+                }
+                entry.output.name = cell.output;
+                entry.output.function = cell.logic.function;
+                for (const auto& arc : run.arcs)
+                    if (arc.cell == c)
+                        for (auto& group : timing_groups(run, arc))
+                            entry.output.timings.push_back(std::move(group));
+                fragments.push_back(liberty::cell_fragment(entry, run.header));
+            } catch (const std::exception& error) {
+                cell.miss = error.what();
+            }
+        }
+        if (!cell.miss.empty()) {
+            misses.push_back({run.corner.name(), cell.name, cell.miss});
+            std::cerr << run.corner.name() << " " << cell.name << " left out: " << cell.miss << "\n";
+        }
+    }
+
+    // A library without cells is not written, and one left by an earlier run
+    // is removed, so that sign-off finds the corner missing rather than stale
+    auto path = run.options.root / corner::library_path(run.corner);
+    if (fragments.empty()) {
+        fs::remove(path);
+        std::cerr << run.corner.name() << ": no cell passed, no library written\n";
+    } else {
+        liberty::write_library(path, run.corner, run.header, fragments);
+    }
+    std::cerr << run.corner.name() << ": " << fragments.size() << " cells written to "
+              << corner::library_path(run.corner) << ", " << misses.size() << " left out\n";
+    return misses;
 }
 
 }  // namespace
@@ -308,323 +739,41 @@ int characterise(const corner::Corner& corner, const Options& options)
 {
     auto start = std::chrono::steady_clock::now();
     verify::check_bound(options.arc_bound);
-    auto kit = kit::KitPaths::from_environment();
-    fs::path build = options.root / "build";
-    spice::RunOptions run;
-    run.cache_root = build / "cache";
-    run.jobs = 1;
-    run.progress = false;
-    auto kinds = parse_toml(options.root / "cells/cells.toml");
+    Run run(corner, options);
+    run.kit = kit::KitPaths::from_environment();
+    run.build = options.root / "build";
+    run.spice.cache_root = run.build / "cache";
+    run.spice.jobs = 1;
+    run.spice.progress = false;
 
     // This run's cells replace the corner's rows of both records before any
     // work, so that a run that stops half way leaves no misses of an older run
-    std::vector<CellRecord> attempted, misses;
+    std::vector<CellRecord> attempted;
     for (const auto& name : options.cells)
         attempted.push_back({corner.name(), name, ""});
-    replace_records(build / "attempted.txt", Record::attempted, corner.name(), attempted);
-    replace_records(build / "misses.txt", Record::misses, corner.name(), {});
+    replace_records(run.build / "attempted.txt", Record::attempted, corner.name(), attempted);
+    replace_records(run.build / "misses.txt", Record::misses, corner.name(), {});
 
-    // cells, logic and CSM nodes
-    std::vector<CellWork> cells;
-    std::vector<ModelJob> jobs;
-    kit::Header header;
-    bool have_header = false;
-    for (const auto& name : options.cells) {
-        CellWork cell;
-        cell.name = name;
-        try {
-            auto kind = kinds["kind"][kind_of(name)];
-            cell.family = kind["family"].value_or(std::string());
-            cell.output = kind["output"].value_or(std::string());
-            if (cell.family.empty() || cell.output.empty())
-                throw Error("cells/cells.toml has no kind " + kind_of(name));
-
-            auto flavour = kit::flavour_of(name);
-            auto kit_file = kit::kit_library(kit, cell.family, flavour, corner.kit_check ? corner.process : "tt");
-            auto library = kit::read_liberty(kit_file);
-            if (!have_header) {
-                header = kit::read_header(library);
-                have_header = true;
-            }
-
-            cell.setup = csm::make_setup(kit, name, corner.name(), corner.process, corner.vdd, corner.temp, build, run);
-            cell.logic = csm::derive_logic(cell.setup, cell.output);
-            auto view = kit::flatten(read_text(cell.setup.netlist_file), name);
-
-            for (const auto& arc : cell.logic.arcs) {
-                if (arc.states.size() != 1)
-                    throw Error("input " + arc.input + " has " + std::to_string(arc.states.size())
-                                + " sensitising side states; arcs of several states are not built");
-                ModelJob job;
-                job.cell = cells.size();
-                job.arc = csm::ArcState{arc.input, cell.output, arc.states.front().levels};
-                job.stage = csm::derive_stage(view, arc.input, cell.output, job.arc.side);
-                job.sense = arc.sense;
-                job.positive = arc.states.front().positive;
-                job.grid = kit::kit_grid(library, name, arc.input);
-                jobs.push_back(std::move(job));
-            }
-        } catch (const std::exception& error) {
-            cell.miss = error.what();
-        }
-        cells.push_back(std::move(cell));
-    }
-    if (!have_header) {
-        for (const auto& cell : cells)
+    if (!prepare(run)) {
+        std::vector<CellRecord> misses;
+        for (const auto& cell : run.cells)
             misses.push_back({corner.name(), cell.name, cell.miss});
-        replace_records(build / "misses.txt", Record::misses, corner.name(), misses);
+        replace_records(run.build / "misses.txt", Record::misses, corner.name(), misses);
         throw Error("no kit library could be read for any cell at " + corner.name());
     }
 
-    auto fail = [&](std::size_t cell, const std::string& why) {
-        static std::mutex lock;
-        std::lock_guard<std::mutex> guard(lock);
-        if (cells[cell].miss.empty())
-            cells[cell].miss = why;
-    };
-    auto live = [&](const ModelJob& job) { return cells[job.cell].miss.empty(); };
+    double extraction = extract_models(run);
+    double trajectory = check_trajectories(run);
+    measure_pins(run);
+    double timing = time_tables(run);
+    double checks = check_transistors(run);
+    auto misses = write_liberty(run);
+    replace_records(run.build / "misses.txt", Record::misses, corner.name(), misses);
 
-    // current and capacitance tables, one session each
-    auto extract_start = std::chrono::steady_clock::now();
-    std::vector<spice::Deck> decks;
-    for (const auto& job : jobs) {
-        const auto& setup = cells[job.cell].setup;
-        decks.push_back(live(job) ? csm::current_deck(setup, job.arc, job.stage) : spice::Deck{});
-        decks.push_back(live(job) ? csm::capacitance_deck(setup, job.arc, job.stage) : spice::Deck{});
-    }
-    std::vector<spice::Result> results(decks.size());
-    auto failures = parallel(decks.size(), options.jobs, [&](std::size_t i) {
-        if (live(jobs[i / 2]))
-            results[i] = spice::run(decks[i], run);
-    });
-    for (std::size_t i = 0; i < decks.size(); ++i)
-        if (failures[i])
-            fail(jobs[i / 2].cell, message_of(failures[i]));
-    for (auto& job : jobs) {
-        if (!live(job))
-            continue;
-        std::size_t i = &job - jobs.data();
-        try {
-            job.model = csm::assemble(cells[job.cell].setup, job.arc, job.stage, results[2 * i], results[2 * i + 1]);
-            csm::save_model(job.model, build / "models" / corner.name() / job.model.cell / (job.arc.label() + ".json"));
-        } catch (const std::exception& error) {
-            fail(job.cell, error.what());
-        }
-    }
-    double extract_seconds = seconds_since(extract_start);
-    results.clear();
-
-    // trajectory check at the slowest input and lightest load, both edges
-    auto trajectory_start = std::chrono::steady_clock::now();
-    struct Trajectory {
-        std::size_t job;
-        csm::Edge edge;
-        double load;
-    };
-    std::vector<Trajectory> trajectories;
-    for (std::size_t j = 0; j < jobs.size(); ++j) {
-        if (!live(jobs[j]))
-            continue;
-        auto point = slowest_lightest(jobs[j].grid);
-        double slew = point.slew * header.time_scale;
-        double load = point.load * header.capacitance_scale;
-        for (bool rising : {true, false}) {
-            auto ramp = timing::ramp_for(slew, rising, header);
-            trajectories.push_back({j, csm::Edge{rising, ramp.start, ramp.duration}, load});
-        }
-    }
-    failures = parallel(trajectories.size(), options.jobs, [&](std::size_t i) {
-        const auto& trajectory = trajectories[i];
-        const auto& job = jobs[trajectory.job];
-        auto report = csm::check_trajectory(cells[job.cell].setup, job.arc, job.stage, job.model, trajectory.edge,
-                                            trajectory.load);
-        std::string edge = trajectory.edge.rising ? " input rising " : " input falling ";
-        std::cerr << corner.name() << " " << job.model.cell << " " << job.arc.label() << edge << report.describe()
-                  << "\n";
-        if (!report.pass())
-            throw Error(job.arc.label() + edge + report.describe());
-    });
-    for (std::size_t i = 0; i < trajectories.size(); ++i)
-        if (failures[i])
-            fail(jobs[trajectories[i].job].cell, message_of(failures[i]));
-    double trajectory_seconds = seconds_since(trajectory_start);
-
-    // pin capacitance of every input, at its own side state
-    struct Pin {
-        std::size_t cell;
-        csm::ArcState arc;
-        spice::Deck deck;
-    };
-    std::vector<Pin> pins;
-    for (const auto& job : jobs)
-        if (live(job))
-            pins.push_back({job.cell, job.arc, csm::pin_capacitance_deck(cells[job.cell].setup, job.arc)});
-    failures = parallel(pins.size(), options.jobs, [&](std::size_t i) {
-        auto& cell = cells[pins[i].cell];
-        auto capacitance = csm::pin_capacitance(spice::run(pins[i].deck, run), cell.setup.vdd,
-                                                cell.name + " pin " + pins[i].arc.input);
-        static std::mutex lock;
-        std::lock_guard<std::mutex> guard(lock);
-        cell.pins[pins[i].arc.input] = capacitance;
-    });
-    for (std::size_t i = 0; i < pins.size(); ++i)
-        if (failures[i])
-            fail(pins[i].cell, message_of(failures[i]));
-
-    // NLDM tables on the kit grid with refinement
-    auto timing_start = std::chrono::steady_clock::now();
-    std::vector<std::pair<std::size_t, bool>> tables;
-    for (std::size_t j = 0; j < jobs.size(); ++j)
-        if (live(jobs[j]))
-            for (bool output_rising : {true, false})
-                tables.emplace_back(j, output_rising);
-    failures = parallel(tables.size(), options.jobs, [&](std::size_t i) {
-        auto& job = jobs[tables[i].first];
-        bool output_rising = tables[i].second;
-        if (!live(job))
-            return;
-        std::vector<double> slews, loads;
-        for (double slew : job.grid.slews)
-            slews.push_back(slew * header.time_scale);
-        for (double load : job.grid.loads)
-            loads.push_back(load * header.capacitance_scale);
-        bool input_rising = job.positive == output_rising;
-        timing::Timer timer = [&](double slew, double load) {
-            return timing::time_point(job.model, input_rising, output_rising, slew, load, header);
-        };
-        try {
-            auto tables = timing::time_arc(timer, output_rising, slews, loads);
-            (output_rising ? job.rise : job.fall) = std::move(tables);
-        } catch (const std::exception& error) {
-            throw Error(job.arc.label() + (output_rising ? " output rising: " : " output falling: ") + error.what());
-        }
-    });
-    for (std::size_t i = 0; i < tables.size(); ++i)
-        if (failures[i])
-            fail(jobs[tables[i].first].cell, message_of(failures[i]));
-    double timing_seconds = seconds_since(timing_start);
-
-    // CSM tables against transistor-level runs: every slew at the lightest
-    // load and the two slew extremes at the heaviest load, both output edges
-    auto check_start = std::chrono::steady_clock::now();
-    struct Check {
-        std::size_t job;
-        bool output_rising;
-        std::size_t slew, load;  // grid indices
-        spice::Deck deck;
-        verify::Comparison comparison;
-    };
-    std::vector<Check> checks;
-    for (std::size_t j = 0; j < jobs.size(); ++j) {
-        if (!live(jobs[j]))
-            continue;
-        const auto& grid = jobs[j].grid;
-        std::size_t last_slew = grid.slews.size() - 1, last_load = grid.loads.size() - 1;
-        std::vector<std::pair<std::size_t, std::size_t>> points;
-        for (std::size_t s = 0; s <= last_slew; ++s)
-            points.emplace_back(s, 0);
-        points.emplace_back(0, last_load);
-        points.emplace_back(last_slew, last_load);
-        for (bool output_rising : {true, false})
-            for (auto [s, l] : points) {
-                bool input_rising = jobs[j].positive == output_rising;
-                double slew = grid.slews[s] * header.time_scale, load = grid.loads[l] * header.capacitance_scale;
-                auto expected = table_point(output_rising ? jobs[j].rise : jobs[j].fall, slew, load);
-                checks.push_back({j, output_rising, s, l,
-                                  verify::transistor_deck(cells[jobs[j].cell].setup, jobs[j].arc, jobs[j].stage,
-                                                          input_rising, slew, load, header, expected),
-                                  {}});
-            }
-    }
-    failures = parallel(checks.size(), options.jobs, [&](std::size_t i) {
-        auto& check = checks[i];
-        const auto& job = jobs[check.job];
-        bool input_rising = job.positive == check.output_rising;
-        auto spice_point = verify::transistor_point(spice::run(check.deck, run), job.arc, job.stage, input_rising,
-                                                    check.output_rising, cells[job.cell].setup.vdd, header);
-        const auto& tables = check.output_rising ? job.rise : job.fall;
-        double slew = job.grid.slews[check.slew] * header.time_scale;
-        double load = job.grid.loads[check.load] * header.capacitance_scale;
-        check.comparison = verify::compare(table_point(tables, slew, load), spice_point, slew, load, check.output_rising,
-                                           options.arc_bound);
-    });
-    fs::create_directories(build / "verify");
-    std::ofstream check_report(build / "verify" / (corner.name() + ".txt"));
-    for (std::size_t i = 0; i < checks.size(); ++i) {
-        const auto& check = checks[i];
-        const auto& job = jobs[check.job];
-        if (failures[i]) {
-            fail(job.cell, message_of(failures[i]));
-            continue;
-        }
-        check_report << job.model.cell << " " << job.arc.label() << " " << check.comparison.describe() << "\n";
-        if (!check.comparison.pass())
-            fail(job.cell, job.arc.label() + " misses the arc bound against transistors: " + check.comparison.describe());
-    }
-    double check_seconds = seconds_since(check_start);
-
-    // Liberty
-    std::vector<std::string> fragments;
-    int left_out = 0;
-    for (std::size_t c = 0; c < cells.size(); ++c) {
-        auto& cell = cells[c];
-        if (cell.miss.empty()) {
-            try {
-                liberty::Cell entry;
-                entry.name = cell.name;
-                entry.area = kit::cell_area(kit, cell.name);
-                for (const auto& input : cell.logic.inputs) {
-                    auto found = cell.pins.find(input);
-                    if (found == cell.pins.end())
-                        throw Error("pin " + input + " has no capacitance");
-                    liberty::InputPin pin;
-                    pin.name = input;
-                    pin.rise_capacitance = found->second.rise;
-                    pin.fall_capacitance = found->second.fall;
-                    pin.capacitance = 0.5 * (found->second.rise + found->second.fall);
-                    entry.inputs.push_back(pin);
-                }
-                entry.output.name = cell.output;
-                entry.output.function = cell.logic.function;
-                for (auto& job : jobs) {
-                    if (job.cell != c)
-                        continue;
-                    liberty::Timing group;
-                    group.related_pin = job.arc.input;
-                    group.timing_sense = job.sense;
-                    group.rise = job.rise;
-                    group.fall = job.fall;
-                    entry.output.timings.push_back(std::move(group));
-                }
-                fragments.push_back(liberty::cell_fragment(entry, header));
-            } catch (const std::exception& error) {
-                cell.miss = error.what();
-            }
-        }
-        if (!cell.miss.empty()) {
-            ++left_out;
-            misses.push_back({corner.name(), cell.name, cell.miss});
-            std::cerr << corner.name() << " " << cell.name << " left out: " << cell.miss << "\n";
-        }
-    }
-    replace_records(build / "misses.txt", Record::misses, corner.name(), misses);
-
-    // A library without cells is not written, and one left by an earlier run
-    // is removed, so that sign-off finds the corner missing rather than stale
-    auto path = options.root / corner::library_path(corner);
-    if (fragments.empty()) {
-        fs::remove(path);
-        std::cerr << corner.name() << ": no cell passed, no library written\n";
-    } else {
-        liberty::write_library(path, corner, header, fragments);
-    }
-
-    std::cerr << corner.name() << ": " << fragments.size() << " cells written to " << corner::library_path(corner)
-              << ", " << left_out << " left out; extraction " << extract_seconds << " s, trajectory "
-              << trajectory_seconds << " s, timing " << timing_seconds << " s, transistor checks " << check_seconds
-              << " s, total " << seconds_since(start)
-              << " s\n";
-    return left_out;
+    std::cerr << corner.name() << ": extraction " << wall(extraction) << ", trajectory " << wall(trajectory)
+              << ", timing " << wall(timing) << ", transistor checks " << wall(checks) << ", total "
+              << wall(seconds_since(start)) << "\n";
+    return static_cast<int>(misses.size());
 }
 
 }  // namespace isocsm::flow

@@ -51,7 +51,10 @@ void check_quantity(const std::string& where, const std::string& what, double va
         throw Error(where + ": " + what + " " + number(value) + " is not a finite, non-negative value");
 }
 
-void check_table(const std::string& where, const timing::Table2& table)
+// A delay may be negative (a slow input into a light load crosses its
+// threshold after the output does, as kit tables show); a transition or an
+// index never is
+void check_table(const std::string& where, const timing::Table2& table, bool delay)
 {
     auto check_axis = [&](const std::vector<double>& axis, const char* name) {
         if (axis.empty())
@@ -72,9 +75,14 @@ void check_table(const std::string& where, const timing::Table2& table)
         if (table.values[i].size() != table.loads.size())
             throw Error(where + ": row " + std::to_string(i) + " holds " + std::to_string(table.values[i].size()) +
                         " values for " + std::to_string(table.loads.size()) + " loads");
-        for (std::size_t j = 0; j < table.values[i].size(); ++j)
-            check_quantity(where + " [" + std::to_string(i) + "][" + std::to_string(j) + "]", "time",
-                           table.values[i][j]);
+        for (std::size_t j = 0; j < table.values[i].size(); ++j) {
+            auto entry = where + " [" + std::to_string(i) + "][" + std::to_string(j) + "]";
+            double value = table.values[i][j];
+            if (delay && !std::isfinite(value))
+                throw Error(entry + ": delay " + number(value) + " is not finite");
+            if (!delay)
+                check_quantity(entry, "time", value);
+        }
     }
 }
 
@@ -154,10 +162,10 @@ std::string cell_fragment(const Cell& cell, const kit::Header& header)
             throw Error(arc + ": when and sdf_cond must be given together");
         if (!timing.rise.output_rising || timing.fall.output_rising)
             throw Error(arc + ": rise and fall tables are swapped");
-        check_table(arc + " cell_rise", timing.rise.delay);
-        check_table(arc + " rise_transition", timing.rise.transition);
-        check_table(arc + " cell_fall", timing.fall.delay);
-        check_table(arc + " fall_transition", timing.fall.transition);
+        check_table(arc + " cell_rise", timing.rise.delay, true);
+        check_table(arc + " rise_transition", timing.rise.transition, false);
+        check_table(arc + " cell_fall", timing.fall.delay, true);
+        check_table(arc + " fall_transition", timing.fall.transition, false);
         for (const auto* table : {&timing.rise.delay, &timing.rise.transition, &timing.fall.delay,
                                   &timing.fall.transition})
             largest_load = std::max(largest_load, table->loads.back());

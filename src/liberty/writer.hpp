@@ -44,8 +44,8 @@ struct Cell {
 };
 
 // The cell group as text, in the header's time and load units. A table
-// value or index that is not finite, or a negative time or capacitance, is
-// an Error and nothing is returned.
+// value or index that is not finite, or a negative transition, index or
+// capacitance, is an Error and nothing is returned. A delay may be negative.
 std::string cell_fragment(const Cell& cell, const kit::Header& header);
 
 // Library header with its templates, then every fragment sorted by cell name.

@@ -76,6 +76,7 @@ struct Miss {
     double timed = 0, interpolated = 0;
     double ratio = 0;          // miss over its allowance
     bool on_slew = false, on_load = false;
+    std::size_t table = 0;     // side state, or the state count for the slowest table
 };
 
 }  // namespace
@@ -184,35 +185,71 @@ Point measure(const std::vector<double>& time, const std::vector<double>& output
 // Grid refinement
 // -----------------------------------------------------------------------------
 
+std::size_t slowest(const std::vector<Point>& states)
+{
+    if (states.empty())
+        throw Error("slowest side state of no state");
+    std::size_t pick = 0;
+    for (std::size_t k = 0; k < states.size(); ++k) {
+        if (!std::isfinite(states[k].delay) || !std::isfinite(states[k].transition))
+            throw Error("side state " + std::to_string(k) + " has a delay or transition that is not finite");
+        const auto& best = states[pick];
+        if (states[k].delay > best.delay || (states[k].delay == best.delay && states[k].transition > best.transition))
+            pick = k;
+    }
+    return pick;
+}
+
 ArcTables time_arc(const Timer& timer, bool output_rising, const std::vector<double>& slews,
                    const std::vector<double>& loads)
 {
+    return time_states({timer}, output_rising, slews, loads).states.front();
+}
+
+StateTables time_states(const std::vector<Timer>& timers, bool output_rising, const std::vector<double>& slews,
+                        const std::vector<double>& loads)
+{
     check_axis(slews, "slew", false);
     check_axis(loads, "load", true);
+    if (timers.empty())
+        throw Error("NLDM tables of no side state");
 
-    std::map<std::pair<double, double>, Point> timed;
-    auto time_at = [&](double slew, double load) -> const Point& {
+    // every state is timed once at each point; the slowest is picked from them
+    const std::size_t count = timers.size();
+    std::map<std::pair<double, double>, std::vector<Point>> timed;
+    auto time_at = [&](double slew, double load) -> const std::vector<Point>& {
         auto key = std::make_pair(slew, load);
         auto found = timed.find(key);
         if (found != timed.end())
             return found->second;
-        auto point = timer(slew, load);
-        if (!std::isfinite(point.delay) || !std::isfinite(point.transition))
-            throw Error("NLDM point at " + picoseconds(slew) + ", " + femtofarads(load) + " is not finite: delay " +
-                        figure(point.delay) + ", transition " + figure(point.transition));
-        return timed.emplace(key, point).first->second;
+        std::vector<Point> points;
+        for (const auto& timer : timers) {
+            auto point = timer(slew, load);
+            if (!std::isfinite(point.delay) || !std::isfinite(point.transition))
+                throw Error("NLDM point at " + picoseconds(slew) + ", " + femtofarads(load) + " is not finite: delay " +
+                            figure(point.delay) + ", transition " + figure(point.transition));
+            points.push_back(point);
+        }
+        points.push_back(points[slowest(points)]);
+        return timed.emplace(key, std::move(points)).first->second;
     };
 
+    // Tables 0 to count-1 are the states, table count the slowest. The
+    // slowest table's transition jumps where the slowest state changes, which
+    // no grid resolves, so only its delay is judged.
     std::vector<double> slew_axis = slews, load_axis = loads;
     while (true) {
         // Grid points
-        std::vector<std::vector<double>> delays(slew_axis.size(), std::vector<double>(load_axis.size()));
+        using Grid = std::vector<std::vector<double>>;
+        std::vector<Grid> delays(count + 1, Grid(slew_axis.size(), std::vector<double>(load_axis.size())));
         auto transitions = delays;
         for (std::size_t i = 0; i < slew_axis.size(); ++i)
             for (std::size_t j = 0; j < load_axis.size(); ++j) {
-                const auto& point = time_at(slew_axis[i], load_axis[j]);
-                delays[i][j] = point.delay;
-                transitions[i][j] = point.transition;
+                const auto& points = time_at(slew_axis[i], load_axis[j]);
+                for (std::size_t t = 0; t <= count; ++t) {
+                    delays[t][i][j] = points[t].delay;
+                    transitions[t][i][j] = points[t].transition;
+                }
             }
 
         // Edge middles and cell centres
@@ -233,25 +270,32 @@ ArcTables time_arc(const Timer& timer, bool output_rising, const std::vector<dou
 
         std::vector<Miss> misses;
         for (const auto& check : checks) {
-            const auto& point = time_at(check.slew, check.load);
-            auto judge = [&](const char* quantity, double value, const std::vector<std::vector<double>>& table) {
-                double estimate = interpolate(slew_axis, load_axis, table, check.slew, check.load);
-                double allowance = std::max(miss_share * std::abs(value), miss_floor);
-                double ratio = std::abs(estimate - value) / allowance;
-                if (ratio > 1)
-                    misses.push_back({check.slew, check.load, quantity, value, estimate, ratio, check.on_slew,
-                                      check.on_load});
-            };
-            judge("delay", point.delay, delays);
-            judge("transition", point.transition, transitions);
+            const auto& points = time_at(check.slew, check.load);
+            for (std::size_t t = 0; t <= count; ++t) {
+                auto judge = [&](const char* quantity, double value, const Grid& table) {
+                    double estimate = interpolate(slew_axis, load_axis, table, check.slew, check.load);
+                    double allowance = std::max(miss_share * std::abs(value), miss_floor);
+                    double ratio = std::abs(estimate - value) / allowance;
+                    if (ratio > 1)
+                        misses.push_back({check.slew, check.load, quantity, value, estimate, ratio, check.on_slew,
+                                          check.on_load, t});
+                };
+                judge("delay", points[t].delay, delays[t]);
+                if (t < count)
+                    judge("transition", points[t].transition, transitions[t]);
+            }
         }
 
         if (misses.empty()) {
-            ArcTables tables;
-            tables.output_rising = output_rising;
-            tables.delay = {slew_axis, load_axis, delays};
-            tables.transition = {slew_axis, load_axis, transitions};
-            return tables;
+            StateTables result;
+            for (std::size_t t = 0; t <= count; ++t) {
+                ArcTables tables;
+                tables.output_rising = output_rising;
+                tables.delay = {slew_axis, load_axis, delays[t]};
+                tables.transition = {slew_axis, load_axis, transitions[t]};
+                (t < count ? result.states.emplace_back() : result.slowest) = std::move(tables);
+            }
+            return result;
         }
 
         std::stable_sort(misses.begin(), misses.end(),
@@ -260,7 +304,10 @@ ArcTables time_arc(const Timer& timer, bool output_rising, const std::vector<dou
         if (slew_axis.size() >= axis_limit || load_axis.size() >= axis_limit) {
             const auto& worst = misses.front();
             double miss = worst.interpolated - worst.timed;
-            throw Error("NLDM " + std::string(output_rising ? "rise" : "fall") + " table still misses at " +
+            std::string which = count == 1 ? ""
+                : worst.table == count ? " of the slowest state"
+                : " of side state " + std::to_string(worst.table + 1) + " of " + std::to_string(count);
+            throw Error("NLDM " + std::string(output_rising ? "rise" : "fall") + " table" + which + " still misses at " +
                         std::to_string(slew_axis.size()) + " x " + std::to_string(load_axis.size()) +
                         " points: worst " + worst.quantity + " at " + picoseconds(worst.slew) + ", " +
                         femtofarads(worst.load) + ", timed " + picoseconds(worst.timed) + ", interpolated " +

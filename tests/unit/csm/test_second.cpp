@@ -442,6 +442,115 @@ TEST(Second, PinCapacitanceWrongRowFails)
 }
 
 // -----------------------------------------------------------------------------
+// Two-stage table entry against .op with the internal node forced
+// -----------------------------------------------------------------------------
+
+// XOR2xp5 input A with B low: the output stage's table I_Y(A, n1, Y) over
+// the NOR node n1. The cache is the project's, which the CI
+// characterisation reads.
+const Arc& xor2()
+{
+    static const Arc arc = [] {
+        Arc made;
+        spice::RunOptions run;
+        run.cache_root = project_root() / "build" / "cache";
+        run.jobs = 1;
+        run.progress = false;
+        made.setup = make_setup(kit::KitPaths::from_environment(), "XOR2xp5_ASAP7_75t_R", "tt_0p70v_25c", "tt", vdd,
+                                25, project_root() / "build", run);
+        made.state = ArcState{"A", "Y", {{"B", 0}}};
+        auto view = kit::flatten(read_text(made.setup.netlist_file), made.setup.cell);
+        made.stage = derive_stage(view, made.state.input, made.state.output, made.state.side);
+        made.model = extract(made.setup, made.state, made.stage);
+        return made;
+    }();
+    return arc;
+}
+
+// Internal gate net of the arc: the CSM node that is neither a stack node
+// nor the output
+std::string internal_node(const Arc& arc)
+{
+    for (const auto& node : arc.stage.nodes)
+        if (node != arc.state.output && !arc.stage.side.count(node))
+            return node;
+    throw Error(arc.state.label() + ": no internal gate net");
+}
+
+const Table& table_over(const Model& model, const std::vector<std::string>& controls)
+{
+    for (const auto& term : model.currents)
+        if (term.current.node == model.output && term.current.controls == controls && term.weight == 1)
+            return term.current.table;
+    throw Error("no output table over the given controls");
+}
+
+struct Bias3 {
+    std::size_t input = 0, internal = 0, output = 0;  // indices on current_axis
+};
+
+// i(vy) of one .op a bias, from tests/cases/second/op_internal.sp
+std::vector<double> internal_op_currents(const Arc& arc, const std::vector<Bias3>& points)
+{
+    auto axis = current_axis(vdd);
+    std::ostringstream lines;
+    for (const auto& point : points)
+        lines << "alter va dc = " << spice_number(axis.at(point.input)) << "\n"
+              << "alter vn dc = " << spice_number(axis.at(point.internal)) << "\n"
+              << "alter vy dc = " << spice_number(axis.at(point.output)) << "\n"
+              << "op\nwrdata result.txt i(vy)\ndestroy all\n";
+
+    auto values = case_values(arc);
+    values["internal"] = arc.stage.forced_at.at(internal_node(arc));
+    values["points"] = lines.str();
+    spice::Deck deck;
+    deck.title = "op_internal " + arc.setup.cell + " " + arc.state.label();
+    deck.text = spice::render(case_deck("op_internal.sp"), values);
+    deck.links = deck_links(arc.setup);
+    deck.result_file = "result.txt";
+    deck.rows = points.size();
+    deck.columns = 2;
+
+    std::vector<double> currents;
+    for (const auto& row : spice::run(deck, arc.setup.run).rows)
+        currents.push_back(row[1]);
+    return currents;
+}
+
+// A rising with n1 part way down and Y at mid-rail: both the A-B pull-down
+// (off, B low) and the pull-up through n1 matter
+const Bias3 internal_bias{30, 15, 22};
+
+// A sweep point converges from its neighbour and the .op from scratch, each
+// within ngspice's reltol of 1e-3 on branch currents, which bounds their
+// difference here. Measured: 5.5e-4. The bound still catches the next point
+// of the internal axis, 13% away.
+constexpr double internal_op_bound = 1e-3;
+
+TEST(Second, TwoStageEntryMatchesOperatingPoint)
+{
+    const auto& arc = xor2();
+    auto n1 = internal_node(arc);
+    const auto& table = table_over(arc.model, {"A", n1, "Y"});
+    double current = internal_op_currents(arc, {internal_bias}).at(0);
+    double entry = table.at({internal_bias.input, internal_bias.internal, internal_bias.output});
+    auto axis = current_axis(vdd);
+    std::printf("I_Y(A=%.4f V, %s=%.4f V, Y=%.4f V): table %.6e A, op %.6e A, relative %.2e\n",
+                axis[internal_bias.input], n1.c_str(), axis[internal_bias.internal], axis[internal_bias.output],
+                entry, current, relative(entry, current));
+    EXPECT_LT(relative(entry, current), internal_op_bound);
+
+    // the entry of the other sense, the internal and output axes swapped, and the next internal point
+    double swapped = table.at({internal_bias.input, internal_bias.output, internal_bias.internal});
+    double neighbour = table.at({internal_bias.input, internal_bias.internal + 1, internal_bias.output});
+    std::printf("negated %.2e, swapped axes %.2e, next internal point %.2e\n", relative(-entry, current),
+                relative(swapped, current), relative(neighbour, current));
+    EXPECT_GT(relative(-entry, current), internal_op_bound);
+    EXPECT_GT(relative(swapped, current), internal_op_bound);
+    EXPECT_GT(relative(neighbour, current), internal_op_bound);
+}
+
+// -----------------------------------------------------------------------------
 // Garbled inputs
 // -----------------------------------------------------------------------------
 

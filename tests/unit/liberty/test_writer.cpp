@@ -223,7 +223,22 @@ TEST(Writer, NegativeTimeFails)
     EXPECT_THROW(liberty::cell_fragment(cell, test_header()), Error);
 
     cell = inverter();
+    cell.output.timings[0].fall.transition.values[1][1] = -0.01 * ps;
+    EXPECT_THROW(liberty::cell_fragment(cell, test_header()), Error);
+
+    cell = inverter();
     cell.output.timings[0].rise.delay.slews[0] = -5 * ps;
+    EXPECT_THROW(liberty::cell_fragment(cell, test_header()), Error);
+}
+
+TEST(Writer, NegativeDelayIsWritten)
+{
+    auto cell = inverter();
+    cell.output.timings[0].fall.delay.values[1][0] = -4.00127 * ps;
+    auto text = liberty::cell_fragment(cell, test_header());
+    EXPECT_NE(text.find("-4.00127"), std::string::npos);
+
+    cell.output.timings[0].rise.delay.values[0][0] = std::nan("");
     EXPECT_THROW(liberty::cell_fragment(cell, test_header()), Error);
 }
 

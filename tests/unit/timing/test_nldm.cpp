@@ -389,3 +389,73 @@ TEST(Refinement, GarbledGridFails)
     EXPECT_THROW(timing::time_arc(plane, true, kit_slews, {1 * ff, 1 * ff}), Error);
     EXPECT_THROW(timing::time_arc(plane, true, {0, 5 * ps}, kit_loads), Error);
 }
+
+// -----------------------------------------------------------------------------
+// Side states
+// -----------------------------------------------------------------------------
+
+TEST(SlowestState, LargerDelayInBothOrders)
+{
+    Point fast{10 * ps, 30 * ps}, slow{12 * ps, 20 * ps};
+    EXPECT_EQ(timing::slowest({fast, slow}), 1u);
+    EXPECT_EQ(timing::slowest({slow, fast}), 0u);
+    EXPECT_EQ(timing::slowest({fast, fast, slow}), 2u);
+}
+
+TEST(SlowestState, TieTakesLargerTransitionThenFirst)
+{
+    Point sharp{12 * ps, 20 * ps}, soft{12 * ps, 25 * ps};
+    EXPECT_EQ(timing::slowest({sharp, soft}), 1u);
+    EXPECT_EQ(timing::slowest({soft, sharp}), 0u);
+    EXPECT_EQ(timing::slowest({sharp, sharp}), 0u);
+}
+
+TEST(SlowestState, EmptyOrNotFiniteFails)
+{
+    EXPECT_THROW(timing::slowest({}), Error);
+    EXPECT_THROW(timing::slowest({{10 * ps, 20 * ps}, {std::nan(""), 20 * ps}}), Error);
+    EXPECT_THROW(timing::slowest({{10 * ps, INFINITY}}), Error);
+}
+
+TEST(SlowestState, DefaultTableTakesDelayAndTransitionOfOneState)
+{
+    // state 0 is slower below 1 fF, state 1 above
+    auto first = [](double slew, double) { return Point{30 * ps + 0.5 * slew, 7 * ps}; };
+    auto second = [](double slew, double load) { return Point{10 * ps + 0.5 * slew + 2e4 * load, 9 * ps}; };
+    auto tables = timing::time_states({first, second}, true, kit_slews, kit_loads);
+    ASSERT_EQ(tables.states.size(), 2u);
+    const auto& slowest = tables.slowest;
+    ASSERT_EQ(slowest.delay.slews, tables.states[0].delay.slews);
+    ASSERT_EQ(slowest.delay.loads, tables.states[1].delay.loads);
+    for (std::size_t i = 0; i < slowest.delay.slews.size(); ++i)
+        for (std::size_t j = 0; j < slowest.delay.loads.size(); ++j) {
+            double slew = slowest.delay.slews[i], load = slowest.delay.loads[j];
+            auto a = first(slew, load), b = second(slew, load);
+            const auto& pick = a.delay >= b.delay ? a : b;
+            EXPECT_DOUBLE_EQ(slowest.delay.values[i][j], pick.delay) << i << " " << j;
+            EXPECT_DOUBLE_EQ(slowest.transition.values[i][j], pick.transition) << i << " " << j;
+            EXPECT_DOUBLE_EQ(tables.states[0].delay.values[i][j], a.delay);
+            EXPECT_DOUBLE_EQ(tables.states[1].transition.values[i][j], b.transition);
+        }
+
+    // the switch between the states at 1 fF bends the slowest table, so its
+    // load axis gains a middle that neither state needs
+    EXPECT_GT(slowest.delay.loads.size(), kit_loads.size());
+}
+
+TEST(SlowestState, StateThatMissesNamesItself)
+{
+    auto smooth = [](double slew, double load) { return plane(slew, load); };
+    auto stepped = [](double slew, double load) {
+        auto point = plane(slew, load);
+        point.delay += slew > 12 * ps ? 30 * ps : 0;
+        return point;
+    };
+    std::string message;
+    try {
+        timing::time_states({smooth, stepped}, true, kit_slews, kit_loads);
+    } catch (const Error& error) {
+        message = error.what();
+    }
+    EXPECT_NE(message.find("of side state 2 of 2"), std::string::npos) << message;
+}

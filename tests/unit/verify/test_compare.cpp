@@ -29,7 +29,7 @@ spice::Result transient(const std::vector<double>& input, const std::vector<doub
 }
 
 const csm::ArcState arc{"A", "Y", {}};
-const csm::Stage stage{{"Y"}, {}, {}};
+const csm::Stage stage{{"Y"}, {}, {}, {{{"A"}, {"Y"}}}};
 const std::vector<double> input_rise = {0, 0.5, 1.0, 1.0, 1.0};
 const std::vector<double> input_fall = {1.0, 0.5, 0, 0, 0};
 const std::vector<double> output_rise = {0, 0, 0.5, 0.9, 1.0};
