@@ -2,7 +2,7 @@
 Design Review Table
 ==================
 
-Findings R1 to R20 come from the design reviews of the plan, each shown there with a failing case. Findings N1 to N4 came from building the first cells and N5 from the solver's fault, S1 to S3 from a second reading of the plan, and V1 to V11 from the review of the first cells, which ran the landed project from a clean clone at points and corners that CI did not use. The table gives each finding, its severity, the fix, and the test or run that covers it. A finding whose test is not built yet names the row of signoff/pending that holds it.
+Findings R1 to R20 come from the design reviews of the plan, each shown there with a failing case. Findings N1 to N4 came from building the first cells, N5 from the solver's fault and N6 to N8 from the two-stage and side-state cells, S1 to S3 from a second reading of the plan, and V1 to V11 from the review of the first cells, which ran the landed project from a clean clone at points and corners that CI did not use. The table gives each finding, its severity, the fix, and the test or run that covers it. A finding whose test is not built yet names the row of signoff/pending that holds it.
 
 .. list-table::
    :header-rows: 1
@@ -67,12 +67,12 @@ Findings R1 to R20 come from the design reviews of the plan, each shown there wi
      - stack-node table wrong for XOR2xp5
      - high
      - corrected table, rail-held nodes dropped
-     - Structure.* for NAND3xp33, NAND2xp33 and INVx1 in every flavour and Structure.TiedNetIsNoNode; the two-stage cells are not built (isocsm_ci:liberty rows)
+     - Structure.EverySensitisingState derives the CSM nodes and components of every input and side state of the eight combinational kinds in the R, L and SL flavours and compares them with the plan's table; Structure.InternalGateNetForcedAtItsDriver, Structure.TwoStackNodesOnOneSideFail, Structure.NetTiedToBothRailsFails, Structure.ComponentLoopFails; XOR2xp5_ASAP7_75t_R in the CI sample
    * - R12
      - four-axis tables cannot be played in ngspice
      - high
      - pull-up and pull-down split, table3D slices with hat weights
-     - Slices.OffTheGridMatchesTable, Slices.FourthAxisOnGridPointMatchesTable and Slices.WrongWeightsAreCaught. Playback of a cell's tables in ngspice is not built (plan:bench:playback)
+     - Split.OutputCurrentMatchesFourAxisOperatingPoint and Split.DroppedShareIsCaught (AOI22xp5_ASAP7_75t_L A1 against a four-axis .op), Sweeps.TwoSidedComponentSplitsInThree; Slices.OffTheGridMatchesTable, Slices.FourthAxisOnGridPointMatchesTable and Slices.WrongWeightsAreCaught. Playback of a cell's tables in ngspice is not built (plan:bench:playback)
    * - R13
      - 16 points on stack axes give wrong currents
      - high
@@ -87,7 +87,7 @@ Findings R1 to R20 come from the design reviews of the plan, each shown there wi
      - extraction time and model memory under-booked
      - medium
      - one session a model, network split, budgets from measurement
-     - extraction time of each corner in the CI log; model memory is not measured yet
+     - extraction time of each cell and corner in the CI log, with its model count (section 2 of doc/ci.rst); model memory is not measured yet
    * - R16
      - a variable step with a truncation-error rule misses the 0.1 ps timing share
      - high
@@ -122,7 +122,22 @@ Findings R1 to R20 come from the design reviews of the plan, each shown there wi
      - a forced internal node leaves an internal transistor node without a DC path at the start of a sweep, and ngspice warns of a singular matrix
      - medium
      - decks/dc_sweep.sp shunts every node with 1e15 ohm (at most 2 fA), so the success rule keeps failing any run that warns
-     - every current table of the CI sample in characterise
+     - superseded by N6
+   * - N6
+     - the stack nodes of the side-state models drew singular-matrix warnings on internal nodes of the OSDI device (the thermal node t and the internal drain di), which rshunt does not reach: 1 to 48 warnings in half of the AOI22xp5, MAJIxp5 and XOR2xp5 sessions at tt_0p70v_25c, so those cells were left out
+     - high
+     - DC sweeps step the switching gate fastest and the forced nodes above it, because a forced node stepped back by 1.5 VDD at the end of an inner sweep sent Newton into singular matrices (0 warnings and no gmin stepping after the change on a MAJIxp5 C session that had 8); a two-sided sweep holds its other stack node at 0.05 or 0.95 VDD, because at the rail the off transistor between them sat at zero bias; AC and forced operating points start with gmin stepping (noopiter); the decks set gshunt to 1e-12 S on every diagonal (at most 1 pA a node) and DC sweeps allow 200 Newton iterations a point. The success rule is unchanged
+     - every current, capacitance and trajectory deck of the CI sample in characterise at its three corners; Sweeps.TwoSidedComponentSplitsInThree
+   * - N7
+     - MAJIxp5_ASAP7_75t_SL B with A = 1 and C = 0 has a delay of -4.0 ps at the slowest kit slew into the lightest load at tt_0p70v_25c, which the writer refused, so the cell was left out
+     - medium
+     - a delay may be negative in Liberty, as kit tables show; transitions, indices and capacitances must still be positive
+     - Writer.NegativeDelayIsWritten, Writer.NegativeTimeFails
+   * - N8
+     - the group without `when` of a multi-state input jumps in transition where the slowest state changes, so refinement of its transition could never end and would leave the cell out
+     - medium
+     - refinement judges every state's delay and transition and the slowest group's delay only
+     - SlowestState.DefaultTableTakesDelayAndTransitionOfOneState, SlowestState.StateThatMissesNamesItself
    * - N3
      - section 7.1 of the plan multiplies the measured transition by the slew derate, where Liberty divides it
      - low

@@ -67,6 +67,20 @@ void check_scale(const spice::Result& result, const std::vector<double>& inner, 
     }
 }
 
+// Axis that ngspice steps at each nesting level, fastest first
+std::vector<std::size_t> nesting(std::size_t count, std::size_t order)
+{
+    static const std::vector<std::vector<std::size_t>> two{{0, 1}, {1, 0}, {0, 1}};
+    static const std::vector<std::vector<std::size_t>> three{{0, 1, 2}, {0, 2, 1}, {1, 0, 2}};
+    if (order >= current_orders)
+        throw Error("sweep order " + std::to_string(order) + " of " + std::to_string(current_orders));
+    if (count == 2)
+        return two[order];
+    if (count == 3)
+        return three[order];
+    throw Error("a sweep of " + std::to_string(count) + " axes");
+}
+
 }  // namespace
 
 std::string ArcState::label() const
@@ -203,7 +217,8 @@ std::vector<Sweep> sweeps_of(const ArcState& arc, const Stage& stage, double vdd
     return sweeps;
 }
 
-spice::Deck current_deck(const Setup& setup, const ArcState& arc, const Stage& stage, std::size_t points)
+spice::Deck current_deck(const Setup& setup, const ArcState& arc, const Stage& stage, std::size_t points,
+                         std::size_t order)
 {
     auto sweeps = sweeps_of(arc, stage, setup.vdd);
     auto axis = current_axis(setup.vdd, points);
@@ -217,8 +232,11 @@ spice::Deck current_deck(const Setup& setup, const ArcState& arc, const Stage& s
     for (const auto& node : stage.nodes)
         currents += " i(" + node_source(node) + ")";
 
-    // Every source off the axes is set before each sweep. The first axis
-    // loops over alter above a nested sweep of the last two, last fastest.
+    // Every source off the axes is set before each sweep. ngspice steps the
+    // nesting's first axis fastest and the second above it, and the third
+    // loops over alter. Order 0 steps the first axis, a gate, fastest: a
+    // forced node stepped back by 1.5 VDD at the end of an inner sweep sent
+    // Newton into singular matrices far more often than a gate did.
     std::ostringstream text;
     std::size_t rows = 0;
     for (const auto& sweep : sweeps) {
@@ -229,13 +247,14 @@ spice::Deck current_deck(const Setup& setup, const ArcState& arc, const Stage& s
                      << spice_number(held == sweep.held.end() ? 0.0 : held->second) << "\n";
             }
         std::size_t count = sweep.axes.size();
-        std::string inner = source_of(sweep.axes[count - 1]), middle = source_of(sweep.axes[count - 2]);
+        auto nested = nesting(count, order);
+        std::string inner = source_of(sweep.axes[nested[0]]), middle = source_of(sweep.axes[nested[1]]);
         std::string dc = "dc " + sweep_command(inner, axis, step) + " " + sweep_command(middle, axis, step) + "\n";
         if (count == 2) {
             text << dc << "wrdata result.txt" << currents << "\ndestroy all\n";
         } else {
             for (double outer : axis) {
-                text << "alter " << source_of(sweep.axes[0]) << " dc = " << spice_number(outer) << "\n";
+                text << "alter " << source_of(sweep.axes[nested[2]]) << " dc = " << spice_number(outer) << "\n";
                 text << dc << "wrdata result.txt" << currents << "\ndestroy all\n";
             }
         }
@@ -248,7 +267,7 @@ spice::Deck current_deck(const Setup& setup, const ArcState& arc, const Stage& s
     return arc_deck("dc_sweep.sp", setup, arc,
                     {{"sources", source_lines(setup, arc, stage, 0.0, std::vector<double>(stage.nodes.size(), 0.0), false)},
                      {"sweep", text.str()}},
-                    rows, 1 + stage.nodes.size());
+                    rows, 1 + stage.nodes.size(), order ? " order " + std::to_string(order) : "");
 }
 
 // -----------------------------------------------------------------------------
@@ -306,7 +325,8 @@ spice::Deck capacitance_deck(const Setup& setup, const ArcState& arc, const Stag
 // -----------------------------------------------------------------------------
 
 Model assemble(const Setup& setup, const ArcState& arc, const Stage& stage,
-               const spice::Result& currents, const spice::Result& capacitances, std::size_t points)
+               const spice::Result& currents, const spice::Result& capacitances, std::size_t points,
+               std::size_t order)
 {
     check_stage(arc, stage);
     std::size_t dimensions = stage.nodes.size() + 1;
@@ -347,13 +367,26 @@ Model assemble(const Setup& setup, const ArcState& arc, const Stage& stage,
             else if (swept)
                 terms.emplace_back(node, 1.0);
         }
+        // rows run in the nesting's order, tables last axis fastest
+        const std::size_t n = axis.size();
+        const auto nested = nesting(sweep.axes.size(), order);
+        auto entry_of = [&](std::size_t r) {
+            std::vector<std::size_t> index(sweep.axes.size());
+            for (auto axis_index : nested) {
+                index[axis_index] = r % n;
+                r /= n;
+            }
+            std::size_t entry = 0;
+            for (auto i : index)
+                entry = entry * n + i;
+            return entry;
+        };
         for (const auto& [node, weight] : terms) {
             std::size_t column = 1 + static_cast<std::size_t>(
                 std::find(stage.nodes.begin(), stage.nodes.end(), node) - stage.nodes.begin());
-            std::vector<double> values;
-            values.reserve(size);
-            for (std::size_t r = row; r < row + size; ++r)
-                values.push_back(currents.rows[r][column]);
+            std::vector<double> values(size);
+            for (std::size_t r = 0; r < size; ++r)
+                values[entry_of(r)] = currents.rows[row + r][column];
             Model::Term term;
             term.current.node = node;
             term.current.controls = sweep.axes;
@@ -391,11 +424,28 @@ Model assemble(const Setup& setup, const ArcState& arc, const Stage& stage,
     return model;
 }
 
+Currents run_currents(const Setup& setup, const ArcState& arc, const Stage& stage,
+                      const std::function<void(const std::string&)>& log)
+{
+    for (std::size_t order = 0;; ++order) {
+        try {
+            return {spice::run(current_deck(setup, arc, stage, current_points, order), setup.run), order};
+        } catch (const Error& error) {
+            std::string message = error.what();
+            if (order + 1 >= current_orders || message.find("singular matrix") == std::string::npos)
+                throw;
+            if (log)
+                log(setup.cell + " " + setup.corner + " " + arc.label() + ": current sweep order " +
+                    std::to_string(order) + " failed, running order " + std::to_string(order + 1) + ": " + message);
+        }
+    }
+}
+
 Model extract(const Setup& setup, const ArcState& arc, const Stage& stage)
 {
-    auto currents = spice::run(current_deck(setup, arc, stage), setup.run);
+    auto currents = run_currents(setup, arc, stage, {});
     auto capacitances = spice::run(capacitance_deck(setup, arc, stage), setup.run);
-    return assemble(setup, arc, stage, currents, capacitances);
+    return assemble(setup, arc, stage, currents.result, capacitances, current_points, currents.order);
 }
 
 }  // namespace isocsm::csm

@@ -3,6 +3,7 @@
 // =============================================================================
 #pragma once
 
+#include <functional>
 #include <map>
 #include <string>
 #include <vector>
@@ -43,19 +44,36 @@ struct Sweep {
 };
 std::vector<Sweep> sweeps_of(const ArcState& arc, const Stage& stage, double vdd);
 
+// Nesting orders of the current session. Every order gives the same tables;
+// order 0 steps the gate fastest.
+constexpr std::size_t current_orders = 3;
+
 // One ngspice session each. A sweep of more than three axes, or a stage of
 // more than three CSM nodes, is an Error. points other than current_points
 // serve only the tests of the trajectory check.
 spice::Deck current_deck(const Setup& setup, const ArcState& arc, const Stage& stage,
-                         std::size_t points = current_points);
+                         std::size_t points = current_points, std::size_t order = 0);
 spice::Deck capacitance_deck(const Setup& setup, const ArcState& arc, const Stage& stage);
 
-// Model from the two results, which must come from the decks above
+// Model from the two results, which must come from the decks above, the
+// current deck of the given points and order
 Model assemble(const Setup& setup, const ArcState& arc, const Stage& stage,
                const spice::Result& currents, const spice::Result& capacitances,
-               std::size_t points = current_points);
+               std::size_t points = current_points, std::size_t order = 0);
 
-// Both decks run with setup.run, then assemble
+// Current session with setup.run. A session whose log holds a singular-matrix
+// warning fails by the success rule and is left in the cache's failed
+// folder; the next order is then run, and log (when given) receives a line
+// naming the failure. Any other failure, or a failure of the last order, is
+// thrown.
+struct Currents {
+    spice::Result result;
+    std::size_t order = 0;
+};
+Currents run_currents(const Setup& setup, const ArcState& arc, const Stage& stage,
+                      const std::function<void(const std::string&)>& log);
+
+// Both sessions run with setup.run, then assemble
 Model extract(const Setup& setup, const ArcState& arc, const Stage& stage);
 
 // Deck of one arc from a template in decks/: the values every deck uses,

@@ -348,20 +348,24 @@ bool prepare(Run& run)
 double extract_models(Run& run)
 {
     auto start = std::chrono::steady_clock::now();
-    std::vector<spice::Deck> decks;
-    for (const auto& job : run.jobs) {
-        const auto& setup = run.cells[job.cell].setup;
-        bool live = run.live(job);
-        decks.push_back(live ? csm::current_deck(setup, job.state, job.stage) : spice::Deck{});
-        decks.push_back(live ? csm::capacitance_deck(setup, job.state, job.stage) : spice::Deck{});
-    }
-    std::vector<spice::Result> results(decks.size());
-    auto failures = parallel(decks.size(), run.options.jobs, [&](std::size_t i) {
+    std::vector<spice::Result> results(2 * run.jobs.size());
+    std::vector<std::size_t> orders(run.jobs.size());
+    auto failures = parallel(results.size(), run.options.jobs, [&](std::size_t i) {
         const auto& job = run.jobs[i / 2];
         if (!run.live(job))
             return;
+        const auto& setup = run.cells[job.cell].setup;
         auto deck_start = std::chrono::steady_clock::now();
-        results[i] = spice::run(decks[i], run.spice);
+        if (i % 2 == 0) {
+            auto currents = csm::run_currents(setup, job.state, job.stage, [&](const std::string& line) {
+                std::lock_guard<std::mutex> guard(run.lock);
+                std::cerr << line << "\n";
+            });
+            results[i] = std::move(currents.result);
+            orders[i / 2] = currents.order;
+        } else {
+            results[i] = spice::run(csm::capacitance_deck(setup, job.state, job.stage), run.spice);
+        }
         double seconds = seconds_since(deck_start);
         std::lock_guard<std::mutex> guard(run.lock);
         run.cells[job.cell].extract_seconds += seconds;
@@ -374,7 +378,7 @@ double extract_models(Run& run)
             continue;
         try {
             job.model = csm::assemble(run.cells[job.cell].setup, job.state, job.stage, results[2 * i],
-                                      results[2 * i + 1]);
+                                      results[2 * i + 1], csm::current_points, orders[i]);
             csm::save_model(job.model, run.build / "models" / run.corner.name() / job.model.cell /
                                            (job.state.label() + ".json"));
         } catch (const std::exception& error) {

@@ -116,6 +116,9 @@ TEST(BufferPoint, DelayMatchesTransistorTransient)
 {
     const auto& buffer = extracted_buffer();
     ASSERT_EQ(buffer.stage.components.size(), 2u);
+
+    // the cell's own grid: loads to 184.32 fF, past the 23.04 fF of the small cells
+    EXPECT_GT(buffer.grid.loads.back() * buffer.header.capacitance_scale, 100e-15);
     ASSERT_EQ(buffer.header.input_threshold_rise, 50);
     ASSERT_EQ(buffer.header.output_threshold_rise, 50);
     double slew = buffer.grid.slews.back() * buffer.header.time_scale;
