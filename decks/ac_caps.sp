@@ -13,9 +13,9 @@ vss VSS 0 0
 xdut {{ports}} {{cell}}
 
 * Forced nodes can leave internal device nodes of the OSDI model without a
-* DC path, which ngspice reports as a singular matrix. gshunt adds 1e-12 S to
-* every diagonal of the matrix and draws at most 1 pA a node.
-.options gshunt=1e-12
+* DC path, which ngspice reports as a singular matrix. gshunt adds 1e-10 S to
+* every diagonal of the matrix and draws at most 0.1 nA a node.
+.options gshunt=1e-10
 
 * Each AC run solves its operating point afresh. Newton from the initial
 * junction voltages hit singular-matrix warnings on forced stack nodes, so

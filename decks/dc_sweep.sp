@@ -12,12 +12,13 @@ vdd VDD 0 {vdd}
 vss VSS 0 0
 xdut {{ports}} {{cell}}
 
-* A forced node can leave an internal transistor node without a DC path at
-* the start of a sweep, which ngspice reports as a singular matrix. gshunt
-* adds 1e-12 S to every diagonal of the matrix, internal device nodes of the
-* OSDI model included (rshunt reaches only circuit nodes), and draws at most
-* 1 pA a node.
-.options gshunt=1e-12
+* A forced node can leave an internal transistor node without a DC path, and
+* at -40 C the leakage of two off transistors no longer holds the node
+* between them, where ngspice warned of a singular matrix or found no
+* operating point. gshunt adds 1e-10 S to every diagonal of the matrix,
+* internal device nodes of the OSDI model included (rshunt reaches only
+* circuit nodes), and draws at most 0.1 nA a node.
+.options gshunt=1e-10
 
 * Newton gets 200 iterations a sweep point before gmin stepping, which on
 * stack nodes forced far from their bias ran into singular-matrix warnings.

@@ -5,6 +5,7 @@
 
 #include <algorithm>
 #include <cmath>
+#include <set>
 #include <sstream>
 
 #include "base/error.hpp"
@@ -70,12 +71,13 @@ void check_scale(const spice::Result& result, const std::vector<double>& inner, 
 // Axis that ngspice steps at each nesting level, fastest first
 std::vector<std::size_t> nesting(std::size_t count, std::size_t order)
 {
-    static const std::vector<std::vector<std::size_t>> two{{0, 1}, {1, 0}, {0, 1}};
-    static const std::vector<std::vector<std::size_t>> three{{0, 1, 2}, {0, 2, 1}, {1, 0, 2}};
+    static const std::vector<std::vector<std::size_t>> two{{0, 1}, {1, 0}};
+    static const std::vector<std::vector<std::size_t>> three{{0, 1, 2}, {0, 2, 1}, {1, 0, 2},
+                                                             {1, 2, 0}, {2, 0, 1}, {2, 1, 0}};
     if (order >= current_orders)
         throw Error("sweep order " + std::to_string(order) + " of " + std::to_string(current_orders));
     if (count == 2)
-        return two[order];
+        return two[order % two.size()];
     if (count == 3)
         return three[order];
     throw Error("a sweep of " + std::to_string(count) + " axes");
@@ -427,12 +429,24 @@ Model assemble(const Setup& setup, const ArcState& arc, const Stage& stage,
 Currents run_currents(const Setup& setup, const ArcState& arc, const Stage& stage,
                       const std::function<void(const std::string&)>& log)
 {
+    std::set<std::string> tried;
     for (std::size_t order = 0;; ++order) {
+        auto deck = current_deck(setup, arc, stage, current_points, order);
+
+        // a model of two-axis sweeps has two orders only
+        auto body = deck.text.substr(deck.text.find('\n'));
+        if (!tried.insert(body).second) {
+            if (order + 1 >= current_orders)
+                throw Error(setup.cell + " " + setup.corner + " " + arc.label() + ": every sweep order failed");
+            continue;
+        }
         try {
-            return {spice::run(current_deck(setup, arc, stage, current_points, order), setup.run), order};
+            return {spice::run(deck, setup.run), order};
         } catch (const Error& error) {
             std::string message = error.what();
-            if (order + 1 >= current_orders || message.find("singular matrix") == std::string::npos)
+            bool numerical = message.find("singular matrix") != std::string::npos ||
+                             message.find("Transient op failed") != std::string::npos;
+            if (order + 1 >= current_orders || !numerical)
                 throw;
             if (log)
                 log(setup.cell + " " + setup.corner + " " + arc.label() + ": current sweep order " +

@@ -46,7 +46,7 @@ std::vector<Sweep> sweeps_of(const ArcState& arc, const Stage& stage, double vdd
 
 // Nesting orders of the current session. Every order gives the same tables;
 // order 0 steps the gate fastest.
-constexpr std::size_t current_orders = 3;
+constexpr std::size_t current_orders = 6;
 
 // One ngspice session each. A sweep of more than three axes, or a stage of
 // more than three CSM nodes, is an Error. points other than current_points
@@ -62,7 +62,8 @@ Model assemble(const Setup& setup, const ArcState& arc, const Stage& stage,
                std::size_t points = current_points, std::size_t order = 0);
 
 // Current session with setup.run. A session whose log holds a singular-matrix
-// warning fails by the success rule and is left in the cache's failed
+// warning, or a sweep point that no fallback of ngspice solves ('Transient op
+// failed'), fails by the success rule and is left in the cache's failed
 // folder; the next order is then run, and log (when given) receives a line
 // naming the failure. Any other failure, or a failure of the last order, is
 // thrown.

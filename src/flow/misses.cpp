@@ -157,6 +157,24 @@ bool gives_error(const std::string& reason)
     return std::regex_search(reason, figure);
 }
 
+std::string run_failure(const std::string& miss_reason)
+{
+    static const std::string marker = "ngspice run failed (";
+    auto start = miss_reason.find(marker);
+    if (start == std::string::npos)
+        return {};
+
+    // the cause ends at its own closing parenthesis
+    int depth = 0;
+    for (auto i = start + marker.size() - 1; i < miss_reason.size(); ++i) {
+        if (miss_reason[i] == '(')
+            ++depth;
+        else if (miss_reason[i] == ')' && --depth == 0)
+            return miss_reason.substr(start, i + 1 - start);
+    }
+    return {};
+}
+
 bool says_not_built(const std::string& reason)
 {
     static const std::regex not_built(R"(\bnot (yet )?built\b)", std::regex::icase);
@@ -221,6 +239,11 @@ MissesVerdict check_misses(const std::string& name, const std::vector<std::strin
                                        + covering);
         } else if (says_not_built(own->reason)) {
             verdict.failures.push_back(at_line(*own) + " says not built, but the cell was attempted and missed");
+        } else if (auto failure = run_failure(miss.reason); !failure.empty()) {
+            if (own->reason.find(failure) == std::string::npos)
+                verdict.failures.push_back(at_line(*own) + " does not quote the failed run, " + failure);
+            else
+                verdict.lines.push_back("  stands at " + at_line(*own) + ": " + own->reason);
         } else if (!gives_error(own->reason)) {
             verdict.failures.push_back(at_line(*own) + " does not give the measured error, a figure with its "
                                        + "unit such as 7.1% or 3 ps, or a figure of its allowance");

@@ -33,6 +33,12 @@ void replace_records(const std::filesystem::path& file, Record kind, const std::
 bool gives_error(const std::string& reason);
 bool says_not_built(const std::string& reason);
 
+// The cause of a failed ngspice run in a recorded miss, "ngspice run failed
+// (CAUSE)" as the run reported it, or empty when the miss is no run failure.
+// A run that fails leaves no figure to measure, so the cell's own row must
+// quote this cause in place of a figure with its unit.
+std::string run_failure(const std::string& miss_reason);
+
 struct MissesVerdict {
     std::vector<std::string> lines;     // every left-out cell and every finding
     std::vector<std::string> failures;

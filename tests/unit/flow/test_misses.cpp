@@ -274,3 +274,40 @@ TEST(Misses, GarbledRecordIsNotOverwritten)
     EXPECT_THROW(replace_records(file, Record::attempted, "tt_0p70v_25c", {}), Error);
     EXPECT_EQ(read_text(file), read_text(cases / "attempted_one_field.txt"));
 }
+
+// -----------------------------------------------------------------------------
+// Failed runs
+// -----------------------------------------------------------------------------
+
+TEST(Misses, RunFailureCauseByHand)
+{
+    EXPECT_EQ(run_failure("A rise: ngspice run failed (log line 'Error: op failed (at 0 s)'), log x/ngspice.log"),
+              "ngspice run failed (log line 'Error: op failed (at 0 s)')");
+    EXPECT_EQ(run_failure("tran_cell: ngspice run failed (ngspice exit status 1), log x"),
+              "ngspice run failed (ngspice exit status 1)");
+    EXPECT_EQ(run_failure("delay 7.1% against transistors"), "");
+    EXPECT_EQ(run_failure("ngspice run failed (log line 'unclosed"), "");
+    EXPECT_EQ(run_failure(""), "");
+}
+
+MissesVerdict run_failure_verdict(const std::string& pending)
+{
+    return check_misses("isocsm_ci", ci_corners, read_records(cases / "misses_run_failed_attempted.txt", Record::attempted),
+                        read_records(cases / "misses_run_failed.txt", Record::misses), pending_rows(cases / pending));
+}
+
+TEST(Misses, FailedRunQuotedPasses)
+{
+    auto verdict = run_failure_verdict("misses_run_quoted.pending");
+    EXPECT_TRUE(verdict.pass()) << joined(verdict.failures);
+}
+
+TEST(Misses, FailedRunNotQuotedFails)
+{
+    // a figure with its unit does not stand in for the failure, nor does another cause
+    for (const char* pending : {"misses_run_unquoted.pending", "misses_run_other_cause.pending"}) {
+        auto verdict = run_failure_verdict(pending);
+        EXPECT_FALSE(verdict.pass()) << pending;
+        EXPECT_TRUE(says(verdict, "does not quote the failed run")) << pending << "\n" << joined(verdict.failures);
+    }
+}

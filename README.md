@@ -75,10 +75,10 @@ Both configurations run `isocsm validate chain` as a [[bench]] whose figures are
 
 The [[fault]] one_sweep applies tests/faults/one_sweep.patch, after which each time point of the relaxation ends after one sweep of its active nodes. `make fault-build` builds it in a fresh tree, build/fault, because a tree configured in the original project keeps absolute paths and would relink the clean objects in `signoff`'s copy. The Makefile sets CCACHE_BASEDIR to the project root, so only the patched file is compiled again. Its command, `make fault-chain`, runs the chain check on that tree's binary and builds the tree first where it is missing, because `signoff` also runs the command in a clean copy with no build step. The chain check must then fail with a crossing error beyond 2 ps on out3.
 
-After characterisation, .ci/run runs the misses check, `isocsm misses --config signoff/NAME.toml`. It fails unless every cell of build/misses.txt stands on signoff/pending under a row of its own, NAME:liberty:CELL/CORNER/present without a wildcard, whose reason gives the measured error as a figure with its unit (%, ps, uA, fF and the like) or as a figure of its allowance. It also fails when a wildcard row, or a row that says "not built", covers a cell that build/attempted.txt lists. Only the corners of the configuration are judged, and a missing or garbled file fails the check.
+After characterisation, .ci/run runs the misses check, `isocsm misses --config signoff/NAME.toml`. It fails unless every cell of build/misses.txt stands on signoff/pending under a row of its own, NAME:liberty:CELL/CORNER/present without a wildcard, whose reason gives the measured error as a figure with its unit (%, ps, uA, fF and the like) or as a figure of its allowance. A cell left out because an ngspice run failed has no figure to give, so its row must quote the failure as build/misses.txt records it, "ngspice run failed (CAUSE)". It also fails when a wildcard row, or a row that says "not built", covers a cell that build/attempted.txt lists. Only the corners of the configuration are judged, and a missing or garbled file fails the check.
 
 signoff/pending also lists the project's own test cases that miss (keys starting with own:). Every case of such a test is evaluated and prints its figure, which `make check` repeats after the test run. A case that misses under its row is skipped on its own, so the test ends skipped only when no other case fails. A case that passes under a row fails, so that the row is removed.
 
 ## 5 Status
 
-The three cells of the first issue (NAND3xp33_ASAP7_75t_R, INVx1_ASAP7_75t_SL and NAND2xp33_ASAP7_75t_R) are characterised at ss_0p63v_125c, ss_0p63v_m40c and, as a kit check, at tt_0p70v_25c. The solver passes its checks on the reference document's circuits, and the one-sweep fault is caught. The other cells of the CI sample, the waveform, path and playback benches, the other two faults and the phase-2 cells stand on signoff/pending.
+The combinational cells of the CI sample (NAND3xp33_ASAP7_75t_R, AOI22xp5_ASAP7_75t_L, OAI21xp5_ASAP7_75t_SL, MAJIxp5_ASAP7_75t_SL, XOR2xp5_ASAP7_75t_R, BUFx4_ASAP7_75t_L, INVx1_ASAP7_75t_SL and NAND2xp33_ASAP7_75t_R) are characterised at ss_0p63v_125c, ss_0p63v_m40c and, as a kit check, at tt_0p70v_25c, with every sensitising side state as a model and a timing group of its own. doc/ci.rst gives the worst arc error of each cell and corner. The solver passes its checks on the reference document's circuits, and the one-sweep fault is caught. The waveform, path and playback benches, the other two faults, the full library and the phase-2 cells stand on signoff/pending.
