@@ -9,7 +9,8 @@ Each item's error is its table value against ngspice, as a share of the arc
 allowance of 5% or 2 ps, whichever is larger. Where signoff lists several
 ngspice values (the side states that a group without `when` allows), the
 delay is taken against the largest, which is the value that group must hold,
-and the slew against the nearest.
+and the slew against the nearest end of their range, or zero inside it,
+because that slew jumps where the slowest state changes.
 """
 import json
 import math
@@ -32,7 +33,7 @@ def reference(kind, table, values):
         return None
     if kind == "delay":
         return max(values)
-    return min(values, key=lambda v: abs(v - table))
+    return min(max(table, min(values)), max(values))
 
 
 def worst_items(report):

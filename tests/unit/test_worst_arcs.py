@@ -15,7 +15,8 @@ def run(name):
 
 
 # AOI22: delay 25.0 against the slowest state's 25.5 ps is 0.25 of 2 ps; slew
-# 40.0 against the nearest 41.0 ps is 1/2.05 = 0.49. INVx1: delay 0.5 of 2 ps
+# 40.0 against the range 41.0 to 60.0 ps is 1/2.05 = 0.49, and 50.0 inside
+# the range 30.0 to 60.0 ps is no error. INVx1: delay 0.5 of 2 ps
 # is 0.25, slew 1 of 5 ps is 0.20, so the delay is its worst.
 done = run("arcs_report.json")
 assert done.returncode == 0, done.stderr
