@@ -203,9 +203,9 @@ std::vector<Sweep> sweeps_of(const ArcState& arc, const Stage& stage, double vdd
 
         // Pull-up and pull-down share only the output and the gates, so the
         // output current is S_n + S_p - S_0 exactly at DC for any held
-        // voltages. A stack node held exactly at its rail leaves the off
-        // transistor between them at zero bias, where BSIM-CMG's thermal row
-        // drew ngspice's singular-matrix warning, so they are held inside.
+        // voltages. A stack node held exactly at a rail left an off
+        // transistor between it and that rail at zero bias, where ngspice
+        // warned of a singular matrix, so each is held 5% of VDD inside.
         if (component.nodes.size() != 3 || !is(component.nodes[0], 'n') || !is(component.nodes[1], 'p'))
             throw Error(arc.label() + ": a two-sided component must hold XN, XP and its output");
         const auto& down = component.nodes[0];
@@ -430,29 +430,27 @@ Currents run_currents(const Setup& setup, const ArcState& arc, const Stage& stag
                       const std::function<void(const std::string&)>& log)
 {
     std::set<std::string> tried;
-    for (std::size_t order = 0;; ++order) {
+    std::string failure;
+    for (std::size_t order = 0; order < current_orders; ++order) {
         auto deck = current_deck(setup, arc, stage, current_points, order);
 
         // a model of two-axis sweeps has two orders only
-        auto body = deck.text.substr(deck.text.find('\n'));
-        if (!tried.insert(body).second) {
-            if (order + 1 >= current_orders)
-                throw Error(setup.cell + " " + setup.corner + " " + arc.label() + ": every sweep order failed");
+        if (!tried.insert(deck.text).second)
             continue;
-        }
         try {
             return {spice::run(deck, setup.run), order};
         } catch (const Error& error) {
-            std::string message = error.what();
-            bool numerical = message.find("singular matrix") != std::string::npos ||
-                             message.find("Transient op failed") != std::string::npos;
-            if (order + 1 >= current_orders || !numerical)
+            failure = error.what();
+            bool numerical = failure.find("singular matrix") != std::string::npos ||
+                             failure.find("Transient op failed") != std::string::npos;
+            if (!numerical)
                 throw;
             if (log)
                 log(setup.cell + " " + setup.corner + " " + arc.label() + ": current sweep order " +
-                    std::to_string(order) + " failed, running order " + std::to_string(order + 1) + ": " + message);
+                    std::to_string(order) + " failed: " + failure);
         }
     }
+    throw Error(failure + "; every sweep order failed");
 }
 
 Model extract(const Setup& setup, const ArcState& arc, const Stage& stage)

@@ -64,9 +64,9 @@ Model assemble(const Setup& setup, const ArcState& arc, const Stage& stage,
 // Current session with setup.run. A session whose log holds a singular-matrix
 // warning, or a sweep point that no fallback of ngspice solves ('Transient op
 // failed'), fails by the success rule and is left in the cache's failed
-// folder; the next order is then run, and log (when given) receives a line
-// naming the failure. Any other failure, or a failure of the last order, is
-// thrown.
+// folder; log (when given) receives a line naming the failure, and the next
+// order with a deck of its own is run. Any other failure is thrown, and so is
+// the last failure once every order has failed.
 struct Currents {
     spice::Result result;
     std::size_t order = 0;

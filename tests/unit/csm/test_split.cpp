@@ -94,8 +94,9 @@ TEST(Split, OutputCurrentMatchesFourAxisOperatingPoint)
             double error = std::fabs(model - direct) / std::fabs(direct);
             std::printf("bias %zu I_%s: split %.6e A, direct %.6e A, error %.3f%%\n", p, node.c_str(), model, direct,
                         100 * error);
-            if (node == "Y")
+            if (node == "Y") {
                 EXPECT_LT(error, split_bound) << "bias " << p;
+            }
         }
     }
 }

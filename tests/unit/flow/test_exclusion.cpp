@@ -4,6 +4,9 @@
 #include <gtest/gtest.h>
 
 #include <filesystem>
+#include <regex>
+#include <sstream>
+#include <string>
 
 #include "base/files.hpp"
 #include "flow/characterise.hpp"
@@ -11,9 +14,10 @@
 
 using namespace isocsm;
 
-// OAI21xp5 inputs A1 and A2 can be modelled, but input B has three side
-// states, which this flow does not build. The whole cell must be left out
-// and listed, never written with its B arcs missing.
+// NAND2xp33 at ss_0p63v_125c against transistors: input A is worst at 0.61%
+// and input B at 0.48% (build/verify of run isocsm_ci@0adcca9). A bound of
+// 0.55% with a negligible floor fails A alone. The whole cell must be left
+// out and listed, never written with its B arc only.
 TEST(Exclusion, OneFailingArcLeavesTheWholeCellOut)
 {
     auto root = std::filesystem::path(::testing::TempDir()) / "exclusion_root";
@@ -24,9 +28,9 @@ TEST(Exclusion, OneFailingArcLeavesTheWholeCellOut)
     corner::Corner corner{"ss", 0.63, 125, false};
     flow::Options options;
     options.root = root;
-    options.cells = {"OAI21xp5_ASAP7_75t_SL"};
+    options.cells = {"NAND2xp33_ASAP7_75t_R"};
     options.jobs = 2;
-    options.arc_bound = flow::arc_bound_of_config(project_root(), "signoff/isocsm_ci.toml");
+    options.arc_bound = {0.0055, 1e-18};
 
     // a library of an earlier run must not survive a run in which no cell passed
     write_text(root / corner::library_path(corner), "library (stale) { }\n");
@@ -34,8 +38,22 @@ TEST(Exclusion, OneFailingArcLeavesTheWholeCellOut)
 
     EXPECT_FALSE(std::filesystem::exists(root / corner::library_path(corner)));
     auto misses = read_text(root / "build/misses.txt");
-    EXPECT_NE(misses.find("ss_0p63v_125c OAI21xp5_ASAP7_75t_SL"), std::string::npos);
-    EXPECT_NE(misses.find("input B has 3 sensitising side states"), std::string::npos) << misses;
+    EXPECT_NE(misses.find("ss_0p63v_125c NAND2xp33_ASAP7_75t_R A_B1 misses the arc bound"), std::string::npos)
+        << misses;
+
+    // every check of input B passed
+    auto report = read_text(root / "build/verify/ss_0p63v_125c.txt");
+    std::istringstream lines(report);
+    int checked = 0;
+    for (std::string line; std::getline(lines, line);) {
+        if (line.rfind("NAND2xp33_ASAP7_75t_R B_A1 ", 0) != 0)
+            continue;
+        ++checked;
+        static const std::regex ratio(R"(([0-9.e+-]+) of its allowance)");
+        for (std::sregex_iterator match(line.begin(), line.end(), ratio), end; match != end; ++match)
+            EXPECT_LE(std::stod((*match)[1]), 1.0) << line;
+    }
+    EXPECT_EQ(checked, 18);
 }
 
 TEST(Exclusion, ConfigurationCorners)
