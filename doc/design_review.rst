@@ -87,7 +87,7 @@ Findings R1 to R20 come from the design reviews of the plan, each shown there wi
      - extraction time and model memory under-booked
      - medium
      - one session a model, network split, budgets from measurement
-     - extraction time of each cell and corner in the CI log, with its model count (section 2 of doc/ci.rst); model memory is not measured yet
+     - extraction time of each cell and corner in the CI log, with its model count (section 2 of doc/ci.rst); the sample took 38 s a model against the booked 18 s (plan:budget:extraction); model memory is not measured yet
    * - R16
      - a variable step with a truncation-error rule misses the 0.1 ps timing share
      - high

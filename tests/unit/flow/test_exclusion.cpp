@@ -14,9 +14,9 @@
 
 using namespace isocsm;
 
-// NAND2xp33 at ss_0p63v_125c against transistors: input A is worst at 0.61%
-// and input B at 0.48% (build/verify of run isocsm_ci@0adcca9). A bound of
-// 0.55% with a negligible floor fails A alone. The whole cell must be left
+// NAND2xp33 at ss_0p63v_125c against transistors. Measured: input A is
+// worst at 0.61% and input B at 0.48%, so a bound of 0.55% with a negligible
+// floor fails A alone. The whole cell must be left
 // out and listed, never written with its B arc only.
 TEST(Exclusion, OneFailingArcLeavesTheWholeCellOut)
 {

@@ -77,6 +77,8 @@ The [[fault]] one_sweep applies tests/faults/one_sweep.patch, after which each t
 
 After characterisation, .ci/run runs the misses check, `isocsm misses --config signoff/NAME.toml`. It fails unless every cell of build/misses.txt stands on signoff/pending under a row of its own, NAME:liberty:CELL/CORNER/present without a wildcard, whose reason gives the measured error as a figure with its unit (%, ps, uA, fF and the like) or as a figure of its allowance. A cell left out because an ngspice run failed has no figure to give, so its row must quote the failure as build/misses.txt records it, "ngspice run failed (CAUSE)". It also fails when a wildcard row, or a row that says "not built", covers a cell that build/attempted.txt lists. Only the corners of the configuration are judged, and a missing or garbled file fails the check.
 
+`python3 scripts/worst_arcs.py build/signoff/NAME/report.json` prints the worst delay or slew item of each cell and corner of a sign-off run as a share of its allowance, as the rows of the table in doc/ci.rst.
+
 signoff/pending also lists the project's own test cases that miss (keys starting with own:). Every case of such a test is evaluated and prints its figure, which `make check` repeats after the test run. A case that misses under its row is skipped on its own, so the test ends skipped only when no other case fails. A case that passes under a row fails, so that the row is removed.
 
 ## 5 Status
