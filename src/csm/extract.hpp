@@ -85,6 +85,16 @@ spice::Deck arc_deck(const std::string& template_name, const Setup& setup, const
                      const std::map<std::string, std::string>& values, std::size_t rows, std::size_t columns,
                      const std::string& suffix = "");
 
+// Second attempt of a transistor-level transient whose operating point
+// fails. At -40 C the kit's parasitic netlists hold 1e-5 ohm resistors, and
+// the default relative pivot threshold of 1e-3 picks an unstable pivot in
+// that ill-conditioned matrix: BUFx4_ASAP7_75t_L with A low and
+// XOR2xp5_ASAP7_75t_R with A and B high diverged to NaN at ss_0p63v_m40c,
+// and pivoting on the largest entry solved both. It is not the first attempt
+// because on its own it fails other states (XOR2xp5_ASAP7_75t_R with A and B
+// low at ss_0p63v_m40c).
+inline const std::string pivot_retry = ".options pivrel=1";
+
 // Source names used in the decks
 std::string input_source();                       // vin
 std::string node_source(const std::string& node); // vn_Y

@@ -41,7 +41,7 @@ spice::Deck transient_deck(const Setup& setup, const ArcState& arc, const Stage&
     for (const auto& node : stage.nodes)
         probes += " " + probe_of(arc, stage, node);
 
-    return arc_deck("tran_cell.sp", setup, arc,
+    auto deck = arc_deck("tran_cell.sp", setup, arc,
                     {{"output", arc.output},
                      {"load", spice_number(load)},
                      {"sources", sources.str()},
@@ -51,6 +51,8 @@ spice::Deck transient_deck(const Setup& setup, const ArcState& arc, const Stage&
                      {"probes", probes}},
                     static_cast<std::size_t>(std::llround(stop / step)) + 1, 2 + stage.nodes.size(),
                     edge.rising ? " rise" : " fall");
+    deck.retry_options = pivot_retry;
+    return deck;
 }
 
 Waveforms read_waveforms(const spice::Result& result, const ArcState& arc, const Stage& stage)

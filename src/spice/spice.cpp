@@ -192,21 +192,30 @@ std::string lower(std::string text)
     return text;
 }
 
-// First log line that marks a failed run, or empty
-std::string log_failure(const fs::path& log)
+// First log line that marks a failed run, or empty; op_failed tells whether
+// any such line marks a failed operating point
+std::string log_failure(const fs::path& log, bool* op_failed = nullptr)
 {
+    if (op_failed)
+        *op_failed = false;
     if (!fs::exists(log))
         return "no log written";
     std::istringstream text(read_text(log));
-    std::string line;
-    static const char* const patterns[] = {"error", "fatal", "singular", "timestep too small"};
+    std::string line, first;
+    static const char* const patterns[] = {"error", "fatal", "singular", "timestep too small", "transient op"};
     while (std::getline(text, line)) {
         std::string folded = lower(line);
-        for (const char* pattern : patterns)
-            if (folded.find(pattern) != std::string::npos)
-                return line;
+        for (const char* pattern : patterns) {
+            if (folded.find(pattern) == std::string::npos)
+                continue;
+            if (first.empty())
+                first = line;
+            if (op_failed && operating_point_failed(line))
+                *op_failed = true;
+            break;
+        }
     }
-    return {};
+    return first;
 }
 
 // Reads rows x columns finite numbers; the reason on failure
@@ -272,27 +281,33 @@ Hashes hash_deck(const Deck& deck)
     return hashes;
 }
 
-std::string manifest_text(const Hashes& hashes, const Deck& deck)
+std::string manifest_text(const Hashes& hashes, const Deck& deck, bool retried)
 {
     std::ostringstream text;
     text << "key  " << hashes.key << "\n";
     text << "deck " << sha256(deck.text) << "\n";
     for (const auto& [name, digest] : hashes.links)
         text << "link " << digest << " " << name << "\n";
+    if (retried)
+        text << "retry " << sha256(retry_text(deck)) << "\n";
     return text.str();
 }
 
 // Reason an entry does not serve this deck, or empty
 std::string check_entry(const fs::path& folder, const Hashes& hashes, const Deck& deck,
-                        std::vector<std::vector<double>>& rows)
+                        std::vector<std::vector<double>>& rows, bool& retried)
 {
     fs::path manifest = folder / "manifest";
     if (!fs::is_regular_file(manifest))
         return "manifest missing";
-    if (read_text(manifest) != manifest_text(hashes, deck))
+    std::string text = read_text(manifest);
+    retried = !deck.retry_options.empty() && text == manifest_text(hashes, deck, true);
+    if (!retried && text != manifest_text(hashes, deck, false))
         return "manifest does not match key " + hashes.key;
     if (!fs::is_regular_file(folder / "deck.sp") || read_text(folder / "deck.sp") != deck.text)
         return "deck.sp does not match";
+    if (retried && (!fs::is_regular_file(folder / "retry.sp") || read_text(folder / "retry.sp") != retry_text(deck)))
+        return "retry.sp does not match";
     return read_result(folder / deck.result_file, deck, rows);
 }
 
@@ -368,6 +383,60 @@ std::vector<std::string> deck_keys(const std::vector<Deck>& decks)
     return keys;
 }
 
+bool operating_point_failed(const std::string& log_line)
+{
+    std::string folded = lower(log_line);
+    return folded.find("transient op") != std::string::npos
+        || folded.find("operating point could not") != std::string::npos;
+}
+
+std::string retry_text(const Deck& deck)
+{
+    if (deck.retry_options.empty())
+        throw Error(deck.title + ": no options for a second attempt");
+    auto title_end = deck.text.find('\n');
+    if (title_end == std::string::npos)
+        throw Error(deck.title + ": deck without a line after its title");
+    return deck.text.substr(0, title_end + 1) + deck.retry_options + "\n" + deck.text.substr(title_end + 1);
+}
+
+namespace {
+
+// One attempt in a fresh folder under the cache root; the reason of a
+// failure, or empty
+std::string attempt(const Deck& deck, const std::string& text, const fs::path& work,
+                    std::vector<std::vector<double>>& rows, bool& op_failed)
+{
+    op_failed = false;
+    fs::remove_all(work);
+    fs::create_directories(work);
+    write_text(work / "deck.sp", text);
+    for (const auto& link : deck.links)
+        fs::create_symlink(fs::absolute(link.target), work / link.name);
+
+    fs::path log = work / "ngspice.log";
+    int status = spawn({"ngspice", "-b", "deck.sp"}, work, log);
+
+    std::string line = log_failure(log, &op_failed);
+    if (!exited_cleanly(status))
+        return "ngspice " + describe(status);
+    if (!line.empty())
+        return "log line '" + line + "'";
+    return read_result(work / deck.result_file, deck, rows);
+}
+
+// Moves a failed attempt to the cache's failed folder; its log path
+fs::path keep_failed(const fs::path& work, const RunOptions& options, const std::string& name)
+{
+    fs::path failed = options.cache_root / "failed" / name;
+    fs::create_directories(failed.parent_path());
+    fs::remove_all(failed);
+    fs::rename(work, failed);
+    return failed / "ngspice.log";
+}
+
+}  // namespace
+
 Result run(const Deck& deck, const RunOptions& options)
 {
     if (deck.result_file.empty() || deck.result_file.find('/') != std::string::npos)
@@ -385,59 +454,64 @@ Result run(const Deck& deck, const RunOptions& options)
 
     // cached entry
     if (fs::exists(folder)) {
-        std::string reason = check_entry(folder, hashes, deck, result.rows);
+        std::string reason = check_entry(folder, hashes, deck, result.rows, result.retried);
         if (reason.empty()) {
             result.cached = true;
+            if (result.retried)
+                std::cerr << "spice: " << deck.title << ": cached second attempt with '" << deck.retry_options
+                          << "', first log " << (folder / "first.log").string()
+                          << "\n";
             return result;
         }
         std::cerr << "spice: deleting corrupt cache entry " << folder.string() << " (" << reason << ")\n";
         fs::remove_all(folder);
     }
 
-    // run folder
+    // first attempt
     fs::create_directories(options.cache_root);
     fs::path work = options.cache_root / (hashes.key + temporary_suffix());
-    fs::remove_all(work);
-    fs::create_directories(work);
-    write_text(work / "deck.sp", deck.text);
-    for (const auto& link : deck.links)
-        fs::create_symlink(fs::absolute(link.target), work / link.name);
+    bool op_failed = false;
+    std::string reason = attempt(deck, deck.text, work, result.rows, op_failed);
 
-    // ngspice
-    fs::path log = work / "ngspice.log";
-    int status = spawn({"ngspice", "-b", "deck.sp"}, work, log);
-
-    // judgement
-    std::string reason;
-    if (!exited_cleanly(status))
-        reason = "ngspice " + describe(status);
-    if (reason.empty()) {
-        std::string line = log_failure(log);
-        if (!line.empty())
-            reason = "log line '" + line + "'";
+    // second attempt where the operating point failed
+    if (!reason.empty() && op_failed && !deck.retry_options.empty()) {
+        fs::path first_log = keep_failed(work, options, hashes.key);
+        fs::path retry_work = options.cache_root / (hashes.key + temporary_suffix());
+        bool retry_op_failed = false;
+        std::string retry_reason = attempt(deck, retry_text(deck), retry_work, result.rows, retry_op_failed);
+        if (!retry_reason.empty()) {
+            fs::path retry_log = keep_failed(retry_work, options, hashes.key + ".retry");
+            throw Error(deck.title + ": ngspice run failed (" + reason + "), log " + first_log.string()
+                        + ", and again with '" + deck.retry_options + "' (" + retry_reason + "), log "
+                        + retry_log.string());
+        }
+        std::cerr << "spice: " << deck.title << ": operating point failed (" << reason << "), log "
+                  << first_log.string() << "; run again with '" << deck.retry_options << "'\n";
+        fs::rename(retry_work / "deck.sp", retry_work / "retry.sp");
+        write_text(retry_work / "deck.sp", deck.text);
+        fs::copy_file(first_log, retry_work / "first.log", fs::copy_options::overwrite_existing);
+        work = retry_work;
+        reason.clear();
+        result.retried = true;
     }
-    if (reason.empty())
-        reason = read_result(work / deck.result_file, deck, result.rows);
 
     if (!reason.empty()) {
-        fs::path failed = options.cache_root / "failed" / hashes.key;
-        fs::create_directories(failed.parent_path());
-        fs::remove_all(failed);
-        fs::rename(work, failed);
-        throw Error(deck.title + ": ngspice run failed (" + reason + "), log " + (failed / "ngspice.log").string());
+        fs::path log = keep_failed(work, options, hashes.key);
+        throw Error(deck.title + ": ngspice run failed (" + reason + "), log " + log.string());
     }
 
     // entry
     for (const auto& link : deck.links)
         fs::remove(work / link.name);
-    write_text(work / "manifest", manifest_text(hashes, deck));
+    write_text(work / "manifest", manifest_text(hashes, deck, result.retried));
     std::error_code collision;
     fs::rename(work, folder, collision);
     if (collision) {
         // Another worker placed the same entry first
         fs::remove_all(work);
         std::vector<std::vector<double>> rows;
-        std::string other = check_entry(folder, hashes, deck, rows);
+        bool retried = false;
+        std::string other = check_entry(folder, hashes, deck, rows, retried);
         if (!other.empty())
             throw Error(deck.title + ": cannot place cache entry " + folder.string() + ": " + collision.message());
     }

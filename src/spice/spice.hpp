@@ -34,12 +34,17 @@ struct Deck {
     std::size_t rows = 0;            // exactly this many data rows
     bool rows_at_least = false;      // rows is the least count, for a transient at ngspice's own steps
     std::size_t columns = 0;         // exactly this many numbers a row
+
+    // Options line of a second attempt when the first fails its operating
+    // point; empty for no second attempt
+    std::string retry_options;
 };
 
 struct Result {
     std::filesystem::path folder;    // build/cache/KEY
     std::vector<std::vector<double>> rows;
     bool cached = false;
+    bool retried = false;            // served by the second attempt
 };
 
 // -----------------------------------------------------------------------------
@@ -57,11 +62,25 @@ struct RunOptions {
 };
 
 // Runs one deck with ngspice -b in a fresh folder, or reads its cached entry.
-// Success: exit 0, no log line matching error, fatal, singular or timestep
-// too small, and exactly rows (or at least rows) x columns finite numbers. A failure throws
-// Error with the log path and is never cached. A corrupt entry is deleted and
-// run again, with a line on stderr.
+// Success: exit 0, no log line matching error, fatal, singular, timestep too
+// small or transient op (ngspice's fallback when an operating point fails),
+// and exactly rows (or at least rows) x columns finite numbers. A failure
+// throws Error with the log path and is never cached. A corrupt entry is
+// deleted and run again, with a line on stderr.
+//
+// A deck with retry_options whose first attempt fails its operating point
+// is run once more with that options line after its title. The second
+// attempt is judged by the same rule, a line on stderr names both logs, and
+// its entry is cached under the deck's own key with both logs kept.
 Result run(const Deck& deck, const RunOptions& options);
+
+// Whether a log line marks an operating point that ngspice could not find
+// by its own means (gmin and source stepping failed, or its transient
+// fallback ran)
+bool operating_point_failed(const std::string& log_line);
+
+// Text of the second attempt: retry_options on the line after the title
+std::string retry_text(const Deck& deck);
 
 // Runs every deck on the pool; results in the order of the decks. The first
 // failure is rethrown after the other workers finish.

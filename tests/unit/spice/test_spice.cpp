@@ -330,6 +330,111 @@ TEST(Run, EmptyShapeFails)
     EXPECT_FALSE(fs::exists(options.cache_root));
 }
 
+// -----------------------------------------------------------------------------
+// Second attempt after a failed operating point
+// -----------------------------------------------------------------------------
+
+// The divider prints ngspice's fallback note while out stays above 0.5 V;
+// the second attempt's line pulls out down to 0.1 V
+namespace {
+Deck fallback_deck(const std::string& note = "Note: Transient op started")
+{
+    Deck deck = divider_deck("", "if v(out) > 0.5\necho " + note + "\nend\nwrdata result.txt v(out)");
+    deck.retry_options = "r3 out 0 {rtop*3/26}";
+    return deck;
+}
+}  // namespace
+
+TEST(OperatingPoint, FailureLinesBothWays)
+{
+    EXPECT_TRUE(operating_point_failed("Note: Transient op started"));
+    EXPECT_TRUE(operating_point_failed("Error: Transient op failed, timestep too small"));
+    EXPECT_TRUE(operating_point_failed("Error: The operating point could not be simulated successfully."));
+    EXPECT_FALSE(operating_point_failed("Warning: Dynamic gmin stepping failed"));
+    EXPECT_FALSE(operating_point_failed("Error: unknown subckt: xdut"));
+    EXPECT_FALSE(operating_point_failed("doAnalyses: TRAN:  Timestep too small"));
+}
+
+TEST(OperatingPoint, RetryTextHasTheLineAfterTheTitle)
+{
+    Deck deck = fallback_deck();
+    std::string text = retry_text(deck);
+    EXPECT_EQ(text.substr(0, text.find('\n', text.find('\n') + 1) + 1), "* divider test\nr3 out 0 {rtop*3/26}\n");
+    EXPECT_EQ(text.size(), deck.text.size() + deck.retry_options.size() + 1);
+
+    deck.retry_options.clear();
+    EXPECT_THROW(retry_text(deck), Error);
+    deck.retry_options = ".options pivrel=1";
+    deck.text = "* title only";
+    EXPECT_THROW(retry_text(deck), Error);
+}
+
+TEST(OperatingPoint, FallbackWithoutRetryFails)
+{
+    TempFolder folder;
+    Deck deck = fallback_deck();
+    deck.retry_options.clear();
+    expect_failure_not_cached(deck, options_in(folder.path()), "Transient op started");
+}
+
+TEST(OperatingPoint, FailedOperatingPointRunsTheRetry)
+{
+    TempFolder folder;
+    RunOptions options = options_in(folder.path());
+    Deck deck = fallback_deck();
+
+    Result first = run(deck, options);
+    EXPECT_TRUE(first.retried);
+    EXPECT_FALSE(first.cached);
+    ASSERT_EQ(first.rows.size(), 1u);
+    EXPECT_NEAR(first.rows[0][1], 0.1, 1e-9);
+    EXPECT_EQ(first.folder, options.cache_root / cache_key(deck));
+    EXPECT_EQ(read_text(first.folder / "deck.sp"), deck.text);
+    EXPECT_EQ(read_text(first.folder / "retry.sp"), retry_text(deck));
+    EXPECT_NE(read_text(first.folder / "first.log").find("Transient op started"), std::string::npos);
+    EXPECT_TRUE(fs::is_regular_file(options.cache_root / "failed" / cache_key(deck) / "ngspice.log"));
+
+    Result second = run(deck, options);
+    EXPECT_TRUE(second.cached);
+    EXPECT_TRUE(second.retried);
+    EXPECT_EQ(second.rows, first.rows);
+}
+
+TEST(OperatingPoint, RetryThatFailsTooIsNotCached)
+{
+    TempFolder folder;
+    RunOptions options = options_in(folder.path());
+    Deck deck = fallback_deck();
+    deck.retry_options = "r3 out 0 {rtop*100}";
+    std::string message = failure_of(deck, options);
+    EXPECT_NE(message.find("and again with 'r3 out 0 {rtop*100}'"), std::string::npos) << message;
+    EXPECT_TRUE(fs::is_regular_file(options.cache_root / "failed" / (cache_key(deck) + ".retry") / "ngspice.log"));
+    EXPECT_FALSE(fs::exists(options.cache_root / cache_key(deck)));
+}
+
+TEST(OperatingPoint, OtherFailureIsNotRetried)
+{
+    TempFolder folder;
+    RunOptions options = options_in(folder.path());
+    Deck deck = divider_deck("", "wrdata result.txt v(out)\nlet x = nosuchvector[2]");
+    deck.retry_options = "r3 out 0 {rtop*3/26}";
+    expect_failure_not_cached(deck, options, "log line");
+    EXPECT_FALSE(fs::exists(options.cache_root / "failed" / (cache_key(deck) + ".retry")));
+}
+
+TEST(OperatingPoint, RetriedEntryWithAnotherRetryLineIsRunAgain)
+{
+    TempFolder folder;
+    RunOptions options = options_in(folder.path());
+    Deck deck = fallback_deck();
+    Result first = run(deck, options);
+    write_text(first.folder / "retry.sp", retry_text(deck) + "* changed\n");
+    Result second = run(deck, options);
+    EXPECT_FALSE(second.cached);
+    EXPECT_TRUE(second.retried);
+    EXPECT_TRUE(run(deck, options).cached);
+}
+
 TEST(RunAll, OrderKeptAndFailureRethrown)
 {
     TempFolder folder;
