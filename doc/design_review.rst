@@ -2,7 +2,7 @@
 Design Review Table
 ==================
 
-Findings R1 to R20 come from the design reviews of the plan, each shown there with a failing case. Findings N1 to N4 came from building the first cells, N5 from the solver's fault and N6 to N9 from the two-stage and side-state cells, S1 to S3 from a second reading of the plan, and V1 to V11 from the review of the first cells, which ran the landed project from a clean clone at points and corners that CI did not use. The table gives each finding, its severity, the fix, and the test or run that covers it. A finding whose test is not built yet names the row of signoff/pending that holds it.
+Findings R1 to R20 come from the design reviews of the plan, each shown there with a failing case. Findings N1 to N4 came from building the first cells, N5 from the solver's fault and N6 to N9 from the two-stage and side-state cells, S1 to S3 from a second reading of the plan, and V1 to V11 and V1a from the review of the first cells, which ran the landed project from a clean clone at points and corners that CI did not use. The table gives each finding, its severity, the fix, and the test or run that covers it. A finding whose test is not built yet names the row of signoff/pending that holds it.
 
 .. list-table::
    :header-rows: 1
@@ -123,11 +123,36 @@ Findings R1 to R20 come from the design reviews of the plan, each shown there wi
      - medium
      - decks/dc_sweep.sp shunts every node with 1e15 ohm (at most 2 fA), so the success rule keeps failing any run that warns
      - superseded by N6
+   * - N3
+     - section 7.1 of the plan multiplies the measured transition by the slew derate, where Liberty divides it
+     - low
+     - time_point divides by the derate, as ramp_for does for the input; ASAP7's derate is 1, so no figure changes
+     - Ramp.ThirtySeventyHalfDerate
+   * - N4
+     - the trajectory check at 5% does not catch a NAND3xp33 C model on half the grid (3.1% and 3.3% measured)
+     - medium
+     - none yet; the case stands as a listed miss
+     - Trajectory.HalfGridModelFails, own:trajectory:half_grid in signoff/pending
+   * - N5
+     - ``signoff`` runs a fault's command once in a clean copy without the build step, so a command on build/fault/isocsm found no binary and the fault ended in error
+     - medium
+     - the command is ``make fault-chain``, which builds the fresh tree where it is missing
+     - [[fault]] one_sweep in both configurations, caught in CI
    * - N6
      - the stack nodes of the side-state models drew singular-matrix warnings on internal nodes of the OSDI device (the thermal node t and the internal drain di), which rshunt does not reach: 1 to 48 warnings in half of the AOI22xp5, MAJIxp5 and XOR2xp5 sessions at tt_0p70v_25c, so those cells were left out. At ss_0p63v_m40c the XOR2xp5 sessions of A at B = 0 and B at A = 0 found no operating point at some sweep points ('Transient op failed') in every nesting order
      - high
      - DC sweeps step the switching gate fastest and the forced nodes above it, because a forced node stepped back by 1.5 VDD at the end of an inner sweep sent Newton into singular matrices; a two-sided sweep holds its other stack node at 0.05 or 0.95 VDD, because at the rail the off transistor between them sat at zero bias; AC and forced operating points start with gmin stepping (noopiter); every deck sets gshunt to 1e-10 S on every diagonal of the matrix, at most 0.1 nA a node (at 1e-12 S the -40 C sessions still failed); a current session that fails by a singular-matrix warning or an unsolved point is run in the next of six nesting orders, which give the same tables, and the CI log names each such failure. The success rule is unchanged
      - every current, capacitance and trajectory deck of the CI sample in characterise at its three corners; Sweeps.EveryOrderGivesTheSameTables (largest difference 7e-4 of the largest current), Sweeps.TwoSidedComponentSplitsInThree
+   * - N7
+     - MAJIxp5_ASAP7_75t_SL B with A = 1 and C = 0 has a delay of -4.0 ps at the slowest kit slew into the lightest load at tt_0p70v_25c, which the writer refused, so the cell was left out
+     - medium
+     - a delay may be negative in Liberty, as kit tables show; transitions, indices and capacitances must still be positive
+     - Writer.NegativeDelayIsWritten, Writer.NegativeTimeFails
+   * - N8
+     - the group without `when` of a multi-state input jumps in transition where the slowest state changes, so refinement of its transition could never end and would leave the cell out
+     - medium
+     - refinement judges every state's delay and transition and the slowest group's delay only
+     - SlowestState.DefaultTableTakesDelayAndTransitionOfOneState, SlowestState.StateThatMissesNamesItself
    * - N9
      - the transistor-level transients of BUFx4_ASAP7_75t_L (A rising) and XOR2xp5_ASAP7_75t_R (A falling with B high) at ss_0p63v_m40c find no operating point (gmin, source and transient stepping fail), so their trajectory and transistor checks cannot run
      - high
