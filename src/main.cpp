@@ -85,6 +85,7 @@ int characterise(const CharacteriseArguments& arguments)
 
     flow::Options options;
     options.root = root;
+    options.config = flow::record_name(arguments.config);
     options.arc_bound = arc_bound;
     options.cells = arguments.cells.empty() ? flow::default_cells(root) : arguments.cells;
     options.jobs = arguments.jobs > 0 ? arguments.jobs : static_cast<int>(std::max(1u, std::thread::hardware_concurrency()));

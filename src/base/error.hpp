@@ -3,8 +3,10 @@
 // =============================================================================
 #pragma once
 
+#include <exception>
 #include <stdexcept>
 #include <string>
+#include <utility>
 
 namespace isocsm {
 
@@ -19,5 +21,30 @@ class NonConvergence : public Error {
 public:
     using Error::Error;
 };
+
+// A measured miss: a bound passed by a figure. The quote gives the deciding
+// figure in a fixed form (such as "error 7.31% (3.10 ps) of delay"), and a
+// pending row of a cell left out by this miss must contain it verbatim.
+class MeasuredMiss : public Error {
+public:
+    MeasuredMiss(const std::string& message, std::string quote) : Error(message), quote_(std::move(quote)) {}
+    const std::string& quote() const { return quote_; }
+
+private:
+    std::string quote_;
+};
+
+// Rethrows the exception being handled with context before its message,
+// keeping the quote of a measured miss. Call only inside a catch block.
+[[noreturn]] inline void rethrow_in(const std::string& context)
+{
+    try {
+        throw;
+    } catch (const MeasuredMiss& miss) {
+        throw MeasuredMiss(context + miss.what(), miss.quote());
+    } catch (const std::exception& error) {
+        throw Error(context + error.what());
+    }
+}
 
 }  // namespace isocsm

@@ -15,6 +15,15 @@ std::string figure(double value, int digits)
     return text.str();
 }
 
+std::string fixed(double value, int decimals)
+{
+    std::ostringstream text;
+    text.setf(std::ios::fixed);
+    text.precision(decimals);
+    text << value;
+    return text.str();
+}
+
 std::string seconds(double value) { return figure(value) + " s"; }
 
 }  // namespace isocsm

@@ -8,6 +8,7 @@
 #include <sstream>
 
 #include "base/error.hpp"
+#include "base/text.hpp"
 
 namespace isocsm::csm {
 
@@ -108,6 +109,12 @@ std::string TrajectoryReport::describe() const
          << worst_time * 1e12 << " ps, " << 100 * worst / largest << "% of the largest current "
          << largest * 1e6 << " uA (bound " << 100 * trajectory_bound << "%)";
     return text.str();
+}
+
+std::string TrajectoryReport::quote() const
+{
+    return "trajectory error " + fixed(100 * worst / largest, 2) + "% (" + fixed(worst * 1e6, 2)
+           + " uA) of the largest current";
 }
 
 std::vector<double> instants_of(const Waveforms& waves, const ArcState& arc, const Edge& edge, double vdd)

@@ -51,6 +51,10 @@ struct TrajectoryReport {
     std::string worst_node;
     bool pass() const { return worst <= trajectory_bound * largest; }
     std::string describe() const;
+
+    // Worst error as a share of the largest current, as "trajectory error
+    // 6.21% (3.40 uA) of the largest current"
+    std::string quote() const;
 };
 
 // Instants evenly spread from the input's start to the output's settling

@@ -162,14 +162,15 @@ std::vector<std::exception_ptr> parallel(std::size_t count, int jobs, const std:
     return failures;
 }
 
-std::string message_of(const std::exception_ptr& failure)
+// Message of a failure and the quote that its pending row must give
+std::pair<std::string, std::string> failure_of(const std::exception_ptr& failure)
 {
     try {
         std::rethrow_exception(failure);
     } catch (const std::exception& error) {
-        return error.what();
+        return {error.what(), miss_quote(error)};
     } catch (...) {
-        return "unknown failure";
+        return {"unknown failure", "unknown failure"};
     }
 }
 
@@ -210,6 +211,7 @@ struct CellWork {
     csm::Logic logic;
     std::map<std::string, csm::PinCapacitance> pins;
     std::string miss;              // empty while the cell passes
+    std::string quote;             // of the miss, for its pending row
     double extract_seconds = 0;    // ngspice of its models, summed over workers
     std::size_t models = 0;
 };
@@ -231,11 +233,17 @@ struct Run {
     bool live(const ModelJob& job) const { return cells[job.cell].miss.empty(); }
     bool live(const InputArc& arc) const { return cells[arc.cell].miss.empty(); }
 
-    void fail(std::size_t cell, const std::string& why)
+    void fail(std::size_t cell, const std::string& why, const std::string& quote)
     {
         std::lock_guard<std::mutex> guard(lock);
-        if (cells[cell].miss.empty())
+        if (cells[cell].miss.empty()) {
             cells[cell].miss = why;
+            cells[cell].quote = quote;
+        }
+    }
+    void fail(std::size_t cell, const std::pair<std::string, std::string>& failure)
+    {
+        fail(cell, failure.first, failure.second);
     }
 
     // The exception of each index fails the cell that cell_of gives
@@ -243,7 +251,7 @@ struct Run {
     {
         for (std::size_t i = 0; i < failures.size(); ++i)
             if (failures[i])
-                fail(cell_of(i), message_of(failures[i]));
+                fail(cell_of(i), failure_of(failures[i]));
     }
 };
 
@@ -332,6 +340,7 @@ bool prepare(Run& run)
             cell.models = jobs.size();
         } catch (const std::exception& error) {
             cell.miss = error.what();
+            cell.quote = miss_quote(error);
             arcs.clear();
             jobs.clear();
         }
@@ -382,7 +391,7 @@ double extract_models(Run& run)
             csm::save_model(job.model, run.build / "models" / run.corner.name() / job.model.cell /
                                            (job.state.label() + ".json"));
         } catch (const std::exception& error) {
-            run.fail(job.cell, error.what());
+            run.fail(job.cell, error.what(), miss_quote(error));
         }
     }
     for (const auto& cell : run.cells)
@@ -423,7 +432,7 @@ double check_trajectories(Run& run)
         std::cerr << run.corner.name() << " " << job.model.cell << " " << job.state.label() << edge
                   << report.describe() << "\n";
         if (!report.pass())
-            throw Error(job.state.label() + edge + report.describe());
+            throw MeasuredMiss(job.state.label() + edge + report.describe(), report.quote());
     });
     run.fail_each(failures, [&](std::size_t i) { return run.jobs[trajectories[i].job].cell; });
     return seconds_since(start);
@@ -490,8 +499,8 @@ double time_tables(Run& run)
                 (output_rising ? job.rise : job.fall) = std::move(timed.states[k]);
             }
             (output_rising ? arc.rise : arc.fall) = std::move(timed.slowest);
-        } catch (const std::exception& error) {
-            throw Error(arc.input + (output_rising ? " output rising: " : " output falling: ") + error.what());
+        } catch (const std::exception&) {
+            rethrow_in(arc.input + (output_rising ? " output rising: " : " output falling: "));
         }
     });
     run.fail_each(failures, [&](std::size_t i) { return run.arcs[tables[i].first].cell; });
@@ -555,13 +564,13 @@ double check_transistors(Run& run)
         const auto& check = checks[i];
         const auto& job = run.jobs[check.job];
         if (failures[i]) {
-            run.fail(job.cell, message_of(failures[i]));
+            run.fail(job.cell, failure_of(failures[i]));
             continue;
         }
         report << job.model.cell << " " << job.state.label() << " " << check.comparison.describe() << "\n";
         if (!check.comparison.pass())
             run.fail(job.cell, job.state.label() + " misses the arc bound against transistors: " +
-                                   check.comparison.describe());
+                                   check.comparison.describe(), check.comparison.quote());
     }
     return seconds_since(start);
 }
@@ -633,10 +642,11 @@ std::vector<CellRecord> write_liberty(Run& run)
                 fragments.push_back(liberty::cell_fragment(entry, run.header));
             } catch (const std::exception& error) {
                 cell.miss = error.what();
+                cell.quote = miss_quote(error);
             }
         }
         if (!cell.miss.empty()) {
-            misses.push_back({run.corner.name(), cell.name, cell.miss});
+            misses.push_back({run.options.config, run.corner.name(), cell.name, cell.quote, cell.miss});
             std::cerr << run.corner.name() << " " << cell.name << " left out: " << cell.miss << "\n";
         }
     }
@@ -750,19 +760,20 @@ int characterise(const corner::Corner& corner, const Options& options)
     run.spice.jobs = 1;
     run.spice.progress = false;
 
-    // This run's cells replace the corner's rows of both records before any
-    // work, so that a run that stops half way leaves no misses of an older run
+    // This run's cells replace the rows of its configuration and corner in
+    // both records before any work, so that a run that stops half way leaves
+    // no misses of an older run
     std::vector<CellRecord> attempted;
     for (const auto& name : options.cells)
-        attempted.push_back({corner.name(), name, ""});
-    replace_records(run.build / "attempted.txt", Record::attempted, corner.name(), attempted);
-    replace_records(run.build / "misses.txt", Record::misses, corner.name(), {});
+        attempted.push_back({options.config, corner.name(), name, "", ""});
+    replace_records(run.build / "attempted.txt", Record::attempted, options.config, corner.name(), attempted);
+    replace_records(run.build / "misses.txt", Record::misses, options.config, corner.name(), {});
 
     if (!prepare(run)) {
         std::vector<CellRecord> misses;
         for (const auto& cell : run.cells)
-            misses.push_back({corner.name(), cell.name, cell.miss});
-        replace_records(run.build / "misses.txt", Record::misses, corner.name(), misses);
+            misses.push_back({options.config, corner.name(), cell.name, cell.quote, cell.miss});
+        replace_records(run.build / "misses.txt", Record::misses, options.config, corner.name(), misses);
         throw Error("no kit library could be read for any cell at " + corner.name());
     }
 
@@ -772,7 +783,7 @@ int characterise(const corner::Corner& corner, const Options& options)
     double timing = time_tables(run);
     double checks = check_transistors(run);
     auto misses = write_liberty(run);
-    replace_records(run.build / "misses.txt", Record::misses, corner.name(), misses);
+    replace_records(run.build / "misses.txt", Record::misses, options.config, corner.name(), misses);
 
     std::cerr << corner.name() << ": extraction " << wall(extraction) << ", trajectory " << wall(trajectory)
               << ", timing " << wall(timing) << ", transistor checks " << wall(checks) << ", total "

@@ -45,17 +45,19 @@ struct GridPoint {
 GridPoint slowest_lightest(const kit::Grid& grid);
 
 struct Options {
-    std::filesystem::path root;    // project root
+    std::filesystem::path root;      // project root
+    std::string config = "default";  // record name of the configuration
     std::vector<std::string> cells;
     int jobs = 1;
-    verify::ArcBound arc_bound;    // from the configuration, never a default
+    verify::ArcBound arc_bound;      // from the configuration, never a default
 };
 
 // Characterises every cell at the corner and writes its library. The cells
-// replace the corner's rows of build/attempted.txt. A cell whose extraction,
-// trajectory check, timing or refinement fails is left out and listed with
-// its reason in build/misses.txt, whose rows of the corner are replaced.
-// Returns the number of cells left out.
+// replace the rows of the configuration at the corner in
+// build/attempted.txt. A cell whose extraction, trajectory check, timing or
+// refinement fails is left out and listed with its quote and reason in
+// build/misses.txt, whose rows of the configuration at the corner are
+// replaced. Returns the number of cells left out.
 int characterise(const corner::Corner& corner, const Options& options);
 
 }  // namespace isocsm::flow

@@ -51,16 +51,49 @@ std::string one_line(const std::string& text)
     return line.substr(first, line.find_last_not_of(' ') + 1 - first);
 }
 
+std::string in_quotes(const std::string& text)
+{
+    std::string quote = "\"";
+    for (char c : text) {
+        if (c == '"' || c == '\\')
+            quote += '\\';
+        quote += c;
+    }
+    return quote + "\"";
+}
+
 std::string row_text(const CellRecord& row, Record kind)
 {
-    if (!is_token(row.corner) || !is_token(row.cell))
-        throw Error("record row '" + row.corner + " " + row.cell + "' holds an empty or unusual name");
+    if (!is_token(row.config) || !is_token(row.corner) || !is_token(row.cell))
+        throw Error("record row '" + row.config + " " + row.corner + " " + row.cell
+                    + "' holds an empty or unusual name");
+    auto names = row.config + " " + row.corner + " " + row.cell;
     if (kind == Record::attempted)
-        return row.corner + " " + row.cell + "\n";
+        return names + "\n";
+    auto quote = one_line(row.quote);
     auto reason = one_line(row.reason);
-    if (reason.empty())
-        throw Error("left-out cell " + row.cell + " at " + row.corner + " has no reason");
-    return row.corner + " " + row.cell + " " + reason + "\n";
+    if (quote.empty() || reason.empty())
+        throw Error("left-out cell " + row.cell + " at " + row.corner + " of " + row.config + " has no "
+                    + (quote.empty() ? "quote" : "reason"));
+    return names + " " + in_quotes(quote) + (reason == quote ? "" : " " + reason) + "\n";
+}
+
+// The quote of a misses row from its opening double quote; returns the
+// position after the closing one, or npos when the quote is garbled
+std::size_t read_quote(const std::string& line, std::size_t start, std::string& quote)
+{
+    if (start >= line.size() || line[start] != '"')
+        return std::string::npos;
+    for (auto i = start + 1; i < line.size(); ++i) {
+        if (line[i] == '"')
+            return i + 1;
+        if (line[i] == '\\') {
+            if (++i == line.size() || (line[i] != '"' && line[i] != '\\'))
+                return std::string::npos;
+        }
+        quote += line[i];
+    }
+    return std::string::npos;
 }
 
 std::vector<CellRecord> parse_records(const std::string& text, const fs::path& file, Record kind)
@@ -69,24 +102,32 @@ std::vector<CellRecord> parse_records(const std::string& text, const fs::path& f
     std::istringstream lines(text);
     std::string line;
     for (int number = 1; std::getline(lines, line); ++number) {
-        std::string where = file.string() + ":" + std::to_string(number);
         CellRecord row;
-        auto first = line.find(' ');
-        auto second = first == std::string::npos ? first : line.find(' ', first + 1);
-        row.corner = line.substr(0, first);
-        if (first != std::string::npos)
-            row.cell = line.substr(first + 1, second - first - 1);
-        if (second != std::string::npos)
-            row.reason = line.substr(second + 1);
+        std::size_t end = 0;
+        bool shaped = true;
+        for (auto* name : {&row.config, &row.corner, &row.cell}) {
+            auto space = line.find(' ', end);
+            *name = line.substr(end, space - end);
+            shaped = shaped && is_token(*name);
+            end = space == std::string::npos ? line.size() : space + 1;
+        }
+        bool spaced = end > 0 && line[end - 1] == ' ';
 
-        bool shaped = is_token(row.corner) && is_token(row.cell);
-        if (kind == Record::attempted)
-            shaped = shaped && second == std::string::npos;
-        else
-            shaped = shaped && !row.reason.empty() && one_line(row.reason) == row.reason;
+        if (kind == Record::attempted) {
+            shaped = shaped && !spaced;
+        } else {
+            auto after = spaced ? read_quote(line, end, row.quote) : std::string::npos;
+            shaped = shaped && after != std::string::npos && !row.quote.empty() && one_line(row.quote) == row.quote;
+            if (shaped && after == line.size()) {
+                row.reason = row.quote;
+            } else if (shaped) {
+                row.reason = line.substr(std::min(after + 1, line.size()));
+                shaped = line[after] == ' ' && !row.reason.empty() && one_line(row.reason) == row.reason;
+            }
+        }
         if (!shaped)
-            throw Error(where + ": not a row of the form "
-                        + (kind == Record::misses ? std::string("CORNER CELL REASON") : std::string("CORNER CELL")));
+            throw Error(file.string() + ":" + std::to_string(number) + ": not a row of the form "
+                        + (kind == Record::misses ? "NAME CORNER CELL \"QUOTE\" REASON" : "NAME CORNER CELL"));
         rows.push_back(std::move(row));
     }
     return rows;
@@ -123,39 +164,43 @@ std::vector<CellRecord> read_records(const fs::path& file, Record kind)
     return parse_records(read_text(file), file, kind);
 }
 
-void replace_records(const fs::path& file, Record kind, const std::string& corner, const std::vector<CellRecord>& rows)
+void replace_records(const fs::path& file, Record kind, const std::string& config, const std::string& corner,
+                     const std::vector<CellRecord>& rows)
 {
-    if (!is_token(corner))
-        throw Error("record rows for an unusual corner name '" + corner + "'");
+    if (!is_token(config) || !is_token(corner))
+        throw Error("record rows for an unusual configuration or corner name '" + config + " " + corner + "'");
     fs::create_directories(file.parent_path());
     RecordLock lock(file);
 
     std::string text;
     if (fs::exists(file))
         for (const auto& row : read_records(file, kind))
-            if (row.corner != corner)
+            if (row.config != config || row.corner != corner)
                 text += row_text(row, kind);
     for (const auto& row : rows) {
-        if (row.corner != corner)
-            throw Error("a record row of corner " + row.corner + " written with " + corner);
+        if (row.config != config || row.corner != corner)
+            throw Error("a record row of " + row.config + " at " + row.corner + " written with " + config + " at "
+                        + corner);
         text += row_text(row, kind);
     }
     write_text(file, text);
 }
 
+std::string record_name(const fs::path& config)
+{
+    if (config.empty())
+        return "default";
+    auto name = config.stem().string();
+    if (name == "default")
+        throw Error(config.string() + ": a configuration may not be named default, which names runs without one");
+    if (!is_token(name))
+        throw Error(config.string() + ": the configuration's name '" + name + "' holds unusual characters");
+    return name;
+}
+
 // -----------------------------------------------------------------------------
 // Reasons
 // -----------------------------------------------------------------------------
-
-bool gives_error(const std::string& reason)
-{
-    // A number with a unit of time, current, capacitance, voltage or share,
-    // or a number of its allowance
-    static const std::regex figure(
-        R"((^|[^A-Za-z0-9_.])[-+]?(\d+(\.\d*)?|\.\d+)([eE][-+]?\d+)? ?(%|[fpn]s|[pnum]A|[afp]F|mV)(?![A-Za-z0-9_]))"
-        R"(|(^|[^A-Za-z0-9_.])[-+]?(\d+(\.\d*)?|\.\d+) of its allowance)");
-    return std::regex_search(reason, figure);
-}
 
 std::string run_failure(const std::string& miss_reason)
 {
@@ -173,6 +218,16 @@ std::string run_failure(const std::string& miss_reason)
             return miss_reason.substr(start, i + 1 - start);
     }
     return {};
+}
+
+std::string miss_quote(const std::exception& error)
+{
+    auto miss = dynamic_cast<const MeasuredMiss*>(&error);
+    if (miss && !one_line(miss->quote()).empty())
+        return one_line(miss->quote());
+    if (auto failure = run_failure(error.what()); !failure.empty())
+        return one_line(failure);
+    return one_line(error.what());
 }
 
 bool says_not_built(const std::string& reason)
@@ -208,7 +263,7 @@ MissesVerdict check_misses(const std::string& name, const std::vector<std::strin
     std::set<std::pair<std::string, std::string>> tried, missed;
     std::size_t outside = 0;
     for (const auto& row : attempted) {
-        if (judged.count(row.corner))
+        if (row.config == name && judged.count(row.corner))
             tried.emplace(row.corner, row.cell);
         else
             ++outside;
@@ -218,7 +273,7 @@ MissesVerdict check_misses(const std::string& name, const std::vector<std::strin
 
     // every left-out cell under its own row
     for (const auto& miss : misses) {
-        if (!judged.count(miss.corner)) {
+        if (miss.config != name || !judged.count(miss.corner)) {
             ++outside;
             continue;
         }
@@ -239,14 +294,9 @@ MissesVerdict check_misses(const std::string& name, const std::vector<std::strin
                                        + covering);
         } else if (says_not_built(own->reason)) {
             verdict.failures.push_back(at_line(*own) + " says not built, but the cell was attempted and missed");
-        } else if (auto failure = run_failure(miss.reason); !failure.empty()) {
-            if (own->reason.find(failure) == std::string::npos)
-                verdict.failures.push_back(at_line(*own) + " does not quote the failed run, " + failure);
-            else
-                verdict.lines.push_back("  stands at " + at_line(*own) + ": " + own->reason);
-        } else if (!gives_error(own->reason)) {
-            verdict.failures.push_back(at_line(*own) + " does not give the measured error, a figure with its "
-                                       + "unit such as 7.1% or 3 ps, or a figure of its allowance");
+        } else if (own->reason.find(miss.quote) == std::string::npos) {
+            verdict.failures.push_back(at_line(*own) + " does not quote the error that build/misses.txt records, "
+                                       + in_quotes(miss.quote));
         } else {
             verdict.lines.push_back("  stands at " + at_line(*own) + ": " + own->reason);
         }
@@ -254,7 +304,7 @@ MissesVerdict check_misses(const std::string& name, const std::vector<std::strin
 
     // no attempted cell under a not-built or wildcard row
     for (const auto& [corner, cell] : tried) {
-        auto key = present_key(name, {corner, cell, ""});
+        auto key = present_key(name, {name, corner, cell, "", ""});
         for (const auto& row : pending) {
             if (!key_matches(row.key, key))
                 continue;
@@ -276,8 +326,8 @@ MissesVerdict check_misses(const std::string& name, const std::vector<std::strin
     verdict.lines.push_back(std::to_string(tried.size()) + " cell(s) attempted at " + std::to_string(tried_corners.size())
                             + " corner(s) of " + name + ", " + std::to_string(missed.size()) + " left out");
     if (outside)
-        verdict.lines.push_back("note: " + std::to_string(outside) + " record row(s) at corners outside " + name
-                                + " are not judged");
+        verdict.lines.push_back("note: " + std::to_string(outside) + " record row(s) of other configurations or at"
+                                + " corners outside " + name + " are not judged");
     return verdict;
 }
 
@@ -297,7 +347,7 @@ MissesVerdict check_misses(const fs::path& root, const fs::path& config)
     std::vector<std::string> corners;
     for (const auto& request : corners_of_config(root, config))
         corners.push_back(request.name);
-    return check_misses(config.stem().string(), corners, read_records(root / "build/attempted.txt", Record::attempted),
+    return check_misses(record_name(config), corners, read_records(root / "build/attempted.txt", Record::attempted),
                         read_records(root / "build/misses.txt", Record::misses),
                         pending_rows(root / "signoff/pending"));
 }

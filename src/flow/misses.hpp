@@ -3,6 +3,7 @@
 // =============================================================================
 #pragma once
 
+#include <exception>
 #include <filesystem>
 #include <string>
 #include <vector>
@@ -11,11 +12,16 @@
 
 namespace isocsm::flow {
 
-// A row of build/attempted.txt (CORNER CELL) or build/misses.txt
-// (CORNER CELL REASON)
+// A row of build/attempted.txt (NAME CORNER CELL) or build/misses.txt
+// (NAME CORNER CELL "QUOTE" REASON). NAME is the stem of the configuration
+// of the run, or "default" for a run without one. QUOTE is written between
+// double quotes with \" and \\ escaped, and the reason is left off where it
+// equals the quote.
 struct CellRecord {
+    std::string config;
     std::string corner;
     std::string cell;
+    std::string quote;   // what the cell's pending row must contain
     std::string reason;
 };
 
@@ -24,20 +30,27 @@ enum class Record { attempted, misses };
 // A missing file or a garbled row is an Error with file and line
 std::vector<CellRecord> read_records(const std::filesystem::path& file, Record kind);
 
-// Replaces the rows of one corner and keeps those of the others. Writers at
-// other corners are serialised by a lock file beside the record.
-void replace_records(const std::filesystem::path& file, Record kind, const std::string& corner,
-                     const std::vector<CellRecord>& rows);
+// Replaces the rows of one configuration at one corner and keeps all others.
+// Writers of other corners are serialised by a lock file beside the record.
+void replace_records(const std::filesystem::path& file, Record kind, const std::string& config,
+                     const std::string& corner, const std::vector<CellRecord>& rows);
 
-// Reasons of pending rows
-bool gives_error(const std::string& reason);
+// Record name of a run: the stem of its configuration file, or "default"
+// where none is given. A configuration whose stem is default or holds
+// characters other than letters, digits, '_', '.' and '-' is an Error.
+std::string record_name(const std::filesystem::path& config);
+
+// Pending rows that say that a part is not built
 bool says_not_built(const std::string& reason);
 
-// The cause of a failed ngspice run in a recorded miss, "ngspice run failed
-// (CAUSE)" as the run reported it, or empty when the miss is no run failure.
-// A run that fails leaves no figure to measure, so the cell's own row must
-// quote this cause in place of a figure with its unit.
+// The cause of a failed ngspice run in a miss, "ngspice run failed (CAUSE)"
+// as the run reported it, or empty when the miss is no run failure
 std::string run_failure(const std::string& miss_reason);
+
+// Text that the pending row of a cell left out by this failure must quote:
+// the quote of a measured miss, the cause of a failed ngspice run, or else
+// the whole message on one line
+std::string miss_quote(const std::exception& error);
 
 struct MissesVerdict {
     std::vector<std::string> lines;     // every left-out cell and every finding
@@ -46,15 +59,16 @@ struct MissesVerdict {
 };
 
 // Every left-out cell must stand on the pending list under its own row
-// NAME:liberty:CELL/CORNER/present whose reason gives its measured error, and
-// no attempted cell may be covered by a row that says it is not built. Rows
-// at corners outside `corners` are not judged, and the verdict says so.
+// NAME:liberty:CELL/CORNER/present whose reason contains the quote of its
+// record, and no attempted cell may be covered by a row that says it is not
+// built. Rows of other configurations, or at corners outside `corners`, are
+// not judged, and the verdict says so.
 MissesVerdict check_misses(const std::string& name, const std::vector<std::string>& corners,
                            const std::vector<CellRecord>& attempted, const std::vector<CellRecord>& misses,
                            const std::vector<PendingRow>& pending);
 
 // The same from build/attempted.txt, build/misses.txt and signoff/pending
-// under root. NAME is the stem of the configuration file.
+// under root, with NAME the record name of the configuration
 MissesVerdict check_misses(const std::filesystem::path& root, const std::filesystem::path& config);
 
 }  // namespace isocsm::flow

@@ -199,10 +199,13 @@ void check_ranges(const Bench& bench, const double* v, double time)
 {
     for (const auto& range : bench.ranges) {
         const double x = v[range.node];
-        if (!(x >= range.low && x <= range.high))
-            throw Error("node " + bench.circuit.name(range.node) + " at " + figure(x) + " V is outside its table range " +
-                        figure(range.low) + " to " + figure(range.high) + " V at t = " + figure(time * 1e12) +
-                        " ps");
+        if (!(x >= range.low && x <= range.high)) {
+            double outside = x < range.low ? range.low - x : x - range.high;
+            auto quote = "node " + bench.circuit.name(range.node) + " at " + fixed(x, 4) + " V, " +
+                         fixed(outside * 1e3, 1) + " mV outside its table range " + fixed(range.low, 4) + " to " +
+                         fixed(range.high, 4) + " V";
+            throw MeasuredMiss(quote + ", at t = " + figure(time * 1e12) + " ps", quote);
+        }
     }
 }
 

@@ -307,13 +307,15 @@ StateTables time_states(const std::vector<Timer>& timers, bool output_rising, co
             std::string which = count == 1 ? ""
                 : worst.table == count ? " of the slowest state"
                 : " of side state " + std::to_string(worst.table + 1) + " of " + std::to_string(count);
-            throw Error("NLDM " + std::string(output_rising ? "rise" : "fall") + " table" + which + " still misses at " +
+            auto quote = "interpolation error " + fixed(100 * miss / std::abs(worst.timed), 2) + "% (" +
+                         fixed(miss * 1e12, 2) + " ps) of " + worst.quantity;
+            throw MeasuredMiss("NLDM " + std::string(output_rising ? "rise" : "fall") + " table" + which + " still misses at " +
                         std::to_string(slew_axis.size()) + " x " + std::to_string(load_axis.size()) +
                         " points: worst " + worst.quantity + " at " + picoseconds(worst.slew) + ", " +
                         femtofarads(worst.load) + ", timed " + picoseconds(worst.timed) + ", interpolated " +
                         picoseconds(worst.interpolated) + ", miss " + picoseconds(miss) + " (" +
                         figure(100 * std::abs(miss) / std::abs(worst.timed)) + "%, " + figure(worst.ratio) +
-                        " times its allowance); " + std::to_string(misses.size()) + " checks miss");
+                        " times its allowance); " + std::to_string(misses.size()) + " checks miss", quote);
         }
 
         // Middles join their axes, worst first, up to the axis limit

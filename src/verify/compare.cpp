@@ -8,6 +8,7 @@
 #include <sstream>
 
 #include "base/error.hpp"
+#include "base/text.hpp"
 #include "csm/transient.hpp"
 
 namespace isocsm::verify {
@@ -86,6 +87,18 @@ std::string Comparison::describe() const
          << csm.transition * 1e12 << " ps against " << spice.transition * 1e12 << " ps ("
          << percent(csm.transition, spice.transition) << "%, " << transition_ratio << " of its allowance)";
     return text.str();
+}
+
+std::string Comparison::quote() const
+{
+    bool delay_misses = !(delay_ratio <= 1);
+    bool transition_misses = !(transition_ratio <= 1);
+    bool by_delay = delay_misses ? !(transition_misses && transition_ratio > delay_ratio) : !transition_misses;
+    double value = by_delay ? csm.delay : csm.transition;
+    double reference = by_delay ? spice.delay : spice.transition;
+    double error = value - reference;
+    return "error " + fixed(100 * error / std::fabs(reference), 2) + "% (" + fixed(error * 1e12, 2) + " ps) of "
+           + (by_delay ? "delay" : "transition");
 }
 
 }  // namespace isocsm::verify

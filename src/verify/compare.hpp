@@ -39,6 +39,10 @@ struct Comparison {
     double transition_ratio = 0;
     bool pass() const { return delay_ratio <= 1 && transition_ratio <= 1; }
     std::string describe() const;
+
+    // Error of the quantity that misses by the larger share of its
+    // allowance, delay on a tie, as "error 7.31% (3.10 ps) of delay"
+    std::string quote() const;
 };
 
 Comparison compare(const timing::Point& csm, const timing::Point& spice, double slew, double load, bool output_rising,

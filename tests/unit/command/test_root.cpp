@@ -120,7 +120,7 @@ TEST(Command, CopyOfTheProjectWritesNothingOutsideTheCopy)
     EXPECT_TRUE(fs::is_regular_file(copy / "build/lib/ss_0p63v_125c/isocsm_asap7_ss_0p63v_125c.lib"));
     EXPECT_TRUE(fs::is_regular_file(copy / "build/verify/ss_0p63v_125c.txt"));
     EXPECT_TRUE(fs::is_regular_file(copy / "build/misses.txt"));
-    EXPECT_EQ(read_text(copy / "build/attempted.txt"), "ss_0p63v_125c INVx1_ASAP7_75t_SL\n");
+    EXPECT_EQ(read_text(copy / "build/attempted.txt"), "default ss_0p63v_125c INVx1_ASAP7_75t_SL\n");
     EXPECT_FALSE(fs::is_empty(copy / "build/cache"));
 
     // from another folder with --root

@@ -78,6 +78,15 @@ TEST(Trajectory, JustPastTheBound)
     EXPECT_FALSE(csm::compare_trajectory(model, points, forced_rows({4.22e-6}), instants).pass());
 }
 
+TEST(Trajectory, MissQuotesItsShareOfTheLargestCurrent)
+{
+    auto model = linear_model();
+    std::vector<std::vector<double>> points{{0.5, 0.1}, {0.3, 0.2}};  // model: 4 uA, 1 uA
+    std::vector<double> instants{1e-12, 2e-12};
+    auto report = csm::compare_trajectory(model, points, forced_rows({4.22e-6, 1.1e-6}), instants);
+    EXPECT_EQ(report.quote(), "trajectory error 5.21% (0.22 uA) of the largest current");
+}
+
 TEST(Trajectory, MissingRowsOrNoCurrentFail)
 {
     auto model = linear_model();

@@ -38,8 +38,9 @@ TEST(Exclusion, OneFailingArcLeavesTheWholeCellOut)
 
     EXPECT_FALSE(std::filesystem::exists(root / corner::library_path(corner)));
     auto misses = read_text(root / "build/misses.txt");
-    EXPECT_NE(misses.find("ss_0p63v_125c NAND2xp33_ASAP7_75t_R A_B1 misses the arc bound"), std::string::npos)
-        << misses;
+    static const std::regex row(R"row(default ss_0p63v_125c NAND2xp33_ASAP7_75t_R "error -?[0-9]+\.[0-9]{2}% )row"
+                                R"row(\(-?[0-9]+\.[0-9]{2} ps\) of (delay|transition)" A_B1 misses the arc bound .*\n)row");
+    EXPECT_TRUE(std::regex_match(misses, row)) << misses;
 
     // every check of input B passed
     auto report = read_text(root / "build/verify/ss_0p63v_125c.txt");

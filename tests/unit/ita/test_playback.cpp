@@ -6,6 +6,7 @@
 #include <algorithm>
 #include <chrono>
 #include <cmath>
+#include <regex>
 #include <sstream>
 #include <string>
 
@@ -291,6 +292,12 @@ TEST(Playback, OutputLeavingItsTableFails)
         const std::string message = error.what();
         EXPECT_NE(message.find("node Y at 0.700"), std::string::npos) << message;
         EXPECT_NE(message.find("t = 10.1 ps"), std::string::npos) << message;
+        auto miss = dynamic_cast<const isocsm::MeasuredMiss*>(&error);
+        ASSERT_NE(miss, nullptr) << message;
+        EXPECT_EQ(message.find(miss->quote()), 0u) << message;
+        EXPECT_TRUE(std::regex_match(miss->quote(), std::regex(R"(node Y at 0\.70[0-9]{2} V, [0-9]+\.[0-9] mV outside )"
+                                                               R"(its table range -0\.[0-9]{4} to 0\.7000 V)")))
+            << miss->quote();
     }
 
     // the same model with a falling input stays inside

@@ -351,6 +351,26 @@ TEST(Refinement, WorstMissIsNamedInEitherOrder)
     EXPECT_NE(larger_second.find("at 105 ps, 1.5 fF"), std::string::npos) << larger_second;
 }
 
+TEST(Refinement, MissQuotesTheWorstInterpolationError)
+{
+    std::vector<double> slews;
+    for (int i = 1; i <= 16; ++i)
+        slews.push_back(10 * i * ps);
+    std::vector<double> loads = {1 * ff, 2 * ff};
+
+    // a 3 ps bump at the centre of one cell over a flat 10 ps, which
+    // interpolation misses by -3 ps, -23.08% of the timed 13 ps
+    auto bump = [](double slew, double load) {
+        return Point{10 * ps + 3 * ps * tent(slew, 20 * ps, 30 * ps) * tent(load, 1 * ff, 2 * ff), 10 * ps};
+    };
+    try {
+        timing::time_arc(bump, true, slews, loads);
+        FAIL() << "a table that misses at 16 points must fail";
+    } catch (const MeasuredMiss& miss) {
+        EXPECT_EQ(miss.quote(), "interpolation error -23.08% (-3.00 ps) of delay") << miss.what();
+    }
+}
+
 TEST(Refinement, KitPointsAreNeverRemoved)
 {
     auto tables = timing::time_arc(

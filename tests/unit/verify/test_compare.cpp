@@ -61,6 +61,25 @@ TEST(ArcBound, JustPastEachLimit)
     EXPECT_FALSE(early.pass());
 }
 
+TEST(ArcBound, MissQuotesTheWorseQuantityInBothOrders)
+{
+    // allowances 5 ps of delay and 2 ps of transition
+    timing::Point spice{100 * ps, 20 * ps};
+    auto quote = [&](double delay, double transition) {
+        return verify::compare({delay * ps, transition * ps}, spice, 1 * ps, 1e-15, true, five_two).quote();
+    };
+    EXPECT_EQ(quote(105.1, 20), "error 5.10% (5.10 ps) of delay");
+    EXPECT_EQ(quote(94.9, 20), "error -5.10% (-5.10 ps) of delay");
+    EXPECT_EQ(quote(100, 22.1), "error 10.50% (2.10 ps) of transition");
+    EXPECT_EQ(quote(110, 22.1), "error 10.00% (10.00 ps) of delay");       // 2 against 1.05 allowances
+    EXPECT_EQ(quote(105.1, 24), "error 20.00% (4.00 ps) of transition");   // 1.02 against 2
+
+    // a tie gives delay
+    timing::Point even{100 * ps, 100 * ps};
+    EXPECT_EQ(verify::compare({110 * ps, 110 * ps}, even, 1 * ps, 1e-15, true, five_two).quote(),
+              "error 10.00% (10.00 ps) of delay");
+}
+
 TEST(ArcBound, UnsetOrGarbledBoundFails)
 {
     timing::Point spice{100 * ps, 20 * ps};

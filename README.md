@@ -6,7 +6,7 @@ isocsm characterises ASAP7 standard cells as current-source models (CSM) at corn
 
 A cell is read from the kit's .sp netlist with its PM_ parasitic subcircuits. Its truth table, function, unateness and sensitising side states come from one ngspice transient that powers the cell up from 0 V and holds each input vector for 500 ps, because an operating point started from 0 V diverges at -40 C on vectors that leave a node between two off transistors. Every sensitising side state of an input is a model of its own. Its CSM nodes come from the netlist: the cell is split into channel-connected components, internal nets that the side state ties to a rail are held and dropped, every other internal net that drives a gate is a CSM node (the inverter node of BUFx4, the NOR node of XOR2xp5), and a stack node lies on each side of a component where a transistor of the switching input is separated from the component's output by another transistor that can conduct. Each component has current tables over its controls (the switching input and the CSM nodes that gate it) and its own nodes, on 46 points an axis from -0.25 VDD to 1.25 VDD. A component with stack nodes on both sides is swept three times, with each stack node held in turn, so that its output current is the sum of tables of three axes at most. One ngspice session sweeps every forcing current of a model, and one session of AC runs at 100 MHz gives the capacitance matrix over the input and every CSM node (16 points an axis in two dimensions, 13 in three, 7 in four). Each model is checked along a transistor-level trajectory before it is used.
 
-The models are played back in the ITA solver with a 0.1 ps backward Euler step under straight ramps on the kit cell's own index grid, which is refined where bilinear interpolation misses by more than 1.5% or 0.6 ps. Every arc is then compared with transistor-level transients at every slew into the lightest load and at both slew extremes into the heaviest load. The bound of that comparison is read from arc_error_pct and arc_error_ps in the [limits] of the sign-off configuration being characterised and of the files that it includes, taking the smallest value of each, and signoff/isocsm.toml is read when no configuration is given. A missing or garbled value stops the run. Each measurement checks that the output edge is the one that the arc's sense gives, so that a swapped edge fails rather than being timed. The side states of one input are timed on one grid. Where an input has several, each state is written as a timing group with `when` and `sdf_cond` and the sense of that state, and the group without `when` holds at each point the largest delay over the states with the transition of the same state. The refinement judges that group's delay but not its transition, which jumps where the slowest state changes. A cell is written only when all of its arcs pass, with pin capacitance from the charge that the input draws over a full swing at the input's first side state. A cell that fails any step is left out whole and listed with its reason in build/misses.txt. Every run of a corner replaces that corner's rows of build/misses.txt and of build/attempted.txt, which lists the cells that the run attempted.
+The models are played back in the ITA solver with a 0.1 ps backward Euler step under straight ramps on the kit cell's own index grid, which is refined where bilinear interpolation misses by more than 1.5% or 0.6 ps. Every arc is then compared with transistor-level transients at every slew into the lightest load and at both slew extremes into the heaviest load. The bound of that comparison is read from arc_error_pct and arc_error_ps in the [limits] of the sign-off configuration being characterised and of the files that it includes, taking the smallest value of each, and signoff/isocsm.toml is read when no configuration is given. A missing or garbled value stops the run. Each measurement checks that the output edge is the one that the arc's sense gives, so that a swapped edge fails rather than being timed. The side states of one input are timed on one grid. Where an input has several, each state is written as a timing group with `when` and `sdf_cond` and the sense of that state, and the group without `when` holds at each point the largest delay over the states with the transition of the same state. The refinement judges that group's delay but not its transition, which jumps where the slowest state changes. A cell is written only when all of its arcs pass, with pin capacitance from the charge that the input draws over a full swing at the input's first side state. A cell that fails any step is left out whole and listed in build/misses.txt with its reason and the quote that its pending row must give (section 4). Every row of build/misses.txt and of build/attempted.txt, which lists the cells that a run attempted, starts with the name of the run's configuration (the stem of its --config file, or default for a run without one) and the corner. A run replaces only the rows of its own configuration and corner.
 
 The solver is iterated timing analysis as the reference document "Iterated timing analysis" states it (section The algorithm). Capacitors, conductances, controlled sources, level-1 MOSFETs and CSM tables are elements of one interface, which ITA, full Newton and group Newton share. In playback the solver runs in group mode: a time point whose relaxation passes 200 node evaluations an unknown node is finished by Newton's method on the channel-connected groups of the nodes still queued, and a line on standard error names the time, the group and the iteration count. Strict mode, which the solver tests use, raises NonConvergence instead. A reader for a SPICE subset (R, C, G, M with level-1 .model cards, V sources with DC, PWL, EXP or PULSE, .ic and .tran) lets one circuit file run both in ngspice and in the solver. doc/solver.rst gives the solver's figures on the reference document's circuits.
 
@@ -75,7 +75,18 @@ Both configurations run `isocsm validate chain` as a [[bench]] whose figures are
 
 The [[fault]] one_sweep applies tests/faults/one_sweep.patch, after which each time point of the relaxation ends after one sweep of its active nodes. `make fault-build` builds it in a fresh tree, build/fault, because a tree configured in the original project keeps absolute paths and would relink the clean objects in `signoff`'s copy. The Makefile sets CCACHE_BASEDIR to the project root, so only the patched file is compiled again. Its command, `make fault-chain`, runs the chain check on that tree's binary and builds the tree first where it is missing, because `signoff` also runs the command in a clean copy with no build step. The chain check must then fail with a crossing error beyond 2 ps on out3.
 
-After characterisation, .ci/run runs the misses check, `isocsm misses --config signoff/NAME.toml`. It fails unless every cell of build/misses.txt stands on signoff/pending under a row of its own, NAME:liberty:CELL/CORNER/present without a wildcard, whose reason gives the measured error as a figure with its unit (%, ps, uA, fF and the like) or as a figure of its allowance. A cell left out because an ngspice run failed has no figure to give, so its row must quote the failure as build/misses.txt records it, "ngspice run failed (CAUSE)". It also fails when a wildcard row, or a row that says "not built", covers a cell that build/attempted.txt lists. Only the corners of the configuration are judged, and a missing or garbled file fails the check.
+After characterisation, .ci/run runs the misses check, `isocsm misses --config signoff/NAME.toml`. It judges the rows of build/misses.txt and build/attempted.txt that carry the name NAME and a corner of the configuration. It fails unless every such left-out cell stands on signoff/pending under a row of its own, NAME:liberty:CELL/CORNER/present without a wildcard, whose reason contains verbatim the quote that the cell's row of build/misses.txt holds between double quotes. It also fails when a wildcard row, or a row that says "not built", covers a cell that build/attempted.txt lists, and a missing or garbled file fails the check.
+
+The quote of a measured miss gives the figure that decided it in a fixed form, and the quote of a failure without a figure is the failure itself. The table gives each kind.
+
+| miss | quote |
+|---|---|
+| transistor check past the arc bound | error 7.31% (3.10 ps) of delay, or of transition where that misses by the larger share of its allowance |
+| trajectory check past its bound | trajectory error 6.21% (3.40 uA) of the largest current |
+| refinement that still misses at 16 points | interpolation error -2.31% (-0.85 ps) of delay |
+| playback node outside its table | node Y at 0.7003 V, 0.3 mV outside its table range -0.1750 to 0.7000 V |
+| failed ngspice run | ngspice run failed (CAUSE) |
+| any other failure | its whole reason |
 
 `python3 scripts/worst_arcs.py build/signoff/NAME/report.json` prints the worst delay or slew item of each cell and corner of a sign-off run as a share of its allowance, as the rows of the table in doc/ci.rst.
 
