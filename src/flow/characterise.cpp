@@ -200,7 +200,7 @@ struct InputArc {
     std::string sense;             // over every state
     kit::Grid grid;                // the kit cell's own grid of this input
     std::vector<std::size_t> jobs; // one a state, in the logic's order
-    timing::ArcTables rise, fall;  // slowest state at each point
+    timing::ArcTables rise, fall;  // envelope of the states
 };
 
 struct CellWork {
@@ -454,7 +454,7 @@ void measure_pins(Run& run)
     run.fail_each(failures, [&](std::size_t i) { return pins[i].cell; });
 }
 
-// NLDM tables of every side state and of the slowest state on one refined
+// NLDM tables of every side state and of their envelope on one refined
 // grid an input and output edge
 double time_tables(Run& run)
 {
@@ -489,7 +489,7 @@ double time_tables(Run& run)
                 auto& job = run.jobs[arc.jobs[k]];
                 (output_rising ? job.rise : job.fall) = std::move(timed.states[k]);
             }
-            (output_rising ? arc.rise : arc.fall) = std::move(timed.slowest);
+            (output_rising ? arc.rise : arc.fall) = std::move(timed.envelope);
         } catch (const std::exception& error) {
             throw Error(arc.input + (output_rising ? " output rising: " : " output falling: ") + error.what());
         }
@@ -568,7 +568,7 @@ double check_transistors(Run& run)
 
 // Timing groups of one input: a group with `when` and sdf_cond for each
 // side state where there are several, and the group without `when` that
-// holds the slowest state
+// holds their envelope
 std::vector<liberty::Timing> timing_groups(const Run& run, const InputArc& arc)
 {
     std::vector<liberty::Timing> groups;
@@ -592,12 +592,12 @@ std::vector<liberty::Timing> timing_groups(const Run& run, const InputArc& arc)
             groups.push_back(std::move(group));
         }
     }
-    liberty::Timing slowest;
-    slowest.related_pin = arc.input;
-    slowest.timing_sense = arc.sense;
-    slowest.rise = arc.rise;
-    slowest.fall = arc.fall;
-    groups.push_back(std::move(slowest));
+    liberty::Timing envelope;
+    envelope.related_pin = arc.input;
+    envelope.timing_sense = arc.sense;
+    envelope.rise = arc.rise;
+    envelope.fall = arc.fall;
+    groups.push_back(std::move(envelope));
     return groups;
 }
 

@@ -76,7 +76,7 @@ struct Miss {
     double timed = 0, interpolated = 0;
     double ratio = 0;          // miss over its allowance
     bool on_slew = false, on_load = false;
-    std::size_t table = 0;     // side state, or the state count for the slowest table
+    std::size_t table = 0;     // side state, or the state count for the envelope
 };
 
 }  // namespace
@@ -185,19 +185,18 @@ Point measure(const std::vector<double>& time, const std::vector<double>& output
 // Grid refinement
 // -----------------------------------------------------------------------------
 
-std::size_t slowest(const std::vector<Point>& states)
+Point envelope_of(const std::vector<Point>& states)
 {
     if (states.empty())
-        throw Error("slowest side state of no state");
-    std::size_t pick = 0;
+        throw Error("envelope of no side state");
+    Point envelope = states.front();
     for (std::size_t k = 0; k < states.size(); ++k) {
         if (!std::isfinite(states[k].delay) || !std::isfinite(states[k].transition))
-            throw Error("side state " + std::to_string(k) + " has a delay or transition that is not finite");
-        const auto& best = states[pick];
-        if (states[k].delay > best.delay || (states[k].delay == best.delay && states[k].transition > best.transition))
-            pick = k;
+            throw Error("side state " + std::to_string(k + 1) + " has a delay or transition that is not finite");
+        envelope.delay = std::max(envelope.delay, states[k].delay);
+        envelope.transition = std::max(envelope.transition, states[k].transition);
     }
-    return pick;
+    return envelope;
 }
 
 ArcTables time_arc(const Timer& timer, bool output_rising, const std::vector<double>& slews,
@@ -214,7 +213,7 @@ StateTables time_states(const std::vector<Timer>& timers, bool output_rising, co
     if (timers.empty())
         throw Error("NLDM tables of no side state");
 
-    // every state is timed once at each point; the slowest is picked from them
+    // every state is timed once at each point, and the envelope follows
     const std::size_t count = timers.size();
     std::map<std::pair<double, double>, std::vector<Point>> timed;
     auto time_at = [&](double slew, double load) -> const std::vector<Point>& {
@@ -230,13 +229,11 @@ StateTables time_states(const std::vector<Timer>& timers, bool output_rising, co
                             figure(point.delay) + ", transition " + figure(point.transition));
             points.push_back(point);
         }
-        points.push_back(points[slowest(points)]);
+        points.push_back(envelope_of(points));
         return timed.emplace(key, std::move(points)).first->second;
     };
 
-    // Tables 0 to count-1 are the states, table count the slowest. The
-    // slowest table's transition jumps where the slowest state changes, which
-    // no grid resolves, so only its delay is judged.
+    // tables 0 to count-1 are the states, table count the envelope
     std::vector<double> slew_axis = slews, load_axis = loads;
     while (true) {
         // Grid points
@@ -271,7 +268,8 @@ StateTables time_states(const std::vector<Timer>& timers, bool output_rising, co
         std::vector<Miss> misses;
         for (const auto& check : checks) {
             const auto& points = time_at(check.slew, check.load);
-            for (std::size_t t = 0; t <= count; ++t) {
+            // a single state is its own envelope, so it is judged once
+            for (std::size_t t = 0; t < (count == 1 ? 1 : count + 1); ++t) {
                 auto judge = [&](const char* quantity, double value, const Grid& table) {
                     double estimate = interpolate(slew_axis, load_axis, table, check.slew, check.load);
                     double allowance = std::max(miss_share * std::abs(value), miss_floor);
@@ -281,8 +279,7 @@ StateTables time_states(const std::vector<Timer>& timers, bool output_rising, co
                                           check.on_load, t});
                 };
                 judge("delay", points[t].delay, delays[t]);
-                if (t < count)
-                    judge("transition", points[t].transition, transitions[t]);
+                judge("transition", points[t].transition, transitions[t]);
             }
         }
 
@@ -293,7 +290,7 @@ StateTables time_states(const std::vector<Timer>& timers, bool output_rising, co
                 tables.output_rising = output_rising;
                 tables.delay = {slew_axis, load_axis, delays[t]};
                 tables.transition = {slew_axis, load_axis, transitions[t]};
-                (t < count ? result.states.emplace_back() : result.slowest) = std::move(tables);
+                (t < count ? result.states.emplace_back() : result.envelope) = std::move(tables);
             }
             return result;
         }
@@ -305,7 +302,7 @@ StateTables time_states(const std::vector<Timer>& timers, bool output_rising, co
             const auto& worst = misses.front();
             double miss = worst.interpolated - worst.timed;
             std::string which = count == 1 ? ""
-                : worst.table == count ? " of the slowest state"
+                : worst.table == count ? " of the envelope of the side states"
                 : " of side state " + std::to_string(worst.table + 1) + " of " + std::to_string(count);
             throw Error("NLDM " + std::string(output_rising ? "rise" : "fall") + " table" + which + " still misses at " +
                         std::to_string(slew_axis.size()) + " x " + std::to_string(load_axis.size()) +

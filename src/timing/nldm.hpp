@@ -58,19 +58,18 @@ using Timer = std::function<Point(double slew, double load)>;
 ArcTables time_arc(const Timer& timer, bool output_rising, const std::vector<double>& slews,
                    const std::vector<double>& loads);
 
-// Slowest side state at one point: the largest delay, on equal delays the
-// larger transition, on equal both the first. An empty list or a value that
-// is not finite is an Error.
-std::size_t slowest(const std::vector<Point>& states);
+// Envelope of the side states at one point: the largest delay and, taken on
+// its own, the largest transition. An empty list or a value that is not
+// finite is an Error.
+Point envelope_of(const std::vector<Point>& states);
 
 // Tables of the side states of one arc and output edge on one grid, and the
-// table of the group without `when`, which holds at each point the slowest
-// state's delay and that state's transition. Refinement judges every state's
-// tables and the slowest table's delay; the slowest transition jumps where
-// the slowest state changes, so it is not judged.
+// table of the group without `when`, which holds the states' envelope at
+// each point. Refinement judges the delay and transition of every state and
+// of the envelope.
 struct StateTables {
     std::vector<ArcTables> states;  // in the order of the timers
-    ArcTables slowest;
+    ArcTables envelope;
 };
 StateTables time_states(const std::vector<Timer>& timers, bool output_rising, const std::vector<double>& slews,
                         const std::vector<double>& loads);

@@ -319,6 +319,34 @@ TEST(Refinement, SixteenPointsStillMissingFails)
     }
 }
 
+TEST(Refinement, SingleStateCountsEachMissOnce)
+{
+    auto step = [](double slew, double load) {
+        Point point = plane(slew, load);
+        if (load > 2.0 * ff)
+            point.delay += 5 * ps;
+        return point;
+    };
+    auto misses = [](const std::function<void()>& run) {
+        try {
+            run();
+        } catch (const Error& error) {
+            std::string message = error.what();
+            auto end = message.find(" checks miss");
+            auto start = message.rfind(' ', end - 1);
+            if (end != std::string::npos && start != std::string::npos)
+                return std::stoi(message.substr(start + 1, end - start - 1));
+        }
+        return -1;
+    };
+
+    // two equal states and their envelope miss three times as often as one state
+    int single = misses([&] { timing::time_arc(step, true, kit_slews, kit_loads); });
+    int pair = misses([&] { timing::time_states({step, step}, true, kit_slews, kit_loads); });
+    ASSERT_GT(single, 0);
+    EXPECT_EQ(pair, 3 * single);
+}
+
 TEST(Refinement, WorstMissIsNamedInEitherOrder)
 {
     // A 16-point slew axis cannot grow, so the first misses fail at once. The
@@ -394,56 +422,144 @@ TEST(Refinement, GarbledGridFails)
 // Side states
 // -----------------------------------------------------------------------------
 
-TEST(SlowestState, LargerDelayInBothOrders)
+TEST(Envelope, GreatestDelayInBothOrders)
 {
-    Point fast{10 * ps, 30 * ps}, slow{12 * ps, 20 * ps};
-    EXPECT_EQ(timing::slowest({fast, slow}), 1u);
-    EXPECT_EQ(timing::slowest({slow, fast}), 0u);
-    EXPECT_EQ(timing::slowest({fast, fast, slow}), 2u);
+    Point fast{10 * ps, 20 * ps}, slow{12 * ps, 20 * ps};
+    EXPECT_DOUBLE_EQ(timing::envelope_of({fast, slow}).delay, 12 * ps);
+    EXPECT_DOUBLE_EQ(timing::envelope_of({slow, fast}).delay, 12 * ps);
+    EXPECT_DOUBLE_EQ(timing::envelope_of({fast, fast, slow}).delay, 12 * ps);
 }
 
-TEST(SlowestState, TieTakesLargerTransitionThenFirst)
+TEST(Envelope, GreatestTransitionInBothOrders)
 {
     Point sharp{12 * ps, 20 * ps}, soft{12 * ps, 25 * ps};
-    EXPECT_EQ(timing::slowest({sharp, soft}), 1u);
-    EXPECT_EQ(timing::slowest({soft, sharp}), 0u);
-    EXPECT_EQ(timing::slowest({sharp, sharp}), 0u);
+    EXPECT_DOUBLE_EQ(timing::envelope_of({sharp, soft}).transition, 25 * ps);
+    EXPECT_DOUBLE_EQ(timing::envelope_of({soft, sharp}).transition, 25 * ps);
+    EXPECT_DOUBLE_EQ(timing::envelope_of({sharp, sharp, soft}).transition, 25 * ps);
 }
 
-TEST(SlowestState, EmptyOrNotFiniteFails)
+TEST(Envelope, DelayAndTransitionFromDifferentStates)
 {
-    EXPECT_THROW(timing::slowest({}), Error);
-    EXPECT_THROW(timing::slowest({{10 * ps, 20 * ps}, {std::nan(""), 20 * ps}}), Error);
-    EXPECT_THROW(timing::slowest({{10 * ps, INFINITY}}), Error);
+    // the slower state has the sharper edge
+    Point slow_sharp{30 * ps, 10 * ps}, fast_soft{29 * ps, 30 * ps};
+    for (const auto& envelope : {timing::envelope_of({slow_sharp, fast_soft}),
+                                 timing::envelope_of({fast_soft, slow_sharp})}) {
+        EXPECT_DOUBLE_EQ(envelope.delay, 30 * ps);
+        EXPECT_DOUBLE_EQ(envelope.transition, 30 * ps);
+    }
 }
 
-TEST(SlowestState, DefaultTableTakesDelayAndTransitionOfOneState)
+TEST(Envelope, TieKeepsTheValue)
 {
-    // state 0 is slower below 1 fF, state 1 above
-    auto first = [](double slew, double) { return Point{30 * ps + 0.5 * slew, 7 * ps}; };
-    auto second = [](double slew, double load) { return Point{10 * ps + 0.5 * slew + 2e4 * load, 9 * ps}; };
+    Point same{12 * ps, 20 * ps};
+    auto envelope = timing::envelope_of({same, same});
+    EXPECT_DOUBLE_EQ(envelope.delay, 12 * ps);
+    EXPECT_DOUBLE_EQ(envelope.transition, 20 * ps);
+    auto single = timing::envelope_of({same});
+    EXPECT_DOUBLE_EQ(single.delay, 12 * ps);
+    EXPECT_DOUBLE_EQ(single.transition, 20 * ps);
+}
+
+TEST(Envelope, EmptyOrNotFiniteFails)
+{
+    EXPECT_THROW(timing::envelope_of({}), Error);
+    EXPECT_THROW(timing::envelope_of({{10 * ps, 20 * ps}, {std::nan(""), 20 * ps}}), Error);
+    EXPECT_THROW(timing::envelope_of({{10 * ps, 20 * ps}, {10 * ps, INFINITY}}), Error);
+    EXPECT_THROW(timing::envelope_of({{-INFINITY, 20 * ps}, {10 * ps, 20 * ps}}), Error);
+}
+
+TEST(Envelope, StateNotFiniteFailsTables)
+{
+    auto broken = [](double slew, double load) {
+        auto point = plane(slew, load);
+        if (load > 2 * ff)
+            point.transition = std::nan("");
+        return point;
+    };
+    EXPECT_THROW(timing::time_states({plane, broken}, true, kit_slews, kit_loads), Error);
+    EXPECT_THROW(timing::time_states({broken, plane}, true, kit_slews, kit_loads), Error);
+}
+
+TEST(Envelope, DefaultTableTakesDelayAndTransitionApart)
+{
+    // state 1 is slower below 1 fF, state 2 above, and state 2 is always softer
+    auto first = [](double slew, double) { return Point{30 * ps + 0.5 * slew, 9 * ps}; };
+    auto second = [](double slew, double load) { return Point{10 * ps + 0.5 * slew + 2e4 * load, 7 * ps}; };
     auto tables = timing::time_states({first, second}, true, kit_slews, kit_loads);
     ASSERT_EQ(tables.states.size(), 2u);
-    const auto& slowest = tables.slowest;
-    ASSERT_EQ(slowest.delay.slews, tables.states[0].delay.slews);
-    ASSERT_EQ(slowest.delay.loads, tables.states[1].delay.loads);
-    for (std::size_t i = 0; i < slowest.delay.slews.size(); ++i)
-        for (std::size_t j = 0; j < slowest.delay.loads.size(); ++j) {
-            double slew = slowest.delay.slews[i], load = slowest.delay.loads[j];
+    const auto& envelope = tables.envelope;
+    ASSERT_EQ(envelope.delay.slews, tables.states[0].delay.slews);
+    ASSERT_EQ(envelope.delay.loads, tables.states[1].delay.loads);
+    for (std::size_t i = 0; i < envelope.delay.slews.size(); ++i)
+        for (std::size_t j = 0; j < envelope.delay.loads.size(); ++j) {
+            double slew = envelope.delay.slews[i], load = envelope.delay.loads[j];
             auto a = first(slew, load), b = second(slew, load);
-            const auto& pick = a.delay >= b.delay ? a : b;
-            EXPECT_DOUBLE_EQ(slowest.delay.values[i][j], pick.delay) << i << " " << j;
-            EXPECT_DOUBLE_EQ(slowest.transition.values[i][j], pick.transition) << i << " " << j;
+            EXPECT_DOUBLE_EQ(envelope.delay.values[i][j], std::max(a.delay, b.delay)) << i << " " << j;
+            EXPECT_DOUBLE_EQ(envelope.transition.values[i][j], 9 * ps) << i << " " << j;
             EXPECT_DOUBLE_EQ(tables.states[0].delay.values[i][j], a.delay);
             EXPECT_DOUBLE_EQ(tables.states[1].transition.values[i][j], b.transition);
         }
 
-    // the switch between the states at 1 fF bends the slowest table, so its
-    // load axis gains a middle that neither state needs
-    EXPECT_GT(slowest.delay.loads.size(), kit_loads.size());
+    // the switch between the states at 1 fF bends the envelope's delay, so
+    // its load axis gains a middle that neither state needs
+    EXPECT_GT(envelope.delay.loads.size(), kit_loads.size());
 }
 
-TEST(SlowestState, StateThatMissesNamesItself)
+TEST(Envelope, CrossingDelaysWithTransitionsFarApart)
+{
+    // Delays cross at 1.11 fF, between the kit loads 0.72 and 1.44 fF, and the
+    // flatter state's edge is three times softer. The slowest state's
+    // transition would fall by two thirds there.
+    auto steep = [](double slew, double load) {
+        return Point{10 * ps + 0.5 * slew + 2e4 * load, 5 * ps + 0.2 * slew + 3e3 * load};
+    };
+    auto flat = [](double slew, double load) {
+        return Point{30 * ps + 0.5 * slew + 2e3 * load, 15 * ps + 0.6 * slew + 9e3 * load};
+    };
+    for (bool steep_first : {true, false}) {
+        auto tables = steep_first ? timing::time_states({steep, flat}, false, kit_slews, kit_loads)
+                                  : timing::time_states({flat, steep}, false, kit_slews, kit_loads);
+        const auto& envelope = tables.envelope;
+        const auto& slews = envelope.transition.slews;
+        const auto& loads = envelope.transition.loads;
+        for (std::size_t i = 0; i < slews.size(); ++i)
+            for (std::size_t j = 0; j < loads.size(); ++j) {
+                auto a = steep(slews[i], loads[j]), b = flat(slews[i], loads[j]);
+                EXPECT_DOUBLE_EQ(envelope.delay.values[i][j], std::max(a.delay, b.delay)) << i << " " << j;
+                EXPECT_DOUBLE_EQ(envelope.transition.values[i][j], b.transition) << i << " " << j;
+            }
+
+        // Interpolation at the middle of every load interval follows the envelope
+        for (std::size_t i = 0; i < slews.size(); ++i)
+            for (std::size_t j = 0; j + 1 < loads.size(); ++j) {
+                double load = (loads[j] + loads[j + 1]) / 2;
+                auto a = steep(slews[i], load), b = flat(slews[i], load);
+                double delay = (envelope.delay.values[i][j] + envelope.delay.values[i][j + 1]) / 2;
+                double transition = (envelope.transition.values[i][j] + envelope.transition.values[i][j + 1]) / 2;
+                double truth = std::max(a.delay, b.delay);
+                EXPECT_LE(std::abs(delay - truth), std::max(0.015 * truth, 0.6 * ps)) << i << " " << j;
+                EXPECT_NEAR(transition, b.transition, 1e-18) << i << " " << j;
+            }
+    }
+}
+
+TEST(Envelope, TransitionMissBetweenGridPointsRefines)
+{
+    // Delays stay apart and bilinear, so only the envelope's transition, which
+    // bends where the two transitions cross at 1 fF, can miss
+    auto first = [](double slew, double load) { return Point{40 * ps + 0.5 * slew + 4e3 * load, 10 * ps + 1e4 * load}; };
+    auto second = [](double slew, double load) { return Point{20 * ps + 0.5 * slew + 4e3 * load, 25 * ps - 5e3 * load}; };
+    auto tables = timing::time_states({first, second}, true, kit_slews, kit_loads);
+    const auto& loads = tables.envelope.transition.loads;
+    EXPECT_GT(loads.size(), kit_loads.size());
+    EXPECT_TRUE(contains(loads, kit_loads));
+    EXPECT_NE(std::find_if(loads.begin(), loads.end(), [](double load) { return std::abs(load - 1.08 * ff) < 1e-21; }),
+              loads.end());
+    EXPECT_TRUE(contains(tables.envelope.transition.slews, kit_slews));
+    EXPECT_EQ(tables.states[0].transition.loads, loads);
+}
+
+TEST(Envelope, StateThatMissesNamesItself)
 {
     auto smooth = [](double slew, double load) { return plane(slew, load); };
     auto stepped = [](double slew, double load) {
@@ -458,4 +574,23 @@ TEST(SlowestState, StateThatMissesNamesItself)
         message = error.what();
     }
     EXPECT_NE(message.find("of side state 2 of 2"), std::string::npos) << message;
+}
+
+
+TEST(Envelope, EnvelopeThatStillMissesNamesItself)
+{
+    // Each state's transition is a line in load, but their envelope bends
+    // by 2 ps/aF at 0.748 fF, sharper than 16 points an axis resolve
+    auto first = [](double slew, double load) {
+        return Point{40 * ps + 0.5 * slew + 4e3 * load, 2 * ps + 2e6 * (load - 0.72 * ff)};
+    };
+    auto second = [](double slew, double load) { return Point{20 * ps + 0.5 * slew + 4e3 * load, 58 * ps}; };
+    std::string message;
+    try {
+        timing::time_states({first, second}, true, kit_slews, kit_loads);
+    } catch (const Error& error) {
+        message = error.what();
+    }
+    EXPECT_NE(message.find("of the envelope of the side states"), std::string::npos) << message;
+    EXPECT_NE(message.find("worst transition"), std::string::npos) << message;
 }
