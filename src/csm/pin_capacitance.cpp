@@ -3,10 +3,13 @@
 // =============================================================================
 #include "csm/pin_capacitance.hpp"
 
+#include <algorithm>
 #include <cmath>
+#include <cstdio>
 #include <sstream>
 
 #include "base/error.hpp"
+#include "base/text.hpp"
 
 namespace isocsm::csm {
 
@@ -14,7 +17,58 @@ namespace {
 
 constexpr double edge_start = 10e-12;  // s into each window
 
+std::string femtofarads(double value)
+{
+    char text[32];
+    std::snprintf(text, sizeof text, "%.4f", value * 1e15);
+    return text;
+}
+
 }  // namespace
+
+double mean_of(const PinCapacitance& capacitance)
+{
+    return 0.5 * (capacitance.rise + capacitance.fall);
+}
+
+std::size_t largest_state(const std::vector<PinState>& states)
+{
+    if (states.empty())
+        throw Error("pin capacitance of no side state");
+    std::size_t largest = 0;
+    for (std::size_t k = 0; k < states.size(); ++k) {
+        const auto& capacitance = states[k].capacitance;
+        double mean = mean_of(capacitance);
+        if (!std::isfinite(capacitance.rise) || !std::isfinite(capacitance.fall) || !std::isfinite(mean))
+            throw Error(states[k].label + ": pin capacitance is not finite (rise " + figure(capacitance.rise)
+                        + " F, fall " + figure(capacitance.fall) + " F)");
+        if (mean > mean_of(states[largest].capacitance))
+            largest = k;
+    }
+    return largest;
+}
+
+std::string spread_line(const std::string& cell, const std::string& pin, const std::vector<PinState>& states)
+{
+    std::size_t largest = largest_state(states);
+    double most = mean_of(states[largest].capacitance);
+    double least = most;
+    std::ostringstream line;
+    line << cell << " " << pin;
+    for (const auto& state : states) {
+        least = std::min(least, mean_of(state.capacitance));
+        line << " " << state.label << " rise " << femtofarads(state.capacitance.rise) << " fall "
+             << femtofarads(state.capacitance.fall) << " fF,";
+    }
+    if (!(least > 0))
+        throw Error(cell + " pin " + pin + ": a side state without positive capacitance");
+
+    char spread[32];
+    std::snprintf(spread, sizeof spread, "%.2f", 100 * (most - least) / most);
+    line << " largest " << femtofarads(most) << " fF (" << states[largest].label << "), smallest "
+         << femtofarads(least) << " fF, spread " << spread << "%";
+    return line.str();
+}
 
 spice::Deck pin_capacitance_deck(const Setup& setup, const ArcState& arc)
 {

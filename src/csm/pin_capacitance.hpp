@@ -3,6 +3,9 @@
 // =============================================================================
 #pragma once
 
+#include <string>
+#include <vector>
+
 #include "csm/extract.hpp"
 
 namespace isocsm::csm {
@@ -17,6 +20,22 @@ struct PinCapacitance {
 constexpr double pin_edge = 20e-12;     // s, 0% to 100%
 constexpr double pin_window = 300e-12;  // s, one edge and its settling
 constexpr double pin_step = 0.1e-12;    // s
+
+// Capacitance of one side state, the mean of its rise and fall
+double mean_of(const PinCapacitance& capacitance);
+
+struct PinState {
+    std::string label;           // B_A0
+    PinCapacitance capacitance;
+};
+
+// Index of the state of largest capacitance, the first of equal ones in the
+// list. An empty list or a rise, fall or mean that is not finite is an Error.
+std::size_t largest_state(const std::vector<PinState>& states);
+
+// Every state's rise and fall, the largest and smallest capacitance and
+// their spread in percent of the largest, on one line
+std::string spread_line(const std::string& cell, const std::string& pin, const std::vector<PinState>& states);
 
 spice::Deck pin_capacitance_deck(const Setup& setup, const ArcState& arc);
 

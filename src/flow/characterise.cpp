@@ -429,29 +429,54 @@ double check_trajectories(Run& run)
     return seconds_since(start);
 }
 
-// Pin capacitance of every input at its first side state
+// Pin capacitance of every input at each of its side states. The largest
+// state is written, and the spread of the states goes to standard error and
+// to build/verify/pins_CORNER.txt.
 void measure_pins(Run& run)
 {
-    struct Pin {
-        std::size_t cell;
-        csm::ArcState state;
-        spice::Deck deck;
-    };
-    std::vector<Pin> pins;
+    std::vector<std::size_t> measured;
+    std::vector<spice::Deck> decks;
+    for (std::size_t j = 0; j < run.jobs.size(); ++j) {
+        const auto& job = run.jobs[j];
+        if (!run.live(job))
+            continue;
+        measured.push_back(j);
+        decks.push_back(csm::pin_capacitance_deck(run.cells[job.cell].setup, job.state));
+    }
+    std::vector<csm::PinCapacitance> capacitances(decks.size());
+    auto failures = parallel(decks.size(), run.options.jobs, [&](std::size_t i) {
+        const auto& job = run.jobs[measured[i]];
+        const auto& cell = run.cells[job.cell];
+        capacitances[i] = csm::pin_capacitance(spice::run(decks[i], run.spice), cell.setup.vdd,
+                                               cell.name + " pin " + job.state.label());
+    });
+    run.fail_each(failures, [&](std::size_t i) { return run.jobs[measured[i]].cell; });
+
+    std::map<std::size_t, std::size_t> measurement_of;
+    for (std::size_t i = 0; i < measured.size(); ++i)
+        measurement_of[measured[i]] = i;
+
+    auto path = run.build / "verify" / ("pins_" + run.corner.name() + ".txt");
+    fs::create_directories(path.parent_path());
+    std::ofstream report(path);
+    if (!report)
+        throw Error("cannot write " + path.string());
     for (const auto& arc : run.arcs) {
         if (!run.live(arc))
             continue;
-        const auto& job = run.jobs[arc.jobs.front()];
-        pins.push_back({job.cell, job.state, csm::pin_capacitance_deck(run.cells[job.cell].setup, job.state)});
+        auto& cell = run.cells[arc.cell];
+        try {
+            std::vector<csm::PinState> states;
+            for (auto j : arc.jobs)
+                states.push_back({run.jobs[j].state.label(), capacitances.at(measurement_of.at(j))});
+            auto line = csm::spread_line(cell.name, arc.input, states);
+            cell.pins[arc.input] = states[csm::largest_state(states)].capacitance;
+            std::cerr << run.corner.name() << " " << line << "\n";
+            report << line << "\n";
+        } catch (const std::exception& error) {
+            run.fail(arc.cell, error.what());
+        }
     }
-    auto failures = parallel(pins.size(), run.options.jobs, [&](std::size_t i) {
-        auto& cell = run.cells[pins[i].cell];
-        auto capacitance = csm::pin_capacitance(spice::run(pins[i].deck, run.spice), cell.setup.vdd,
-                                                cell.name + " pin " + pins[i].state.input);
-        std::lock_guard<std::mutex> guard(run.lock);
-        cell.pins[pins[i].state.input] = capacitance;
-    });
-    run.fail_each(failures, [&](std::size_t i) { return pins[i].cell; });
 }
 
 // NLDM tables of every side state and of the slowest state on one refined
@@ -621,7 +646,7 @@ std::vector<CellRecord> write_liberty(Run& run)
                     pin.name = input;
                     pin.rise_capacitance = found->second.rise;
                     pin.fall_capacitance = found->second.fall;
-                    pin.capacitance = 0.5 * (found->second.rise + found->second.fall);
+                    pin.capacitance = csm::mean_of(found->second);
                     entry.inputs.push_back(pin);
                 }
                 entry.output.name = cell.output;

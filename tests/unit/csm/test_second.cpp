@@ -228,20 +228,22 @@ StepCharge step_charge(const Arc& arc, double input_volts, double output_volts, 
 // -----------------------------------------------------------------------------
 
 // Charge into the input along a transistor-level swing from the model's
-// input row: C_AA dV_A + C_AY dV_Y at the midpoint of every sample interval
+// input row: C_AA dV_A plus C_Aj dV_j of every CSM node j at the midpoint of
+// every sample interval
 double swing_charge(const Model& model, const Waveforms& waves, bool miller = true)
 {
     std::size_t in = axis_of(model, model.input);
-    std::size_t out = axis_of(model, model.output);
-    const auto& input = waves.volts.at(model.input);
-    const auto& output = waves.volts.at(model.output);
+    std::vector<const std::vector<double>*> volts;
+    for (const auto& axis : model.cap_axes)
+        volts.push_back(&waves.volts.at(axis));
     double total = 0;
     for (std::size_t i = 1; i < waves.time.size(); ++i) {
         std::vector<double> point(model.cap_axes.size());
-        point[in] = 0.5 * (input[i] + input[i - 1]);
-        point[out] = 0.5 * (output[i] + output[i - 1]);
-        total += model.capacitance[in][in].value(point) * (input[i] - input[i - 1])
-                 + (miller ? model.capacitance[in][out].value(point) * (output[i] - output[i - 1]) : 0.0);
+        for (std::size_t k = 0; k < point.size(); ++k)
+            point[k] = 0.5 * ((*volts[k])[i] + (*volts[k])[i - 1]);
+        for (std::size_t k = 0; k < point.size(); ++k)
+            if (miller || k == in)
+                total += model.capacitance[in][k].value(point) * ((*volts[k])[i] - (*volts[k])[i - 1]);
     }
     return total;
 }
@@ -448,19 +450,25 @@ TEST(Second, PinCapacitanceWrongRowFails)
 // XOR2xp5 input A with B low: the output stage's table I_Y(A, n1, Y) over
 // the NOR node n1. The cache is the project's, which the CI
 // characterisation reads.
+Arc xor2_arc(const ArcState& state)
+{
+    Arc made;
+    spice::RunOptions run;
+    run.cache_root = project_root() / "build" / "cache";
+    run.jobs = 1;
+    run.progress = false;
+    made.setup = make_setup(kit::KitPaths::from_environment(), "XOR2xp5_ASAP7_75t_R", "tt_0p70v_25c", "tt", vdd, 25,
+                            project_root() / "build", run);
+    made.state = state;
+    auto view = kit::flatten(read_text(made.setup.netlist_file), made.setup.cell);
+    made.stage = derive_stage(view, made.state.input, made.state.output, made.state.side);
+    return made;
+}
+
 const Arc& xor2()
 {
     static const Arc arc = [] {
-        Arc made;
-        spice::RunOptions run;
-        run.cache_root = project_root() / "build" / "cache";
-        run.jobs = 1;
-        run.progress = false;
-        made.setup = make_setup(kit::KitPaths::from_environment(), "XOR2xp5_ASAP7_75t_R", "tt_0p70v_25c", "tt", vdd,
-                                25, project_root() / "build", run);
-        made.state = ArcState{"A", "Y", {{"B", 0}}};
-        auto view = kit::flatten(read_text(made.setup.netlist_file), made.setup.cell);
-        made.stage = derive_stage(view, made.state.input, made.state.output, made.state.side);
+        Arc made = xor2_arc(ArcState{"A", "Y", {{"B", 0}}});
         made.model = extract(made.setup, made.state, made.stage);
         return made;
     }();
@@ -548,6 +556,46 @@ TEST(Second, TwoStageEntryMatchesOperatingPoint)
     EXPECT_GT(relative(-entry, current), internal_op_bound);
     EXPECT_GT(relative(swapped, current), internal_op_bound);
     EXPECT_GT(relative(neighbour, current), internal_op_bound);
+}
+
+// -----------------------------------------------------------------------------
+// Chosen pin state against its input row
+// -----------------------------------------------------------------------------
+
+// XOR2xp5 input B, whose Miller share changes with the level of A. Every
+// state is measured and the chosen one, as characterisation writes it, is
+// checked against its own model's input row under the bound above.
+// Measured at B_A1: 1.9e-4 rise, 5.3e-3 fall. The other state's figures lie
+// 3.2% and 2.9% from that row, so a choice of the wrong state is caught.
+TEST(Second, ChosenPinStateMatchesInputRow)
+{
+    std::vector<Arc> arcs;
+    std::vector<PinState> states;
+    for (int level : {0, 1}) {
+        arcs.push_back(xor2_arc(ArcState{"B", "Y", {{"A", level}}}));
+        states.push_back({arcs.back().state.label(), kit_pin(arcs.back())});
+        std::printf("%s: rise %.4f fF, fall %.4f fF\n", states.back().label.c_str(),
+                    states.back().capacitance.rise * 1e15, states.back().capacitance.fall * 1e15);
+    }
+
+    std::size_t chosen = largest_state(states);
+    auto& arc = arcs.at(chosen);
+    const auto& pin = states.at(chosen).capacitance;
+    const auto& other = states.at(1 - chosen).capacitance;
+    arc.model = extract(arc.setup, arc.state, arc.stage);
+    double rise = swing_charge(arc.model, swing(arc, true)) / vdd;
+    double fall = -swing_charge(arc.model, swing(arc, false)) / vdd;
+    std::printf("%s rise: pin %.4f fF, input row %.4f fF, relative %.2e\n", arc.state.label().c_str(),
+                pin.rise * 1e15, rise * 1e15, relative(rise, pin.rise));
+    std::printf("%s fall: pin %.4f fF, input row %.4f fF, relative %.2e\n", arc.state.label().c_str(),
+                pin.fall * 1e15, fall * 1e15, relative(fall, pin.fall));
+    EXPECT_LT(relative(rise, pin.rise), pin_bound);
+    EXPECT_LT(relative(fall, pin.fall), pin_bound);
+
+    std::printf("other state against the row: rise %.2e, fall %.2e\n", relative(rise, other.rise),
+                relative(fall, other.fall));
+    EXPECT_GT(relative(rise, other.rise), pin_bound);
+    EXPECT_GT(relative(fall, other.fall), pin_bound);
 }
 
 // -----------------------------------------------------------------------------

@@ -6,7 +6,7 @@ isocsm characterises ASAP7 standard cells as current-source models (CSM) at corn
 
 A cell is read from the kit's .sp netlist with its PM_ parasitic subcircuits. Its truth table, function, unateness and sensitising side states come from one ngspice transient that powers the cell up from 0 V and holds each input vector for 500 ps, because an operating point started from 0 V diverges at -40 C on vectors that leave a node between two off transistors. Every sensitising side state of an input is a model of its own. Its CSM nodes come from the netlist: the cell is split into channel-connected components, internal nets that the side state ties to a rail are held and dropped, every other internal net that drives a gate is a CSM node (the inverter node of BUFx4, the NOR node of XOR2xp5), and a stack node lies on each side of a component where a transistor of the switching input is separated from the component's output by another transistor that can conduct. Each component has current tables over its controls (the switching input and the CSM nodes that gate it) and its own nodes, on 46 points an axis from -0.25 VDD to 1.25 VDD. A component with stack nodes on both sides is swept three times, with each stack node held in turn, so that its output current is the sum of tables of three axes at most. One ngspice session sweeps every forcing current of a model, and one session of AC runs at 100 MHz gives the capacitance matrix over the input and every CSM node (16 points an axis in two dimensions, 13 in three, 7 in four). Each model is checked along a transistor-level trajectory before it is used.
 
-The models are played back in the ITA solver with a 0.1 ps backward Euler step under straight ramps on the kit cell's own index grid, which is refined where bilinear interpolation misses by more than 1.5% or 0.6 ps. Every arc is then compared with transistor-level transients at every slew into the lightest load and at both slew extremes into the heaviest load. The bound of that comparison is read from arc_error_pct and arc_error_ps in the [limits] of the sign-off configuration being characterised and of the files that it includes, taking the smallest value of each, and signoff/isocsm.toml is read when no configuration is given. A missing or garbled value stops the run. Each measurement checks that the output edge is the one that the arc's sense gives, so that a swapped edge fails rather than being timed. The side states of one input are timed on one grid. Where an input has several, each state is written as a timing group with `when` and `sdf_cond` and the sense of that state, and the group without `when` holds at each point the largest delay over the states with the transition of the same state. The refinement judges that group's delay but not its transition, which jumps where the slowest state changes. A cell is written only when all of its arcs pass, with pin capacitance from the charge that the input draws over a full swing at the input's first side state. A cell that fails any step is left out whole and listed with its reason in build/misses.txt. Every run of a corner replaces that corner's rows of build/misses.txt and of build/attempted.txt, which lists the cells that the run attempted.
+The models are played back in the ITA solver with a 0.1 ps backward Euler step under straight ramps on the kit cell's own index grid, which is refined where bilinear interpolation misses by more than 1.5% or 0.6 ps. Every arc is then compared with transistor-level transients at every slew into the lightest load and at both slew extremes into the heaviest load. The bound of that comparison is read from arc_error_pct and arc_error_ps in the [limits] of the sign-off configuration being characterised and of the files that it includes, taking the smallest value of each, and signoff/isocsm.toml is read when no configuration is given. A missing or garbled value stops the run. Each measurement checks that the output edge is the one that the arc's sense gives, so that a swapped edge fails rather than being timed. The side states of one input are timed on one grid. Where an input has several, each state is written as a timing group with `when` and `sdf_cond` and the sense of that state, and the group without `when` holds at each point the largest delay over the states with the transition of the same state. The refinement judges that group's delay but not its transition, which jumps where the slowest state changes. A cell is written only when all of its arcs pass. Pin capacitance is the charge that the input draws over a full rising and a full falling swing, divided by the swing, and is measured at every sensitising side state of the input. The state of the largest mean of rise and fall is written, as `capacitance` with its own `rise_capacitance` and `fall_capacitance`, because the Miller share of an input changes with the state of its partner (XOR2xp5 A and B). Each input's states, the largest, the smallest and their spread in percent of the largest are printed on standard error and written to build/verify/pins_CORNER.txt, and a state that cannot be measured leaves the cell out. A cell that fails any step is left out whole and listed with its reason in build/misses.txt. Every run of a corner replaces that corner's rows of build/misses.txt and of build/attempted.txt, which lists the cells that the run attempted.
 
 The solver is iterated timing analysis as the reference document "Iterated timing analysis" states it (section The algorithm). Capacitors, conductances, controlled sources, level-1 MOSFETs and CSM tables are elements of one interface, which ITA, full Newton and group Newton share. In playback the solver runs in group mode: a time point whose relaxation passes 200 node evaluations an unknown node is finished by Newton's method on the channel-connected groups of the nodes still queued, and a line on standard error names the time, the group and the iteration count. Strict mode, which the solver tests use, raises NonConvergence instead. A reader for a SPICE subset (R, C, G, M with level-1 .model cards, V sources with DC, PWL, EXP or PULSE, .ic and .tran) lets one circuit file run both in ngspice and in the solver. doc/solver.rst gives the solver's figures on the reference document's circuits.
 
