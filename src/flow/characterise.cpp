@@ -482,8 +482,8 @@ void measure_pins(Run& run)
             cell.pins[arc.input] = states[csm::largest_state(states)].capacitance;
             std::cerr << run.corner.name() << " " << line << "\n";
             report << line << "\n";
-        } catch (const std::exception& error) {
-            run.fail(arc.cell, error.what());
+        } catch (const std::exception&) {
+            run.fail(arc.cell, failure_of(std::current_exception()));
         }
     }
 }
