@@ -4,6 +4,7 @@
 #include "csm/extract.hpp"
 
 #include <algorithm>
+#include <cctype>
 #include <cmath>
 #include <set>
 #include <sstream>
@@ -58,10 +59,11 @@ std::string sweep_command(const std::string& source, const std::vector<double>& 
 }
 
 // Axis values must be reproduced by the scale column of a DC sweep
-void check_scale(const spice::Result& result, const std::vector<double>& inner, const std::string& title)
+void check_scale(const spice::Result& result, std::size_t first, std::size_t count, const std::vector<double>& inner,
+                 const std::string& title)
 {
-    for (std::size_t row = 0; row < result.rows.size(); ++row) {
-        double expected = inner[row % inner.size()];
+    for (std::size_t row = first; row < first + count; ++row) {
+        double expected = inner[(row - first) % inner.size()];
         if (std::fabs(result.rows[row][0] - expected) > 1e-6)
             throw Error(title + ": sweep row " + std::to_string(row) + " at " + std::to_string(result.rows[row][0])
                         + " V, expected " + std::to_string(expected) + " V (" + result.folder.string() + ")");
@@ -93,9 +95,50 @@ std::string ArcState::label() const
     return text;
 }
 
-std::vector<double> current_axis(double vdd, std::size_t points)
+AxisKind axis_kind(const ArcState& arc, const Stage& stage, const std::string& name)
 {
-    return Table::uniform(-0.25 * vdd, 1.25 * vdd, points);
+    if (name == arc.input)
+        return AxisKind::input;
+    if (name == arc.output)
+        return AxisKind::output;
+    if (std::find(stage.nodes.begin(), stage.nodes.end(), name) == stage.nodes.end())
+        throw Error(arc.label() + ": " + name + " is neither the input nor a CSM node");
+    return stage.side.count(name) ? AxisKind::stack : AxisKind::stage;
+}
+
+std::string kind_name(AxisKind kind)
+{
+    switch (kind) {
+    case AxisKind::input: return "input";
+    case AxisKind::output: return "output";
+    case AxisKind::stage: return "stage";
+    case AxisKind::stack: return "stack";
+    }
+    throw Error("unknown axis kind");
+}
+
+Span span_of(AxisKind kind)
+{
+    switch (kind) {
+    case AxisKind::input: return {-8, 38};
+    case AxisKind::output: return {-8, 38};
+    case AxisKind::stage: return {-11, 41};
+    case AxisKind::stack: return {-11, 41};
+    }
+    throw Error("unknown axis kind");
+}
+
+std::vector<double> current_axis(double vdd, AxisKind kind, int steps)
+{
+    if (steps < 2)
+        throw Error("a current axis needs at least two steps a VDD");
+    auto span = span_of(kind);
+    int low = static_cast<int>(std::floor(double(span.low) * steps / steps_per_vdd));
+    int high = static_cast<int>(std::ceil(double(span.high) * steps / steps_per_vdd));
+    std::vector<double> axis;
+    for (int k = low; k <= high; ++k)
+        axis.push_back(vdd * k / steps);
+    return axis;
 }
 
 std::size_t capacitance_points(std::size_t dimensions)
@@ -109,9 +152,11 @@ std::size_t capacitance_points(std::size_t dimensions)
     throw Error("no capacitance grid for " + std::to_string(dimensions) + " axes");
 }
 
-std::vector<double> capacitance_axis(double vdd, std::size_t dimensions)
+std::vector<double> capacitance_axis(double vdd, AxisKind kind, std::size_t dimensions)
 {
-    return Table::uniform(-0.25 * vdd, 1.25 * vdd, capacitance_points(dimensions));
+    auto span = span_of(kind);
+    return Table::uniform(vdd * span.low / steps_per_vdd, vdd * span.high / steps_per_vdd,
+                          capacitance_points(dimensions));
 }
 
 spice::Deck arc_deck(const std::string& template_name, const Setup& setup, const ArcState& arc,
@@ -219,12 +264,10 @@ std::vector<Sweep> sweeps_of(const ArcState& arc, const Stage& stage, double vdd
     return sweeps;
 }
 
-spice::Deck current_deck(const Setup& setup, const ArcState& arc, const Stage& stage, std::size_t points,
-                         std::size_t order)
+spice::Deck current_deck(const Setup& setup, const ArcState& arc, const Stage& stage, int steps, std::size_t order)
 {
     auto sweeps = sweeps_of(arc, stage, setup.vdd);
-    auto axis = current_axis(setup.vdd, points);
-    double step = axis[1] - axis[0];
+    auto axis_of = [&](const std::string& name) { return current_axis(setup.vdd, axis_kind(arc, stage, name), steps); };
 
     std::vector<std::string> names{arc.input};
     names.insert(names.end(), stage.nodes.begin(), stage.nodes.end());
@@ -250,19 +293,22 @@ spice::Deck current_deck(const Setup& setup, const ArcState& arc, const Stage& s
             }
         std::size_t count = sweep.axes.size();
         auto nested = nesting(count, order);
-        std::string inner = source_of(sweep.axes[nested[0]]), middle = source_of(sweep.axes[nested[1]]);
-        std::string dc = "dc " + sweep_command(inner, axis, step) + " " + sweep_command(middle, axis, step) + "\n";
+        const auto& inner_name = sweep.axes[nested[0]];
+        const auto& middle_name = sweep.axes[nested[1]];
+        double step = setup.vdd / steps;
+        std::string dc = "dc " + sweep_command(source_of(inner_name), axis_of(inner_name), step) + " " +
+                         sweep_command(source_of(middle_name), axis_of(middle_name), step) + "\n";
         if (count == 2) {
             text << dc << "wrdata result.txt" << currents << "\ndestroy all\n";
         } else {
-            for (double outer : axis) {
+            for (double outer : axis_of(sweep.axes[nested[2]])) {
                 text << "alter " << source_of(sweep.axes[nested[2]]) << " dc = " << spice_number(outer) << "\n";
                 text << dc << "wrdata result.txt" << currents << "\ndestroy all\n";
             }
         }
         std::size_t size = 1;
-        for (std::size_t k = 0; k < count; ++k)
-            size *= axis.size();
+        for (const auto& name : sweep.axes)
+            size *= axis_of(name).size();
         rows += size;
     }
 
@@ -280,7 +326,9 @@ spice::Deck capacitance_deck(const Setup& setup, const ArcState& arc, const Stag
 {
     check_stage(arc, stage);
     std::size_t dimensions = stage.nodes.size() + 1;
-    auto axis = capacitance_axis(setup.vdd, dimensions);
+    std::vector<std::vector<double>> axes{capacitance_axis(setup.vdd, AxisKind::input, dimensions)};
+    for (const auto& node : stage.nodes)
+        axes.push_back(capacitance_axis(setup.vdd, axis_kind(arc, stage, node), dimensions));
 
     std::vector<std::string> sources{input_source()};
     for (const auto& node : stage.nodes)
@@ -292,19 +340,19 @@ spice::Deck capacitance_deck(const Setup& setup, const ArcState& arc, const Stag
     // bias points in table order, last axis fastest; only changed sources are altered
     std::ostringstream sweep;
     std::size_t points = 1;
-    for (std::size_t k = 0; k < dimensions; ++k)
+    for (const auto& axis : axes)
         points *= axis.size();
     std::vector<long> previous(dimensions, -1);
     for (std::size_t point = 0; point < points; ++point) {
         std::size_t rest = point;
         std::vector<long> index(dimensions);
         for (std::size_t k = dimensions; k-- > 0;) {
-            index[k] = static_cast<long>(rest % axis.size());
-            rest /= axis.size();
+            index[k] = static_cast<long>(rest % axes[k].size());
+            rest /= axes[k].size();
         }
         for (std::size_t k = 0; k < dimensions; ++k)
             if (index[k] != previous[k])
-                sweep << "alter " << sources[k] << " dc = " << spice_number(axis[index[k]]) << "\n";
+                sweep << "alter " << sources[k] << " dc = " << spice_number(axes[k][index[k]]) << "\n";
         previous = index;
 
         for (std::size_t j = 0; j < dimensions; ++j) {
@@ -327,7 +375,7 @@ spice::Deck capacitance_deck(const Setup& setup, const ArcState& arc, const Stag
 // -----------------------------------------------------------------------------
 
 Model assemble(const Setup& setup, const ArcState& arc, const Stage& stage,
-               const spice::Result& currents, const spice::Result& capacitances, std::size_t points,
+               const spice::Result& currents, const spice::Result& capacitances, int steps,
                std::size_t order)
 {
     check_stage(arc, stage);
@@ -344,16 +392,19 @@ Model assemble(const Setup& setup, const ArcState& arc, const Stage& stage,
     model.runs = {currents.folder.filename().string(), capacitances.folder.filename().string()};
 
     // current tables, sweep by sweep in the order of the deck
-    auto axis = current_axis(setup.vdd, points);
     std::string title = setup.cell + " " + setup.corner + " " + arc.label();
-    check_scale(currents, axis, title);
     std::size_t row = 0;
     for (const auto& sweep : sweeps_of(arc, stage, setup.vdd)) {
+        std::vector<std::vector<double>> axes;
         std::size_t size = 1;
-        for (std::size_t k = 0; k < sweep.axes.size(); ++k)
-            size *= axis.size();
+        for (const auto& name : sweep.axes) {
+            axes.push_back(current_axis(setup.vdd, axis_kind(arc, stage, name), steps));
+            size *= axes.back().size();
+        }
         if (row + size > currents.rows.size())
             throw Error(title + ": the current result ends inside a sweep (" + currents.folder.string() + ")");
+        const auto nested = nesting(sweep.axes.size(), order);
+        check_scale(currents, row, size, axes[nested[0]], title);
 
         // a two-sided sweep gives the stack node it moves and its share of the output
         const auto& component = stage.components[sweep.component];
@@ -370,17 +421,15 @@ Model assemble(const Setup& setup, const ArcState& arc, const Stage& stage,
                 terms.emplace_back(node, 1.0);
         }
         // rows run in the nesting's order, tables last axis fastest
-        const std::size_t n = axis.size();
-        const auto nested = nesting(sweep.axes.size(), order);
         auto entry_of = [&](std::size_t r) {
             std::vector<std::size_t> index(sweep.axes.size());
             for (auto axis_index : nested) {
-                index[axis_index] = r % n;
-                r /= n;
+                index[axis_index] = r % axes[axis_index].size();
+                r /= axes[axis_index].size();
             }
             std::size_t entry = 0;
-            for (auto i : index)
-                entry = entry * n + i;
+            for (std::size_t k = 0; k < index.size(); ++k)
+                entry = entry * axes[k].size() + index[k];
             return entry;
         };
         for (const auto& [node, weight] : terms) {
@@ -392,7 +441,7 @@ Model assemble(const Setup& setup, const ArcState& arc, const Stage& stage,
             Model::Term term;
             term.current.node = node;
             term.current.controls = sweep.axes;
-            term.current.table = Table(std::vector<std::vector<double>>(sweep.axes.size(), axis), std::move(values));
+            term.current.table = Table(axes, std::move(values));
             term.weight = weight;
             model.currents.push_back(std::move(term));
         }
@@ -406,7 +455,9 @@ Model assemble(const Setup& setup, const ArcState& arc, const Stage& stage,
         controls.push_back(node);
 
     // capacitance matrix: row (point, j) holds -Im(I_k)/omega for every k
-    auto cap_axis = capacitance_axis(setup.vdd, dimensions);
+    std::vector<std::vector<double>> cap_axes;
+    for (const auto& name : controls)
+        cap_axes.push_back(capacitance_axis(setup.vdd, axis_kind(arc, stage, name), dimensions));
     double omega = 2 * pi * ac_frequency;
     model.cap_axes = controls;
     std::vector<std::vector<std::vector<double>>> entries(
@@ -422,32 +473,54 @@ Model assemble(const Setup& setup, const ArcState& arc, const Stage& stage,
     for (std::size_t k = 0; k < dimensions; ++k)
         for (std::size_t j = 0; j < dimensions; ++j)
             model.capacitance[k][j] =
-                Table(std::vector<std::vector<double>>(dimensions, cap_axis), std::move(entries[k][j]));
+                Table(cap_axes, std::move(entries[k][j]));
     return model;
 }
 
 Currents run_currents(const Setup& setup, const ArcState& arc, const Stage& stage,
                       const std::function<void(const std::string&)>& log)
 {
+    // Order 0 is run once more with pivrel=1 before the other orders, because
+    // that cleared the singular-matrix warnings of the XOR2xp5_ASAP7_75t_R
+    // session of A at B = 1 at ss_0p63v_m40c in one run where three orders
+    // drew them. It is no first attempt, because it drew warnings in the
+    // session of B at A = 1 at ff_0p63v_m40c, which passes without it.
+    struct Attempt {
+        std::size_t order;
+        bool pivot;
+    };
+    std::vector<Attempt> attempts{{0, false}, {0, true}};
+    for (std::size_t order = 1; order < current_orders; ++order)
+        attempts.push_back({order, false});
+
     std::set<std::string> tried;
     std::string failure;
-    for (std::size_t order = 0; order < current_orders; ++order) {
-        auto deck = current_deck(setup, arc, stage, current_points, order);
+    for (const auto& attempt : attempts) {
+        auto deck = current_deck(setup, arc, stage, steps_per_vdd, attempt.order);
+        if (attempt.pivot) {
+            deck.retry_options = pivot_retry;
+            deck.text = spice::retry_text(deck);
+            deck.title += " " + pivot_retry.substr(pivot_retry.find(' ') + 1);
+        }
+        deck.retry_options.clear();
 
         // a model of two-axis sweeps has two orders only
         if (!tried.insert(deck.text).second)
             continue;
         try {
-            return {spice::run(deck, setup.run), order};
+            return {spice::run(deck, setup.run), attempt.order};
         } catch (const Error& error) {
             failure = error.what();
-            bool numerical = failure.find("singular matrix") != std::string::npos ||
-                             failure.find("Transient op failed") != std::string::npos;
+            std::string folded = failure;
+            for (auto& c : folded)
+                c = static_cast<char>(std::tolower(static_cast<unsigned char>(c)));
+            bool numerical = folded.find("singular matrix") != std::string::npos ||
+                             folded.find("transient op") != std::string::npos;
             if (!numerical)
                 throw;
             if (log)
                 log(setup.cell + " " + setup.corner + " " + arc.label() + ": current sweep order " +
-                    std::to_string(order) + " failed: " + failure);
+                    std::to_string(attempt.order) + (attempt.pivot ? " with pivrel=1" : "") + " failed: " + failure);
         }
     }
     throw Error(failure + "; every sweep order failed");
@@ -457,7 +530,7 @@ Model extract(const Setup& setup, const ArcState& arc, const Stage& stage)
 {
     auto currents = run_currents(setup, arc, stage, {});
     auto capacitances = spice::run(capacitance_deck(setup, arc, stage), setup.run);
-    return assemble(setup, arc, stage, currents.result, capacitances, current_points, currents.order);
+    return assemble(setup, arc, stage, currents.result, capacitances, steps_per_vdd, currents.order);
 }
 
 }  // namespace isocsm::csm

@@ -23,11 +23,32 @@ struct ArcState {
     std::string label() const;           // C_A1B1 style, for titles and file names
 };
 
-// Axes of the current tables and of the capacitance tables
-constexpr std::size_t current_points = 46;
-std::vector<double> current_axis(double vdd, std::size_t points = current_points);
-std::size_t capacitance_points(std::size_t dimensions);   // 16 in 2D, 13 in 3D, 7 in 4D
-std::vector<double> capacitance_axis(double vdd, std::size_t dimensions);
+// -----------------------------------------------------------------------------
+// Table axes
+// -----------------------------------------------------------------------------
+
+// Kind of a table axis: the switching input, the output pin, an internal
+// net that drives a gate, or a stack node
+enum class AxisKind { input, output, stage, stack };
+AxisKind axis_kind(const ArcState& arc, const Stage& stage, const std::string& name);
+std::string kind_name(AxisKind kind);
+
+// Span of a kind in steps of VDD/30 from 0 V, so that both rails are grid
+// points. Never narrower than -0.25 to 1.25 VDD; the internal kinds are
+// wider, set by the study of playback excursions (doc/ranges.rst).
+constexpr int steps_per_vdd = 30;
+struct Span {
+    int low = 0, high = 0;
+};
+Span span_of(AxisKind kind);
+
+// Current axis of a kind at a step of VDD/steps. steps other than 30 serve
+// only the tests of the trajectory check.
+std::vector<double> current_axis(double vdd, AxisKind kind, int steps = steps_per_vdd);
+
+// Capacitance axis over the same span, 16 points in 2D, 13 in 3D, 7 in 4D
+std::size_t capacitance_points(std::size_t dimensions);
+std::vector<double> capacitance_axis(double vdd, AxisKind kind, std::size_t dimensions);
 
 constexpr double ac_frequency = 100e6;  // Hz
 
@@ -49,24 +70,24 @@ std::vector<Sweep> sweeps_of(const ArcState& arc, const Stage& stage, double vdd
 constexpr std::size_t current_orders = 6;
 
 // One ngspice session each. A sweep of more than three axes, or a stage of
-// more than three CSM nodes, is an Error. points other than current_points
-// serve only the tests of the trajectory check.
+// more than three CSM nodes, is an Error.
 spice::Deck current_deck(const Setup& setup, const ArcState& arc, const Stage& stage,
-                         std::size_t points = current_points, std::size_t order = 0);
+                         int steps = steps_per_vdd, std::size_t order = 0);
 spice::Deck capacitance_deck(const Setup& setup, const ArcState& arc, const Stage& stage);
 
 // Model from the two results, which must come from the decks above, the
-// current deck of the given points and order
+// current deck of the given steps and order
 Model assemble(const Setup& setup, const ArcState& arc, const Stage& stage,
                const spice::Result& currents, const spice::Result& capacitances,
-               std::size_t points = current_points, std::size_t order = 0);
+               int steps = steps_per_vdd, std::size_t order = 0);
 
 // Current session with setup.run. A session whose log holds a singular-matrix
-// warning, or a sweep point that no fallback of ngspice solves ('Transient op
-// failed'), fails by the success rule and is left in the cache's failed
-// folder; log (when given) receives a line naming the failure, and the next
-// order with a deck of its own is run. Any other failure is thrown, and so is
-// the last failure once every order has failed.
+// warning, or a sweep point where ngspice fell back to its transient
+// operating point, fails by the success rule and is left in the cache's
+// failed folder; log (when given) receives a line naming the failure, and
+// the next attempt is run: order 0 with pivrel=1, then the other orders
+// with a deck of their own. Any other failure is thrown, and so is the last
+// failure once every attempt has failed.
 struct Currents {
     spice::Result result;
     std::size_t order = 0;

@@ -80,9 +80,11 @@ spice::Deck pin_capacitance_deck(const Setup& setup, const ArcState& arc)
             << spice_number(fall_start + pin_edge) << " 0)\n";
     sources << side_lines(setup, arc);
 
-    return arc_deck("pin_cap.sp", setup, arc,
-                    {{"sources", sources.str()}, {"step", spice_number(pin_step)}, {"stop", spice_number(2 * pin_window)}},
-                    static_cast<std::size_t>(std::llround(2 * pin_window / pin_step)) + 1, 2);
+    auto deck = arc_deck("pin_cap.sp", setup, arc,
+                         {{"sources", sources.str()}, {"step", spice_number(pin_step)}, {"stop", spice_number(2 * pin_window)}},
+                         static_cast<std::size_t>(std::llround(2 * pin_window / pin_step)) + 1, 2);
+    deck.retry_options = pivot_retry;
+    return deck;
 }
 
 PinCapacitance pin_capacitance(const spice::Result& result, double vdd, const std::string& label)

@@ -31,6 +31,18 @@ spice::Deck transient_deck(const Setup& setup, const ArcState& arc, const Stage&
                            double load, double stop, double step);
 Waveforms read_waveforms(const spice::Result& result, const ArcState& arc, const Stage& stage);
 
+// DC start of a transient with the input at its starting level, solved at
+// ngspice's default current tolerance and again at 0.01 pA. The result
+// holds one row a solve with the voltage of each CSM node.
+spice::Deck start_deck(const Setup& setup, const ArcState& arc, const Stage& stage, bool input_high);
+
+// Largest difference between the two solves of a start deck, and its node
+struct StartSpread {
+    double volts = 0;
+    std::string node;
+};
+StartSpread start_spread(const spice::Result& result, const Stage& stage);
+
 // Operating points with the input and the CSM nodes forced; each point holds
 // the input voltage followed by one voltage for each CSM node. The result
 // holds the forced currents, one row a point, one column a CSM node.

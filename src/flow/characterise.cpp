@@ -192,6 +192,8 @@ struct ModelJob {
     bool positive = false;         // output follows the input under this state
     csm::Model model;
     timing::ArcTables rise, fall;  // output rising and falling
+    timing::Excursions excursions[2];               // playback on the grid, output falling and rising
+    std::map<std::string, verify::NodeGap> gaps;    // worst over the transistor checks
 };
 
 // One input of a cell with every sensitising side state
@@ -387,7 +389,7 @@ double extract_models(Run& run)
             continue;
         try {
             job.model = csm::assemble(run.cells[job.cell].setup, job.state, job.stage, results[2 * i],
-                                      results[2 * i + 1], csm::current_points, orders[i]);
+                                      results[2 * i + 1], csm::steps_per_vdd, orders[i]);
             csm::save_model(job.model, run.build / "models" / run.corner.name() / job.model.cell /
                                            (job.state.label() + ".json"));
         } catch (const std::exception& error) {
@@ -436,6 +438,45 @@ double check_trajectories(Run& run)
     });
     run.fail_each(failures, [&](std::size_t i) { return run.jobs[trajectories[i].job].cell; });
     return seconds_since(start);
+}
+
+// DC start of every model's transients with the input low and high, solved
+// at ngspice's default current tolerance and at 0.01 pA; the spread is
+// printed and written to build/verify/starts_CORNER.txt
+void check_starts(Run& run)
+{
+    struct Start {
+        std::size_t job;
+        bool input_high;
+        csm::StartSpread spread;
+    };
+    std::vector<Start> starts;
+    for (std::size_t j = 0; j < run.jobs.size(); ++j)
+        if (run.live(run.jobs[j]))
+            for (bool high : {false, true})
+                starts.push_back({j, high, {}});
+    auto failures = parallel(starts.size(), run.options.jobs, [&](std::size_t i) {
+        auto& start = starts[i];
+        const auto& job = run.jobs[start.job];
+        auto deck = csm::start_deck(run.cells[job.cell].setup, job.state, job.stage, start.input_high);
+        start.spread = csm::start_spread(spice::run(deck, run.spice), job.stage);
+    });
+    run.fail_each(failures, [&](std::size_t i) { return run.jobs[starts[i].job].cell; });
+
+    auto path = run.build / "verify" / ("starts_" + run.corner.name() + ".txt");
+    fs::create_directories(path.parent_path());
+    std::ofstream report(path);
+    if (!report)
+        throw Error("cannot write " + path.string());
+    for (std::size_t i = 0; i < starts.size(); ++i) {
+        if (failures[i])
+            continue;
+        const auto& job = run.jobs[starts[i].job];
+        std::string line = job.model.cell + " " + job.state.label() + (starts[i].input_high ? " input high" : " input low") +
+                           ": start spread " + figure(starts[i].spread.volts * 1e3, 3) + " mV on " + starts[i].spread.node;
+        report << line << "\n";
+        std::cerr << run.corner.name() << " " << line << "\n";
+    }
 }
 
 // Pin capacitance of every input at each of its side states. The largest
@@ -513,8 +554,9 @@ double time_tables(Run& run)
         for (auto j : arc.jobs) {
             const auto& job = run.jobs[j];
             bool input_rising = job.positive == output_rising;
-            timers.push_back([&run, &job, input_rising, output_rising](double slew, double load) {
-                return timing::time_point(job.model, input_rising, output_rising, slew, load, run.header);
+            auto* excursions = &run.jobs[j].excursions[output_rising ? 1 : 0];
+            timers.push_back([&run, &job, input_rising, output_rising, excursions](double slew, double load) {
+                return timing::time_point(job.model, input_rising, output_rising, slew, load, run.header, excursions);
             });
         }
         try {
@@ -544,6 +586,7 @@ double check_transistors(Run& run)
         std::size_t slew, load;  // grid indices
         spice::Deck deck;
         verify::Comparison comparison;
+        std::map<std::string, verify::NodeGap> gaps;
     };
     std::vector<Check> checks;
     for (std::size_t j = 0; j < run.jobs.size(); ++j) {
@@ -574,13 +617,16 @@ double check_transistors(Run& run)
         const auto& job = run.jobs[check.job];
         const auto& grid = run.arcs[job.arc].grid;
         bool input_rising = job.positive == check.output_rising;
-        auto spice_point = verify::transistor_point(spice::run(check.deck, run.spice), job.state, job.stage,
-                                                    input_rising, check.output_rising,
+        auto result = spice::run(check.deck, run.spice);
+        auto spice_point = verify::transistor_point(result, job.state, job.stage, input_rising, check.output_rising,
                                                     run.cells[job.cell].setup.vdd, run.header);
         double slew = grid.slews[check.slew] * run.header.time_scale;
         double load = grid.loads[check.load] * run.header.capacitance_scale;
         check.comparison = verify::compare(table_point(check.output_rising ? job.rise : job.fall, slew, load),
                                            spice_point, slew, load, check.output_rising, run.options.arc_bound);
+        check.gaps = verify::node_gaps(csm::read_waveforms(result, job.state, job.stage),
+                                       timing::play_ramp(job.model, input_rising, slew, load, run.header),
+                                       job.model.nodes);
     });
 
     fs::create_directories(run.build / "verify");
@@ -593,11 +639,88 @@ double check_transistors(Run& run)
             continue;
         }
         report << job.model.cell << " " << job.state.label() << " " << check.comparison.describe() << "\n";
+        auto& gaps = run.jobs[check.job].gaps;
+        for (const auto& [node, gap] : check.gaps) {
+            auto& worst = gaps[node];
+            if (gap.largest > worst.largest) {
+                worst.largest = gap.largest;
+                worst.time = gap.time;
+            }
+            worst.start = std::max(worst.start, gap.start);
+        }
         if (!check.comparison.pass())
             run.fail(job.cell, job.state.label() + " misses the arc bound against transistors: " +
                                    check.comparison.describe(), check.comparison.quote());
     }
     return seconds_since(start);
+}
+
+// Range of every CSM node in playback on the refined grid against its
+// table span, and its gap to the transistor-level node over the transistor
+// checks, in shares of VDD; a line a node to build/verify/nodes_CORNER.txt
+// and the extremes of each kind to standard error
+void report_nodes(Run& run)
+{
+    struct Extreme {
+        double value = 0;
+        std::string where;
+        bool seen = false;
+        void lowest(double candidate, const std::string& at)
+        {
+            if (!seen || candidate < value)
+                value = candidate, where = at, seen = true;
+        }
+        void highest(double candidate, const std::string& at)
+        {
+            if (!seen || candidate > value)
+                value = candidate, where = at, seen = true;
+        }
+    };
+    struct Kind {
+        Extreme low, high, margin, gap, held;
+    };
+    std::map<std::string, Kind> kinds;
+
+    auto path = run.build / "verify" / ("nodes_" + run.corner.name() + ".txt");
+    fs::create_directories(path.parent_path());
+    std::ofstream report(path);
+    if (!report)
+        throw Error("cannot write " + path.string());
+    report << "# cell state node kind lowest highest span_low span_high margin gap held (shares of VDD)\n";
+    for (const auto& job : run.jobs) {
+        if (!run.live(job))
+            continue;
+        double vdd = run.cells[job.cell].setup.vdd;
+        timing::Excursions excursions = job.excursions[0];
+        excursions.merge(job.excursions[1]);
+        for (const auto& node : job.model.nodes) {
+            auto range = excursions.nodes.find(node);
+            auto gap = job.gaps.find(node);
+            if (range == excursions.nodes.end() || gap == job.gaps.end())
+                throw Error(job.model.cell + " " + job.state.label() + ": node " + node + " was not played or compared");
+            auto kind = csm::axis_kind(job.state, job.stage, node);
+            auto span = csm::span_of(kind);
+            double low = range->second.first / vdd, high = range->second.second / vdd;
+            double span_low = double(span.low) / csm::steps_per_vdd, span_high = double(span.high) / csm::steps_per_vdd;
+            double margin = std::min(low - span_low, span_high - high);
+            std::string at = job.model.cell + " " + job.state.label() + " " + node;
+            report << at << " " << csm::kind_name(kind) << " " << figure(low, 4) << " " << figure(high, 4) << " "
+                   << figure(span_low, 4) << " " << figure(span_high, 4) << " " << figure(margin, 4) << " "
+                   << figure(gap->second.largest / vdd, 4) << " " << figure(gap->second.start / vdd, 4) << "\n";
+            auto& entry = kinds[csm::kind_name(kind)];
+            entry.low.lowest(low, at);
+            entry.high.highest(high, at);
+            entry.margin.lowest(margin, at);
+            entry.gap.highest(gap->second.largest / vdd, at);
+            entry.held.highest(gap->second.start / vdd, at);
+        }
+    }
+    for (const auto& [name, kind] : kinds)
+        std::cerr << run.corner.name() << " " << name << " nodes: lowest " << figure(kind.low.value, 4) << " VDD ("
+                  << kind.low.where << "), highest " << figure(kind.high.value, 4) << " VDD (" << kind.high.where
+                  << "), least margin to the table " << figure(kind.margin.value, 4) << " VDD (" << kind.margin.where
+                  << "), largest gap to transistors " << figure(kind.gap.value, 4) << " VDD (" << kind.gap.where
+                  << "), largest held-level gap " << figure(kind.held.value, 4) << " VDD (" << kind.held.where << ")\n";
 }
 
 // Timing groups of one input: a group with `when` and sdf_cond for each
@@ -804,9 +927,11 @@ int characterise(const corner::Corner& corner, const Options& options)
 
     double extraction = extract_models(run);
     double trajectory = check_trajectories(run);
+    check_starts(run);
     measure_pins(run);
     double timing = time_tables(run);
     double checks = check_transistors(run);
+    report_nodes(run);
     auto misses = write_liberty(run);
     replace_records(run.build / "misses.txt", Record::misses, options.config, corner.name(), misses);
 

@@ -117,8 +117,8 @@ double crossing(const std::vector<double>& time, const std::vector<double>& volt
                 figure(level) + " V");
 }
 
-Point time_point(const csm::Model& model, bool input_rising, bool output_rising, double slew, double load,
-                 const kit::Header& header)
+ita::PlayResult play_ramp(const csm::Model& model, bool input_rising, double slew, double load,
+                          const kit::Header& header)
 {
     auto label = model.cell + " " + model.input + (input_rising ? " rise" : " fall") + " at " +
                  picoseconds(slew) + ", " + femtofarads(load);
@@ -135,6 +135,44 @@ Point time_point(const csm::Model& model, bool input_rising, bool output_rising,
     auto result = ita::play(model, input, load);
     for (const auto& line : result.log)
         std::cerr << label << ": " << line << '\n';
+    return result;
+}
+
+void Excursions::offer(const ita::PlayResult& result, const std::vector<std::string>& names)
+{
+    for (const auto& name : names) {
+        auto found = result.volts.find(name);
+        if (found == result.volts.end() || found->second.empty())
+            throw Error("playback holds no waveform of " + name);
+        auto [low, high] = std::minmax_element(found->second.begin(), found->second.end());
+        auto [entry, fresh] = nodes.emplace(name, std::make_pair(*low, *high));
+        if (!fresh) {
+            entry->second.first = std::min(entry->second.first, *low);
+            entry->second.second = std::max(entry->second.second, *high);
+        }
+    }
+}
+
+void Excursions::merge(const Excursions& other)
+{
+    for (const auto& [name, range] : other.nodes) {
+        auto [entry, fresh] = nodes.emplace(name, range);
+        if (!fresh) {
+            entry->second.first = std::min(entry->second.first, range.first);
+            entry->second.second = std::max(entry->second.second, range.second);
+        }
+    }
+}
+
+Point time_point(const csm::Model& model, bool input_rising, bool output_rising, double slew, double load,
+                 const kit::Header& header, Excursions* excursions)
+{
+    auto label = model.cell + " " + model.input + (input_rising ? " rise" : " fall") + " at " +
+                 picoseconds(slew) + ", " + femtofarads(load);
+    auto result = play_ramp(model, input_rising, slew, load, header);
+    if (excursions)
+        excursions->offer(result, model.nodes);
+    auto ramp = ramp_for(slew, input_rising, header);
     auto found = result.volts.find(model.output);
     if (found == result.volts.end() || found->second.empty())
         throw Error(label + ": playback holds no waveform of " + model.output);

@@ -4,10 +4,12 @@
 #pragma once
 
 #include <functional>
+#include <map>
 #include <string>
 #include <vector>
 
 #include "csm/model.hpp"
+#include "ita/playback.hpp"
 #include "kit/header.hpp"
 
 namespace isocsm::timing {
@@ -36,9 +38,21 @@ double crossing(const std::vector<double>& time, const std::vector<double>& volt
 Point measure(const std::vector<double>& time, const std::vector<double>& output, double input_time, double vdd,
               bool output_rising, const kit::Header& header);
 
-// Times one point by playback
+// Playback of one ramp into one load
+ita::PlayResult play_ramp(const csm::Model& model, bool input_rising, double slew, double load,
+                          const kit::Header& header);
+
+// Lowest and highest voltage of each CSM node over the playbacks offered
+struct Excursions {
+    std::map<std::string, std::pair<double, double>> nodes;  // V
+    void offer(const ita::PlayResult& result, const std::vector<std::string>& names);
+    void merge(const Excursions& other);
+};
+
+// Times one point by playback; excursions, when given, take the run's
+// lowest and highest node voltages
 Point time_point(const csm::Model& model, bool input_rising, bool output_rising, double slew, double load,
-                 const kit::Header& header);
+                 const kit::Header& header, Excursions* excursions = nullptr);
 
 struct Table2 {
     std::vector<double> slews, loads;          // s, F

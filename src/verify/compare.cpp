@@ -101,4 +101,55 @@ std::string Comparison::quote() const
            + (by_delay ? "delay" : "transition");
 }
 
+// -----------------------------------------------------------------------------
+// Node voltages
+// -----------------------------------------------------------------------------
+
+std::map<std::string, NodeGap> node_gaps(const csm::Waveforms& transistor, const ita::PlayResult& playback,
+                                         const std::vector<std::string>& nodes)
+{
+    const auto& times = transistor.time;
+    if (times.empty() || playback.time.empty())
+        throw Error("node comparison of an empty waveform");
+    if (std::fabs(times.front() - playback.time.front()) > 1e-15)
+        throw Error("node comparison of waveforms that start at " + figure(times.front() * 1e12) + " ps and " +
+                    figure(playback.time.front() * 1e12) + " ps");
+
+    std::map<std::string, NodeGap> gaps;
+    for (const auto& node : nodes) {
+        auto reference = transistor.volts.find(node);
+        auto played = playback.volts.find(node);
+        if (reference == transistor.volts.end() || played == playback.volts.end())
+            throw Error("node " + node + " is missing from the " +
+                        (reference == transistor.volts.end() ? "transistor-level" : "playback") + " waveforms");
+        const auto& v = reference->second;
+        const auto& p = played->second;
+        if (v.size() != times.size() || p.size() != playback.time.size())
+            throw Error("node " + node + " has a waveform of another length than its time axis");
+        auto finite = [](double x) { return std::isfinite(x); };
+        if (!std::all_of(v.begin(), v.end(), finite) || !std::all_of(p.begin(), p.end(), finite))
+            throw Error("node " + node + " has a voltage that is not finite");
+
+        NodeGap gap;
+        std::size_t k = 0;
+        for (std::size_t i = 0; i < times.size(); ++i) {
+            double t = times[i];
+            while (k + 1 < playback.time.size() && playback.time[k + 1] <= t)
+                ++k;
+            double value = p[k];
+            if (k + 1 < playback.time.size() && t > playback.time[k])
+                value += (p[k + 1] - p[k]) * (t - playback.time[k]) / (playback.time[k + 1] - playback.time[k]);
+            double difference = std::fabs(value - v[i]);
+            if (i == 0)
+                gap.start = difference;
+            if (difference > gap.largest) {
+                gap.largest = difference;
+                gap.time = t;
+            }
+        }
+        gaps[node] = gap;
+    }
+    return gaps;
+}
+
 }  // namespace isocsm::verify

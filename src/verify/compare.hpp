@@ -3,9 +3,13 @@
 // =============================================================================
 #pragma once
 
+#include <map>
 #include <string>
+#include <vector>
 
 #include "csm/extract.hpp"
+#include "csm/transient.hpp"
+#include "ita/playback.hpp"
 #include "kit/header.hpp"
 #include "timing/nldm.hpp"
 
@@ -47,5 +51,21 @@ struct Comparison {
 
 Comparison compare(const timing::Point& csm, const timing::Point& spice, double slew, double load, bool output_rising,
                    const ArcBound& bound);
+
+// -----------------------------------------------------------------------------
+// Node voltages
+// -----------------------------------------------------------------------------
+
+// Playback against the transistor-level transient of the same point, one
+// CSM node at a time. Playback is interpolated onto the transistor samples
+// and holds its last value once it has settled. The first sample of each is
+// its DC operating point, so start compares the held levels.
+struct NodeGap {
+    double start = 0;    // V, |playback - transistor| at t = 0
+    double largest = 0;  // V, largest |playback - transistor| over the run
+    double time = 0;     // s, of the largest, the first where it recurs
+};
+std::map<std::string, NodeGap> node_gaps(const csm::Waveforms& transistor, const ita::PlayResult& playback,
+                                         const std::vector<std::string>& nodes);
 
 }  // namespace isocsm::verify

@@ -124,11 +124,12 @@ struct Bias {
 // i(vy) of one .op a bias, from tests/cases/second/op_point.sp
 std::vector<double> op_currents(const Arc& arc, const std::vector<Bias>& points)
 {
-    auto axis = current_axis(vdd);
+    auto input_axis = current_axis(vdd, AxisKind::input);
+    auto output_axis = current_axis(vdd, AxisKind::output);
     std::ostringstream lines;
     for (const auto& point : points)
-        lines << "alter va dc = " << spice_number(axis.at(point.input)) << "\n"
-              << "alter vy dc = " << spice_number(axis.at(point.output)) << "\n"
+        lines << "alter va dc = " << spice_number(input_axis.at(point.input)) << "\n"
+              << "alter vy dc = " << spice_number(output_axis.at(point.output)) << "\n"
               << "op\nwrdata result.txt i(vy) i(va)\ndestroy all\n";
 
     auto values = case_values(arc);
@@ -280,17 +281,17 @@ TEST(Second, CurrentEntryMatchesOperatingPoint)
     const auto& arc = nand3();
     const auto& table = output_current(arc.model);
     auto currents = op_currents(arc, op_biases);
-    auto axis = current_axis(vdd);
+    const auto& axes = table.axes();
     for (std::size_t k = 0; k < op_biases.size(); ++k) {
         double entry = table.at({op_biases[k].input, op_biases[k].output});
         std::printf("I_Y(A=%.4f V, Y=%.4f V): table %.6e A, op %.6e A, relative %.2e\n",
-                    axis[op_biases[k].input], axis[op_biases[k].output], entry, currents[k],
+                    axes[0][op_biases[k].input], axes[1][op_biases[k].output], entry, currents[k],
                     relative(entry, currents[k]));
         EXPECT_LT(relative(entry, currents[k]), op_bound) << "bias " << k;
     }
 
     // A high, Y at mid-rail: the pull-down stack sinks current from Y
-    EXPECT_GT(axis[op_biases[2].input], 0.9 * vdd);
+    EXPECT_GT(axes[0][op_biases[2].input], 0.9 * vdd);
     EXPECT_LT(currents[2], 0);
     EXPECT_LT(table.at({op_biases[2].input, op_biases[2].output}), 0);
 }
@@ -316,7 +317,7 @@ TEST(Second, CurrentEntryWrongEntryFails)
 // Capacitance entry against step charge
 // -----------------------------------------------------------------------------
 
-// Bias indices on capacitance_axis(0.7, 2): A at 0.315 V and Y at 0.525 V
+// Bias indices on the two-axis capacitance grid: A at 0.314 V and Y at 0.529 V
 constexpr std::size_t cap_input_index = 7;
 constexpr std::size_t cap_output_index = 10;
 
@@ -331,9 +332,8 @@ struct StepMatrix {
 
 StepMatrix step_matrix(const Arc& arc)
 {
-    auto axis = capacitance_axis(vdd, 2);
-    double input_volts = axis.at(cap_input_index);
-    double output_volts = axis.at(cap_output_index);
+    double input_volts = capacitance_axis(vdd, AxisKind::input, 2).at(cap_input_index);
+    double output_volts = capacitance_axis(vdd, AxisKind::output, 2).at(cap_output_index);
     auto input_step = step_charge(arc, input_volts, output_volts, false);
     auto output_step = step_charge(arc, input_volts, output_volts, true);
     return {-input_step.input / step_volts, -input_step.output / step_volts, -output_step.input / step_volts,
@@ -500,12 +500,14 @@ struct Bias3 {
 // i(vy) of one .op a bias, from tests/cases/second/op_internal.sp
 std::vector<double> internal_op_currents(const Arc& arc, const std::vector<Bias3>& points)
 {
-    auto axis = current_axis(vdd);
+    auto input_axis = current_axis(vdd, AxisKind::input);
+    auto internal_axis = current_axis(vdd, axis_kind(arc.state, arc.stage, internal_node(arc)));
+    auto output_axis = current_axis(vdd, AxisKind::output);
     std::ostringstream lines;
     for (const auto& point : points)
-        lines << "alter va dc = " << spice_number(axis.at(point.input)) << "\n"
-              << "alter vn dc = " << spice_number(axis.at(point.internal)) << "\n"
-              << "alter vy dc = " << spice_number(axis.at(point.output)) << "\n"
+        lines << "alter va dc = " << spice_number(input_axis.at(point.input)) << "\n"
+              << "alter vn dc = " << spice_number(internal_axis.at(point.internal)) << "\n"
+              << "alter vy dc = " << spice_number(output_axis.at(point.output)) << "\n"
               << "op\nwrdata result.txt i(vy)\ndestroy all\n";
 
     auto values = case_values(arc);
@@ -527,7 +529,7 @@ std::vector<double> internal_op_currents(const Arc& arc, const std::vector<Bias3
 
 // A rising with n1 part way down and Y at mid-rail: both the A-B pull-down
 // (off, B low) and the pull-up through n1 matter
-const Bias3 internal_bias{30, 15, 22};
+const Bias3 internal_bias{30, 19, 22};
 
 // A sweep point converges from its neighbour and the .op from scratch, each
 // within ngspice's reltol of 1e-3 on branch currents, which bounds their
@@ -542,9 +544,9 @@ TEST(Second, TwoStageEntryMatchesOperatingPoint)
     const auto& table = table_over(arc.model, {"A", n1, "Y"});
     double current = internal_op_currents(arc, {internal_bias}).at(0);
     double entry = table.at({internal_bias.input, internal_bias.internal, internal_bias.output});
-    auto axis = current_axis(vdd);
+    const auto& axes = table.axes();
     std::printf("I_Y(A=%.4f V, %s=%.4f V, Y=%.4f V): table %.6e A, op %.6e A, relative %.2e\n",
-                axis[internal_bias.input], n1.c_str(), axis[internal_bias.internal], axis[internal_bias.output],
+                axes[0][internal_bias.input], n1.c_str(), axes[1][internal_bias.internal], axes[2][internal_bias.output],
                 entry, current, relative(entry, current));
     EXPECT_LT(relative(entry, current), internal_op_bound);
 
@@ -606,8 +608,8 @@ TEST(Second, GarbledInputsFail)
 {
     const auto& arc = nand3();
 
-    // bias off the 46-point grid
-    EXPECT_THROW(op_currents(arc, {{current_points, 0}}), std::out_of_range);
+    // bias off the grid
+    EXPECT_THROW(op_currents(arc, {{current_axis(vdd, AxisKind::input).size(), 0}}), std::out_of_range);
 
     // case deck without its bias lines
     EXPECT_THROW(spice::render(case_deck("op_point.sp"), case_values(arc)), Error);

@@ -166,3 +166,53 @@ TEST(Sweeps, EveryOrderGivesTheSameTables)
     EXPECT_GT(worst, 0.1 * largest);
     EXPECT_THROW(current_deck(setup, arc, stage, points, current_orders), Error);
 }
+
+// -----------------------------------------------------------------------------
+// Axis spans
+// -----------------------------------------------------------------------------
+
+TEST(Axes, EveryKindHoldsBothRailsAndTheLeastSpan)
+{
+    const double vdd = 0.63;
+    for (auto kind : {AxisKind::input, AxisKind::output, AxisKind::stage, AxisKind::stack}) {
+        auto axis = current_axis(vdd, kind);
+        auto span = span_of(kind);
+        EXPECT_LE(span.low * 4, -steps_per_vdd) << kind_name(kind);
+        EXPECT_GE(span.high * 4, 5 * steps_per_vdd) << kind_name(kind);
+        ASSERT_EQ(axis.size(), static_cast<std::size_t>(span.high - span.low + 1)) << kind_name(kind);
+        EXPECT_NEAR(axis.front(), vdd * span.low / steps_per_vdd, 1e-15);
+        EXPECT_NEAR(axis.back(), vdd * span.high / steps_per_vdd, 1e-15);
+        for (std::size_t k = 1; k < axis.size(); ++k)
+            EXPECT_NEAR(axis[k] - axis[k - 1], vdd / steps_per_vdd, 1e-12);
+        EXPECT_NEAR(axis.at(static_cast<std::size_t>(-span.low)), 0.0, 1e-15);
+        EXPECT_NEAR(axis.at(static_cast<std::size_t>(steps_per_vdd - span.low)), vdd, 1e-12);
+
+        auto caps = capacitance_axis(vdd, kind, 3);
+        ASSERT_EQ(caps.size(), 13u);
+        EXPECT_NEAR(caps.front(), axis.front(), 1e-15);
+        EXPECT_NEAR(caps.back(), axis.back(), 1e-12);
+    }
+}
+
+TEST(Axes, HalfStepCoversTheSpan)
+{
+    auto full = current_axis(0.7, AxisKind::stack);
+    auto half = current_axis(0.7, AxisKind::stack, steps_per_vdd / 2);
+    EXPECT_LE(half.front(), full.front() + 1e-12);
+    EXPECT_GE(half.back(), full.back() - 1e-12);
+    EXPECT_NEAR(half[1] - half[0], 2 * (full[1] - full[0]), 1e-12);
+    EXPECT_THROW(current_axis(0.7, AxisKind::stack, 1), Error);
+}
+
+TEST(Axes, KindOfEveryName)
+{
+    ArcState arc{"A", "Y", {{"B", 1}}};
+    Stage stage;
+    stage.nodes = {"XP", "n1", "Y"};
+    stage.side = {{"XP", 'p'}};
+    EXPECT_EQ(axis_kind(arc, stage, "A"), AxisKind::input);
+    EXPECT_EQ(axis_kind(arc, stage, "Y"), AxisKind::output);
+    EXPECT_EQ(axis_kind(arc, stage, "XP"), AxisKind::stack);
+    EXPECT_EQ(axis_kind(arc, stage, "n1"), AxisKind::stage);
+    EXPECT_THROW(axis_kind(arc, stage, "B"), Error);
+}

@@ -134,10 +134,10 @@ TEST(PinCharge, WrongSignOrEmptyFails)
 // Half grid
 // -----------------------------------------------------------------------------
 
-// NAND3xp33 input C at tt with 23 points an axis in place of 46: the check
-// along the slowest kit input into the lightest load should see the coarse
-// grid. It measured about 3.1% against the 5% bound, so the case stands in
-// signoff/pending as a miss.
+// NAND3xp33 input C at tt with current axes at a step of VDD/15 in place of
+// VDD/30: the check along the slowest kit input into the lightest load
+// should see the coarse grid. It measured about 3.1% against the 5% bound,
+// so the case stands in signoff/pending as a miss.
 TEST(Trajectory, HalfGridModelFails)
 {
     auto kit = kit::KitPaths::from_environment();
@@ -149,7 +149,7 @@ TEST(Trajectory, HalfGridModelFails)
     csm::ArcState arc{"C", "Y", {{"A", 1}, {"B", 1}}};
     auto view = kit::flatten(read_text(setup.netlist_file), setup.cell);
     auto stage = csm::derive_stage(view, arc.input, arc.output, arc.side);
-    std::size_t half = csm::current_points / 2;
+    int half = csm::steps_per_vdd / 2;
     auto currents = spice::run(csm::current_deck(setup, arc, stage, half), run);
     auto capacitances = spice::run(csm::capacitance_deck(setup, arc, stage), run);
     auto coarse = csm::assemble(setup, arc, stage, currents, capacitances, half);
@@ -160,11 +160,11 @@ TEST(Trajectory, HalfGridModelFails)
         csm::Edge edge{rising, 1e-12, duration};
         auto good = csm::check_trajectory(setup, arc, stage, full, edge, 0.36e-15);
         auto bad = csm::check_trajectory(setup, arc, stage, coarse, edge, 0.36e-15);
-        std::cout << (rising ? "rise " : "fall ") << "46 points: " << good.describe() << "\n"
-                  << (rising ? "rise " : "fall ") << "23 points: " << bad.describe() << "\n";
+        std::cout << (rising ? "rise " : "fall ") << "full grid: " << good.describe() << "\n"
+                  << (rising ? "rise " : "fall ") << "half grid: " << bad.describe() << "\n";
         EXPECT_TRUE(good.pass()) << good.describe();
         ISOCSM_EXPECT_OR_LISTED(std::string("own:trajectory:half_grid/C/") + (rising ? "rise" : "fall"),
-                                !bad.pass(), "the 23-point model passes, " + bad.describe());
+                                !bad.pass(), "the half-grid model passes, " + bad.describe());
     }
 }
 
@@ -196,4 +196,45 @@ TEST(Trajectory, InstantsSpanTheEdgeAndSettling)
     auto moving = waves;
     moving.volts["Y"].back() = 0.3;
     EXPECT_THROW(csm::instants_of(moving, arc, edge, 0.7), Error);
+}
+
+// -----------------------------------------------------------------------------
+// Start spread
+// -----------------------------------------------------------------------------
+
+TEST(StartSpread, LargestNodeInBothOrders)
+{
+    csm::Stage stage;
+    stage.nodes = {"XP", "Y"};
+    spice::Result result;
+    result.rows = {{0.63, 0.0371, 0.0}, {0.63, 0.0339, 0.0005}};
+    auto spread = csm::start_spread(result, stage);
+    EXPECT_NEAR(spread.volts, 0.0032, 1e-12);
+    EXPECT_EQ(spread.node, "XP");
+
+    result.rows = {{0.63, 0.0339, 0.0}, {0.63, 0.0344, 0.0040}};
+    spread = csm::start_spread(result, stage);
+    EXPECT_NEAR(spread.volts, 0.0040, 1e-12);
+    EXPECT_EQ(spread.node, "Y");
+
+    result.rows = {{0.63, 0.01, 0.02}, {0.63, 0.01, 0.02}};
+    spread = csm::start_spread(result, stage);
+    EXPECT_EQ(spread.volts, 0.0);
+    EXPECT_EQ(spread.node, "XP");
+}
+
+TEST(StartSpread, GarbledResultFails)
+{
+    csm::Stage stage;
+    stage.nodes = {"XP", "Y"};
+    spice::Result one_row;
+    one_row.rows = {{0.63, 0.03, 0.0}};
+    EXPECT_THROW(csm::start_spread(one_row, stage), Error);
+    spice::Result narrow;
+    narrow.rows = {{0.63, 0.03}, {0.63, 0.03}};
+    EXPECT_THROW(csm::start_spread(narrow, stage), Error);
+    spice::Result not_finite;
+    not_finite.rows = {{0.63, std::nan(""), 0.0}, {0.63, 0.03, 0.0}};
+    EXPECT_THROW(csm::start_spread(not_finite, stage), Error);
+    EXPECT_THROW(csm::start_spread(not_finite, csm::Stage{}), Error);
 }

@@ -614,3 +614,47 @@ TEST(Envelope, EnvelopeThatStillMissesNamesItself)
     EXPECT_NE(message.find("of the envelope of the side states"), std::string::npos) << message;
     EXPECT_NE(message.find("worst transition"), std::string::npos) << message;
 }
+
+// -----------------------------------------------------------------------------
+// Excursions
+// -----------------------------------------------------------------------------
+
+TEST(Excursions, LowestAndHighestInBothOrders)
+{
+    ita::PlayResult first, second;
+    first.volts["X"] = {0.1, -0.05, 0.3};
+    first.volts["Y"] = {0.7, 0.75, 0.0};
+    second.volts["X"] = {0.2, -0.12, 0.25};
+    second.volts["Y"] = {0.7, 0.71, -0.02};
+
+    timing::Excursions one, other;
+    one.offer(first, {"X", "Y"});
+    one.offer(second, {"X", "Y"});
+    other.offer(second, {"X", "Y"});
+    other.offer(first, {"X", "Y"});
+    for (const auto* excursions : {&one, &other}) {
+        EXPECT_DOUBLE_EQ(excursions->nodes.at("X").first, -0.12);
+        EXPECT_DOUBLE_EQ(excursions->nodes.at("X").second, 0.3);
+        EXPECT_DOUBLE_EQ(excursions->nodes.at("Y").first, -0.02);
+        EXPECT_DOUBLE_EQ(excursions->nodes.at("Y").second, 0.75);
+    }
+
+    timing::Excursions merged;
+    merged.offer(first, {"X"});
+    timing::Excursions later;
+    later.offer(second, {"X", "Y"});
+    merged.merge(later);
+    EXPECT_DOUBLE_EQ(merged.nodes.at("X").first, -0.12);
+    EXPECT_DOUBLE_EQ(merged.nodes.at("X").second, 0.3);
+    EXPECT_DOUBLE_EQ(merged.nodes.at("Y").second, 0.71);
+}
+
+TEST(Excursions, MissingNodeFails)
+{
+    ita::PlayResult result;
+    result.volts["X"] = {0.1};
+    result.volts["Y"] = {};
+    timing::Excursions excursions;
+    EXPECT_THROW(excursions.offer(result, {"Z"}), Error);
+    EXPECT_THROW(excursions.offer(result, {"Y"}), Error);
+}

@@ -131,3 +131,98 @@ TEST(TransistorPoint, WrongOutputEdgeFails)
     auto as_buffer_falling = message_of(input_fall, output_rise, false, false);
     EXPECT_NE(as_buffer_falling.find("expected falling, found rising"), std::string::npos) << as_buffer_falling;
 }
+
+// -----------------------------------------------------------------------------
+// Node voltages
+// -----------------------------------------------------------------------------
+
+namespace {
+
+// Transistor samples every 10 ps from 0 to 60 ps
+csm::Waveforms transistor_nodes(const std::vector<double>& x, const std::vector<double>& y)
+{
+    csm::Waveforms waves;
+    for (int k = 0; k <= 6; ++k)
+        waves.time.push_back(10 * k * ps);
+    waves.volts["X"] = x;
+    waves.volts["Y"] = y;
+    return waves;
+}
+
+// Playback every 5 ps from 0 to 40 ps, settled after
+ita::PlayResult played_nodes(const std::vector<double>& x, const std::vector<double>& y)
+{
+    ita::PlayResult result;
+    for (int k = 0; k <= 8; ++k)
+        result.time.push_back(5 * k * ps);
+    result.volts["X"] = x;
+    result.volts["Y"] = y;
+    return result;
+}
+
+}  // namespace
+
+TEST(NodeGaps, ByHand)
+{
+    // transistor X ramps 0.7 to 0 V over 0 to 60 ps; playback X holds 0.02 V
+    // high until 20 ps, then falls to 0 at 40 ps and stays
+    auto transistor = transistor_nodes({0.7, 0.7, 0.6, 0.3, 0.1, 0.0, 0.0}, {0, 0, 0, 0, 0, 0, 0});
+    auto playback = played_nodes({0.72, 0.72, 0.72, 0.66, 0.60, 0.45, 0.30, 0.15, 0.0},
+                                 {0.01, 0.01, 0.01, 0.01, 0.01, 0.01, 0.01, 0.01, 0.01});
+    auto gaps = verify::node_gaps(transistor, playback, {"X", "Y"});
+    EXPECT_NEAR(gaps.at("X").start, 0.02, 1e-12);
+    // at 30 ps playback reads 0.30 V against 0.3 V, at 20 ps 0.60 against
+    // 0.6, at 10 ps 0.72 against 0.7, at 40 ps 0.0 against 0.1
+    EXPECT_NEAR(gaps.at("X").largest, 0.1, 1e-12);
+    EXPECT_NEAR(gaps.at("X").time, 40 * ps, 1e-18);
+    EXPECT_NEAR(gaps.at("Y").start, 0.01, 1e-12);
+    EXPECT_NEAR(gaps.at("Y").largest, 0.01, 1e-12);
+}
+
+TEST(NodeGaps, LargestInBothOrders)
+{
+    auto early = transistor_nodes({0, 0.2, 0, 0, 0, 0, 0}, {0, 0, 0, 0, 0.3, 0, 0});
+    auto flat = played_nodes({0, 0, 0, 0, 0, 0, 0, 0, 0}, {0, 0, 0, 0, 0, 0, 0, 0, 0});
+    auto gaps = verify::node_gaps(early, flat, {"X", "Y"});
+    EXPECT_NEAR(gaps.at("X").largest, 0.2, 1e-12);
+    EXPECT_NEAR(gaps.at("X").time, 10 * ps, 1e-18);
+    EXPECT_NEAR(gaps.at("Y").largest, 0.3, 1e-12);
+    EXPECT_NEAR(gaps.at("Y").time, 40 * ps, 1e-18);
+
+    auto late = transistor_nodes({0, 0, 0, 0, 0.3, 0, 0}, {0, 0.2, 0, 0, 0, 0, 0});
+    gaps = verify::node_gaps(late, flat, {"X", "Y"});
+    EXPECT_NEAR(gaps.at("X").largest, 0.3, 1e-12);
+    EXPECT_NEAR(gaps.at("Y").largest, 0.2, 1e-12);
+}
+
+TEST(NodeGaps, PlaybackHoldsItsLastValue)
+{
+    auto transistor = transistor_nodes({0, 0, 0, 0, 0, 0, 0.05}, {0, 0, 0, 0, 0, 0, 0});
+    auto playback = played_nodes({0, 0, 0, 0, 0, 0, 0, 0, 0}, {0, 0, 0, 0, 0, 0, 0, 0, 0});
+    auto gaps = verify::node_gaps(transistor, playback, {"X"});
+    EXPECT_NEAR(gaps.at("X").largest, 0.05, 1e-12);
+    EXPECT_NEAR(gaps.at("X").time, 60 * ps, 1e-18);
+}
+
+TEST(NodeGaps, MissingOrGarbledInputFails)
+{
+    auto transistor = transistor_nodes({0, 0, 0, 0, 0, 0, 0}, {0, 0, 0, 0, 0, 0, 0});
+    auto playback = played_nodes({0, 0, 0, 0, 0, 0, 0, 0, 0}, {0, 0, 0, 0, 0, 0, 0, 0, 0});
+    EXPECT_THROW(verify::node_gaps(transistor, playback, {"Z"}), Error);
+
+    auto short_wave = transistor;
+    short_wave.volts["X"].pop_back();
+    EXPECT_THROW(verify::node_gaps(short_wave, playback, {"X"}), Error);
+
+    auto nan_wave = playback;
+    nan_wave.volts["X"][3] = std::nan("");
+    EXPECT_THROW(verify::node_gaps(transistor, nan_wave, {"X"}), Error);
+
+    auto late_start = playback;
+    for (auto& t : late_start.time)
+        t += 1 * ps;
+    EXPECT_THROW(verify::node_gaps(transistor, late_start, {"X"}), Error);
+
+    EXPECT_THROW(verify::node_gaps(csm::Waveforms{}, playback, {"X"}), Error);
+    EXPECT_THROW(verify::node_gaps(transistor, ita::PlayResult{}, {"X"}), Error);
+}
