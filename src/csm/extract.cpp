@@ -121,9 +121,9 @@ Span span_of(AxisKind kind)
 {
     switch (kind) {
     case AxisKind::input: return {-8, 38};
-    case AxisKind::output: return {-8, 38};
-    case AxisKind::stage: return {-11, 41};
-    case AxisKind::stack: return {-11, 41};
+    case AxisKind::output: return {-7.5, 37.5};
+    case AxisKind::stage: return {-10.5, 40.5};
+    case AxisKind::stack: return {-10.5, 40.5};
     }
     throw Error("unknown axis kind");
 }
@@ -133,11 +133,10 @@ std::vector<double> current_axis(double vdd, AxisKind kind, int steps)
     if (steps < 2)
         throw Error("a current axis needs at least two steps a VDD");
     auto span = span_of(kind);
-    int low = static_cast<int>(std::floor(double(span.low) * steps / steps_per_vdd));
-    int high = static_cast<int>(std::ceil(double(span.high) * steps / steps_per_vdd));
+    auto count = static_cast<int>(std::ceil((span.high - span.low) * steps / steps_per_vdd - 1e-9)) + 1;
     std::vector<double> axis;
-    for (int k = low; k <= high; ++k)
-        axis.push_back(vdd * k / steps);
+    for (int k = 0; k < count; ++k)
+        axis.push_back(vdd * (span.low / steps_per_vdd + double(k) / steps));
     return axis;
 }
 

@@ -33,12 +33,16 @@ enum class AxisKind { input, output, stage, stack };
 AxisKind axis_kind(const ArcState& arc, const Stage& stage, const std::string& name);
 std::string kind_name(AxisKind kind);
 
-// Span of a kind in steps of VDD/30 from 0 V, so that both rails are grid
-// points. Never narrower than -0.25 to 1.25 VDD; the internal kinds are
+// First and last point of a kind's axis in steps of VDD/30 from 0 V. The
+// input holds both rails as grid points, because it is always driven. The
+// nodes hold them mid-interval: with a node's rail on a grid point the DC
+// operating point of playback sat on the kink of the interpolation, and
+// Newton did not converge for NAND2xp33_ASAP7_75t_R A and NAND3xp33 C. No
+// span is narrower than -0.25 to 1.25 VDD, and the internal kinds are
 // wider, set by the study of playback excursions (doc/ranges.rst).
 constexpr int steps_per_vdd = 30;
 struct Span {
-    int low = 0, high = 0;
+    double low = 0, high = 0;
 };
 Span span_of(AxisKind kind);
 

@@ -317,7 +317,7 @@ TEST(Second, CurrentEntryWrongEntryFails)
 // Capacitance entry against step charge
 // -----------------------------------------------------------------------------
 
-// Bias indices on the two-axis capacitance grid: A at 0.314 V and Y at 0.529 V
+// Bias indices on the two-axis capacitance grid: A at 0.314 V and Y at 0.525 V
 constexpr std::size_t cap_input_index = 7;
 constexpr std::size_t cap_output_index = 10;
 

@@ -171,26 +171,43 @@ TEST(Sweeps, EveryOrderGivesTheSameTables)
 // Axis spans
 // -----------------------------------------------------------------------------
 
-TEST(Axes, EveryKindHoldsBothRailsAndTheLeastSpan)
+TEST(Axes, EveryKindCoversTheLeastSpan)
 {
     const double vdd = 0.63;
     for (auto kind : {AxisKind::input, AxisKind::output, AxisKind::stage, AxisKind::stack}) {
         auto axis = current_axis(vdd, kind);
         auto span = span_of(kind);
-        EXPECT_LE(span.low * 4, -steps_per_vdd) << kind_name(kind);
-        EXPECT_GE(span.high * 4, 5 * steps_per_vdd) << kind_name(kind);
-        ASSERT_EQ(axis.size(), static_cast<std::size_t>(span.high - span.low + 1)) << kind_name(kind);
+        EXPECT_LE(span.low, -0.25 * steps_per_vdd) << kind_name(kind);
+        EXPECT_GE(span.high, 1.25 * steps_per_vdd) << kind_name(kind);
+        ASSERT_EQ(axis.size(), static_cast<std::size_t>(std::lround(span.high - span.low)) + 1) << kind_name(kind);
         EXPECT_NEAR(axis.front(), vdd * span.low / steps_per_vdd, 1e-15);
-        EXPECT_NEAR(axis.back(), vdd * span.high / steps_per_vdd, 1e-15);
+        EXPECT_NEAR(axis.back(), vdd * span.high / steps_per_vdd, 1e-12);
         for (std::size_t k = 1; k < axis.size(); ++k)
             EXPECT_NEAR(axis[k] - axis[k - 1], vdd / steps_per_vdd, 1e-12);
-        EXPECT_NEAR(axis.at(static_cast<std::size_t>(-span.low)), 0.0, 1e-15);
-        EXPECT_NEAR(axis.at(static_cast<std::size_t>(steps_per_vdd - span.low)), vdd, 1e-12);
 
         auto caps = capacitance_axis(vdd, kind, 3);
         ASSERT_EQ(caps.size(), 13u);
         EXPECT_NEAR(caps.front(), axis.front(), 1e-15);
         EXPECT_NEAR(caps.back(), axis.back(), 1e-12);
+    }
+}
+
+TEST(Axes, InputHoldsTheRailsAndNodesHoldThemMidInterval)
+{
+    const double vdd = 0.7;
+    auto on_grid = [&](const std::vector<double>& axis, double volts) {
+        return std::any_of(axis.begin(), axis.end(), [&](double x) { return std::fabs(x - volts) < 1e-12; });
+    };
+    auto input = current_axis(vdd, AxisKind::input);
+    EXPECT_TRUE(on_grid(input, 0.0));
+    EXPECT_TRUE(on_grid(input, vdd));
+    for (auto kind : {AxisKind::output, AxisKind::stage, AxisKind::stack}) {
+        auto axis = current_axis(vdd, kind);
+        for (double rail : {0.0, vdd}) {
+            auto above = std::upper_bound(axis.begin(), axis.end(), rail);
+            ASSERT_TRUE(above != axis.begin() && above != axis.end()) << kind_name(kind);
+            EXPECT_NEAR(*above - rail, rail - *(above - 1), 1e-12) << kind_name(kind);
+        }
     }
 }
 
