@@ -8,9 +8,9 @@ report.json as the rows of an RST list-table.
 Each item's error is its table value against ngspice, as a share of the arc
 allowance of 5% or 2 ps, whichever is larger. Where signoff lists several
 ngspice values (the side states that a group without `when` allows), the
-delay is taken against the largest, which is the value that group must hold,
-and the slew against the nearest end of their range, or zero inside it,
-because that slew jumps where the slowest state changes.
+delay and the slew are both taken against the largest. The group without
+`when` holds at each point the largest delay and, taken separately, the
+largest transition over the states, so that is the value each must match.
 """
 import json
 import math
@@ -24,16 +24,17 @@ def fail(message):
     sys.exit("worst_arcs: " + message)
 
 
-def reference(kind, table, values):
-    if isinstance(values, (int, float)):
+# JSON true and false load as int, and are no figure
+def number(value):
+    return isinstance(value, (int, float)) and not isinstance(value, bool) and math.isfinite(value)
+
+
+def reference(values):
+    if number(values):
         values = [values]
-    if not isinstance(values, list) or not values:
+    if not isinstance(values, list) or not values or not all(number(v) for v in values):
         return None
-    if not all(isinstance(v, (int, float)) and math.isfinite(v) for v in values):
-        return None
-    if kind == "delay":
-        return max(values)
-    return min(max(table, min(values)), max(values))
+    return max(values)
 
 
 def worst_items(report):
@@ -47,11 +48,11 @@ def worst_items(report):
         parts = name.split("/")
         if len(parts) < 4 or parts[2] not in ("delay", "slew"):
             continue
-        cell, corner, kind = parts[0], parts[1], parts[2]
+        cell, corner = parts[0], parts[1]
         table = item.get("table_ps")
-        if not isinstance(table, (int, float)) or not math.isfinite(table):
+        if not number(table):
             fail(name + ": table_ps is missing or not a number")
-        spice = reference(kind, table, item.get("ngspice_ps"))
+        spice = reference(item.get("ngspice_ps"))
         if spice is None:
             fail(name + ": ngspice_ps is missing or not a number")
         error = table - spice

@@ -252,7 +252,25 @@ std::string at_line(const PendingRow& row)
     return "line " + std::to_string(row.line) + " (" + row.key + ")";
 }
 
+std::string check_part(const std::string& key)
+{
+    auto start = key.find(':') + 1;
+    return key.substr(start, key.find(':', start) - start);
+}
+
 }  // namespace
+
+std::vector<PendingRow> accuracy_rows(const std::vector<PendingRow>& pending)
+{
+    std::vector<PendingRow> rows;
+    for (const auto& row : pending) {
+        auto check = check_part(row.key);
+        bool tool = row.reason.rfind("tool:", 0) == 0;
+        if (key_matches(check, "reference") || (key_matches(check, "arcs") && !tool))
+            rows.push_back(row);
+    }
+    return rows;
+}
 
 MissesVerdict check_misses(const std::string& name, const std::vector<std::string>& corners,
                            const std::vector<CellRecord>& attempted, const std::vector<CellRecord>& misses,
@@ -319,6 +337,11 @@ MissesVerdict check_misses(const std::string& name, const std::vector<std::strin
             }
         }
     }
+
+    // accuracy gates never stand on the list
+    for (const auto& row : accuracy_rows(pending))
+        verdict.failures.push_back(at_line(row) + " holds back an accuracy check; only an arcs item that signoff "
+                                   + "cannot simulate may stand, under a reason that starts with 'tool:'");
 
     std::set<std::string> tried_corners;
     for (const auto& pair : tried)

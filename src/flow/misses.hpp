@@ -52,6 +52,12 @@ std::string run_failure(const std::string& miss_reason);
 // the whole message on one line
 std::string miss_quote(const std::exception& error);
 
+// Rows of a pending list that hold back an accuracy check: every row whose
+// CHECK is reference, and every row whose CHECK is arcs and whose reason does
+// not start with 'tool:'. A CHECK with * counts as each check that it covers,
+// and rows of every NAME are judged.
+std::vector<PendingRow> accuracy_rows(const std::vector<PendingRow>& pending);
+
 struct MissesVerdict {
     std::vector<std::string> lines;     // every left-out cell and every finding
     std::vector<std::string> failures;
@@ -62,7 +68,8 @@ struct MissesVerdict {
 // NAME:liberty:CELL/CORNER/present whose reason contains the quote of its
 // record, and no attempted cell may be covered by a row that says it is not
 // built. Rows of other configurations, or at corners outside `corners`, are
-// not judged, and the verdict says so.
+// not judged, and the verdict says so. Every accuracy row of the pending
+// list fails, whatever its NAME.
 MissesVerdict check_misses(const std::string& name, const std::vector<std::string>& corners,
                            const std::vector<CellRecord>& attempted, const std::vector<CellRecord>& misses,
                            const std::vector<PendingRow>& pending);

@@ -183,6 +183,104 @@ TEST(Misses, NothingAttemptedFails)
 }
 
 // -----------------------------------------------------------------------------
+// Accuracy rows
+// -----------------------------------------------------------------------------
+
+namespace {
+
+const std::string own_key = "isocsm_ci:liberty:NAND2xp33_ASAP7_75t_R/ss_0p63v_125c/present";
+const std::string own_reason = "error 7.11% (1.60 ps) of delay against transistors";
+
+// The own row of the left-out cell, then the row under test on line 3
+MissesVerdict verdict_with(const std::string& key, const std::string& reason)
+{
+    return check_misses("isocsm_ci", ci_corners, read_records(cases / "misses_attempted.txt", Record::attempted),
+                        read_records(cases / "misses_left_out.txt", Record::misses),
+                        {{own_key, own_reason, 2}, {key, reason, 3}});
+}
+
+bool stands(const std::string& key, const std::string& reason)
+{
+    return accuracy_rows({{key, reason, 3}}).empty();
+}
+
+}  // namespace
+
+TEST(Misses, ArcsRowWithAToolReasonStands)
+{
+    const std::string tool = "tool: the arcs run finds no operating point at -40 C";
+    for (const char* key : {"isocsm_ci:arcs", "isocsm_ci:arcs:XOR2xp5_ASAP7_75t_R/ss_0p63v_m40c/*", "*:arcs:*"}) {
+        EXPECT_TRUE(stands(key, tool)) << key;
+        auto verdict = verdict_with(key, tool);
+        EXPECT_TRUE(verdict.pass()) << key << "\n" << joined(verdict.failures);
+    }
+    EXPECT_TRUE(stands("isocsm_ci:arcs", "tool:"));
+}
+
+TEST(Misses, ArcsRowWithoutAToolReasonFails)
+{
+    for (const char* key : {"isocsm_ci:arcs", "isocsm_ci:arcs:XOR2xp5_ASAP7_75t_R/ss_0p63v_m40c/*", "*:arcs:*",
+                            "isocsm_ci:*s", "isocsm_ci:a*:X"}) {
+        for (const char* reason : {"no operating point at -40 C (tool: signoff)", "signoff tool: no operating point",
+                                   "Tool: no operating point", "tool no operating point", "tools: no operating point",
+                                   "7% high"}) {
+            EXPECT_FALSE(stands(key, reason)) << key << " " << reason;
+            auto verdict = verdict_with(key, reason);
+            EXPECT_FALSE(verdict.pass()) << key << " " << reason;
+            EXPECT_TRUE(says(verdict, "line 3 (" + std::string(key) + ") holds back an accuracy check"))
+                << joined(verdict.failures);
+            EXPECT_EQ(verdict.failures.size(), 1u) << joined(verdict.failures);
+        }
+    }
+}
+
+TEST(Misses, ReferenceRowFailsEvenWithAToolReason)
+{
+    for (const char* key : {"isocsm_ci:reference", "isocsm_ci:reference:ss_0p63v_m40c", "isocsm:reference:*",
+                            "*:reference", "isocsm_ci:ref*"}) {
+        for (const char* reason : {"tool: the kit's tables at -40 C differ", "median 12% against the kit"}) {
+            EXPECT_FALSE(stands(key, reason)) << key << " " << reason;
+            auto verdict = verdict_with(key, reason);
+            EXPECT_TRUE(says(verdict, "line 3 (" + std::string(key) + ") holds back an accuracy check"))
+                << joined(verdict.failures);
+            EXPECT_EQ(verdict.failures.size(), 1u) << joined(verdict.failures);
+        }
+    }
+}
+
+TEST(Misses, OtherChecksStand)
+{
+    for (const char* key : {"isocsm_ci:liberty:INVx1_ASAP7_75t_SL/ss_0p63v_125c/present", "isocsm:liberty:*",
+                            "isocsm:logic:*", "plan:bench:arcs", "own:trajectory:reference", "arcs:liberty",
+                            "reference:bench:paths"})
+        for (const char* reason : {"tool: signoff cannot read it", "not built"})
+            EXPECT_TRUE(stands(key, reason)) << key << " " << reason;
+}
+
+TEST(Misses, AccuracyRowsOfAPendingFile)
+{
+    auto pending = pending_rows(cases / "misses_accuracy.pending");
+    std::string found;
+    for (const auto& row : accuracy_rows(pending))
+        found += std::to_string(row.line) + " " + row.key + "\n";
+    EXPECT_EQ(found, "6 isocsm_ci:arcs:BUFx4_ASAP7_75t_L/ss_0p63v_m40c/*\n"
+                     "7 isocsm_ci:reference:ss_0p63v_m40c\n"
+                     "8 isocsm:arcs\n");
+
+    // rows of another NAME fail as well, and nothing else does
+    auto verdict = verdict_of("misses_accuracy.pending");
+    EXPECT_FALSE(verdict.pass());
+    EXPECT_EQ(verdict.failures.size(), 3u) << joined(verdict.failures);
+    for (const char* row : {"line 6 (isocsm_ci:arcs:BUFx4_ASAP7_75t_L/ss_0p63v_m40c/*)",
+                            "line 7 (isocsm_ci:reference:ss_0p63v_m40c)", "line 8 (isocsm:arcs)"})
+        EXPECT_TRUE(says(verdict, std::string(row) + " holds back an accuracy check")) << joined(verdict.failures);
+
+    TempFolder folder;
+    lay_out(folder.path(), "misses_accuracy.pending", "misses_attempted.txt", "misses_left_out.txt");
+    EXPECT_FALSE(check_misses(folder.path(), "signoff/isocsm_ci.toml").pass());
+}
+
+// -----------------------------------------------------------------------------
 // Files
 // -----------------------------------------------------------------------------
 

@@ -75,7 +75,7 @@ Both configurations run `isocsm validate chain` as a [[bench]] whose figures are
 
 The [[fault]] one_sweep applies tests/faults/one_sweep.patch, after which each time point of the relaxation ends after one sweep of its active nodes. `make fault-build` builds it in a fresh tree, build/fault, because a tree configured in the original project keeps absolute paths and would relink the clean objects in `signoff`'s copy. The Makefile sets CCACHE_BASEDIR to the project root, so only the patched file is compiled again. Its command, `make fault-chain`, runs the chain check on that tree's binary and builds the tree first where it is missing, because `signoff` also runs the command in a clean copy with no build step. The chain check must then fail with a crossing error beyond 2 ps on out3.
 
-After characterisation, .ci/run runs the misses check, `isocsm misses --config signoff/NAME.toml`. It judges the rows of build/misses.txt and build/attempted.txt that carry the name NAME and a corner of the configuration. It fails unless every such left-out cell stands on signoff/pending under a row of its own, NAME:liberty:CELL/CORNER/present without a wildcard, whose reason contains verbatim the quote that the cell's row of build/misses.txt holds between double quotes. It also fails when a wildcard row, or a row that says "not built", covers a cell that build/attempted.txt lists, and a missing or garbled file fails the check.
+After characterisation, .ci/run runs the misses check, `isocsm misses --config signoff/NAME.toml`. It judges the rows of build/misses.txt and build/attempted.txt that carry the name NAME and a corner of the configuration. It fails unless every such left-out cell stands on signoff/pending under a row of its own, NAME:liberty:CELL/CORNER/present without a wildcard, whose reason contains verbatim the quote that the cell's row of build/misses.txt holds between double quotes. It also fails when a wildcard row, or a row that says "not built", covers a cell that build/attempted.txt lists, and a missing or garbled file fails the check. Every row of signoff/pending, whatever its NAME, is also judged, and the check fails on a row whose CHECK is reference, or is arcs with a reason that does not start with 'tool:' (an arcs item that `signoff` cannot simulate, with the project's transistor checks standing in).
 
 The quote of a measured miss gives the figure that decided it in a fixed form, and the quote of a failure without a figure is the failure itself. The table gives each kind.
 
