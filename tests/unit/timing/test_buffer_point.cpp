@@ -92,6 +92,7 @@ double transistor_delay(const Buffer& buffer, bool rising, double slew, double l
     deck.result_file = "result.txt";
     deck.rows = static_cast<std::size_t>(std::llround(stop / step)) + 1;
     deck.columns = 3;
+    deck.retry_options = csm::pivot_retry;
     std::vector<double> time, input, output;
     for (const auto& row : spice::run(deck, buffer.setup.run).rows) {
         time.push_back(row[0]);
