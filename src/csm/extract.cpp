@@ -120,7 +120,7 @@ std::string kind_name(AxisKind kind)
 Span span_of(AxisKind kind)
 {
     switch (kind) {
-    case AxisKind::input: return {-8, 38};
+    case AxisKind::input: return {-7.5, 37.5};
     case AxisKind::output: return {-7.5, 37.5};
     case AxisKind::stage: return {-10.5, 40.5};
     case AxisKind::stack: return {-10.5, 40.5};
@@ -153,9 +153,14 @@ std::size_t capacitance_points(std::size_t dimensions)
 
 std::vector<double> capacitance_axis(double vdd, AxisKind kind, std::size_t dimensions)
 {
+    auto axis = Table::uniform(-0.25 * vdd, 1.25 * vdd, capacitance_points(dimensions));
     auto span = span_of(kind);
-    return Table::uniform(vdd * span.low / steps_per_vdd, vdd * span.high / steps_per_vdd,
-                          capacitance_points(dimensions));
+    double low = vdd * span.low / steps_per_vdd, high = vdd * span.high / steps_per_vdd;
+    if (low < axis.front() - 1e-12 * vdd)
+        axis.insert(axis.begin(), low);
+    if (high > axis.back() + 1e-12 * vdd)
+        axis.push_back(high);
+    return axis;
 }
 
 spice::Deck arc_deck(const std::string& template_name, const Setup& setup, const ArcState& arc,
@@ -263,7 +268,8 @@ std::vector<Sweep> sweeps_of(const ArcState& arc, const Stage& stage, double vdd
     return sweeps;
 }
 
-spice::Deck current_deck(const Setup& setup, const ArcState& arc, const Stage& stage, int steps, std::size_t order)
+spice::Deck current_deck(const Setup& setup, const ArcState& arc, const Stage& stage, int steps, std::size_t order,
+                         const std::string& options)
 {
     auto sweeps = sweeps_of(arc, stage, setup.vdd);
     auto axis_of = [&](const std::string& name) { return current_axis(setup.vdd, axis_kind(arc, stage, name), steps); };
@@ -313,7 +319,8 @@ spice::Deck current_deck(const Setup& setup, const ArcState& arc, const Stage& s
 
     return arc_deck("dc_sweep.sp", setup, arc,
                     {{"sources", source_lines(setup, arc, stage, 0.0, std::vector<double>(stage.nodes.size(), 0.0), false)},
-                     {"sweep", text.str()}},
+                     {"sweep", text.str()},
+                     {"options", options.empty() ? "* none" : options}},
                     rows, 1 + stage.nodes.size(), order ? " order " + std::to_string(order) : "");
 }
 
@@ -476,38 +483,50 @@ Model assemble(const Setup& setup, const ArcState& arc, const Stage& stage,
     return model;
 }
 
+std::vector<CurrentAttempt> current_attempts()
+{
+    // A node held only by leakage carries a few pA. gshunt puts 1e-10 S on
+    // every diagonal of the matrix while ngspice steps gmin, which it does
+    // at the sweep points that Newton alone does not solve (a 1 V source
+    // behind 1e12 ohm read 1.000 V with gshunt and 9.9 mV with noopiter
+    // added), and there it draws up to 63 pA a node. In the session of
+    // NAND3xp33_ASAP7_75t_R C at ss_0p63v_m40c it moved the held level of
+    // the stack node 0.10 VDD from the transistor netlist's, against 0.001
+    // VDD without it, so the first attempts go without. gshunt stays in the
+    // later ones for the internal device nodes (thermal node t, internal
+    // drain di) that drew singular-matrix warnings without it. pivrel=1
+    // with gshunt cleared the warnings of XOR2xp5_ASAP7_75t_R A at B = 1 at
+    // ss_0p63v_m40c, which three orders drew with gshunt alone; without
+    // gshunt it drew 20 there.
+    const std::string shunt = ".options gshunt=1e-10";
+    const std::string pivot = pivot_retry;
+    std::vector<CurrentAttempt> attempts{{0, "", ""},
+                                         {0, shunt, "gshunt=1e-10"},
+                                         {0, shunt + "\n" + pivot, "gshunt=1e-10 pivrel=1"}};
+    for (std::size_t order = 1; order < current_orders; ++order)
+        attempts.push_back({order, shunt, "order " + std::to_string(order) + " gshunt=1e-10"});
+    return attempts;
+}
+
 Currents run_currents(const Setup& setup, const ArcState& arc, const Stage& stage,
                       const std::function<void(const std::string&)>& log)
 {
-    // Order 0 is run once more with pivrel=1 before the other orders, because
-    // that cleared the singular-matrix warnings of the XOR2xp5_ASAP7_75t_R
-    // session of A at B = 1 at ss_0p63v_m40c in one run where three orders
-    // drew them. It is no first attempt, because it drew warnings in the
-    // session of B at A = 1 at ff_0p63v_m40c, which passes without it.
-    struct Attempt {
-        std::size_t order;
-        bool pivot;
-    };
-    std::vector<Attempt> attempts{{0, false}, {0, true}};
-    for (std::size_t order = 1; order < current_orders; ++order)
-        attempts.push_back({order, false});
-
     std::set<std::string> tried;
     std::string failure;
-    for (const auto& attempt : attempts) {
-        auto deck = current_deck(setup, arc, stage, steps_per_vdd, attempt.order);
-        if (attempt.pivot) {
-            deck.retry_options = pivot_retry;
-            deck.text = spice::retry_text(deck);
-            deck.title += " " + pivot_retry.substr(pivot_retry.find(' ') + 1);
-        }
-        deck.retry_options.clear();
+    for (const auto& attempt : current_attempts()) {
+        auto deck = current_deck(setup, arc, stage, steps_per_vdd, attempt.order, attempt.options);
+        if (!attempt.label.empty())
+            deck.title += " " + attempt.label;
 
         // a model of two-axis sweeps has two orders only
         if (!tried.insert(deck.text).second)
             continue;
         try {
-            return {spice::run(deck, setup.run), attempt.order};
+            auto result = spice::run(deck, setup.run);
+            if (log && !attempt.label.empty())
+                log(setup.cell + " " + setup.corner + " " + arc.label() + ": current session served by " +
+                    attempt.label);
+            return {std::move(result), attempt.order, attempt.label};
         } catch (const Error& error) {
             failure = error.what();
             std::string folded = failure;
@@ -518,11 +537,11 @@ Currents run_currents(const Setup& setup, const ArcState& arc, const Stage& stag
             if (!numerical)
                 throw;
             if (log)
-                log(setup.cell + " " + setup.corner + " " + arc.label() + ": current sweep order " +
-                    std::to_string(attempt.order) + (attempt.pivot ? " with pivrel=1" : "") + " failed: " + failure);
+                log(setup.cell + " " + setup.corner + " " + arc.label() + ": current session " +
+                    (attempt.label.empty() ? std::string("order 0") : attempt.label) + " failed: " + failure);
         }
     }
-    throw Error(failure + "; every sweep order failed");
+    throw Error(failure + "; every attempt of the current session failed");
 }
 
 Model extract(const Setup& setup, const ArcState& arc, const Stage& stage)

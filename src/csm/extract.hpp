@@ -33,10 +33,9 @@ enum class AxisKind { input, output, stage, stack };
 AxisKind axis_kind(const ArcState& arc, const Stage& stage, const std::string& name);
 std::string kind_name(AxisKind kind);
 
-// First and last point of a kind's axis in steps of VDD/30 from 0 V. The
-// input holds both rails as grid points, because it is always driven. The
-// nodes hold them mid-interval: with a node's rail on a grid point the DC
-// operating point of playback sat on the kink of the interpolation, and
+// First and last point of a kind's axis in steps of VDD/30 from 0 V. Every
+// kind holds the rails mid-interval: with a node's rail on a grid point the
+// DC operating point of playback sat on the kink of the interpolation, and
 // Newton did not converge for NAND2xp33_ASAP7_75t_R A and NAND3xp33 C. No
 // span is narrower than -0.25 to 1.25 VDD, and the internal kinds are
 // wider, set by the study of playback excursions (doc/ranges.rst).
@@ -50,7 +49,11 @@ Span span_of(AxisKind kind);
 // only the tests of the trajectory check.
 std::vector<double> current_axis(double vdd, AxisKind kind, int steps = steps_per_vdd);
 
-// Capacitance axis over the same span, 16 points in 2D, 13 in 3D, 7 in 4D
+// Capacitance axis: 16 points in 2D, 13 in 3D or 7 in 4D from -0.25 VDD to
+// 1.25 VDD, and the ends of the kind's span where that is wider. A uniform
+// axis over the wider span of a stack node moved the transition of
+// NAND3xp33_ASAP7_75t_R C at ss_0p63v_m40c, 320 ps and 0.36 fF from 3.9% to
+// 5.4% against transistors, so the inner points stay where they were.
 std::size_t capacitance_points(std::size_t dimensions);
 std::vector<double> capacitance_axis(double vdd, AxisKind kind, std::size_t dimensions);
 
@@ -74,9 +77,19 @@ std::vector<Sweep> sweeps_of(const ArcState& arc, const Stage& stage, double vdd
 constexpr std::size_t current_orders = 6;
 
 // One ngspice session each. A sweep of more than three axes, or a stage of
-// more than three CSM nodes, is an Error.
+// more than three CSM nodes, is an Error. options holds the .options lines
+// of one attempt of the current session.
 spice::Deck current_deck(const Setup& setup, const ArcState& arc, const Stage& stage,
-                         int steps = steps_per_vdd, std::size_t order = 0);
+                         int steps = steps_per_vdd, std::size_t order = 0, const std::string& options = "");
+
+// Attempts of a current session, in turn: order 0 as it is, with gshunt,
+// with gshunt and pivrel=1, then orders 1 to 5 with gshunt
+struct CurrentAttempt {
+    std::size_t order = 0;
+    std::string options;   // .options lines, empty for none
+    std::string label;     // for the log, empty for the first attempt
+};
+std::vector<CurrentAttempt> current_attempts();
 spice::Deck capacitance_deck(const Setup& setup, const ArcState& arc, const Stage& stage);
 
 // Model from the two results, which must come from the decks above, the
@@ -89,12 +102,12 @@ Model assemble(const Setup& setup, const ArcState& arc, const Stage& stage,
 // warning, or a sweep point where ngspice fell back to its transient
 // operating point, fails by the success rule and is left in the cache's
 // failed folder; log (when given) receives a line naming the failure, and
-// the next attempt is run: order 0 with pivrel=1, then the other orders
-// with a deck of their own. Any other failure is thrown, and so is the last
-// failure once every attempt has failed.
+// the next attempt with a deck of its own is run. Any other failure is
+// thrown, and so is the last failure once every attempt has failed.
 struct Currents {
     spice::Result result;
     std::size_t order = 0;
+    std::string label;     // attempt that served, empty for the first
 };
 Currents run_currents(const Setup& setup, const ArcState& arc, const Stage& stage,
                       const std::function<void(const std::string&)>& log);

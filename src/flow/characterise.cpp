@@ -658,7 +658,8 @@ double check_transistors(Run& run)
 // Range of every CSM node in playback on the refined grid against its
 // table span, and its gap to the transistor-level node over the transistor
 // checks, in shares of VDD; a line a node to build/verify/nodes_CORNER.txt
-// and the extremes of each kind to standard error
+// and the extremes of each kind to standard error. Models of a cell that
+// was left out are reported where they got this far.
 void report_nodes(Run& run)
 {
     struct Extreme {
@@ -688,11 +689,13 @@ void report_nodes(Run& run)
         throw Error("cannot write " + path.string());
     report << "# cell state node kind lowest highest span_low span_high margin gap held (shares of VDD)\n";
     for (const auto& job : run.jobs) {
-        if (!run.live(job))
-            continue;
-        double vdd = run.cells[job.cell].setup.vdd;
         timing::Excursions excursions = job.excursions[0];
         excursions.merge(job.excursions[1]);
+
+        // a cell left out before its checks has nothing to report
+        if (!run.live(job) && (excursions.nodes.size() < job.model.nodes.size() || job.gaps.size() < job.model.nodes.size()))
+            continue;
+        double vdd = run.cells[job.cell].setup.vdd;
         for (const auto& node : job.model.nodes) {
             auto range = excursions.nodes.find(node);
             auto gap = job.gaps.find(node);

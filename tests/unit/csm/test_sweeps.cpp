@@ -7,6 +7,7 @@
 #include <cmath>
 #include <cstdio>
 #include <map>
+#include <set>
 #include <string>
 #include <vector>
 
@@ -129,13 +130,13 @@ TEST(Sweeps, EveryOrderGivesTheSameTables)
     auto view = kit::flatten(read_text(setup.netlist_file), setup.cell);
     auto stage = derive_stage(view, arc.input, arc.output, arc.side);
     ASSERT_EQ(stage.nodes.size(), 2u);
-    constexpr std::size_t points = 23;
+    constexpr int steps = 15;  // a coarse grid, VDD/15
     auto capacitances = spice::run(capacitance_deck(setup, arc, stage), run);
 
     std::vector<Model> models;
     for (std::size_t order = 0; order < current_orders; ++order) {
-        auto currents = spice::run(current_deck(setup, arc, stage, points, order), run);
-        models.push_back(assemble(setup, arc, stage, currents, capacitances, points, order));
+        auto currents = spice::run(current_deck(setup, arc, stage, steps, order), run);
+        models.push_back(assemble(setup, arc, stage, currents, capacitances, steps, order));
     }
     for (std::size_t order = 1; order < current_orders; ++order) {
         ASSERT_EQ(models[order].currents.size(), models[0].currents.size());
@@ -154,8 +155,8 @@ TEST(Sweeps, EveryOrderGivesTheSameTables)
     }
 
     // a table read in the wrong order is caught
-    auto currents = spice::run(current_deck(setup, arc, stage, points, 1), run);
-    auto misread = assemble(setup, arc, stage, currents, capacitances, points, 0);
+    auto currents = spice::run(current_deck(setup, arc, stage, steps, 1), run);
+    auto misread = assemble(setup, arc, stage, currents, capacitances, steps, 0);
     const auto& reference = models[0].currents[0].current.table.values();
     const auto& wrong = misread.currents[0].current.table.values();
     double largest = 0, worst = 0;
@@ -164,7 +165,7 @@ TEST(Sweeps, EveryOrderGivesTheSameTables)
         worst = std::max(worst, std::fabs(reference[k] - wrong[k]));
     }
     EXPECT_GT(worst, 0.1 * largest);
-    EXPECT_THROW(current_deck(setup, arc, stage, points, current_orders), Error);
+    EXPECT_THROW(current_deck(setup, arc, stage, steps, current_orders), Error);
 }
 
 // -----------------------------------------------------------------------------
@@ -186,22 +187,19 @@ TEST(Axes, EveryKindCoversTheLeastSpan)
             EXPECT_NEAR(axis[k] - axis[k - 1], vdd / steps_per_vdd, 1e-12);
 
         auto caps = capacitance_axis(vdd, kind, 3);
-        ASSERT_EQ(caps.size(), 13u);
         EXPECT_NEAR(caps.front(), axis.front(), 1e-15);
         EXPECT_NEAR(caps.back(), axis.back(), 1e-12);
+        auto inner = std::find_if(caps.begin(), caps.end(), [&](double x) { return x > -0.25 * vdd - 1e-12; });
+        ASSERT_EQ(caps.end() - inner - (span.high > 37.5 ? 1 : 0), 13) << kind_name(kind);
+        for (std::size_t k = 0; k < 13; ++k)
+            EXPECT_NEAR(inner[k], vdd * (-0.25 + 0.125 * k), 1e-12) << kind_name(kind);
     }
 }
 
-TEST(Axes, InputHoldsTheRailsAndNodesHoldThemMidInterval)
+TEST(Axes, EveryKindHoldsTheRailsMidInterval)
 {
     const double vdd = 0.7;
-    auto on_grid = [&](const std::vector<double>& axis, double volts) {
-        return std::any_of(axis.begin(), axis.end(), [&](double x) { return std::fabs(x - volts) < 1e-12; });
-    };
-    auto input = current_axis(vdd, AxisKind::input);
-    EXPECT_TRUE(on_grid(input, 0.0));
-    EXPECT_TRUE(on_grid(input, vdd));
-    for (auto kind : {AxisKind::output, AxisKind::stage, AxisKind::stack}) {
+    for (auto kind : {AxisKind::input, AxisKind::output, AxisKind::stage, AxisKind::stack}) {
         auto axis = current_axis(vdd, kind);
         for (double rail : {0.0, vdd}) {
             auto above = std::upper_bound(axis.begin(), axis.end(), rail);
@@ -232,4 +230,30 @@ TEST(Axes, KindOfEveryName)
     EXPECT_EQ(axis_kind(arc, stage, "XP"), AxisKind::stack);
     EXPECT_EQ(axis_kind(arc, stage, "n1"), AxisKind::stage);
     EXPECT_THROW(axis_kind(arc, stage, "B"), Error);
+}
+
+// -----------------------------------------------------------------------------
+// Attempts of a current session
+// -----------------------------------------------------------------------------
+
+TEST(Attempts, PlainFirstThenShuntThenPivot)
+{
+    auto attempts = current_attempts();
+    ASSERT_EQ(attempts.size(), 3 + current_orders - 1);
+    EXPECT_EQ(attempts[0].order, 0u);
+    EXPECT_TRUE(attempts[0].options.empty());
+    EXPECT_TRUE(attempts[0].label.empty());
+    EXPECT_EQ(attempts[1].order, 0u);
+    EXPECT_NE(attempts[1].options.find("gshunt=1e-10"), std::string::npos);
+    EXPECT_EQ(attempts[1].options.find("pivrel"), std::string::npos);
+    EXPECT_EQ(attempts[2].order, 0u);
+    EXPECT_NE(attempts[2].options.find("gshunt=1e-10"), std::string::npos);
+    EXPECT_NE(attempts[2].options.find(pivot_retry), std::string::npos);
+    for (std::size_t k = 3; k < attempts.size(); ++k) {
+        EXPECT_EQ(attempts[k].order, k - 2);
+        EXPECT_NE(attempts[k].options.find("gshunt=1e-10"), std::string::npos);
+    }
+    std::set<std::string> labels;
+    for (const auto& attempt : attempts)
+        EXPECT_TRUE(labels.insert(attempt.label).second) << attempt.label;
 }
