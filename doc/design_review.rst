@@ -2,7 +2,7 @@
 Design Review Table
 ==================
 
-Findings R1 to R20 come from the design reviews of the plan, each shown there with a failing case. Findings N1 to N4 came from building the first cells, N5 from the solver's fault and N6 to N9 from the two-stage and side-state cells, S1 to S3 from a second reading of the plan, and V1 to V11 and V1a from the review of the first cells, which ran the landed project from a clean clone at points and corners that CI did not use. The table gives each finding, its severity, the fix, and the test or run that covers it. A finding whose test is not built yet names the row of signoff/pending that holds it.
+Findings R1 to R24 come from the design reviews of the plan, each shown there with a failing case. Findings N1 to N4 came from building the first cells, N5 from the solver's fault and N6 to N9 from the two-stage and side-state cells, S1 to S3 from a second reading of the plan, V1 to V11 and V1a from the review of the first cells, which ran the landed project from a clean clone at points and corners that CI did not use, and T1 to T7 from the review of the two-stage cells, which did the same and probed the ngspice runs that fail at -40 C. The table gives each finding, its severity, the fix, and the test or run that covers it. A finding whose test is not built yet names the row of signoff/pending that holds it.
 
 .. list-table::
    :header-rows: 1
@@ -113,6 +113,26 @@ Findings R1 to R20 come from the design reviews of the plan, each shown there wi
      - medium
      - aim the fault at a row whose patched ratio is at least 1.3, re-measured with the grids
      - not built (plan:fault:miller_dropped)
+   * - R21
+     - a pivot retry per deck cannot serve multi-cell decks or signoff's own runs at -40 C
+     - high
+     - no one setting was found: pivrel 1e-2, 0.1, 0.5 and 1, pivtol 1e-10 and KLU, each with the default itl1 and with 1000, left two or more input vectors of the CI sample without an operating point at the six new corners (reports/pivot_screen.txt). The transistor decks take itl1 = 1000 as `signoff` does and keep the pivrel=1 retry. `signoff` runs its own transients with KLU and its own tolerances, and its arcs and logic items of BUFx4_ASAP7_75t_L and XOR2xp5_ASAP7_75t_R at ss_0p63v_m40c pass, so no item stands on a tool: row. A path deck is not built yet
+     - OperatingPoint.* tests; the retry lines of the CI log; `signoff` arcs and logic items of both cells at ss_0p63v_m40c in CI; path decks not built (plan:bench:paths)
+   * - R22
+     - the swapped-lookup fault never reaches the arcs check
+     - high
+     - the fault targets the liberty presence items and the waveform rows, with a build step that exits zero on exclusions
+     - not built (plan:fault:vin_vout_swapped)
+   * - R23
+     - node ranges fitted to transistor excursions are enforced on playback excursions
+     - medium
+     - the span of each kind of CSM node is set from its playback excursions on the refined grid of every arc of the sample at the six new corners, with a margin of at least the largest gap measured between a playback node and its transistor-level node; every run writes both figures for every node
+     - doc/ranges.rst and build/verify/nodes_CORNER.txt of every run, Axes.EveryKindCoversTheLeastSpan, NodeGaps.*, Excursions.*, node_ranges; the ngspice table sources with verbose=1 are not built (plan:bench:playback)
+   * - R24
+     - the 1% playback agreement is nearly used up by the step error of two different integrators
+     - medium
+     - ngspice playback by gear maxord=1 at ITA's fixed 0.1 ps step
+     - not built (plan:bench:playback)
    * - N1
      - ngspice drops the last point of a DC sweep whose rounded steps overshoot the stop (22 of 23 points seen)
      - high
@@ -151,8 +171,8 @@ Findings R1 to R20 come from the design reviews of the plan, each shown there wi
    * - N8
      - the group without `when` of a multi-state input jumps in transition where the slowest state changes, so refinement of its transition could never end and would leave the cell out
      - medium
-     - refinement judges every state's delay and transition and the slowest group's delay only
-     - SlowestState.DefaultTableTakesDelayAndTransitionOfOneState, SlowestState.StateThatMissesNamesItself
+     - superseded by T7: the group holds the envelope of the states, whose transition interpolation follows
+     - Envelope.CrossingDelaysWithTransitionsFarApart, Envelope.TransitionMissBetweenGridPointsRefines
    * - N9
      - the transistor-level transients of BUFx4_ASAP7_75t_L (A rising) and XOR2xp5_ASAP7_75t_R (A falling with B high) at ss_0p63v_m40c find no operating point (gmin, source and transient stepping fail), so their trajectory and transistor checks cannot run
      - high

@@ -121,9 +121,9 @@ Span span_of(AxisKind kind)
 {
     switch (kind) {
     case AxisKind::input: return {-7.5, 37.5};
-    case AxisKind::output: return {-7.5, 37.5};
-    case AxisKind::stage: return {-10.5, 40.5};
-    case AxisKind::stack: return {-10.5, 40.5};
+    case AxisKind::output: return {-8.5, 38.5};
+    case AxisKind::stage: return {-7.5, 37.5};
+    case AxisKind::stack: return {-11.5, 38.5};
     }
     throw Error("unknown axis kind");
 }
@@ -153,9 +153,11 @@ std::size_t capacitance_points(std::size_t dimensions)
 
 std::vector<double> capacitance_axis(double vdd, AxisKind kind, std::size_t dimensions)
 {
-    auto axis = Table::uniform(-0.25 * vdd, 1.25 * vdd, capacitance_points(dimensions));
     auto span = span_of(kind);
     double low = vdd * span.low / steps_per_vdd, high = vdd * span.high / steps_per_vdd;
+    if (dimensions == 4)
+        return Table::uniform(low, high, capacitance_points(dimensions));
+    auto axis = Table::uniform(-0.25 * vdd, 1.25 * vdd, capacitance_points(dimensions));
     if (low < axis.front() - 1e-12 * vdd)
         axis.insert(axis.begin(), low);
     if (high > axis.back() + 1e-12 * vdd)
@@ -485,26 +487,25 @@ Model assemble(const Setup& setup, const ArcState& arc, const Stage& stage,
 
 std::vector<CurrentAttempt> current_attempts()
 {
-    // A node held only by leakage carries a few pA. gshunt puts 1e-10 S on
-    // every diagonal of the matrix while ngspice steps gmin, which it does
-    // at the sweep points that Newton alone does not solve (a 1 V source
-    // behind 1e12 ohm read 1.000 V with gshunt and 9.9 mV with noopiter
-    // added), and there it draws up to 63 pA a node. In the session of
-    // NAND3xp33_ASAP7_75t_R C at ss_0p63v_m40c it moved the held level of
-    // the stack node 0.10 VDD from the transistor netlist's, against 0.001
-    // VDD without it, so the first attempts go without. gshunt stays in the
-    // later ones for the internal device nodes (thermal node t, internal
-    // drain di) that drew singular-matrix warnings without it. pivrel=1
-    // with gshunt cleared the warnings of XOR2xp5_ASAP7_75t_R A at B = 1 at
-    // ss_0p63v_m40c, which three orders drew with gshunt alone; without
-    // gshunt it drew 20 there.
+    // gshunt puts 1e-10 S on every diagonal of the matrix while ngspice
+    // steps gmin, which it does at the sweep points that Newton alone does
+    // not solve (a 1 V source behind 1e12 ohm read 1.000 V with gshunt and
+    // 9.9 mV with noopiter added), for the internal device nodes (thermal
+    // node t, internal drain di) that drew singular-matrix warnings without
+    // it. There it draws up to 63 pA a node, which moves a node held only by
+    // leakage: the held level of the stack node of NAND3xp33_ASAP7_75t_R C
+    // at ss_0p63v_m40c was 0.10 VDD from the transistor netlist's with it and
+    // 0.001 VDD without. The sessions of the sample at ss_0p63v_m40c took
+    // 3.4 times the ngspice time without it, which the CI budget does not
+    // hold, so it stays in the first attempt and the held levels are
+    // reported. pivrel=1 with gshunt cleared the warnings of
+    // XOR2xp5_ASAP7_75t_R A at B = 1 at ss_0p63v_m40c, which three orders
+    // drew with gshunt alone.
     const std::string shunt = ".options gshunt=1e-10";
     const std::string pivot = pivot_retry;
-    std::vector<CurrentAttempt> attempts{{0, "", ""},
-                                         {0, shunt, "gshunt=1e-10"},
-                                         {0, shunt + "\n" + pivot, "gshunt=1e-10 pivrel=1"}};
+    std::vector<CurrentAttempt> attempts{{0, shunt, ""}, {0, shunt + "\n" + pivot, "pivrel=1"}};
     for (std::size_t order = 1; order < current_orders; ++order)
-        attempts.push_back({order, shunt, "order " + std::to_string(order) + " gshunt=1e-10"});
+        attempts.push_back({order, shunt, "order " + std::to_string(order)});
     return attempts;
 }
 

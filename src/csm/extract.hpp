@@ -49,11 +49,14 @@ Span span_of(AxisKind kind);
 // only the tests of the trajectory check.
 std::vector<double> current_axis(double vdd, AxisKind kind, int steps = steps_per_vdd);
 
-// Capacitance axis: 16 points in 2D, 13 in 3D or 7 in 4D from -0.25 VDD to
-// 1.25 VDD, and the ends of the kind's span where that is wider. A uniform
-// axis over the wider span of a stack node moved the transition of
-// NAND3xp33_ASAP7_75t_R C at ss_0p63v_m40c, 320 ps and 0.36 fF from 3.9% to
-// 5.4% against transistors, so the inner points stay where they were.
+// Capacitance axis: 16 points in 2D or 13 in 3D from -0.25 VDD to 1.25
+// VDD and the ends of the kind's span where that is wider, or 7 points in
+// 4D over the span. A uniform 3D axis over the wider span of a stack node
+// moved the transition of NAND3xp33_ASAP7_75t_R C at ss_0p63v_m40c, 320 ps
+// and 0.36 fF from 3.9% to 5.4% against transistors, so the inner points
+// stay where they were. Two more points on each stack and output axis of a
+// 4D table would add 68% to its 2401 AC runs, the largest share of
+// extraction, so those spread over the span.
 std::size_t capacitance_points(std::size_t dimensions);
 std::vector<double> capacitance_axis(double vdd, AxisKind kind, std::size_t dimensions);
 
@@ -82,8 +85,8 @@ constexpr std::size_t current_orders = 6;
 spice::Deck current_deck(const Setup& setup, const ArcState& arc, const Stage& stage,
                          int steps = steps_per_vdd, std::size_t order = 0, const std::string& options = "");
 
-// Attempts of a current session, in turn: order 0 as it is, with gshunt,
-// with gshunt and pivrel=1, then orders 1 to 5 with gshunt
+// Attempts of a current session, in turn, each with gshunt: order 0, order
+// 0 with pivrel=1, then orders 1 to 5
 struct CurrentAttempt {
     std::size_t order = 0;
     std::string options;   // .options lines, empty for none

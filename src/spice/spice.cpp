@@ -419,7 +419,7 @@ std::string attempt(const Deck& deck, const std::string& text, const fs::path& w
 
     std::string line = log_failure(log, &op_failed);
     if (!exited_cleanly(status))
-        return "ngspice " + describe(status);
+        return "ngspice " + describe(status) + (line.empty() ? "" : ", log line '" + line + "'");
     if (!line.empty())
         return "log line '" + line + "'";
     return read_result(work / deck.result_file, deck, rows);

@@ -193,6 +193,11 @@ TEST(Axes, EveryKindCoversTheLeastSpan)
         ASSERT_EQ(caps.end() - inner - (span.high > 37.5 ? 1 : 0), 13) << kind_name(kind);
         for (std::size_t k = 0; k < 13; ++k)
             EXPECT_NEAR(inner[k], vdd * (-0.25 + 0.125 * k), 1e-12) << kind_name(kind);
+
+        auto four = capacitance_axis(vdd, kind, 4);
+        ASSERT_EQ(four.size(), 7u);
+        EXPECT_NEAR(four.front(), axis.front(), 1e-15);
+        EXPECT_NEAR(four.back(), axis.back(), 1e-12);
     }
 }
 
@@ -236,22 +241,19 @@ TEST(Axes, KindOfEveryName)
 // Attempts of a current session
 // -----------------------------------------------------------------------------
 
-TEST(Attempts, PlainFirstThenShuntThenPivot)
+TEST(Attempts, ShuntFirstThenPivotThenOrders)
 {
     auto attempts = current_attempts();
-    ASSERT_EQ(attempts.size(), 3 + current_orders - 1);
+    ASSERT_EQ(attempts.size(), 2 + current_orders - 1);
     EXPECT_EQ(attempts[0].order, 0u);
-    EXPECT_TRUE(attempts[0].options.empty());
     EXPECT_TRUE(attempts[0].label.empty());
+    EXPECT_EQ(attempts[0].options.find("pivrel"), std::string::npos);
     EXPECT_EQ(attempts[1].order, 0u);
-    EXPECT_NE(attempts[1].options.find("gshunt=1e-10"), std::string::npos);
-    EXPECT_EQ(attempts[1].options.find("pivrel"), std::string::npos);
-    EXPECT_EQ(attempts[2].order, 0u);
-    EXPECT_NE(attempts[2].options.find("gshunt=1e-10"), std::string::npos);
-    EXPECT_NE(attempts[2].options.find(pivot_retry), std::string::npos);
-    for (std::size_t k = 3; k < attempts.size(); ++k) {
-        EXPECT_EQ(attempts[k].order, k - 2);
-        EXPECT_NE(attempts[k].options.find("gshunt=1e-10"), std::string::npos);
+    EXPECT_NE(attempts[1].options.find(pivot_retry), std::string::npos);
+    for (std::size_t k = 0; k < attempts.size(); ++k) {
+        EXPECT_NE(attempts[k].options.find("gshunt=1e-10"), std::string::npos) << k;
+        if (k >= 2)
+            EXPECT_EQ(attempts[k].order, k - 1);
     }
     std::set<std::string> labels;
     for (const auto& attempt : attempts)

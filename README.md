@@ -4,7 +4,7 @@ isocsm characterises ASAP7 standard cells as current-source models (CSM) at corn
 
 ## 1 Design
 
-A cell is read from the kit's .sp netlist with its PM_ parasitic subcircuits. Its truth table, function, unateness and sensitising side states come from one ngspice transient that powers the cell up from 0 V and holds each input vector for 500 ps, because an operating point started from 0 V diverges at -40 C on vectors that leave a node between two off transistors. Every sensitising side state of an input is a model of its own. Its CSM nodes come from the netlist: the cell is split into channel-connected components, internal nets that the side state ties to a rail are held and dropped, every other internal net that drives a gate is a CSM node (the inverter node of BUFx4, the NOR node of XOR2xp5), and a stack node lies on each side of a component where a transistor of the switching input is separated from the component's output by another transistor that can conduct. Each component has current tables over its controls (the switching input and the CSM nodes that gate it) and its own nodes, at a step of VDD/30 on every axis. The input and output axes run from -0.25 VDD to 1.25 VDD and the axes of internal nets and stack nodes from -0.35 VDD to 1.35 VDD, each with both rails mid-interval (doc/ranges.rst). A component with stack nodes on both sides is swept three times, with each stack node held in turn, so that its output current is the sum of tables of three axes at most. One ngspice session sweeps every forcing current of a model, and one session of AC runs at 100 MHz gives the capacitance matrix over the input and every CSM node (16 points an axis in two dimensions, 13 in three, 7 in four). Each model is checked along a transistor-level trajectory before it is used.
+A cell is read from the kit's .sp netlist with its PM_ parasitic subcircuits. Its truth table, function, unateness and sensitising side states come from one ngspice transient that powers the cell up from 0 V and holds each input vector for 500 ps, because an operating point started from 0 V diverges at -40 C on vectors that leave a node between two off transistors. Every sensitising side state of an input is a model of its own. Its CSM nodes come from the netlist: the cell is split into channel-connected components, internal nets that the side state ties to a rail are held and dropped, every other internal net that drives a gate is a CSM node (the inverter node of BUFx4, the NOR node of XOR2xp5), and a stack node lies on each side of a component where a transistor of the switching input is separated from the component's output by another transistor that can conduct. Each component has current tables over its controls (the switching input and the CSM nodes that gate it) and its own nodes, at a step of VDD/30 on every axis. The input axis and the axes of internal nets run from -0.25 VDD to 1.25 VDD, output axes from -0.283 VDD to 1.283 VDD and stack-node axes from -0.383 VDD to 1.283 VDD, each with both rails mid-interval, as the study of node excursions in doc/ranges.rst sets them. A component with stack nodes on both sides is swept three times, with each stack node held in turn, so that its output current is the sum of tables of three axes at most. One ngspice session sweeps every forcing current of a model, and one session of AC runs at 100 MHz gives the capacitance matrix over the input and every CSM node (16 points an axis in two dimensions, 13 in three, 7 in four). Each model is checked along a transistor-level trajectory before it is used.
 
 The transistor-level decks (trajectories, transistor checks, pin capacitance and start states) allow ngspice 1000 Newton iterations for their operating point, as the sign-off configurations do. A transient whose operating point still fails, or whose log shows ngspice's transient fallback, is run once more with `.options pivrel=1`, and a line on standard error names both logs. At -40 C this serves BUFx4_ASAP7_75t_L with A low, whose parasitic netlist holds 1e-5 ohm resistors. No one setting was found that solves every input vector of the sample at the six new corners (reports/pivot_screen.txt), so the second attempt is a retry and not the first. A current session that draws a singular-matrix warning is run once more with pivrel=1 in the same nesting order before the other five orders. The start of every model's transients is also solved at a current tolerance of 0.01 pA, and the largest difference on a CSM node is printed and written to build/verify/starts_CORNER.txt. After the transistor checks every node's lowest and highest voltage in playback on the refined grid, its margin to its table, its largest gap to the transistor-level node and its held-level gap at the start are written to build/verify/nodes_CORNER.txt, and the extremes of each node kind are printed.
 
