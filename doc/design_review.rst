@@ -253,3 +253,38 @@ Findings R1 to R24 come from the design reviews of the plan, each shown there wi
      - low
      - a banner follows the title line of every deck
      - decks/
+   * - T1
+     - at ss_0p63v_m40c the transistor-level transients of BUFx4_ASAP7_75t_L (A rising) and XOR2xp5_ASAP7_75t_R (A falling with B high, B falling with A high) found no operating point and the cells were left out; two BUFx4 decks passed only through ngspice's transient fallback, which starts from a state that is not DC; XOR2xp5 with A and B high holds nodes by leakage below abstol
+     - high
+     - the transistor decks allow 1000 Newton iterations (itl1) for their operating point, a log that shows the transient fallback fails the run, and a run whose operating point fails is run once more with pivrel=1, logged on standard error with both logs kept. The start state of every model is solved again at an abstol of 0.01 pA, and the spread is printed and written to build/verify/starts_CORNER.txt
+     - OperatingPoint.FailureLinesBothWays, OperatingPoint.FallbackWithoutRetryFails, OperatingPoint.FailedOperatingPointRunsTheRetry, OperatingPoint.RetryThatFailsTooIsNotCached, OperatingPoint.OtherFailureIsNotRetried, OperatingPoint.RetriedEntryWithAnotherRetryLineIsRunAgain, StartSpread.LargestNodeInBothOrders, StartSpread.GarbledResultFails; both cells characterised at ss_0p63v_m40c in CI (doc/ci.rst)
+   * - T2
+     - XOR2xp5_ASAP7_75t_R A with the output falling at ff_0p63v_m40c was left out with its stack node XP at -0.256 VDD, outside its table; the floating XP of XOR2xp5 with both inputs high started at 4 mV in the model against 37 mV in the transistor netlist
+     - medium
+     - the span of each kind of node is set from its playback excursions with a margin of at least the largest measured gap to the transistor-level node (doc/ranges.rst), and every run writes both for every node. Of the two causes of the held-level gap, gshunt matters: it acts only while ngspice steps gmin and then draws up to 63 pA a node, and without it the stack node of NAND3xp33_ASAP7_75t_R C at ss_0p63v_m40c held within 0.001 VDD of the transistor netlist against 0.10 VDD. The sweep's current tolerance does not: the XP table of XOR2xp5 B at A = 1 at ff_0p63v_m40c equals a fresh .op at 0.01 pA at the same points. Without gshunt the sessions took 3.4 times as long, so it stays, and the deck comments say where it acts
+     - Axes.EveryKindCoversTheLeastSpan, Axes.EveryKindHoldsTheRailsMidInterval, Attempts.ShuntFirstThenPivotThenOrders, NodeGaps.ByHand, NodeGaps.LargestInBothOrders, NodeGaps.MissingOrGarbledInputFails, Excursions.LowestAndHighestInBothOrders, node_ranges; build/verify/nodes_CORNER.txt of every run; the held-level bias stands as plan:csm:held_levels
+   * - T3
+     - doc/design_review.rst named N3 to N5, N7 and N8 in its opening paragraph but had lost their rows
+     - low
+     - the rows are restored, and a test compares the ids that the opening paragraph names with the rows of the table both ways
+     - DesignReview.CommittedTableMatchesItsParagraph, DesignReview.MissingRowFails, DesignReview.ExtraRowFails, DesignReview.GarbledRangeFails
+   * - T4
+     - the misses check took any figure with a unit as the measured error, so a row saying "at 320 ps into 23 fF" passed for a cell that missed by 7%
+     - high
+     - every record of build/misses.txt carries the quote of its measured error (or of its failed run, or its whole reason where there is no figure), and the cell's pending row must hold it verbatim; an arcs row may stand only with a reason that starts with tool:, and a reference row never
+     - Misses.FiguresWithoutTheRecordedErrorFail, Misses.QuoteOfEachKindOfFailure, Misses.QuoteOfAMeasuredMissStandsInTheCheck, ArcBound.MissQuotesTheWorseQuantityInBothOrders, Misses.ArcsRowWithAToolReasonStands, Misses.ArcsRowWithoutAToolReasonFails, Misses.ReferenceRowFailsEvenWithAToolReason; isocsm misses in CI
+   * - T5
+     - build/misses.txt and build/attempted.txt were keyed by corner only, so two configurations at one corner replaced each other's rows
+     - medium
+     - every row starts with the configuration's name and the corner, and a run replaces only its own
+     - Misses.TwoConfigurationsAtOneCornerKeepEachOthersRows, Misses.RunReplacesOnlyItsOwnConfiguration, Misses.OnlyRowsOfTheConfigurationAreJudged
+   * - T6
+     - pin capacitance was measured at each input's first side state only, while the Miller share of an input changes with its partner's state
+     - medium
+     - every sensitising state is measured, the state of the largest capacitance is written with its own rise and fall, and the spread is printed and written to build/verify/pins_CORNER.txt. XOR2xp5_ASAP7_75t_R B rose from 0.812 fF to 0.835 fF at tt_0p70v_25c against the kit's 0.981 fF; its two states differ by 2.7%, so the gap to the kit is not the side state
+     - PinStates.*, Second.ChosenPinStateMatchesInputRow; `signoff` capacitance items (within a factor of 1.35)
+   * - T7
+     - the group without `when` of XOR2xp5_ASAP7_75t_R B falling wrote transitions that belong to no state (57.1 ps where the slowest state gives 21.9 ps at tt_0p63v_125c, 309.5 ps and 0.677 fF), because the transition of the slowest state jumps inside a grid interval
+     - high
+     - the group holds the largest delay and, taken separately, the largest transition over the states, and refinement judges both like any other table; scripts/worst_arcs.py takes the slew against the largest state as well
+     - Envelope.CrossingDelaysWithTransitionsFarApart (fails with the old rule), Envelope.TransitionMissBetweenGridPointsRefines, Envelope.GreatestDelayInBothOrders, Envelope.GreatestTransitionInBothOrders, worst_arcs
