@@ -12,7 +12,7 @@ vdd VDD 0 {vdd}
 vss VSS 0 0
 xdut {{ports}} {{cell}}
 
-* Options of this attempt of the session (extract.cpp, run_currents)
+* gshunt of the session, where it acts and why (extract.cpp, current_attempts)
 {{options}}
 
 * Newton gets 200 iterations a sweep point before gmin stepping, which on

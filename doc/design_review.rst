@@ -262,7 +262,7 @@ Findings R1 to R24 come from the design reviews of the plan, each shown there wi
      - XOR2xp5_ASAP7_75t_R A with the output falling at ff_0p63v_m40c was left out with its stack node XP at -0.256 VDD, outside its table; the floating XP of XOR2xp5 with both inputs high started at 4 mV in the model against 37 mV in the transistor netlist
      - medium
      - the span of each kind of node is set from its playback excursions with a margin of at least the largest measured gap to the transistor-level node (doc/ranges.rst), and every run writes both for every node. Of the two causes of the held-level gap, gshunt matters: it acts only while ngspice steps gmin and then draws up to 63 pA a node, and without it the stack node of NAND3xp33_ASAP7_75t_R C at ss_0p63v_m40c held within 0.001 VDD of the transistor netlist against 0.10 VDD. The sweep's current tolerance does not: the XP table of XOR2xp5 B at A = 1 at ff_0p63v_m40c equals a fresh .op at 0.01 pA at the same points. Without gshunt the sessions took 3.4 times as long, so it stays, and the deck comments say where it acts
-     - Axes.EveryKindCoversTheLeastSpan, Axes.EveryKindHoldsTheRailsMidInterval, Attempts.ShuntFirstThenPivotThenOrders, NodeGaps.ByHand, NodeGaps.LargestInBothOrders, NodeGaps.MissingOrGarbledInputFails, Excursions.LowestAndHighestInBothOrders, node_ranges; build/verify/nodes_CORNER.txt of every run; the held-level bias stands as plan:csm:held_levels
+     - Axes.EveryKindCoversTheLeastSpan, Axes.EveryKindHoldsTheRailsMidInterval, Attempts.EveryOrderWithShunt, NodeGaps.ByHand, NodeGaps.LargestInBothOrders, NodeGaps.MissingOrGarbledInputFails, Excursions.LowestAndHighestInBothOrders, node_ranges; build/verify/nodes_CORNER.txt of every run; the held-level bias stands as plan:csm:held_levels
    * - T3
      - doc/design_review.rst named N3 to N5, N7 and N8 in its opening paragraph but had lost their rows
      - low

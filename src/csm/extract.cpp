@@ -122,8 +122,8 @@ Span span_of(AxisKind kind)
     switch (kind) {
     case AxisKind::input: return {-7.5, 37.5};
     case AxisKind::output: return {-8.5, 38.5};
-    case AxisKind::stage: return {-7.5, 37.5};
-    case AxisKind::stack: return {-11.5, 38.5};
+    case AxisKind::stage: return {-8.5, 38.5};
+    case AxisKind::stack: return {-12.5, 39.5};
     }
     throw Error("unknown axis kind");
 }
@@ -495,15 +495,13 @@ std::vector<CurrentAttempt> current_attempts()
     // it. There it draws up to 63 pA a node, which moves a node held only by
     // leakage: the held level of the stack node of NAND3xp33_ASAP7_75t_R C
     // at ss_0p63v_m40c was 0.10 VDD from the transistor netlist's with it and
-    // 0.001 VDD without. The sessions of the sample at ss_0p63v_m40c took
-    // 3.4 times the ngspice time without it, which the CI budget does not
-    // hold, so it stays in the first attempt and the held levels are
-    // reported. pivrel=1 with gshunt cleared the warnings of
-    // XOR2xp5_ASAP7_75t_R A at B = 1 at ss_0p63v_m40c, which three orders
-    // drew with gshunt alone.
+    // 0.001 VDD without. Without it the sessions took longer than the CI
+    // budget holds (doc/ranges.rst), so every attempt keeps it and the held
+    // levels are reported. pivrel=1 is no attempt: with the study's spans it
+    // drew warnings in XOR2xp5_ASAP7_75t_R A at B = 1 at ss_0p63v_m40c as
+    // orders 0 and 1 did, and order 2 served.
     const std::string shunt = ".options gshunt=1e-10";
-    const std::string pivot = pivot_retry;
-    std::vector<CurrentAttempt> attempts{{0, shunt, ""}, {0, shunt + "\n" + pivot, "pivrel=1"}};
+    std::vector<CurrentAttempt> attempts{{0, shunt, ""}};
     for (std::size_t order = 1; order < current_orders; ++order)
         attempts.push_back({order, shunt, "order " + std::to_string(order)});
     return attempts;
@@ -516,8 +514,6 @@ Currents run_currents(const Setup& setup, const ArcState& arc, const Stage& stag
     std::string failure;
     for (const auto& attempt : current_attempts()) {
         auto deck = current_deck(setup, arc, stage, steps_per_vdd, attempt.order, attempt.options);
-        if (!attempt.label.empty())
-            deck.title += " " + attempt.label;
 
         // a model of two-axis sweeps has two orders only
         if (!tried.insert(deck.text).second)

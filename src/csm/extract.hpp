@@ -85,8 +85,7 @@ constexpr std::size_t current_orders = 6;
 spice::Deck current_deck(const Setup& setup, const ArcState& arc, const Stage& stage,
                          int steps = steps_per_vdd, std::size_t order = 0, const std::string& options = "");
 
-// Attempts of a current session, in turn, each with gshunt: order 0, order
-// 0 with pivrel=1, then orders 1 to 5
+// Attempts of a current session, in turn: orders 0 to 5, each with gshunt
 struct CurrentAttempt {
     std::size_t order = 0;
     std::string options;   // .options lines, empty for none

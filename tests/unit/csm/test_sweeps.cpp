@@ -241,21 +241,15 @@ TEST(Axes, KindOfEveryName)
 // Attempts of a current session
 // -----------------------------------------------------------------------------
 
-TEST(Attempts, ShuntFirstThenPivotThenOrders)
+TEST(Attempts, EveryOrderWithShunt)
 {
     auto attempts = current_attempts();
-    ASSERT_EQ(attempts.size(), 2 + current_orders - 1);
-    EXPECT_EQ(attempts[0].order, 0u);
+    ASSERT_EQ(attempts.size(), current_orders);
     EXPECT_TRUE(attempts[0].label.empty());
-    EXPECT_EQ(attempts[0].options.find("pivrel"), std::string::npos);
-    EXPECT_EQ(attempts[1].order, 0u);
-    EXPECT_NE(attempts[1].options.find(pivot_retry), std::string::npos);
-    for (std::size_t k = 0; k < attempts.size(); ++k) {
-        EXPECT_NE(attempts[k].options.find("gshunt=1e-10"), std::string::npos) << k;
-        if (k >= 2)
-            EXPECT_EQ(attempts[k].order, k - 1);
-    }
     std::set<std::string> labels;
-    for (const auto& attempt : attempts)
-        EXPECT_TRUE(labels.insert(attempt.label).second) << attempt.label;
+    for (std::size_t k = 0; k < attempts.size(); ++k) {
+        EXPECT_EQ(attempts[k].order, k);
+        EXPECT_EQ(attempts[k].options, ".options gshunt=1e-10");
+        EXPECT_TRUE(labels.insert(attempts[k].label).second) << attempts[k].label;
+    }
 }
