@@ -12,14 +12,6 @@ vdd VDD 0 {vdd}
 vss VSS 0 0
 xdut {{ports}} {{cell}}
 
-* At -40 C the operating point of some input vectors needs more than the
-* default 100 Newton iterations. A screen of every input vector of the CI
-* sample at the six new corners (scripts/pivot_screen.py) found 8 whose
-* operating point failed at 100 and 2 at 1000 (BUFx4_ASAP7_75t_L with A low
-* at ss and tt), which the second attempt with pivrel=1 solves. The sign-off
-* configurations set the same limit, so both run one start.
-.options itl1=1000
-
 * input edges and side inputs
 {{sources}}
 

@@ -116,7 +116,7 @@ Findings R1 to R24 come from the design reviews of the plan, each shown there wi
    * - R21
      - a pivot retry per deck cannot serve multi-cell decks or signoff's own runs at -40 C
      - high
-     - no one setting was found: pivrel 1e-2, 0.1, 0.5 and 1, pivtol 1e-10 and KLU, each with the default itl1 and with 1000, left two or more input vectors of the CI sample without an operating point at the six new corners (reports/pivot_screen.txt). The transistor decks take itl1 = 1000 as `signoff` does and keep the pivrel=1 retry. `signoff` runs its own transients with KLU and its own tolerances, and its arcs and logic items of BUFx4_ASAP7_75t_L and XOR2xp5_ASAP7_75t_R at ss_0p63v_m40c pass, so no item stands on a tool: row. A path deck is not built yet
+     - no one setting was found: pivrel 1e-2, 0.1, 0.5 and 1, pivtol 1e-10 and KLU, each with the default itl1 and with 1000, left two or more input vectors of the CI sample without an operating point at the six new corners (reports/pivot_screen.txt). The transistor decks keep ngspice's default itl1, because 1000 drew singular-matrix warnings on INVx1_ASAP7_75t_SL A falling at tt_0p70v_25c, and a deck whose operating point fails or whose matrix turns singular is run once more with pivrel=1. `signoff` runs its own transients with KLU and its own tolerances, and its arcs and logic items of BUFx4_ASAP7_75t_L and XOR2xp5_ASAP7_75t_R at ss_0p63v_m40c pass, so no item stands on a tool: row. A path deck is not built yet
      - OperatingPoint.* tests; the retry lines of the CI log; `signoff` arcs and logic items of both cells at ss_0p63v_m40c in CI; path decks not built (plan:bench:paths)
    * - R22
      - the swapped-lookup fault never reaches the arcs check
@@ -256,12 +256,12 @@ Findings R1 to R24 come from the design reviews of the plan, each shown there wi
    * - T1
      - at ss_0p63v_m40c the transistor-level transients of BUFx4_ASAP7_75t_L (A rising) and XOR2xp5_ASAP7_75t_R (A falling with B high, B falling with A high) found no operating point and the cells were left out; two BUFx4 decks passed only through ngspice's transient fallback, which starts from a state that is not DC; XOR2xp5 with A and B high holds nodes by leakage below abstol
      - high
-     - the transistor decks allow 1000 Newton iterations (itl1) for their operating point, a log that shows the transient fallback fails the run, and a run whose operating point fails is run once more with pivrel=1, logged on standard error with both logs kept. The start state of every model is solved again at an abstol of 0.01 pA, and the spread is printed and written to build/verify/starts_CORNER.txt
+     - a log that shows the transient fallback fails the run, and a run whose operating point fails or whose matrix turns singular is run once more with pivrel=1, logged on standard error with both logs kept. The start state of every model is solved again at an abstol of 0.01 pA, and the spread is printed and written to build/verify/starts_CORNER.txt
      - OperatingPoint.FailureLinesBothWays, OperatingPoint.FallbackWithoutRetryFails, OperatingPoint.FailedOperatingPointRunsTheRetry, OperatingPoint.RetryThatFailsTooIsNotCached, OperatingPoint.OtherFailureIsNotRetried, OperatingPoint.RetriedEntryWithAnotherRetryLineIsRunAgain, StartSpread.LargestNodeInBothOrders, StartSpread.GarbledResultFails; both cells characterised at ss_0p63v_m40c in CI (doc/ci.rst)
    * - T2
      - XOR2xp5_ASAP7_75t_R A with the output falling at ff_0p63v_m40c was left out with its stack node XP at -0.256 VDD, outside its table; the floating XP of XOR2xp5 with both inputs high started at 4 mV in the model against 37 mV in the transistor netlist
      - medium
-     - the span of each kind of node is set from its playback excursions with a margin of at least the largest measured gap to the transistor-level node (doc/ranges.rst), and every run writes both for every node. Of the two causes of the held-level gap, gshunt matters: it acts only while ngspice steps gmin and then draws up to 63 pA a node, and without it the stack node of NAND3xp33_ASAP7_75t_R C at ss_0p63v_m40c held within 0.001 VDD of the transistor netlist against 0.10 VDD. The sweep's current tolerance does not: the XP table of XOR2xp5 B at A = 1 at ff_0p63v_m40c equals a fresh .op at 0.01 pA at the same points. Without gshunt the sessions took 3.4 times as long, so it stays, and the deck comments say where it acts
+     - the span of each kind of node is set from its playback excursions with a margin of at least the largest measured gap to the transistor-level node (doc/ranges.rst), and every run writes both for every node. Of the two causes of the held-level gap, gshunt matters: it acts only while ngspice steps gmin and then draws up to 63 pA a node, and without it the stack node of NAND3xp33_ASAP7_75t_R C at ss_0p63v_m40c held within 0.001 VDD of the transistor netlist against 0.10 VDD. The sweep's current tolerance does not: the XP table of XOR2xp5 B at A = 1 at ff_0p63v_m40c equals a fresh .op at 0.01 pA at the same points. Without it in the first attempt extraction at ss_0p63v_m40c took 4715 s of ngspice against 3483 s, so it stays until the extraction cost allows, and the deck comments say where it acts
      - Axes.EveryKindCoversTheLeastSpan, Axes.EveryKindHoldsTheRailsMidInterval, Attempts.EveryOrderWithShunt, NodeGaps.ByHand, NodeGaps.LargestInBothOrders, NodeGaps.MissingOrGarbledInputFails, Excursions.LowestAndHighestInBothOrders, node_ranges; build/verify/nodes_CORNER.txt of every run; the held-level bias stands as plan:csm:held_levels
    * - T3
      - doc/design_review.rst named N3 to N5, N7 and N8 in its opening paragraph but had lost their rows

@@ -125,14 +125,18 @@ spice::Deck arc_deck(const std::string& template_name, const Setup& setup, const
                      const std::map<std::string, std::string>& values, std::size_t rows, std::size_t columns,
                      const std::string& suffix = "");
 
-// Second attempt of a transistor-level transient whose operating point
-// fails. At -40 C the kit's parasitic netlists hold 1e-5 ohm resistors, and
-// the default relative pivot threshold of 1e-3 picks an unstable pivot in
-// that ill-conditioned matrix: BUFx4_ASAP7_75t_L with A low and
-// XOR2xp5_ASAP7_75t_R with A and B high diverged to NaN at ss_0p63v_m40c,
-// and pivoting on the largest entry solved both. It is not the first attempt
-// because on its own it fails other states (XOR2xp5_ASAP7_75t_R with A and B
-// low at ss_0p63v_m40c).
+// Second attempt of a transistor-level deck whose operating point fails or
+// whose matrix turns singular. At -40 C the kit's parasitic netlists hold
+// 1e-5 ohm resistors, and the default relative pivot threshold of 1e-3
+// picks an unstable pivot in that ill-conditioned matrix: BUFx4_ASAP7_75t_L
+// with A low and XOR2xp5_ASAP7_75t_R with A and B high diverged to NaN at
+// ss_0p63v_m40c, and pivoting on the largest entry solved both. It is not
+// the first attempt because on its own it fails other states
+// (XOR2xp5_ASAP7_75t_R with A and B low at ss_0p63v_m40c, which the first
+// attempt solves), and no setting solved every state (reports/pivot_screen.txt).
+// itl1 = 1000, which the sign-off configurations set, is not used here:
+// it drew singular-matrix warnings on INVx1_ASAP7_75t_SL A falling at
+// tt_0p70v_25c where the default solved it.
 inline const std::string pivot_retry = ".options pivrel=1";
 
 // Source names used in the decks

@@ -56,7 +56,7 @@ spice::Deck transient_deck(const Setup& setup, const ArcState& arc, const Stage&
     return deck;
 }
 
-spice::Deck start_deck(const Setup& setup, const ArcState& arc, const Stage& stage, bool input_high)
+spice::Deck start_deck(const Setup& setup, const ArcState& arc, const Stage& stage, bool input_high, double load)
 {
     std::ostringstream sources;
     sources << input_source() << " " << arc.input << " 0 dc " << spice_number(input_high ? setup.vdd : 0.0) << "\n";
@@ -64,22 +64,27 @@ spice::Deck start_deck(const Setup& setup, const ArcState& arc, const Stage& sta
     std::string probes;
     for (const auto& node : stage.nodes)
         probes += (probes.empty() ? "" : " ") + probe_of(arc, stage, node);
-    auto deck = arc_deck("op_start.sp", setup, arc, {{"sources", sources.str()}, {"probes", probes}}, 2,
-                         1 + stage.nodes.size(), input_high ? " high" : " low");
+    auto deck = arc_deck("op_start.sp", setup, arc,
+                         {{"sources", sources.str()}, {"probes", probes}, {"output", arc.output},
+                          {"load", spice_number(load)}},
+                         4, 1 + stage.nodes.size(), input_high ? " high" : " low");
     deck.retry_options = pivot_retry;
     return deck;
 }
 
 StartSpread start_spread(const spice::Result& result, const Stage& stage)
 {
-    if (result.rows.size() != 2)
+    if (result.rows.size() != 4)
         throw Error("start deck " + result.folder.string() + " holds " + std::to_string(result.rows.size()) +
-                    " solves, expected 2");
+                    " rows, expected two of each solve");
+    for (const auto& row : result.rows)
+        if (row.size() != stage.nodes.size() + 1)
+            throw Error("start deck " + result.folder.string() + " has rows of another width than its nodes");
+    if (result.rows[0][0] != 0 || result.rows[2][0] != 0)
+        throw Error("start deck " + result.folder.string() + " does not begin each solve at t = 0");
     StartSpread spread;
     for (std::size_t k = 0; k < stage.nodes.size(); ++k) {
-        if (result.rows[0].size() != stage.nodes.size() + 1 || result.rows[1].size() != stage.nodes.size() + 1)
-            throw Error("start deck " + result.folder.string() + " has rows of another width than its nodes");
-        double difference = std::fabs(result.rows[0][1 + k] - result.rows[1][1 + k]);
+        double difference = std::fabs(result.rows[0][1 + k] - result.rows[2][1 + k]);
         if (!std::isfinite(difference))
             throw Error("start deck " + result.folder.string() + " holds a node that is not finite");
         if (spread.node.empty() || difference > spread.volts) {

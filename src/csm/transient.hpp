@@ -31,10 +31,11 @@ spice::Deck transient_deck(const Setup& setup, const ArcState& arc, const Stage&
                            double load, double stop, double step);
 Waveforms read_waveforms(const spice::Result& result, const ArcState& arc, const Stage& stage);
 
-// DC start of a transient with the input at its starting level, solved at
-// ngspice's default current tolerance and again at 0.01 pA. The result
-// holds one row a solve with the voltage of each CSM node.
-spice::Deck start_deck(const Setup& setup, const ArcState& arc, const Stage& stage, bool input_high);
+// DC start of a transient with the input at its starting level into load,
+// solved at ngspice's default current tolerance and again at 0.01 pA. The
+// result holds two rows a solve (0 and 1 ps) with the voltage of each CSM
+// node; the first of each is the start.
+spice::Deck start_deck(const Setup& setup, const ArcState& arc, const Stage& stage, bool input_high, double load);
 
 // Largest difference between the two solves of a start deck, and its node
 struct StartSpread {

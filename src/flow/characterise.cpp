@@ -458,7 +458,8 @@ void check_starts(Run& run)
     auto failures = parallel(starts.size(), run.options.jobs, [&](std::size_t i) {
         auto& start = starts[i];
         const auto& job = run.jobs[start.job];
-        auto deck = csm::start_deck(run.cells[job.cell].setup, job.state, job.stage, start.input_high);
+        auto load = slowest_lightest(run.arcs[job.arc].grid).load * run.header.capacitance_scale;
+        auto deck = csm::start_deck(run.cells[job.cell].setup, job.state, job.stage, start.input_high, load);
         start.spread = csm::start_spread(spice::run(deck, run.spice), job.stage);
     });
     run.fail_each(failures, [&](std::size_t i) { return run.jobs[starts[i].job].cell; });

@@ -387,7 +387,8 @@ bool operating_point_failed(const std::string& log_line)
 {
     std::string folded = lower(log_line);
     return folded.find("transient op") != std::string::npos
-        || folded.find("operating point could not") != std::string::npos;
+        || folded.find("operating point could not") != std::string::npos
+        || folded.find("singular matrix") != std::string::npos;
 }
 
 std::string retry_text(const Deck& deck)

@@ -68,15 +68,16 @@ struct RunOptions {
 // throws Error with the log path and is never cached. A corrupt entry is
 // deleted and run again, with a line on stderr.
 //
-// A deck with retry_options whose first attempt fails its operating point
-// is run once more with that options line after its title. The second
+// A deck with retry_options whose first attempt fails so (see
+// operating_point_failed) is run once more with that options line after its title. The second
 // attempt is judged by the same rule, a line on stderr names both logs, and
 // its entry is cached under the deck's own key with both logs kept.
 Result run(const Deck& deck, const RunOptions& options);
 
-// Whether a log line marks an operating point that ngspice could not find
-// by its own means (gmin and source stepping failed, or its transient
-// fallback ran)
+// Whether a log line marks a failure that a second pivot choice may cure:
+// an operating point that ngspice could not find by its own means (gmin and
+// source stepping failed, or its transient fallback ran), or a singular
+// matrix
 bool operating_point_failed(const std::string& log_line);
 
 // Text of the second attempt: retry_options on the line after the title

@@ -9,8 +9,6 @@ vdd VDD 0 {{vdd}}
 vss VSS 0 0
 xdut {{ports}} {{cell}}
 
-* the same start as decks/tran_cell.sp, with the second attempt of the test
-.options itl1=1000
 
 va {{input}} 0 pwl({{ramp}})
 cload {{output}} 0 {{load}}

@@ -350,6 +350,7 @@ TEST(OperatingPoint, FailureLinesBothWays)
     EXPECT_TRUE(operating_point_failed("Note: Transient op started"));
     EXPECT_TRUE(operating_point_failed("Error: Transient op failed, timestep too small"));
     EXPECT_TRUE(operating_point_failed("Error: The operating point could not be simulated successfully."));
+    EXPECT_TRUE(operating_point_failed("Warning: singular matrix:  check nodes xdut.n_m1_g and vdd#branch"));
     EXPECT_FALSE(operating_point_failed("Warning: Dynamic gmin stepping failed"));
     EXPECT_FALSE(operating_point_failed("Error: unknown subckt: xdut"));
     EXPECT_FALSE(operating_point_failed("doAnalyses: TRAN:  Timestep too small"));
