@@ -18,10 +18,15 @@ cload {{output}} 0 {{load}}
 {{sources}}
 
 * A node held only by leakage carries currents below ngspice's default
-* abstol of 1 pA, so the second start at 0.01 pA shows how far the
-* transient's own start may lie from its DC level. Each start is the first
-* point of a 1 ps transient, because a plain op of BUFx4_ASAP7_75t_L with A
-* low at tt_0p63v_m40c failed where the transient's own start did not.
+* abstol of 1 pA. The first solve is the start of a 1 ps transient, the
+* state from which tran_cell.sp begins; the second is the operating point at
+* abstol 0.01 pA, the DC level that the transient should start from. The
+* second is a plain op: a 1 ps transient at that abstol stopped on "Timestep
+* too small" after its start in NAND2xp33_ASAP7_75t_R (A low, B high) and
+* XOR2xp5_ASAP7_75t_R (A high, B high) at ss_0p63v_m40c, while this op solved
+* all 505 start decks of seven corners (six after the pivrel=1 retry).
+* result.txt holds the two transient rows (t = 0 and 1 ps) and then the op
+* row, whose first column is not a time.
 .control
 pre_osdi bsimcmg.osdi
 set num_threads=1
@@ -32,8 +37,7 @@ linearize {{probes}}
 wrdata result.txt {{probes}}
 destroy all
 option abstol=1e-14
-tran 1e-12 1e-12 0 1e-12
-linearize {{probes}}
+op
 wrdata result.txt {{probes}}
 .endc
 .end

@@ -67,21 +67,21 @@ spice::Deck start_deck(const Setup& setup, const ArcState& arc, const Stage& sta
     auto deck = arc_deck("op_start.sp", setup, arc,
                          {{"sources", sources.str()}, {"probes", probes}, {"output", arc.output},
                           {"load", spice_number(load)}},
-                         4, 1 + stage.nodes.size(), input_high ? " high" : " low");
+                         3, 1 + stage.nodes.size(), input_high ? " high" : " low");
     deck.retry_options = pivot_retry;
     return deck;
 }
 
 StartSpread start_spread(const spice::Result& result, const Stage& stage)
 {
-    if (result.rows.size() != 4)
+    if (result.rows.size() != 3)
         throw Error("start deck " + result.folder.string() + " holds " + std::to_string(result.rows.size()) +
-                    " rows, expected two of each solve");
+                    " rows, expected two of the transient and one of the operating point");
     for (const auto& row : result.rows)
         if (row.size() != stage.nodes.size() + 1)
             throw Error("start deck " + result.folder.string() + " has rows of another width than its nodes");
-    if (result.rows[0][0] != 0 || result.rows[2][0] != 0)
-        throw Error("start deck " + result.folder.string() + " does not begin each solve at t = 0");
+    if (result.rows[0][0] != 0 || !(result.rows[1][0] > 0))
+        throw Error("start deck " + result.folder.string() + " does not begin its transient at t = 0");
     StartSpread spread;
     for (std::size_t k = 0; k < stage.nodes.size(); ++k) {
         double difference = std::fabs(result.rows[0][1 + k] - result.rows[2][1 + k]);

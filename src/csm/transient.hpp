@@ -31,13 +31,14 @@ spice::Deck transient_deck(const Setup& setup, const ArcState& arc, const Stage&
                            double load, double stop, double step);
 Waveforms read_waveforms(const spice::Result& result, const ArcState& arc, const Stage& stage);
 
-// DC start of a transient with the input at its starting level into load,
-// solved at ngspice's default current tolerance and again at 0.01 pA. The
-// result holds two rows a solve (0 and 1 ps) with the voltage of each CSM
-// node; the first of each is the start.
+// Start of a transient with the input at its starting level into load: the
+// first two rows are a 1 ps transient at ngspice's default current tolerance
+// (t = 0 and 1 ps), the third the operating point at 0.01 pA, whose first
+// column is not a time. Each row holds the voltage of every CSM node.
 spice::Deck start_deck(const Setup& setup, const ArcState& arc, const Stage& stage, bool input_high, double load);
 
-// Largest difference between the two solves of a start deck, and its node
+// Largest difference between the transient's start and the operating point
+// of a start deck, and its node
 struct StartSpread {
     double volts = 0;
     std::string node;

@@ -610,7 +610,7 @@ double check_transistors(Run& run)
                 checks.push_back({j, output_rising, s, l,
                                   verify::transistor_deck(run.cells[job.cell].setup, job.state, job.stage,
                                                           input_rising, slew, load, run.header, expected),
-                                  {}});
+                                  {}, {}});
             }
     }
     auto failures = parallel(checks.size(), run.options.jobs, [&](std::size_t i) {

@@ -207,17 +207,18 @@ TEST(StartSpread, LargestNodeInBothOrders)
     csm::Stage stage;
     stage.nodes = {"XP", "Y"};
     spice::Result result;
-    result.rows = {{0, 0.0371, 0.0}, {1e-12, 0.0371, 0.0}, {0, 0.0339, 0.0005}, {1e-12, 0.0, 0.0}};
+    result.rows = {{0, 0.0371, 0.0}, {1e-12, 0.0371, 0.0}, {0.63, 0.0339, 0.0005}};
     auto spread = csm::start_spread(result, stage);
     EXPECT_NEAR(spread.volts, 0.0032, 1e-12);
     EXPECT_EQ(spread.node, "XP");
 
-    result.rows = {{0, 0.0339, 0.0}, {1e-12, 0.5, 0.5}, {0, 0.0344, 0.0040}, {1e-12, 0.0, 0.0}};
+    // The transient's second row plays no part
+    result.rows = {{0, 0.0339, 0.0}, {1e-12, 0.5, 0.5}, {0.63, 0.0344, 0.0040}};
     spread = csm::start_spread(result, stage);
     EXPECT_NEAR(spread.volts, 0.0040, 1e-12);
     EXPECT_EQ(spread.node, "Y");
 
-    result.rows = {{0, 0.01, 0.02}, {1e-12, 0.01, 0.02}, {0, 0.01, 0.02}, {1e-12, 0.01, 0.02}};
+    result.rows = {{0, 0.01, 0.02}, {1e-12, 0.01, 0.02}, {0.63, 0.01, 0.02}};
     spread = csm::start_spread(result, stage);
     EXPECT_EQ(spread.volts, 0.0);
     EXPECT_EQ(spread.node, "XP");
@@ -228,15 +229,21 @@ TEST(StartSpread, GarbledResultFails)
     csm::Stage stage;
     stage.nodes = {"XP", "Y"};
     spice::Result two_rows;
-    two_rows.rows = {{0, 0.03, 0.0}, {0, 0.03, 0.0}};
+    two_rows.rows = {{0, 0.03, 0.0}, {0.63, 0.03, 0.0}};
     EXPECT_THROW(csm::start_spread(two_rows, stage), Error);
+    spice::Result four_rows;
+    four_rows.rows = {{0, 0.03, 0.0}, {1e-12, 0.03, 0.0}, {0.63, 0.03, 0.0}, {0.63, 0.03, 0.0}};
+    EXPECT_THROW(csm::start_spread(four_rows, stage), Error);
     spice::Result narrow;
-    narrow.rows = {{0, 0.03}, {1e-12, 0.03}, {0, 0.03}, {1e-12, 0.03}};
+    narrow.rows = {{0, 0.03}, {1e-12, 0.03}, {0.63, 0.03}};
     EXPECT_THROW(csm::start_spread(narrow, stage), Error);
     spice::Result late;
-    late.rows = {{0, 0.03, 0.0}, {1e-12, 0.03, 0.0}, {1e-12, 0.03, 0.0}, {2e-12, 0.03, 0.0}};
+    late.rows = {{1e-12, 0.03, 0.0}, {2e-12, 0.03, 0.0}, {0.63, 0.03, 0.0}};
     EXPECT_THROW(csm::start_spread(late, stage), Error);
+    spice::Result one_time;
+    one_time.rows = {{0, 0.03, 0.0}, {0, 0.03, 0.0}, {0.63, 0.03, 0.0}};
+    EXPECT_THROW(csm::start_spread(one_time, stage), Error);
     spice::Result not_finite;
-    not_finite.rows = {{0, std::nan(""), 0.0}, {1e-12, 0.03, 0.0}, {0, 0.03, 0.0}, {1e-12, 0.03, 0.0}};
+    not_finite.rows = {{0, std::nan(""), 0.0}, {1e-12, 0.03, 0.0}, {0.63, 0.03, 0.0}};
     EXPECT_THROW(csm::start_spread(not_finite, stage), Error);
 }
