@@ -24,7 +24,8 @@ cload {{output}} 0 {{load}}
 * second is a plain op: a 1 ps transient at that abstol stopped on "Timestep
 * too small" after its start in NAND2xp33_ASAP7_75t_R (A low, B high) and
 * XOR2xp5_ASAP7_75t_R (A high, B high) at ss_0p63v_m40c, while this op solved
-* all 505 start decks of seven corners (six after the pivrel=1 retry).
+* all 505 start decks of the node-range study and the CI sample at seven corners
+* (six after the pivrel=1 retry).
 * result.txt holds the two transient rows (t = 0 and 1 ps) and then the op
 * row, whose first column is not a time.
 .control

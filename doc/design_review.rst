@@ -256,7 +256,7 @@ Findings R1 to R24 come from the design reviews of the plan, each shown there wi
    * - T1
      - at ss_0p63v_m40c the transistor-level transients of BUFx4_ASAP7_75t_L (A rising) and XOR2xp5_ASAP7_75t_R (A falling with B high, B falling with A high) found no operating point and the cells were left out; two BUFx4 decks passed only through ngspice's transient fallback, which starts from a state that is not DC; XOR2xp5 with A and B high holds nodes by leakage below abstol
      - high
-     - a log that shows the transient fallback fails the run, and a run whose operating point fails or whose matrix turns singular is run once more with pivrel=1, logged on standard error with both logs kept. The start state of every model is solved again at an abstol of 0.01 pA, and the spread is printed and written to build/verify/starts_CORNER.txt
+     - a log that shows the transient fallback fails the run, and a run whose operating point fails or whose matrix turns singular is run once more with pivrel=1, logged on standard error with both logs kept. The start of every model's transient is compared with its operating point at an abstol of 0.01 pA, and the spread is printed and written to build/verify/starts_CORNER.txt. That operating point is a plain op, because a 1 ps transient at that abstol stopped on "Timestep too small" after its start in NAND2xp33_ASAP7_75t_R and XOR2xp5_ASAP7_75t_R at ss_0p63v_m40c (CI of 937e2ed), while the op solved the 505 start decks of the node-range study's seven corners
      - OperatingPoint.FailureLinesBothWays, OperatingPoint.FallbackWithoutRetryFails, OperatingPoint.FailedOperatingPointRunsTheRetry, OperatingPoint.RetryThatFailsTooIsNotCached, OperatingPoint.OtherFailureIsNotRetried, OperatingPoint.RetriedEntryWithAnotherRetryLineIsRunAgain, StartSpread.LargestNodeInBothOrders, StartSpread.GarbledResultFails; both cells characterised at ss_0p63v_m40c in CI (doc/ci.rst)
    * - T2
      - XOR2xp5_ASAP7_75t_R A with the output falling at ff_0p63v_m40c was left out with its stack node XP at -0.256 VDD, outside its table; the floating XP of XOR2xp5 with both inputs high started at 4 mV in the model against 37 mV in the transistor netlist
