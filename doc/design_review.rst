@@ -87,7 +87,7 @@ Findings R1 to R24 come from the design reviews of the plan, each shown there wi
      - extraction time and model memory under-booked
      - medium
      - one session a model, network split, budgets from measurement
-     - extraction time of each cell and corner in the CI log, with its model count (section 2 of doc/ci.rst); the sample took 38 s a model against the booked 18 s (plan:budget:extraction); model memory is not measured yet
+     - extraction time of each cell and corner in the CI log, with its model count (section 2 of doc/ci.rst); the sample took 93 s a model against the booked 18 s in run isocsm_ci@5ead342 (plan:budget:extraction); model memory is not measured yet
    * - R16
      - a variable step with a truncation-error rule misses the 0.1 ps timing share
      - high
@@ -97,7 +97,7 @@ Findings R1 to R24 come from the design reviews of the plan, each shown there wi
      - a third CI corner overruns the 60-minute budget as first booked
      - high
      - budget restated for three corners, CI lines recorded per run
-     - section 2 of doc/ci.rst, run on two cores
+     - section 2 of doc/ci.rst, run on two cores; run isocsm_ci@5ead342 took 1 h 59 min on this machine and the project's CI of 937e2ed 46 min 19 s, so the budget stands open as plan:budget:extraction until the extraction-cost issue
    * - R18
      - a whole-corner cost of 0.5 of the direct method is out of reach
      - medium
@@ -117,7 +117,7 @@ Findings R1 to R24 come from the design reviews of the plan, each shown there wi
      - a pivot retry per deck cannot serve multi-cell decks or signoff's own runs at -40 C
      - high
      - no one setting was found: pivrel 1e-2, 0.1, 0.5 and 1, pivtol 1e-10 and KLU, each with the default itl1 and with 1000, left two or more input vectors of the CI sample without an operating point at the six new corners (reports/pivot_screen.txt). The transistor decks keep ngspice's default itl1, because 1000 drew singular-matrix warnings on INVx1_ASAP7_75t_SL A falling at tt_0p70v_25c, and a deck whose operating point fails or whose matrix turns singular is run once more with pivrel=1. `signoff` runs its own transients with KLU and its own tolerances, and its arcs and logic items of BUFx4_ASAP7_75t_L and XOR2xp5_ASAP7_75t_R at ss_0p63v_m40c pass, so no item stands on a tool: row. A path deck is not built yet
-     - OperatingPoint.* tests; the retry lines of the CI log; `signoff` arcs and logic items of both cells at ss_0p63v_m40c in CI; path decks not built (plan:bench:paths)
+     - OperatingPoint.* tests; the retry lines of the CI log; `signoff` arcs and logic items of both cells at ss_0p63v_m40c, all passed in run isocsm_ci@5ead342; path decks not built (plan:bench:paths)
    * - R22
      - the swapped-lookup fault never reaches the arcs check
      - high
@@ -257,7 +257,7 @@ Findings R1 to R24 come from the design reviews of the plan, each shown there wi
      - at ss_0p63v_m40c the transistor-level transients of BUFx4_ASAP7_75t_L (A rising) and XOR2xp5_ASAP7_75t_R (A falling with B high, B falling with A high) found no operating point and the cells were left out; two BUFx4 decks passed only through ngspice's transient fallback, which starts from a state that is not DC; XOR2xp5 with A and B high holds nodes by leakage below abstol
      - high
      - a log that shows the transient fallback fails the run, and a run whose operating point fails or whose matrix turns singular is run once more with pivrel=1, logged on standard error with both logs kept. The start of every model's transient is compared with its operating point at an abstol of 0.01 pA, and the spread is printed and written to build/verify/starts_CORNER.txt. That operating point is a plain op, because a 1 ps transient at that abstol stopped on "Timestep too small" after its start in NAND2xp33_ASAP7_75t_R and XOR2xp5_ASAP7_75t_R at ss_0p63v_m40c (CI of 937e2ed), while the op solved the 505 start decks of the node-range study's seven corners
-     - OperatingPoint.FailureLinesBothWays, OperatingPoint.FallbackWithoutRetryFails, OperatingPoint.FailedOperatingPointRunsTheRetry, OperatingPoint.RetryThatFailsTooIsNotCached, OperatingPoint.OtherFailureIsNotRetried, OperatingPoint.RetriedEntryWithAnotherRetryLineIsRunAgain, StartSpread.LargestNodeInBothOrders, StartSpread.GarbledResultFails; both cells characterised at ss_0p63v_m40c in CI (doc/ci.rst)
+     - OperatingPoint.FailureLinesBothWays, OperatingPoint.FallbackWithoutRetryFails, OperatingPoint.FailedOperatingPointRunsTheRetry, OperatingPoint.RetryThatFailsTooIsNotCached, OperatingPoint.OtherFailureIsNotRetried, OperatingPoint.RetriedEntryWithAnotherRetryLineIsRunAgain, StartSpread.LargestNodeInBothOrders, StartSpread.GarbledResultFails; both cells written at ss_0p63v_m40c through the retry in run isocsm_ci@5ead342, with the retry lines in its log (section 2 of doc/ci.rst)
    * - T2
      - XOR2xp5_ASAP7_75t_R A with the output falling at ff_0p63v_m40c was left out with its stack node XP at -0.256 VDD, outside its table; the floating XP of XOR2xp5 with both inputs high started at 4 mV in the model against 37 mV in the transistor netlist
      - medium
