@@ -13,17 +13,10 @@ vss VSS 0 0
 xdut {{ports}} {{cell}}
 
 * Forced nodes can leave internal device nodes of the OSDI model without a
-* DC path, which ngspice reports as a singular matrix. With noopiter below,
-* every point is solved by gmin stepping, so gshunt keeps 1e-10 S on every
-* diagonal of the matrix (a 1 V source behind 1e12 ohm read 9.9 mV), which
-* draws at most 0.1 nA a node.
+* DC path, which ngspice reports as a singular matrix when it steps gmin.
+* gshunt keeps 1e-10 S on every diagonal of the matrix (a 1 V source behind
+* 1e12 ohm read 9.9 mV), which draws at most 0.1 nA a node.
 .options gshunt=1e-10
-
-* Each AC run solves its operating point afresh. Newton from the initial
-* junction voltages hit singular-matrix warnings on forced stack nodes, so
-* the operating point goes straight to gmin stepping, which ends at the true
-* gmin with the shunt above in place.
-.options noopiter
 
 * input, side inputs and forced CSM nodes
 {{sources}}

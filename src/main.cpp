@@ -32,6 +32,7 @@ struct CharacteriseArguments {
     bool against_kit = false;
     std::vector<std::string> cells;
     int jobs = 0;
+    std::string capacitance_points;
 };
 
 double nominal_supply(const kit::KitPaths& kit)
@@ -88,6 +89,8 @@ int characterise(const CharacteriseArguments& arguments)
     options.config = flow::record_name(arguments.config);
     options.arc_bound = arc_bound;
     options.cells = arguments.cells.empty() ? flow::default_cells(root) : arguments.cells;
+    if (!arguments.capacitance_points.empty())
+        options.capacitance = csm::parse_capacitance_grid(arguments.capacitance_points);
     options.jobs = arguments.jobs > 0 ? arguments.jobs : static_cast<int>(std::max(1u, std::thread::hardware_concurrency()));
     int left_out = 0;
     for (const auto& corner : corners)
@@ -162,6 +165,8 @@ int main(int argc, char** argv)
     command->add_flag("--against-kit", arguments.against_kit, "characterise a shipped corner as a check under build/check/");
     command->add_option("--cells", arguments.cells, "cells (default: cells/cells.toml)")->delimiter(',');
     command->add_option("--jobs", arguments.jobs, "workers (default: number of cores)");
+    command->add_option("--capacitance-points", arguments.capacitance_points,
+                        "points an axis of the 2D, 3D and 4D capacitance tables, for the grid study (N,N,N)");
 
     std::string misses_config;
     auto* misses_command = app.add_subcommand("misses", "check build/misses.txt against signoff/pending");

@@ -140,24 +140,14 @@ std::vector<double> current_axis(double vdd, AxisKind kind, int steps)
     return axis;
 }
 
-std::size_t capacitance_points(std::size_t dimensions)
-{
-    if (dimensions == 2)
-        return 16;
-    if (dimensions == 3)
-        return 13;
-    if (dimensions == 4)
-        return 7;
-    throw Error("no capacitance grid for " + std::to_string(dimensions) + " axes");
-}
-
-std::vector<double> capacitance_axis(double vdd, AxisKind kind, std::size_t dimensions)
+std::vector<double> capacitance_axis(double vdd, AxisKind kind, std::size_t dimensions, const CapacitanceGrid& grid)
 {
     auto span = span_of(kind);
     double low = vdd * span.low / steps_per_vdd, high = vdd * span.high / steps_per_vdd;
+    auto points = grid.points(dimensions);
     if (dimensions == 4)
-        return Table::uniform(low, high, capacitance_points(dimensions));
-    auto axis = Table::uniform(-0.25 * vdd, 1.25 * vdd, capacitance_points(dimensions));
+        return Table::uniform(low, high, points);
+    auto axis = Table::uniform(-0.25 * vdd, 1.25 * vdd, points);
     if (low < axis.front() - 1e-12 * vdd)
         axis.insert(axis.begin(), low);
     if (high > axis.back() + 1e-12 * vdd)
@@ -334,9 +324,9 @@ spice::Deck capacitance_deck(const Setup& setup, const ArcState& arc, const Stag
 {
     check_stage(arc, stage);
     std::size_t dimensions = stage.nodes.size() + 1;
-    std::vector<std::vector<double>> axes{capacitance_axis(setup.vdd, AxisKind::input, dimensions)};
+    std::vector<std::vector<double>> axes{capacitance_axis(setup.vdd, AxisKind::input, dimensions, setup.capacitance)};
     for (const auto& node : stage.nodes)
-        axes.push_back(capacitance_axis(setup.vdd, axis_kind(arc, stage, node), dimensions));
+        axes.push_back(capacitance_axis(setup.vdd, axis_kind(arc, stage, node), dimensions, setup.capacitance));
 
     std::vector<std::string> sources{input_source()};
     for (const auto& node : stage.nodes)
@@ -372,10 +362,12 @@ spice::Deck capacitance_deck(const Setup& setup, const ArcState& arc, const Stag
         }
     }
 
-    return arc_deck("ac_caps.sp", setup, arc,
-                    {{"sources", source_lines(setup, arc, stage, 0.0, std::vector<double>(stage.nodes.size(), 0.0), true)},
-                     {"sweep", sweep.str()}},
-                    points * dimensions, 1 + dimensions);
+    auto deck = arc_deck("ac_caps.sp", setup, arc,
+                         {{"sources", source_lines(setup, arc, stage, 0.0, std::vector<double>(stage.nodes.size(), 0.0), true)},
+                          {"sweep", sweep.str()}},
+                         points * dimensions, 1 + dimensions);
+    deck.retry_options = capacitance_retry;
+    return deck;
 }
 
 // -----------------------------------------------------------------------------
@@ -465,7 +457,7 @@ Model assemble(const Setup& setup, const ArcState& arc, const Stage& stage,
     // capacitance matrix: row (point, j) holds -Im(I_k)/omega for every k
     std::vector<std::vector<double>> cap_axes;
     for (const auto& name : controls)
-        cap_axes.push_back(capacitance_axis(setup.vdd, axis_kind(arc, stage, name), dimensions));
+        cap_axes.push_back(capacitance_axis(setup.vdd, axis_kind(arc, stage, name), dimensions, setup.capacitance));
     double omega = 2 * pi * ac_frequency;
     model.cap_axes = controls;
     std::vector<std::vector<std::vector<double>>> entries(

@@ -49,16 +49,15 @@ Span span_of(AxisKind kind);
 // only the tests of the trajectory check.
 std::vector<double> current_axis(double vdd, AxisKind kind, int steps = steps_per_vdd);
 
-// Capacitance axis: 16 points in 2D or 13 in 3D from -0.25 VDD to 1.25
-// VDD and the ends of the kind's span where that is wider, or 7 points in
-// 4D over the span. A uniform 3D axis over the wider span of a stack node
-// moved the transition of NAND3xp33_ASAP7_75t_R C at ss_0p63v_m40c, 320 ps
-// and 0.36 fF from 3.9% to 5.4% against transistors, so the inner points
-// stay where they were. Two more points on each stack and output axis of a
-// 4D table would add 68% to its 2401 AC runs, the largest share of
-// extraction, so those spread over the span.
-std::size_t capacitance_points(std::size_t dimensions);
-std::vector<double> capacitance_axis(double vdd, AxisKind kind, std::size_t dimensions);
+// Capacitance axis of grid.points(dimensions) points: in two and three
+// dimensions uniform from -0.25 VDD to 1.25 VDD, with the ends of the kind's
+// span added where that is wider, and in four dimensions uniform over the
+// span. A uniform 3D axis over the wider span of a stack node moved the
+// transition of NAND3xp33_ASAP7_75t_R C at ss_0p63v_m40c, 320 ps and
+// 0.36 fF from 3.9% to 5.4% against transistors, so the inner points of two
+// and three axes lie on the narrower span.
+std::vector<double> capacitance_axis(double vdd, AxisKind kind, std::size_t dimensions,
+                                     const CapacitanceGrid& grid = {});
 
 constexpr double ac_frequency = 100e6;  // Hz
 
@@ -93,6 +92,16 @@ struct CurrentAttempt {
 };
 std::vector<CurrentAttempt> current_attempts();
 spice::Deck capacitance_deck(const Setup& setup, const ArcState& arc, const Stage& stage);
+
+// Second attempt of a capacitance session whose operating points fail or
+// whose matrix turns singular. Each AC run solves its operating point by
+// Newton from ngspice's initial junction voltages, which solved every bias
+// point of the sessions measured and took 0.6 to 0.9 of the time that gmin
+// stepping from the start took, with capacitances within 1.1e-5 of the
+// largest entry of each other (doc/capacitance_grid.rst). Earlier decks
+// without gshunt drew singular-matrix warnings from that start on forced
+// stack nodes, so a session that shows one goes straight to gmin stepping.
+inline const std::string capacitance_retry = ".options noopiter";
 
 // Model from the two results, which must come from the decks above, the
 // current deck of the given steps and order

@@ -10,6 +10,52 @@
 
 namespace isocsm::csm {
 
+// -----------------------------------------------------------------------------
+// Capacitance grid
+// -----------------------------------------------------------------------------
+
+std::size_t CapacitanceGrid::points(std::size_t dimensions) const
+{
+    if (dimensions == 2)
+        return two;
+    if (dimensions == 3)
+        return three;
+    if (dimensions == 4)
+        return four;
+    throw Error("no capacitance grid for " + std::to_string(dimensions) + " axes");
+}
+
+CapacitanceGrid parse_capacitance_grid(const std::string& text)
+{
+    std::vector<std::size_t> counts;
+    std::size_t start = 0;
+    while (start <= text.size()) {
+        auto end = text.find(',', start);
+        if (end == std::string::npos)
+            end = text.size();
+        auto field = text.substr(start, end - start);
+        if (field.empty() || field.find_first_not_of("0123456789") != std::string::npos || field.size() > 3)
+            throw Error("capacitance grid '" + text + "': '" + field + "' is not a point count");
+        counts.push_back(std::stoul(field));
+        start = end + 1;
+    }
+    if (counts.size() != 3)
+        throw Error("capacitance grid '" + text + "' needs three counts, for two, three and four axes");
+    for (auto count : counts)
+        if (count < 2)
+            throw Error("capacitance grid '" + text + "': an axis needs at least two points");
+    return {counts[0], counts[1], counts[2]};
+}
+
+std::string capacitance_grid_text(const CapacitanceGrid& grid)
+{
+    return std::to_string(grid.two) + "," + std::to_string(grid.three) + "," + std::to_string(grid.four);
+}
+
+// -----------------------------------------------------------------------------
+// Setup
+// -----------------------------------------------------------------------------
+
 Setup make_setup(const kit::KitPaths& kit, const std::string& cell, const std::string& corner,
                  const std::string& process, double vdd, double temp,
                  const std::filesystem::path& build_root, const spice::RunOptions& run)

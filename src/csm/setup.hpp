@@ -15,6 +15,16 @@ namespace isocsm::csm {
 
 // One cell at one corner. Decks include model.pm and cell.sp and load
 // bsimcmg.osdi by these names, linked into the run folder.
+// Points an axis of the capacitance tables by their number of axes. The
+// defaults are the grids that the capacitance-grid study fixed
+// (doc/capacitance_grid.rst); other values serve that study.
+struct CapacitanceGrid {
+    std::size_t two = 16, three = 13, four = 7;
+    std::size_t points(std::size_t dimensions) const;
+};
+CapacitanceGrid parse_capacitance_grid(const std::string& text);  // "16,13,7"
+std::string capacitance_grid_text(const CapacitanceGrid& grid);
+
 struct Setup {
     kit::KitPaths kit;
     std::string cell;
@@ -25,6 +35,7 @@ struct Setup {
     std::vector<std::string> ports;     // .subckt port order
     std::filesystem::path netlist_file; // edited netlist under the build folder
     spice::RunOptions run;
+    CapacitanceGrid capacitance;
 };
 
 // Writes the edited netlist to build/netlists/CELL.sp under build_root

@@ -318,6 +318,7 @@ bool prepare(Run& run)
 
             cell.setup = csm::make_setup(run.kit, name, run.corner.name(), run.corner.process, run.corner.vdd,
                                          run.corner.temp, run.build, run.spice);
+            cell.setup.capacitance = run.options.capacitance;
             cell.logic = csm::derive_logic(cell.setup, cell.output);
             auto view = kit::flatten(read_text(cell.setup.netlist_file), name);
 

@@ -50,6 +50,7 @@ struct Options {
     std::vector<std::string> cells;
     int jobs = 1;
     verify::ArcBound arc_bound;      // from the configuration, never a default
+    csm::CapacitanceGrid capacitance;  // points an axis of the capacitance tables
 };
 
 // Characterises every cell at the corner and writes its library. The cells

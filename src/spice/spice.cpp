@@ -110,6 +110,29 @@ int spawn(const std::vector<std::string>& arguments, const fs::path& folder, con
     std::string folder_text = folder.string();
     std::string output_text = output.string();
 
+    // glibc hands freed heap back to the kernel above 128 kB, and ngspice
+    // frees every analysis, so each AC run of a capacitance session faulted
+    // its matrices in afresh: 130 brk calls a run and half of the session's
+    // time in the kernel. Keeping 64 MB cut an 800-run AOI22xp5 session from
+    // 3.1 s to 1.8 s with a byte-identical result file.
+    std::vector<std::string> environment;
+    const std::string tunables = "glibc.malloc.trim_threshold=67108864:glibc.malloc.top_pad=67108864";
+    bool merged = false;
+    for (char** entry = environ; *entry; ++entry) {
+        std::string text = *entry;
+        if (text.rfind("GLIBC_TUNABLES=", 0) == 0) {
+            text += ":" + tunables;
+            merged = true;
+        }
+        environment.push_back(std::move(text));
+    }
+    if (!merged)
+        environment.push_back("GLIBC_TUNABLES=" + tunables);
+    std::vector<char*> envp;
+    for (auto& entry : environment)
+        envp.push_back(entry.data());
+    envp.push_back(nullptr);
+
     // Only async-signal-safe calls between fork and exec, because other workers
     // hold locks in this process
     pid_t child = fork();
@@ -124,7 +147,7 @@ int spawn(const std::vector<std::string>& arguments, const fs::path& folder, con
             _exit(126);
         if (dup2(in, 0) < 0 || dup2(out, 1) < 0 || dup2(out, 2) < 0)
             _exit(126);
-        execvp(argv[0], argv.data());
+        execvpe(argv[0], argv.data(), envp.data());
         _exit(127);
     }
 
