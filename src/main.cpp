@@ -2,14 +2,17 @@
 // main.cpp  isocsm command
 // =============================================================================
 #include <exception>
+#include <filesystem>
 #include <iostream>
 #include <thread>
 
 #include <CLI/CLI.hpp>
+#include <nlohmann/json.hpp>
 
 #include "base/error.hpp"
 #include "base/files.hpp"
 #include "corner/corner.hpp"
+#include "csm/model.hpp"
 #include "flow/characterise.hpp"
 #include "flow/misses.hpp"
 #include "kit/header.hpp"
@@ -142,6 +145,16 @@ int validate_chain(const std::string& circuit)
     return 0;
 }
 
+// -----------------------------------------------------------------------------
+// model show
+// -----------------------------------------------------------------------------
+
+int show_model(const std::filesystem::path& file)
+{
+    std::cout << csm::model_json(csm::load_model(file)).dump(1) << "\n";
+    return 0;
+}
+
 }  // namespace
 
 int main(int argc, char** argv)
@@ -173,6 +186,12 @@ int main(int argc, char** argv)
     auto* chain_command = validate_command->add_subcommand("chain", "the level-1 chain of the reference document");
     chain_command->add_option("--circuit", chain_circuit, "SPICE subset file of the chain, from the root");
 
+    std::string model_file;
+    auto* model_command = app.add_subcommand("model", "model files");
+    model_command->require_subcommand(1);
+    auto* show_command = model_command->add_subcommand("show", "print a model file as JSON");
+    show_command->add_option("FILE", model_file, "model file, such as build/models/CORNER/CELL/ARC.model")->required();
+
     try {
         app.parse(argc, argv);
     } catch (const CLI::ParseError& error) {
@@ -188,6 +207,14 @@ int main(int argc, char** argv)
             return misses(misses_config);
         if (chain_command->parsed())
             return validate_chain(chain_circuit);
+        if (show_command->parsed()) {
+            // A relative name is taken from --root where one is given and
+            // from the working directory otherwise, so no project is needed
+            std::filesystem::path file = model_file;
+            if (!root.empty() && file.is_relative())
+                file = project_root() / file;
+            return show_model(file);
+        }
     } catch (const corner::Refusal& refusal) {
         std::cerr << "isocsm: " << refusal.what() << "\n";
         return 3;

@@ -8,6 +8,8 @@
 #include <string>
 #include <vector>
 
+#include <nlohmann/json_fwd.hpp>
+
 #include "csm/table.hpp"
 
 namespace isocsm::csm {
@@ -49,7 +51,20 @@ struct Model {
     std::vector<std::string> runs;
 };
 
+// -----------------------------------------------------------------------------
+// Model files
+// -----------------------------------------------------------------------------
+// A file holds an 8-byte magic, the header's length in bytes as a 64-bit
+// little-endian integer, a CBOR header and then one block of little-endian
+// float64 values a table, in header order. Axes are in the header. Each table
+// gives its block's byte offset, counted from the end of the header, and its
+// length in values.
 void save_model(const Model& model, const std::filesystem::path& path);
 Model load_model(const std::filesystem::path& path);
+
+// JSON view: every field of the header, with each table's values beside its
+// offset and length
+nlohmann::json model_json(const Model& model);
+Model model_from_json(const nlohmann::json& view);
 
 }  // namespace isocsm::csm

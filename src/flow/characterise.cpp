@@ -391,7 +391,7 @@ double extract_models(Run& run)
             job.model = csm::assemble(run.cells[job.cell].setup, job.state, job.stage, results[2 * i],
                                       results[2 * i + 1], csm::steps_per_vdd, orders[i]);
             csm::save_model(job.model, run.build / "models" / run.corner.name() / job.model.cell /
-                                           (job.state.label() + ".json"));
+                                           (job.state.label() + ".model"));
         } catch (const std::exception& error) {
             run.fail(job.cell, error.what(), miss_quote(error));
         }

@@ -6,6 +6,8 @@ isocsm characterises ASAP7 standard cells as current-source models (CSM) at corn
 
 A cell is read from the kit's .sp netlist with its PM_ parasitic subcircuits. Its truth table, function, unateness and sensitising side states come from one ngspice transient that powers the cell up from 0 V and holds each input vector for 500 ps, because an operating point started from 0 V diverges at -40 C on vectors that leave a node between two off transistors. Every sensitising side state of an input is a model of its own. Its CSM nodes come from the netlist: the cell is split into channel-connected components, internal nets that the side state ties to a rail are held and dropped, every other internal net that drives a gate is a CSM node (the inverter node of BUFx4, the NOR node of XOR2xp5), and a stack node lies on each side of a component where a transistor of the switching input is separated from the component's output by another transistor that can conduct. Each component has current tables over its controls (the switching input and the CSM nodes that gate it) and its own nodes, at a step of VDD/30 on every axis. The input axis and the axes of internal nets run from -0.25 VDD to 1.25 VDD, output axes from -0.283 VDD to 1.283 VDD and stack-node axes from -0.383 VDD to 1.283 VDD, each with both rails mid-interval, as the study of node excursions in doc/ranges.rst sets them. A component with stack nodes on both sides is swept three times, with each stack node held in turn, so that its output current is the sum of tables of three axes at most. One ngspice session sweeps every forcing current of a model, and one session of AC runs at 100 MHz gives the capacitance matrix over the input and every CSM node (16 points an axis in two dimensions, 13 in three, 7 in four). Each model is checked along a transistor-level trajectory before it is used.
 
+Each model is written to build/models/CORNER/CELL/ARC.model, where ARC names the switching input and the side state (C_A1_B1). The file starts with an 8-byte magic (ISOCSM, 0x1a, 0x0a) and the length of its header in bytes as a 64-bit little-endian integer. The header is CBOR and holds the format name and version (isocsm-csm, 2), the byte order (little), the units (volts on the supply and every axis, amperes in current tables, farads in capacitance tables), the cell, corner, supply, pins, side state, CSM nodes and run hashes, and for every table its node, controls, weight and axes, the byte offset of its values counted from the end of the header, and their number. The values of each table follow as one block of little-endian float64, last axis fastest, in the order of the header and without gaps, and each block is read into its table with one call. A file is refused, with its name in the message, when it is missing or truncated, when its magic, header or byte order is wrong, when a block's length is not the product of its table's axis sizes, or when a value is not finite. A big-endian host refuses every file. `isocsm model show FILE` prints the header of a file with every table's values as JSON.
+
 A transistor-level deck (trajectories, transistor checks, pin capacitance and start states) whose operating point fails, whose log shows ngspice's transient fallback, or whose matrix turns singular is run once more with `.options pivrel=1`, and a line on standard error names both logs. At -40 C this serves BUFx4_ASAP7_75t_L with A low, whose parasitic netlist holds 1e-5 ohm resistors. No one setting was found that solves every input vector of the sample at the six new corners (reports/pivot_screen.txt), so the second attempt is a retry and not the first. The start of every model's transients is compared with its operating point at a current tolerance of 0.01 pA, and the largest difference on a CSM node is printed and written to build/verify/starts_CORNER.txt. After the transistor checks every node's lowest and highest voltage in playback on the refined grid, its margin to its table, its largest gap to the transistor-level node and its held-level gap at the start are written to build/verify/nodes_CORNER.txt, and the extremes of each node kind are printed.
 
 The models are played back in the ITA solver with a 0.1 ps backward Euler step under straight ramps on the kit cell's own index grid, which is refined where bilinear interpolation misses by more than 1.5% or 0.6 ps. Every arc is then compared with transistor-level transients at every slew into the lightest load and at both slew extremes into the heaviest load. The bound of that comparison is read from arc_error_pct and arc_error_ps in the [limits] of the sign-off configuration being characterised and of the files that it includes, taking the smallest value of each, and signoff/isocsm.toml is read when no configuration is given. A missing or garbled value stops the run. Each measurement checks that the output edge is the one that the arc's sense gives, so that a swapped edge fails rather than being timed. The side states of one input are timed on one grid. Where an input has several, each state is written as a timing group with `when` and `sdf_cond` and the sense of that state, and the group without `when` holds at each point the largest delay over the states and, taken separately, the largest transition over the states. Both of its tables are then envelopes that bilinear interpolation can follow, and the refinement judges their delay and transition as it does those of every state. A cell is written only when all of its arcs pass. Pin capacitance is the charge that the input draws over a full rising and a full falling swing, divided by the swing, and is measured at every sensitising side state of the input. The state of the largest mean of rise and fall is written, as `capacitance` with its own `rise_capacitance` and `fall_capacitance`, because the Miller share of an input changes with the state of its partner (XOR2xp5 A and B). Each input's states, the largest, the smallest and their spread in percent of the largest are printed on standard error and written to build/verify/pins_CORNER.txt, and a state that cannot be measured leaves the cell out. A cell that fails any step is left out whole and listed in build/misses.txt with its reason and the quote that its pending row must give (section 4). Every row of build/misses.txt and of build/attempted.txt, which lists the cells that a run attempted, starts with the name of the run's configuration (the stem of its --config file, or default for a run without one) and the corner. A run replaces only the rows of its own configuration and corner.
@@ -47,7 +49,7 @@ The test command is `make check`, which builds the project and runs every unit t
 
 `make bench` builds the solver benchmark, which runs ITA and full Newton on level-1 inverter chains of 8, 100 and 1000 stages, and writes its figures to reports/ita_vs_newton.txt under the name of the commit it ran from. It is not part of `make check`.
 
-The project root is the working directory, or the folder given with `isocsm --root DIR`. Every path is taken relative to it, and the cache, libraries, reports and records are written under its build/, so a copied binary works on the copy in which it is started. A folder without cells/cells.toml is refused as a root.
+The project root is the working directory, or the folder given with `isocsm --root DIR`. Every path is taken relative to it, and the cache, libraries, reports and records are written under its build/, so a copied binary works on the copy in which it is started. A folder without cells/cells.toml is refused as a root. Without --root, `isocsm model show` also reads a file outside any project.
 
 The main job is `make lib`, which characterises the default cells of cells/cells.toml at the corners of cells/corners.toml. The command behind it takes its corners from either file or from the command line. It always characterises the cells given by --cells, or else the default cells, even with --config.
 
@@ -59,6 +61,7 @@ The main job is `make lib`, which characterises the default cells of cells/cells
 | `--against-kit` | a corner that the kit ships, written as a check |
 | `--cells A,B` and `--jobs N` | other cells, and the number of workers |
 | `isocsm misses --config signoff/isocsm_ci.toml` | the misses check of section 4 |
+| `isocsm model show build/models/ss_0p63v_125c/NAND2xp33_ASAP7_75t_R/A_B1.model` | one model file as JSON on standard output |
 
 A corner is refused before any run when the kit ships it, when its temperature is outside -40 C to 125 C, when its supply is outside 0.5 to 1.2 times the kit's nominal 0.7 V, or when its process is not tt, ff or ss. A shipped corner is characterised only with --against-kit, or when a configuration places its `lib` under build/check/, and its library is written there as isocsm_check_CORNER so that it cannot be taken for a deliverable. New corners are written to build/lib/CORNER/isocsm_asap7_CORNER.lib.
 
