@@ -11,6 +11,8 @@
 #include <atomic>
 #include <cctype>
 #include <cerrno>
+#include <chrono>
+#include <csignal>
 #include <cmath>
 #include <cstdio>
 #include <cstdlib>
@@ -100,9 +102,59 @@ std::string file_hash(const fs::path& path)
 // Processes
 // -----------------------------------------------------------------------------
 
-// Runs argv in folder with stdout and stderr to output; returns the wait status
-int spawn(const std::vector<std::string>& arguments, const fs::path& folder, const fs::path& output)
+// Whether a log line marks a failed run by the success rule
+bool failure_line(const std::string& line)
 {
+    std::string folded = line;
+    for (auto& c : folded)
+        c = static_cast<char>(std::tolower(static_cast<unsigned char>(c)));
+    static const char* const patterns[] = {"error", "fatal", "singular", "timestep too small", "transient op"};
+    for (const char* pattern : patterns)
+        if (folded.find(pattern) != std::string::npos)
+            return true;
+    return false;
+}
+
+// Complete lines that the log has gained since offset; whether one marks a
+// failed operating point or a singular matrix, after which ngspice runs on
+bool log_gained_failure(const fs::path& log, std::size_t& offset, std::string& partial)
+{
+    FILE* file = std::fopen(log.c_str(), "rb");
+    if (!file)
+        return false;
+    bool failed = false;
+    if (std::fseek(file, long(offset), SEEK_SET) == 0) {
+        char buffer[65536];
+        std::size_t count;
+        while (!failed && (count = std::fread(buffer, 1, sizeof buffer, file)) > 0) {
+            offset += count;
+            partial.append(buffer, count);
+            std::size_t start = 0, end;
+            while ((end = partial.find('\n', start)) != std::string::npos) {
+                if (operating_point_failed(partial.substr(start, end - start))) {
+                    failed = true;
+                    break;
+                }
+                start = end + 1;
+            }
+            partial.erase(0, failed ? partial.size() : start);
+        }
+    }
+    std::fclose(file);
+    return failed;
+}
+
+// Runs argv in folder with stdout and stderr to output; returns the wait
+// status. With watch set, the log is read as it grows and the run is stopped
+// at the first line of a failed operating point or a singular matrix, which
+// fails it by the success rule, and stopped is set:
+// a failing nesting order of a current session otherwise ran on for 100 s
+// after its first singular-matrix warning, and its result was never used.
+int spawn(const std::vector<std::string>& arguments, const fs::path& folder, const fs::path& output,
+          bool watch = false, bool* stopped = nullptr)
+{
+    if (stopped)
+        *stopped = false;
     std::vector<char*> argv;
     for (const auto& argument : arguments)
         argv.push_back(const_cast<char*>(argument.c_str()));
@@ -152,6 +204,22 @@ int spawn(const std::vector<std::string>& arguments, const fs::path& folder, con
     }
 
     int status = 0;
+    std::size_t offset = 0;
+    std::string partial;
+    while (watch) {
+        pid_t done = waitpid(child, &status, WNOHANG);
+        if (done == child)
+            return status;
+        if (done < 0 && errno != EINTR)
+            throw Error("waitpid failed for " + arguments.front() + ": " + std::strerror(errno));
+        if (log_gained_failure(output, offset, partial)) {
+            kill(child, SIGKILL);
+            if (stopped)
+                *stopped = true;
+            break;
+        }
+        std::this_thread::sleep_for(std::chrono::milliseconds(20));
+    }
     while (waitpid(child, &status, 0) < 0) {
         if (errno != EINTR)
             throw Error("waitpid failed for " + arguments.front() + ": " + std::strerror(errno));
@@ -225,18 +293,13 @@ std::string log_failure(const fs::path& log, bool* op_failed = nullptr)
         return "no log written";
     std::istringstream text(read_text(log));
     std::string line, first;
-    static const char* const patterns[] = {"error", "fatal", "singular", "timestep too small", "transient op"};
     while (std::getline(text, line)) {
-        std::string folded = lower(line);
-        for (const char* pattern : patterns) {
-            if (folded.find(pattern) == std::string::npos)
-                continue;
-            if (first.empty())
-                first = line;
-            if (op_failed && operating_point_failed(line))
-                *op_failed = true;
-            break;
-        }
+        if (!failure_line(line))
+            continue;
+        if (first.empty())
+            first = line;
+        if (op_failed && operating_point_failed(line))
+            *op_failed = true;
     }
     return first;
 }
@@ -439,9 +502,12 @@ std::string attempt(const Deck& deck, const std::string& text, const fs::path& w
         fs::create_symlink(fs::absolute(link.target), work / link.name);
 
     fs::path log = work / "ngspice.log";
-    int status = spawn({"ngspice", "-b", "deck.sp"}, work, log);
+    bool stopped = false;
+    int status = spawn({"ngspice", "-b", "deck.sp"}, work, log, true, &stopped);
 
     std::string line = log_failure(log, &op_failed);
+    if (stopped && !line.empty())
+        return "log line '" + line + "'";
     if (!exited_cleanly(status))
         return "ngspice " + describe(status) + (line.empty() ? "" : ", log line '" + line + "'");
     if (!line.empty())

@@ -254,6 +254,20 @@ TEST(Run, NgspiceErrorFails)
                               "exit status 1");
 }
 
+TEST(Run, SingularMatrixStopsTheRun)
+{
+    // A node held only by capacitors draws singular-matrix warnings at the
+    // operating point; the run would then sleep and echo its last line.
+    TempFolder folder;
+    Deck deck = divider_deck("cfloat1 out float 1p\ncfloat2 float 0 1p",
+                             "op\nshell sleep 20\necho after the sleep\nwrdata result.txt v(out)");
+    std::string message = failure_of(deck, options_in(folder.path()));
+    EXPECT_NE(message.find("singular matrix"), std::string::npos) << message;
+    fs::path log = folder.path() / "cache" / "failed" / cache_key(deck) / "ngspice.log";
+    ASSERT_TRUE(fs::is_regular_file(log));
+    EXPECT_EQ(read_text(log).find("after the sleep"), std::string::npos);
+}
+
 TEST(Run, NonZeroExitFails)
 {
     TempFolder folder;
