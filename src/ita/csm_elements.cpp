@@ -90,13 +90,14 @@ void CsmCapacitance::stamp(Row<double>& row, const double* v, const double* vn, 
 {
     const std::size_t m = axes_.size();
     // matrix over h, once a step
-    if (stale_) {
+    if (stale_ || h != matrix_h_) {
         double point[csm::Table::max_dimensions];
         for (std::size_t j = 0; j < m; ++j)
             point[j] = vn[axes_[j]];
         for (std::size_t r = 0; r < rows_.size(); ++r)
             for (std::size_t j = 0; j < m; ++j)
                 matrix_[r * m + j] = (*tables_)[rows_[r]][j].value(point) / h;
+        matrix_h_ = h;
         stale_ = false;
     }
 

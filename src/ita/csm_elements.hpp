@@ -29,8 +29,9 @@ private:
 };
 
 // sum_j C_kj(vn) (v_j - vn_j) / h on every unknown node k of axes. The
-// matrix is evaluated once a step at the previous voltages. tables[k][j] is
-// C_kj over the voltages of axes. The tables must outlive the element.
+// matrix over h is evaluated once a step at the previous voltages, and again
+// when a row of the same step comes with another h. tables[k][j] is C_kj
+// over the voltages of axes. The tables must outlive the element.
 class CsmCapacitance : public Element<double> {
 public:
     CsmCapacitance(std::vector<int> axes, std::vector<int> rows, const std::vector<std::vector<csm::Table>>& tables);
@@ -43,7 +44,8 @@ private:
     std::vector<int> axes_;       // node of each matrix index
     std::vector<int> rows_;       // matrix index of each carrying node
     const std::vector<std::vector<csm::Table>>* tables_;
-    mutable std::vector<double> matrix_;  // rows_ x axes_
+    mutable std::vector<double> matrix_;  // rows_ x axes_, over matrix_h_
+    mutable double matrix_h_ = 0;
     mutable bool stale_ = true;
 };
 

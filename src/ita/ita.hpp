@@ -12,6 +12,7 @@
 #include <vector>
 
 #include "base/error.hpp"
+#include "base/text.hpp"
 #include "ita/circuit.hpp"
 
 namespace isocsm::ita {
@@ -85,7 +86,7 @@ private:
 };
 
 // -----------------------------------------------------------------------------
-// Transient by ITA with a fixed step
+// Transient by ITA
 // -----------------------------------------------------------------------------
 
 template <class Scalar>
@@ -106,20 +107,51 @@ public:
         if (v0.size() != circuit_.size())
             throw Error("initial state has " + std::to_string(v0.size()) + " nodes for " +
                         std::to_string(circuit_.size()));
-        t0_ = t0;
+        mark_ = t0;
+        since_mark_ = 0;
         steps_ = 0;
+        last_h_ = h_;
         v_ = v0;  // @line L1
-        circuit_.apply_fixed(v_.data(), t0_);
+        circuit_.apply_fixed(v_.data(), mark_);
         vn_ = v_;
         for (int i : circuit_.unknown())
             relaxation_.activate(i);
     }
 
-    // One time point, returns its node evaluations
+    // One time point a fixed step after the last, returns its node evaluations
     long step()
+    {
+        ++since_mark_;
+        return advance(h_);
+    }
+
+    // One time point at t, later than the last, with the step that reaches it
+    long step_to(const Scalar& t)
+    {
+        if (!(t > time()))
+            throw Error("time point " + seconds(to_double(t)) + " is not after " + seconds(to_double(time())));
+        const Scalar h = t - time();
+        mark_ = t;
+        since_mark_ = 0;
+        return advance(h);
+    }
+
+    // Fixed steps count from the last time set by step_to, so that a fixed
+    // run keeps its points at exactly t0 + k h
+    Scalar time() const { return mark_ + Scalar(since_mark_) * h_; }
+    long steps() const { return steps_; }
+    const Scalar& step_size() const { return h_; }
+    const Scalar& last_step() const { return last_h_; }
+    const std::vector<Scalar>& volts() const { return v_; }
+    const std::vector<Scalar>& previous() const { return vn_; }
+    const Relaxation<Scalar>& relaxation() const { return relaxation_; }
+
+private:
+    long advance(const Scalar& h)
     {
         using std::abs;
         ++steps_;  // @line L2
+        last_h_ = h;
         const Scalar t = time();
         const Scalar& tau = relaxation_.tau();
 
@@ -130,7 +162,7 @@ public:
                 relaxation_.activate_fanout(i);
         circuit_.begin_step();
 
-        const long evaluations = relaxation_.relax_time_point(v_.data(), vn_.data(), h_, to_double(t));
+        const long evaluations = relaxation_.relax_time_point(v_.data(), vn_.data(), h, to_double(t));
 
         for (int i : circuit_.unknown())  // @line L10
             if (abs(v_[i] - vn_[i]) > tau)
@@ -138,20 +170,14 @@ public:
         return evaluations;
     }
 
-    Scalar time() const { return t0_ + Scalar(steps_) * h_; }
-    long steps() const { return steps_; }
-    const Scalar& step_size() const { return h_; }
-    const std::vector<Scalar>& volts() const { return v_; }
-    const std::vector<Scalar>& previous() const { return vn_; }
-    const Relaxation<Scalar>& relaxation() const { return relaxation_; }
-
-private:
     const Circuit<Scalar>& circuit_;
     Scalar h_;
     Relaxation<Scalar> relaxation_;
     std::vector<Scalar> v_, vn_;
-    Scalar t0_{0};
+    Scalar mark_{0};
+    long since_mark_ = 0;
     long steps_ = 0;
+    Scalar last_h_{0};
 };
 
 // Waveforms of every node at t = kh, k = 0 .. steps

@@ -137,30 +137,39 @@ void FullNewton::start(const std::vector<double>& v0, double t0)
     if (v0.size() != circuit_.size())
         throw Error("initial state has " + std::to_string(v0.size()) + " nodes for " +
                     std::to_string(circuit_.size()));
-    t0_ = t0;
+    mark_ = t0;
+    since_mark_ = 0;
     time_ = t0;
+    last_h_ = h_;
     steps_ = 0;
     v_ = v0;
-    circuit_.apply_fixed(v_.data(), t0_);
+    circuit_.apply_fixed(v_.data(), mark_);
     vn_ = v_;
 }
 
+// Fixed steps count from the last time set by step_to, so that a fixed run
+// keeps its points at exactly t0 + k h
 long FullNewton::step()
 {
-    return advance(t0_ + double(steps_ + 1) * h_, h_);
+    ++since_mark_;
+    return advance(mark_ + double(since_mark_) * h_, h_);
 }
 
 long FullNewton::step_to(double t)
 {
     if (!(t > time_))
         throw Error("time point " + seconds(t) + " is not after " + seconds(time_));
-    return advance(t, t - time_);
+    const double h = t - time_;
+    mark_ = t;
+    since_mark_ = 0;
+    return advance(t, h);
 }
 
 long FullNewton::advance(double t, double h)
 {
     ++steps_;
     time_ = t;
+    last_h_ = h;
     vn_ = v_;
     circuit_.apply_fixed(v_.data(), t);
     circuit_.begin_step();

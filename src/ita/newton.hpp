@@ -58,6 +58,7 @@ public:
     double time() const { return time_; }
     long steps() const { return steps_; }
     double step_size() const { return h_; }
+    double last_step() const { return last_h_; }
     const std::vector<double>& volts() const { return v_; }
     const std::vector<double>& previous() const { return vn_; }
 
@@ -68,8 +69,10 @@ private:
     double h_;
     Newton newton_;
     std::vector<double> v_, vn_;
-    double t0_ = 0;
+    double mark_ = 0;
+    long since_mark_ = 0;
     double time_ = 0;
+    double last_h_ = 0;
     long steps_ = 0;
 };
 

@@ -5,6 +5,7 @@
 
 #include <algorithm>
 #include <cmath>
+#include <deque>
 #include <limits>
 #include <sstream>
 
@@ -23,52 +24,33 @@ namespace {
 // Sliding range of one node
 // -----------------------------------------------------------------------------
 
-// Largest and smallest of the last window values, by monotonic ring queues
+// Largest and smallest of the values pushed since a first index, by
+// monotonic queues
 class SlidingRange {
 public:
-    explicit SlidingRange(std::size_t window) : window_(window), high_(window + 1), low_(window + 1) {}
-
     void push(long index, double x)
     {
-        high_.push(index, x, window_, [](double a, double b) { return a <= b; });
-        low_.push(index, x, window_, [](double a, double b) { return a >= b; });
+        while (!high_.empty() && high_.back().second <= x)
+            high_.pop_back();
+        high_.emplace_back(index, x);
+        while (!low_.empty() && low_.back().second >= x)
+            low_.pop_back();
+        low_.emplace_back(index, x);
     }
 
-    double high() const { return high_.front(); }
-    double low() const { return low_.front(); }
+    void drop_before(long first)
+    {
+        while (high_.front().first < first)
+            high_.pop_front();
+        while (low_.front().first < first)
+            low_.pop_front();
+    }
+
+    double high() const { return high_.front().second; }
+    double low() const { return low_.front().second; }
 
 private:
-    struct Ring {
-        explicit Ring(std::size_t capacity) : index(capacity), value(capacity) {}
-
-        template <class Dominated>
-        void push(long k, double x, std::size_t window, Dominated dominated)
-        {
-            const std::size_t capacity = index.size();
-            while (count > 0) {
-                const std::size_t back = (head + count - 1) % capacity;
-                if (!dominated(value[back], x))
-                    break;
-                --count;
-            }
-            const std::size_t slot = (head + count) % capacity;
-            index[slot] = k;
-            value[slot] = x;
-            ++count;
-            while (index[head] <= k - long(window)) {
-                head = (head + 1) % capacity;
-                --count;
-            }
-        }
-        double front() const { return value[head]; }
-
-        std::vector<long> index;
-        std::vector<double> value;
-        std::size_t head = 0, count = 0;
-    };
-
-    std::size_t window_;
-    Ring high_, low_;
+    std::deque<std::pair<long, double>> high_, low_;
 };
 
 // -----------------------------------------------------------------------------
@@ -94,8 +76,13 @@ void check_options(const PlayOptions& options)
         throw Error("playback step " + figure(options.step) + " s is not positive");
     if (options.step_limit < 1)
         throw Error("playback step limit " + std::to_string(options.step_limit) + " is not positive");
-    if (options.settle_steps < 1)
-        throw Error("playback settle steps " + std::to_string(options.settle_steps) + " is not positive");
+    if (!(options.max_step >= options.step) || !std::isfinite(options.max_step))
+        throw Error("playback maximum step " + figure(options.max_step) + " s is not at least the step " +
+                    figure(options.step) + " s");
+    if (!(options.growth >= 1) || !std::isfinite(options.growth))
+        throw Error("playback step growth " + figure(options.growth) + " is not at least 1");
+    if (!(options.settle_time > 0) || !std::isfinite(options.settle_time))
+        throw Error("playback settle time " + figure(options.settle_time) + " s is not positive");
     if (!(options.settle_band > 0))
         throw Error("playback settle band " + figure(options.settle_band) + " is not positive");
     if (!(options.tau > 0))
@@ -210,6 +197,74 @@ void check_ranges(const Bench& bench, const double* v, double time)
 }
 
 // -----------------------------------------------------------------------------
+// Time grid
+// -----------------------------------------------------------------------------
+
+// Times after t0 on which a grown grid must land: every time of the
+// waveform, and the time one base step before each step of it. A step of
+// the waveform then takes one base step, as it does on the fixed grid, and
+// not the whole grown step before it.
+std::vector<double> landing_times(const Pwl& input, double step, double slack)
+{
+    const double t0 = input.time.front();
+    std::vector<double> times;
+    for (std::size_t k = 0; k < input.time.size(); ++k) {
+        const double t = input.time[k];
+        if (t > t0 + slack)
+            times.push_back(t);
+        const bool jump = k + 1 < input.time.size() && input.time[k + 1] == t && input.volts[k + 1] != input.volts[k];
+        if (jump && t - step > t0 + slack)
+            times.push_back(t - step);
+    }
+    std::sort(times.begin(), times.end());
+    std::vector<double> merged;
+    for (double t : times)
+        if (merged.empty() || t > merged.back() + slack)
+            merged.push_back(t);
+    return merged;
+}
+
+// Next time point of a grown grid from t
+class StepRule {
+public:
+    StepRule(const Pwl& input, const PlayOptions& options)
+        : input_(input), options_(options), slack_(1e-6 * options.step),
+          landing_(landing_times(input, options.step, slack_))
+    {
+    }
+
+    double next(double t, double last_step, bool latent)
+    {
+        while (next_ < landing_.size() && landing_[next_] <= t + slack_)
+            ++next_;
+        const double base = options_.step;
+        double h = base;
+        if (latent)
+            h = std::min(options_.max_step, std::max(base, options_.growth * last_step));
+        double target = cut(t + h);
+
+        // grown steps only over a flat input
+        if (target - t > base && input_.at(target) != input_.at(t))
+            target = cut(t + base);
+        return target;
+    }
+
+private:
+    double cut(double target) const
+    {
+        if (next_ < landing_.size() && target >= landing_[next_] - slack_)
+            return landing_[next_];
+        return target;
+    }
+
+    const Pwl& input_;
+    const PlayOptions& options_;
+    double slack_;
+    std::vector<double> landing_;
+    std::size_t next_ = 0;
+};
+
+// -----------------------------------------------------------------------------
 // Run
 // -----------------------------------------------------------------------------
 
@@ -221,12 +276,14 @@ PlayResult run(const Bench& bench, Stepper& stepper, const csm::Model& model, co
     const std::size_t recorded = bench.unknown.size() + 1;
     const double last_event = input.time.back();
     const double band = options.settle_band * model.vdd;
+    const bool growing = options.max_step > options.step;
+    const double slack = 1e-6 * options.step;
 
     PlayResult result;
     std::vector<std::vector<double>> volts(recorded);
     const long expected = std::min<long>(options.step_limit + 1,
-                                         long((last_event - input.time.front()) / options.step) +
-                                             4 * long(options.settle_steps) + 16);
+                                         long((last_event - input.time.front() + 2 * options.settle_time) /
+                                              options.step) + 16);
     result.time.reserve(std::size_t(expected));
     for (auto& wave : volts)
         wave.reserve(std::size_t(expected));
@@ -242,29 +299,53 @@ PlayResult run(const Bench& bench, Stepper& stepper, const csm::Model& model, co
     Row<double> row;
     row.resize(circuit.size());
     Peak rho;
-    std::vector<SlidingRange> windows(bench.unknown.size(), SlidingRange(std::size_t(options.settle_steps) + 1));
-    long settled_steps = 0;
+    StepRule rule(input, options);
+    bool latent = false;
+    std::vector<SlidingRange> windows(bench.unknown.size());
+    long settle_first = -1, window_first = -1;
 
     for (long k = 1;; ++k) {
         if (k > options.step_limit)
             throw Error(model.cell + " " + model.input + ": playback did not settle within " +
                         std::to_string(options.step_limit) + " steps");
 
-        result.evaluations += stepper.step() * evaluations_a_step;
+        if (growing)
+            result.evaluations += stepper.step_to(rule.next(stepper.time(), stepper.last_step(), latent)) *
+                                  evaluations_a_step;
+        else
+            result.evaluations += stepper.step() * evaluations_a_step;
         const double t = stepper.time();
+        const double h = stepper.last_step();
         const auto& v = stepper.volts();
+        const auto& previous = stepper.previous();
         check_ranges(bench, v.data(), t);
-        rho.offer(dominance(circuit, row, v.data(), stepper.previous().data(), options.step), t);
+        rho.offer(dominance(circuit, row, v.data(), previous.data(), h), t);
         record(v, t);
+        result.steps = k;
 
-        // settling after the last input event
+        // latency
+        double motion = 0;
+        for (int node : bench.unknown)
+            motion = std::max(motion, std::abs(v[node] - previous[node]));
+        latent = motion <= options.tau;
+        if (h > options.step + slack) {
+            ++result.grown_steps;
+            result.grown_motion = std::max(result.grown_motion, motion);
+        }
+
+        // settling after the last input event, over the points of the last
+        // settle_time and the one at or before its start
         if (t < last_event)
             continue;
-        ++settled_steps;
-        bool quiet = settled_steps > options.settle_steps;
+        if (settle_first < 0)
+            settle_first = window_first = k;
+        while (window_first < k && result.time[std::size_t(window_first) + 1] <= t - options.settle_time + slack)
+            ++window_first;
+        bool quiet = t - result.time[std::size_t(settle_first)] >= options.settle_time - slack;
         for (std::size_t n = 0; n < bench.unknown.size(); ++n) {
             const double x = v[bench.unknown[n]];
             windows[n].push(k, x);
+            windows[n].drop_before(window_first);
             quiet = quiet && windows[n].high() - x <= band && x - windows[n].low() <= band;
         }
         if (quiet)

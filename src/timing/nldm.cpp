@@ -118,7 +118,7 @@ double crossing(const std::vector<double>& time, const std::vector<double>& volt
 }
 
 ita::PlayResult play_ramp(const csm::Model& model, bool input_rising, double slew, double load,
-                          const kit::Header& header)
+                          const kit::Header& header, const ita::PlayOptions& options)
 {
     auto label = model.cell + " " + model.input + (input_rising ? " rise" : " fall") + " at " +
                  picoseconds(slew) + ", " + femtofarads(load);
@@ -132,7 +132,7 @@ ita::PlayResult play_ramp(const csm::Model& model, bool input_rising, double sle
     input.time = {0, ramp.start, ramp.start + ramp.duration};
     input.volts = {low, low, high};
 
-    auto result = ita::play(model, input, load);
+    auto result = ita::play(model, input, load, options);
     for (const auto& line : result.log)
         std::cerr << label << ": " << line << '\n';
     return result;
@@ -167,11 +167,17 @@ void Excursions::merge(const Excursions& other)
 Point time_point(const csm::Model& model, bool input_rising, bool output_rising, double slew, double load,
                  const kit::Header& header, Excursions* excursions)
 {
-    auto label = model.cell + " " + model.input + (input_rising ? " rise" : " fall") + " at " +
-                 picoseconds(slew) + ", " + femtofarads(load);
     auto result = play_ramp(model, input_rising, slew, load, header);
     if (excursions)
         excursions->offer(result, model.nodes);
+    return measure_playback(model, result, input_rising, output_rising, slew, load, header);
+}
+
+Point measure_playback(const csm::Model& model, const ita::PlayResult& result, bool input_rising,
+                       bool output_rising, double slew, double load, const kit::Header& header)
+{
+    auto label = model.cell + " " + model.input + (input_rising ? " rise" : " fall") + " at " +
+                 picoseconds(slew) + ", " + femtofarads(load);
     auto ramp = ramp_for(slew, input_rising, header);
     auto found = result.volts.find(model.output);
     if (found == result.volts.end() || found->second.empty())

@@ -40,7 +40,11 @@ Point measure(const std::vector<double>& time, const std::vector<double>& output
 
 // Playback of one ramp into one load
 ita::PlayResult play_ramp(const csm::Model& model, bool input_rising, double slew, double load,
-                          const kit::Header& header);
+                          const kit::Header& header, const ita::PlayOptions& options = {});
+
+// Delay and transition of a playback of play_ramp
+Point measure_playback(const csm::Model& model, const ita::PlayResult& result, bool input_rising,
+                       bool output_rising, double slew, double load, const kit::Header& header);
 
 // Lowest and highest voltage of each CSM node over the playbacks offered
 struct Excursions {

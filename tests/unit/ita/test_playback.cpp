@@ -151,10 +151,11 @@ TEST(Playback, LinearModelMatchesClosedForm)
         return at_end * std::exp(-(t - t2) / tau);
     };
 
-    // backward Euler global error bound h tau max|V''| / 2
-    const double h = PlayOptions{}.step;
+    // backward Euler global error bound h tau max|V''| / 2 at the base step,
+    // which every step takes while Y moves
+    const double step = PlayOptions{}.step;
     const double curvature = std::max(shift + slope * tau, at_end) / (tau * tau);
-    const double bound = h * tau * curvature / 2;
+    const double bound = step * tau * curvature / 2;
     double worst = 0;
     for (std::size_t k = 0; k < y.size(); ++k)
         worst = std::max(worst, std::abs(y[k] - exact(result.time[k])));
@@ -165,16 +166,20 @@ TEST(Playback, LinearModelMatchesClosedForm)
     // the backward Euler recursion itself, step by step
     double v = vdd, worst_recursion = 0;
     for (std::size_t k = 1; k < y.size(); ++k) {
+        const double h = result.time[k] - result.time[k - 1];
         const double va = input.at(result.time[k]), va_previous = input.at(result.time[k - 1]);
         v = (total * v / h + g * (vdd - va) + miller * (va - va_previous) / h) / (total / h + g);
         worst_recursion = std::max(worst_recursion, std::abs(y[k] - v));
     }
     EXPECT_LT(worst_recursion, 20 * PlayOptions{}.tau);
 
-    // settled: the last 200 steps within 0.1% of VDD of the final value, not one step earlier
+    // settled: the last 20 ps within 0.1% of VDD of the final value, not one step earlier
     const double band = 1e-3 * vdd;
     auto settled = [&](std::size_t last) {
-        for (std::size_t k = last - 200; k <= last; ++k)
+        std::size_t first = last;
+        while (first > 0 && result.time[first] > result.time[last] - 20e-12 + 1e-19)
+            --first;
+        for (std::size_t k = first; k <= last; ++k)
             if (std::abs(y[k] - y[last]) > band)
                 return false;
         return true;
@@ -182,6 +187,7 @@ TEST(Playback, LinearModelMatchesClosedForm)
     EXPECT_TRUE(settled(y.size() - 1));
     EXPECT_FALSE(settled(y.size() - 2));
     EXPECT_GT(result.time.back(), t2);
+    EXPECT_EQ(result.steps, long(y.size()) - 1);
 
     // C/h + g on one node: no off-diagonal term among unknown nodes
     EXPECT_EQ(result.rho_max, 0.0);
@@ -247,11 +253,24 @@ TEST(Playback, ItaMatchesFullNewton)
 TEST(Playback, StackRhoIsTheCouplingRatio)
 {
     // rho of row X: (|C_XY|/h + g2) / (C_XX/h + g + g2) at the coarse constant tables
-    const auto result = play(linear_stack(), ramp(10e-12, 40e-12), load);
-    const double h = 0.1e-12;
-    const double row_x = (0.1e-15 / h + 2e-4) / (0.4e-15 / h + 1e-4 + 2e-4);
-    const double row_y = (0.1e-15 / h + 2e-4) / ((0.6e-15 + load) / h + 2e-4 + 0.2e-4);
-    EXPECT_NEAR(result.rho_max, std::max(row_x, row_y), 1e-12);
+    auto rho_at = [](double h) {
+        const double row_x = (0.1e-15 / h + 2e-4) / (0.4e-15 / h + 1e-4 + 2e-4);
+        const double row_y = (0.1e-15 / h + 2e-4) / ((0.6e-15 + load) / h + 2e-4 + 0.2e-4);
+        return std::max(row_x, row_y);
+    };
+    PlayOptions fixed;
+    fixed.max_step = fixed.step;
+    const auto result = play(linear_stack(), ramp(10e-12, 40e-12), load, fixed);
+    EXPECT_NEAR(result.rho_max, rho_at(0.1e-12), 1e-12);
+
+    // rho grows with the step, so a grown run peaks at its longest step
+    const auto grown = play(linear_stack(), ramp(10e-12, 40e-12), load);
+    double longest = 0;
+    for (std::size_t k = 1; k < grown.time.size(); ++k)
+        longest = std::max(longest, grown.time[k] - grown.time[k - 1]);
+    EXPECT_GT(longest, 1e-12);
+    EXPECT_NEAR(grown.rho_max, rho_at(longest), 1e-9);
+    EXPECT_GT(grown.rho_max, result.rho_max + 0.1);
 }
 
 TEST(Playback, GroupModeAtATightLimit)
@@ -305,20 +324,6 @@ TEST(Playback, OutputLeavingItsTableFails)
     falling.time = {0, 10e-12, 60e-12};
     falling.volts = {vdd, vdd, 0};
     EXPECT_NO_THROW(play(linear_inverter(vdd + vdd / 30), falling, load));
-}
-
-TEST(Playback, StepLimitJustPast)
-{
-    const Model model = linear_inverter();
-    const Pwl input = ramp(10e-12, 60e-12);
-    const auto result = play(model, input, load);
-    const long steps = long(result.time.size()) - 1;
-
-    PlayOptions options;
-    options.step_limit = steps;
-    EXPECT_NO_THROW(play(model, input, load, options));
-    options.step_limit = steps - 1;
-    EXPECT_THROW(play(model, input, load, options), Error);
 }
 
 TEST(Playback, BadInputsFail)
