@@ -140,3 +140,8 @@ ngspice has no fixed-step mode. It starts at 10 fs and doubles its step, and cut
 ==========================
 
 reports/ita_vs_newton.txt holds the benchmark of ITA against full Newton on level-1 chains of 8, 100 and 1000 stages over 2000 steps of 1 ps (run ita_vs_newton@ba8551a, one run on a shared machine of 8 cores). Full Newton took 2.5, 128 and 131 times the wall time of ITA. On the eight-stage chain, ITA made 23396, 25156 and 0 node evaluations in the three windows of 1000 steps, against 23394, 25157 and 0 in the reference document's section Complexity.
+
+5 Playback Step
+===============
+
+Playback takes a 0.1 ps step wherever a node moves and grows it by a factor of 2 a time point, up to 5 ps, while every unknown node is latent (none moved by more than tau at the last point) and the input has no corner inside the next step and the same value at both of its ends. Every corner of the input is a time point, and a step in the input is entered by one 0.1 ps step. The capacitors, the CSM matrix term C(vn) (v - vn) / h and group Newton take the step of the time point, which StepGrowth.SteppersTakeTheCurrentStep checks against the hand recursion on uneven steps. Under ITA a grown step evaluates no node, because a latent node under a flat input is never queued, and its largest node motion was 0 V at all 294 kit grid points of GrowthAgainstFixed@efef4da. Full Newton still moves a latent node by up to 2 nV in a grown step (StepGrowth.FullNewtonGrownStepMotion@efef4da), which returns the step to 0.1 ps at the next point. Such a step is kept rather than taken again, because its motion is five orders of magnitude below the 0.05% of VDD that the grown run may differ from the fixed one.
