@@ -8,6 +8,7 @@
 #include <cmath>
 #include <cstdio>
 #include <map>
+#include <ostream>
 #include <string>
 #include <vector>
 
@@ -38,6 +39,8 @@ struct GrowthCase {
     bool positive;
     std::size_t nodes;   // CSM nodes of the model
 };
+
+void PrintTo(const GrowthCase& cell, std::ostream* out) { *out << cell.cell << " " << cell.input; }
 
 class GrowthAgainstFixed : public ::testing::TestWithParam<GrowthCase> {};
 
