@@ -91,8 +91,8 @@ Findings R1 to R24 come from the design reviews of the plan, each shown there wi
    * - R16
      - a variable step with a truncation-error rule misses the 0.1 ps timing share
      - high
-     - the step grows only while every node is latent and the input is flat
-     - not built (plan:ita:step_growth)
+     - the step is 0.1 ps wherever a node moves, and doubles a time point up to 5 ps only while no unknown node moved by more than tau at the last point and the input has the same value at both ends of the next step; every corner of the input is a time point, a step in the input is entered by one 0.1 ps step, and a run ends when every node has stayed within 0.1% of VDD for 20 ps after the last input event
+     - GrowthAgainstFixed compares every kit grid point, both edges, of NAND2xp33_ASAP7_75t_R B, BUFx4_ASAP7_75t_L A and AOI22xp5_ASAP7_75t_L A1 at ss_0p63v_125c with the fixed step, within 0.02 ps of delay and transition and 0.05% of VDD of waveform on every CSM node (worst 0.0001 ps, 0.0002 ps and 0.0042%); StepGrowth.* check the time points at an input step and at ramp corners, the current step in ITA, group Newton and full Newton against a hand backward-Euler recursion, and the step and option limits
    * - R17
      - a third CI corner overruns the 60-minute budget as first booked
      - high
@@ -106,8 +106,8 @@ Findings R1 to R24 come from the design reviews of the plan, each shown there wi
    * - R19
      - nlohmann CBOR models read slower than a playback
      - medium
-     - CBOR header with raw float64 blocks
-     - not built (plan:models:raw_blocks)
+     - a CBOR header (format, version, byte order, units, names, axes, and the byte offset and length of every table) followed by one block of little-endian float64 a table, each read with one istream::read into its table; `isocsm model show FILE` prints the model as JSON
+     - Model.FileReadsBackAsItsJsonView, Model.TruncatedFileFails (prefix, header and blocks), Model.BlockOfWrongLengthFails, Model.OtherByteOrderFails, Model.BadMagicFails, Model.GarbledHeaderFails, ModelShow.*; the read-over-playback ratio is in reports/playback_cost.txt
    * - R20
      - the Miller fault can survive a coarser capacitance grid
      - medium
