@@ -11,8 +11,10 @@ checks), models/CORNER/CELL/ARC.json or .model, misses.txt and CORNER.err
 (the standard error of the run). For each grid and each kind of
 capacitance table (two, three and four axes) the table gives the worst
 transistor-check error as a share of the CSM allowance, the number of
-points past it, the worst trajectory error, the cells left out and the
-ngspice time of the run's extraction.
+points newly past it, the worst trajectory error, the cells left out, the
+AC runs of its tables and the ngspice time of the run's extraction, which
+holds only the decks that the cache did not. A point past the allowance counts
+only where it was within it at the grid of the first folder, the reference.
 
 The CSM allowance is 2.5% or 1 ps, whichever is larger, and 3.5% or 1.6 ps
 for an input behind a stack node at the slowest input and lightest load of
@@ -75,7 +77,16 @@ def model_kinds(folder, corner, isocsm):
             if not isinstance(nodes, list) or not nodes:
                 fail("model " + os.path.join(root, cell, name) + " without nodes")
             stacked = any(node.startswith("X") for node in nodes[:-1])
-            kinds[(cell, stem)] = (len(nodes) + 1, stacked)
+            try:
+                axes = view["capacitance"][0][0]["axes"]
+                runs = len(axes)
+                for axis in axes:
+                    runs *= len(axis)
+            except (KeyError, IndexError, TypeError):
+                fail("model " + os.path.join(root, cell, name) + " without a capacitance table")
+            if len(axes) != len(nodes) + 1:
+                fail("model " + os.path.join(root, cell, name) + ": capacitance axes do not match its nodes")
+            kinds[(cell, stem)] = (len(nodes) + 1, stacked, runs)
     if not kinds:
         fail("no models under " + root)
     return kinds
@@ -87,8 +98,8 @@ def allowance(reference_ps, inner):
     return max(SHARE * abs(reference_ps), FLOOR_PS)
 
 
-# Worst share of the CSM allowance and points past it, by table kind
-def transistor_figures(lines, kinds, path):
+# Share of the CSM allowance of every transistor-check point, by key
+def transistor_shares(lines, kinds, path, corner):
     points = []
     for line in lines:
         if not line.strip():
@@ -100,26 +111,26 @@ def transistor_figures(lines, kinds, path):
         if (cell, arc) not in kinds:
             fail(path + ": no model for " + cell + " " + arc)
         values = [float(match.group(k)) for k in range(4, 10)]
-        points.append((cell, arc, values))
+        points.append((cell, arc, match.group(3), values))
     if not points:
         fail(path + ": no transistor checks")
 
     slowest, lightest = {}, {}
-    for cell, _, (slew, load, *_rest) in points:
+    for cell, _, _, (slew, load, *_rest) in points:
         slowest[cell] = max(slowest.get(cell, slew), slew)
         lightest[cell] = min(lightest.get(cell, load), load)
 
-    figures = {}
-    for cell, arc, (slew, load, delay, delay_ref, transition, transition_ref) in points:
-        dimensions, stacked = kinds[(cell, arc)]
+    shares = {}
+    for cell, arc, edge, (slew, load, delay, delay_ref, transition, transition_ref) in points:
+        dimensions, stacked, _ = kinds[(cell, arc)]
         inner = stacked and slew == slowest[cell] and load == lightest[cell]
         share = max(abs(delay - delay_ref) / allowance(delay_ref, inner),
                     abs(transition - transition_ref) / allowance(transition_ref, inner))
-        worst, past, where = figures.get(dimensions, (0.0, 0, ""))
-        if share > worst:
-            worst, where = share, cell + " " + arc
-        figures[dimensions] = (worst, past + (1 if share > 1 else 0), where)
-    return figures
+        key = (corner, cell, arc, edge, slew, load)
+        if key in shares:
+            fail(path + ": two checks of " + " ".join(map(str, key)))
+        shares[key] = (dimensions, share)
+    return shares
 
 
 def trajectory_figures(lines, kinds):
@@ -148,30 +159,40 @@ def extraction_seconds(lines, path):
     return total
 
 
+# The first folder is the reference grid; a point past the allowance there
+# is not counted against a coarser grid
 def study(folders, isocsm):
-    rows = []
+    rows, reference = [], None
     for folder in folders:
         grid = GRID.match(os.path.basename(os.path.normpath(folder)))
         if not grid:
             fail(folder + " is not named g_N2_N3_N4")
         counts = {2: int(grid.group(1)), 3: int(grid.group(2)), 4: int(grid.group(3))}
         misses = [line.split()[2] for line in read_lines(os.path.join(folder, "misses.txt")) if line.strip()]
-        worst, past, where, trajectory, seconds = {}, {}, {}, {}, 0.0
+        shares, trajectory, seconds, runs = {}, {}, 0.0, {}
         for corner in CORNERS:
             kinds = model_kinds(folder, corner, isocsm)
+            for dimensions, _, count in kinds.values():
+                runs[dimensions] = runs.get(dimensions, 0) + count
             path = os.path.join(folder, "verify", corner + ".txt")
-            for dimensions, (share, count, place) in transistor_figures(read_lines(path), kinds, path).items():
-                if share > worst.get(dimensions, -1.0):
-                    worst[dimensions], where[dimensions] = share, place + " " + corner
-                past[dimensions] = past.get(dimensions, 0) + count
+            shares.update(transistor_shares(read_lines(path), kinds, path, corner))
             err = os.path.join(folder, corner + ".err")
             lines = read_lines(err)
             for dimensions, value in trajectory_figures(lines, kinds).items():
                 trajectory[dimensions] = max(trajectory.get(dimensions, 0.0), value)
             seconds += extraction_seconds(lines, err)
-        for dimensions in sorted(worst):
-            rows.append((counts[dimensions], dimensions, worst[dimensions], past[dimensions], where[dimensions],
-                         trajectory.get(dimensions), sorted(set(misses)), seconds))
+        if reference is None:
+            reference = shares
+        for key in reference:
+            if key not in shares:
+                fail(folder + ": no check of " + " ".join(map(str, key)))
+        for dimensions in sorted({value[0] for value in shares.values()}):
+            mine = {key: share for key, (kind, share) in shares.items() if kind == dimensions}
+            worst_key = max(mine, key=lambda key: (mine[key], key))
+            new_misses = sum(1 for key, share in mine.items() if share > 1 and reference[key][1] <= 1)
+            rows.append((counts[dimensions], dimensions, mine[worst_key], new_misses,
+                         " ".join(str(part) for part in worst_key[1:3]) + " " + worst_key[0],
+                         trajectory.get(dimensions), sorted(set(misses)), runs[dimensions], seconds))
     return rows
 
 
@@ -179,14 +200,15 @@ def main():
     if len(sys.argv) < 3:
         fail("usage: capacitance_grid.py ISOCSM FOLDER...")
     print(".. list-table::\n   :header-rows: 1\n")
-    for title in ("axes", "points an axis", "worst share of the CSM allowance", "points past it", "worst at",
-                  "worst trajectory error", "cells left out", "extraction ngspice time of the grid (s)"):
+    for title in ("axes", "points an axis", "worst share of the CSM allowance", "new points past it", "worst at",
+                  "worst trajectory error", "cells left out", "AC runs, three corners",
+                  "ngspice time of the run (s)"):
         print(("   * - " if title == "axes" else "     - ") + title)
-    for points, dimensions, share, past, where, trajectory, misses, seconds in study(sys.argv[2:], sys.argv[1]):
+    for points, dimensions, share, past, where, trajectory, misses, runs, seconds in study(sys.argv[2:], sys.argv[1]):
         cells = ", ".join(misses) if misses else "none"
-        print("   * - %d\n     - %d\n     - %.2f\n     - %d\n     - %s\n     - %s\n     - %s\n     - %.0f"
+        print("   * - %d\n     - %d\n     - %.2f\n     - %d\n     - %s\n     - %s\n     - %s\n     - %d\n     - %.0f"
               % (dimensions, points, share, past, where,
-                 "%.2f%%" % trajectory if trajectory is not None else "not printed", cells, seconds))
+                 "%.2f%%" % trajectory if trajectory is not None else "not printed", cells, runs, seconds))
 
 
 if __name__ == "__main__":
