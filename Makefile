@@ -6,12 +6,14 @@ BUILD   ?= build/release
 JOBS    ?= $(shell nproc)
 ISOCSM  := $(BUILD)/isocsm
 BENCH   := $(BUILD)/bench/bench_ita_vs_newton
+DIRECT  := $(BUILD)/bench/bench_direct_cost
+PLAYBACK := $(BUILD)/bench/bench_playback_cost
 
 # Paths under the root are hashed relative to it, so that a copy of the
 # project finds the objects of this one in ccache
 export CCACHE_BASEDIR := $(CURDIR)
 
-.PHONY: all check lib release bench fault-build fault-chain clean
+.PHONY: all check lib release bench bench-cost bench-direct bench-playback fault-build fault-chain clean
 
 all:
 	cmake -S . -B $(BUILD) -DCMAKE_BUILD_TYPE=Release
@@ -53,6 +55,31 @@ bench: all
 	$(BENCH) ita_vs_newton@$$(git rev-parse --short HEAD)$$(test -z "$$(git status --porcelain)" || echo -dirty) \
 	  > reports/ita_vs_newton.part || { rm -f reports/ita_vs_newton.part; exit 1; }
 	mv reports/ita_vs_newton.part reports/ita_vs_newton.txt
+
+# isocsm against the direct method, and playback against transistor-level
+# transients, replaced as by make bench. Both runs take the name of the tree
+# as make found it, because the first report dirties the tree for the
+# second. The direct run takes tens of minutes, and `taskset -c N make
+# bench-cost` holds it to one core.
+ifneq ($(filter bench-cost bench-direct bench-playback,$(MAKECMDGOALS)),)
+RUN_SUFFIX := @$(shell git rev-parse --short HEAD)$(shell test -z "$$(git status --porcelain)" || echo -dirty)
+endif
+
+bench-cost:
+	$(MAKE) bench-direct RUN_SUFFIX=$(RUN_SUFFIX)
+	$(MAKE) bench-playback RUN_SUFFIX=$(RUN_SUFFIX)
+
+bench-direct: all
+	mkdir -p reports
+	$(DIRECT) direct_cost$(RUN_SUFFIX) $(ISOCSM) > reports/direct_cost.part || { rm -f reports/direct_cost.part; exit 1; }
+	mv reports/direct_cost.part reports/direct_cost.txt
+	cat reports/direct_cost.txt
+
+bench-playback: all
+	mkdir -p reports
+	$(PLAYBACK) playback_cost$(RUN_SUFFIX) $(ISOCSM) > reports/playback_cost.part || { rm -f reports/playback_cost.part; exit 1; }
+	mv reports/playback_cost.part reports/playback_cost.txt
+	cat reports/playback_cost.txt
 
 clean:
 	rm -rf build

@@ -531,10 +531,11 @@ void measure_pins(Run& run)
 }
 
 // NLDM tables of every side state and of their envelope on one refined
-// grid an input and output edge
-double time_tables(Run& run)
+// grid an input and output edge; played counts the points played
+double time_tables(Run& run, long& played)
 {
     auto start = std::chrono::steady_clock::now();
+    std::atomic<long> count{0};
     std::vector<std::pair<std::size_t, bool>> tables;
     for (std::size_t a = 0; a < run.arcs.size(); ++a)
         if (run.live(run.arcs[a]))
@@ -556,7 +557,8 @@ double time_tables(Run& run)
             const auto& job = run.jobs[j];
             bool input_rising = job.positive == output_rising;
             auto* excursions = &run.jobs[j].excursions[output_rising ? 1 : 0];
-            timers.push_back([&run, &job, input_rising, output_rising, excursions](double slew, double load) {
+            timers.push_back([&run, &job, &count, input_rising, output_rising, excursions](double slew, double load) {
+                ++count;
                 return timing::time_point(job.model, input_rising, output_rising, slew, load, run.header, excursions);
             });
         }
@@ -572,6 +574,7 @@ double time_tables(Run& run)
         }
     });
     run.fail_each(failures, [&](std::size_t i) { return run.arcs[tables[i].first].cell; });
+    played = count;
     return seconds_since(start);
 }
 
@@ -933,14 +936,15 @@ int characterise(const corner::Corner& corner, const Options& options)
     double trajectory = check_trajectories(run);
     check_starts(run);
     measure_pins(run);
-    double timing = time_tables(run);
+    long played = 0;
+    double timing = time_tables(run, played);
     double checks = check_transistors(run);
     report_nodes(run);
     auto misses = write_liberty(run);
     replace_records(run.build / "misses.txt", Record::misses, options.config, corner.name(), misses);
 
     std::cerr << corner.name() << ": extraction " << wall(extraction) << ", trajectory " << wall(trajectory)
-              << ", timing " << wall(timing) << ", transistor checks " << wall(checks) << ", total "
+              << ", timing " << wall(timing) << " (" << played << " points played), transistor checks " << wall(checks) << ", total "
               << wall(seconds_since(start)) << "\n";
     return static_cast<int>(misses.size());
 }

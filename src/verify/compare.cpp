@@ -42,21 +42,31 @@ spice::Deck transistor_deck(const csm::Setup& setup, const csm::ArcState& arc, c
 {
     auto ramp = timing::ramp_for(slew, input_rising, header);
     csm::Edge edge{input_rising, ramp.start, ramp.duration};
+    return csm::transient_deck(setup, arc, stage, edge, load, transistor_stop(ramp, expected), sample_step);
+}
+
+double transistor_stop(const timing::Ramp& ramp, const timing::Point& expected)
+{
     double settle = std::max(settle_time, 4 * (expected.delay + expected.transition));
-    double stop = std::ceil((ramp.start + ramp.duration + settle) / 1e-12) * 1e-12;
-    return csm::transient_deck(setup, arc, stage, edge, load, stop, sample_step);
+    return std::ceil((ramp.start + ramp.duration + settle) / 1e-12) * 1e-12;
+}
+
+timing::Point edge_point(const std::vector<double>& time, const std::vector<double>& input,
+                         const std::vector<double>& output, bool input_rising, bool output_rising, double vdd,
+                         const kit::Header& header)
+{
+    double input_pct = input_rising ? header.input_threshold_rise : header.input_threshold_fall;
+    double input_time = timing::crossing(time, input, vdd * input_pct / 100, input_rising);
+    return timing::measure(time, output, input_time, vdd, output_rising, header);
 }
 
 timing::Point transistor_point(const spice::Result& result, const csm::ArcState& arc, const csm::Stage& stage,
                                bool input_rising, bool output_rising, double vdd, const kit::Header& header)
 {
     auto waves = csm::read_waveforms(result, arc, stage);
-    const auto& input = waves.volts.at(arc.input);
-    const auto& output = waves.volts.at(arc.output);
-    double input_pct = input_rising ? header.input_threshold_rise : header.input_threshold_fall;
     try {
-        double input_time = timing::crossing(waves.time, input, vdd * input_pct / 100, input_rising);
-        return timing::measure(waves.time, output, input_time, vdd, output_rising, header);
+        return edge_point(waves.time, waves.volts.at(arc.input), waves.volts.at(arc.output), input_rising,
+                          output_rising, vdd, header);
     } catch (const Error& error) {
         throw Error("transistor-level " + arc.label() + " (" + result.folder.string() + "): " + error.what());
     }

@@ -35,6 +35,15 @@ spice::Deck transistor_deck(const csm::Setup& setup, const csm::ArcState& arc, c
 timing::Point transistor_point(const spice::Result& result, const csm::ArcState& arc, const csm::Stage& stage,
                                bool input_rising, bool output_rising, double vdd, const kit::Header& header);
 
+// Stop time of such a run for the ramp, on a whole picosecond
+double transistor_stop(const timing::Ramp& ramp, const timing::Point& expected);
+
+// Delay and transition of a sampled input and output edge, timed from the
+// input's threshold crossing as the NLDM tables are
+timing::Point edge_point(const std::vector<double>& time, const std::vector<double>& input,
+                         const std::vector<double>& output, bool input_rising, bool output_rising, double vdd,
+                         const kit::Header& header);
+
 struct Comparison {
     double slew = 0, load = 0;       // s, F
     bool output_rising = false;
