@@ -17,6 +17,13 @@ namespace {
 constexpr double output_step = 0.1e-12;  // s, as the transistor checks
 constexpr double largest_step = 1e-12;   // s
 
+// Each run stops a third of a picosecond past the stop of the transistor
+// checks. Its settled steps fall on whole or half picoseconds, and ngspice-45
+// ends a run whose last step lands within rounding of its stop with
+// 'timestep too small' (NAND3xp33_ASAP7_75t_R B falling at 10 ps, 23.04 fF
+// at ss_0p63v_125c, which stops at 3096 ps).
+constexpr double stop_offset = 1e-12 / 3;  // s
+
 std::string where(const DirectPoint& point)
 {
     return figure(point.slew * 1e12, 4) + " ps, " + figure(point.load * 1e15, 4) + " fF";
@@ -47,7 +54,7 @@ spice::Deck direct_deck(const csm::Setup& setup, const csm::ArcState& arc, bool 
         lines << "alter @" << csm::input_source() << "[pwl] = [ " << ramp_text(point) << " ]\n"
               << "alter cload = " << csm::spice_number(point.load) << "\n"
               << "tran " << csm::spice_number(output_step) << " "
-              << csm::spice_number(transistor_stop(ramp, point.expected)) << " 0 "
+              << csm::spice_number(transistor_stop(ramp, point.expected) + stop_offset) << " 0 "
               << csm::spice_number(largest_step) << "\n"
               << "wrdata result.txt v(" << arc.input << ") v(" << arc.output << ")\n"
               << "destroy all\n";
