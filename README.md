@@ -47,6 +47,8 @@ The test command is `make check`, which builds the project and runs every unit t
 
 `make bench` builds the solver benchmark, which runs ITA and full Newton on level-1 inverter chains of 8, 100 and 1000 stages, and writes its figures to reports/ita_vs_newton.txt under the name of the commit it ran from. It is not part of `make check`.
 
+`make bench-cost` runs the two cost benchmarks, which are not part of `make check` either and replace reports/direct_cost.txt and reports/playback_cost.txt only when they end well. The first characterises NAND3xp33_ASAP7_75t_R, BUFx4_ASAP7_75t_L and MAJIxp5_ASAP7_75t_SL at ss_0p63v_125c with one worker in a fresh root, so that the cache starts empty, and then runs the direct method on the grid that isocsm wrote: one transistor-level transient a grid point, with every point of one input edge of one side state in one ngspice session (decks/direct_tran.sp). The two methods alternate, twice a cell, and the report gives isocsm's time by stage, both wall times and their ratio, the cost of a playback point against a direct transient, the break-even grid size and the median and worst difference of the two methods' tables. The second plays ramps, exponential edges and two-step edges into 2.88 fF on every model of those cells, in ITA and in ngspice at transistor level, and reports the ratio of their times and the time to read a model file against one playback. Both reports set their ratios beside the goals of the time budget (architecture, section 10.2), marked met or not met. The direct benchmark takes tens of minutes, and `taskset -c N make bench-cost` holds both to one core.
+
 The project root is the working directory, or the folder given with `isocsm --root DIR`. Every path is taken relative to it, and the cache, libraries, reports and records are written under its build/, so a copied binary works on the copy in which it is started. A folder without cells/cells.toml is refused as a root.
 
 The main job is `make lib`, which characterises the default cells of cells/cells.toml at the corners of cells/corners.toml. The command behind it takes its corners from either file or from the command line. It always characterises the cells given by --cells, or else the default cells, even with --config.
