@@ -31,7 +31,7 @@ Every axis of a current table steps by VDD/30, and its span depends on the kind 
      - 1.283
      - 51
 
-A node that leaves its table in playback fails the point, never an extrapolation. The capacitance tables keep their 16 points (2D) or 13 points (3D) from -0.25 VDD to 1.25 VDD and add the ends of a wider span, because a uniform axis over the wider span moved the transition of NAND3xp33_ASAP7_75t_R C at ss_0p63v_m40c, 320 ps and 0.36 fF, from 3.9% to 5.4% against transistors. A 4D table spreads its 7 points over the span, because two more points on each of its stack and output axes would add 68% to its 2401 AC runs.
+A node that leaves its table in playback fails the point, never an extrapolation. The capacitance tables of two and three axes place their points from -0.25 VDD to 1.25 VDD and add the ends of a wider span, because a uniform axis over the wider span moved the transition of NAND3xp33_ASAP7_75t_R C at ss_0p63v_m40c, 320 ps and 0.36 fF, from 3.9% to 5.4% against transistors. A 4D table spreads its points over the span, because two more points on each of its stack and output axes would add 68% to its AC runs. The points an axis are those of the capacitance-grid study (doc/capacitance_grid.rst).
 
 2 Study
 =======

@@ -14,7 +14,9 @@ transistor-check error as a share of the CSM allowance, the number of
 points newly past it, the worst trajectory error, the cells left out, the
 AC runs of its tables and the ngspice time of the run's extraction, which
 holds only the decks that the cache did not. A point past the allowance counts
-only where it was within it at the grid of the first folder, the reference.
+only where it was within it at the grid of the first folder, the reference,
+and the largest growth of the share of a point that was already past it there
+is given apart.
 
 The CSM allowance is 2.5% or 1 ps, whichever is larger, and 3.5% or 1.6 ps
 for an input behind a stack node at the slowest input and lightest load of
@@ -190,7 +192,9 @@ def study(folders, isocsm):
             mine = {key: share for key, (kind, share) in shares.items() if kind == dimensions}
             worst_key = max(mine, key=lambda key: (mine[key], key))
             new_misses = sum(1 for key, share in mine.items() if share > 1 and reference[key][1] <= 1)
-            rows.append((counts[dimensions], dimensions, mine[worst_key], new_misses,
+            growth = max([share - reference[key][1] for key, share in mine.items() if reference[key][1] > 1],
+                         default=None)
+            rows.append((counts[dimensions], dimensions, mine[worst_key], new_misses, growth,
                          " ".join(str(part) for part in worst_key[1:3]) + " " + worst_key[0],
                          trajectory.get(dimensions), sorted(set(misses)), runs[dimensions], seconds))
     return rows
@@ -200,14 +204,17 @@ def main():
     if len(sys.argv) < 3:
         fail("usage: capacitance_grid.py ISOCSM FOLDER...")
     print(".. list-table::\n   :header-rows: 1\n")
-    for title in ("axes", "points an axis", "worst share of the CSM allowance", "new points past it", "worst at",
+    for title in ("axes", "points an axis", "worst share of the CSM allowance", "new points past it",
+                  "growth of points past at the reference", "worst at",
                   "worst trajectory error", "cells left out", "AC runs, three corners",
                   "ngspice time of the run (s)"):
         print(("   * - " if title == "axes" else "     - ") + title)
-    for points, dimensions, share, past, where, trajectory, misses, runs, seconds in study(sys.argv[2:], sys.argv[1]):
+    for points, dimensions, share, past, growth, where, trajectory, misses, runs, seconds in study(sys.argv[2:],
+                                                                                                  sys.argv[1]):
         cells = ", ".join(misses) if misses else "none"
-        print("   * - %d\n     - %d\n     - %.2f\n     - %d\n     - %s\n     - %s\n     - %s\n     - %d\n     - %.0f"
-              % (dimensions, points, share, past, where,
+        print("   * - %d\n     - %d\n     - %.2f\n     - %d\n     - %s\n     - %s\n     - %s\n     - %s\n     - %d\n"
+              "     - %.0f"
+              % (dimensions, points, share, past, "none past" if growth is None else "%+.2f" % growth, where,
                  "%.2f%%" % trajectory if trajectory is not None else "not printed", cells, runs, seconds))
 
 

@@ -16,10 +16,12 @@ namespace isocsm::csm {
 // One cell at one corner. Decks include model.pm and cell.sp and load
 // bsimcmg.osdi by these names, linked into the run folder.
 // Points an axis of the capacitance tables by their number of axes. The
-// defaults are the grids that the capacitance-grid study fixed
-// (doc/capacitance_grid.rst); other values serve that study.
+// defaults are the coarsest grids at which the capacitance-grid study
+// (doc/capacitance_grid.rst) found no transistor check of the CI sample
+// newly past the CSM allowance and none already past it grown; other values
+// serve that study.
 struct CapacitanceGrid {
-    std::size_t two = 16, three = 13, four = 7;
+    std::size_t two = 7, three = 9, four = 5;
     std::size_t points(std::size_t dimensions) const;
 };
 CapacitanceGrid parse_capacitance_grid(const std::string& text);  // "16,13,7"

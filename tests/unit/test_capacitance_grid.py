@@ -24,7 +24,8 @@ def rows(text):
 # into 2.88 fF (past), 1.0 of 1 ps into 0.36 fF (at the allowance, not past)
 # and, at the slowest input and lightest load, 1.5 of max(3.5% of 61.5, 1.6)
 # ps or 0.94. g_9_7_5: INVx1 0.90 at ss_0p63v_125c and 0.95 at ss_0p63v_m40c,
-# listed in the other order; NAND3 C 2.5 (past in both, not new), 1.01 (new)
+# listed in the other order; NAND3 C 2.5 (past in both, not new, grown by
+# 0.5), 1.01 (new)
 # and 1.7 of 2.15 ps or 0.79 at the slowest and lightest point, which the 2.5%
 # or 1 ps allowance would put past as 1.10. AC runs: 2 x 16 and 3 x 12 a
 # corner against 2 x 9 and 3 x 8.
@@ -32,11 +33,12 @@ reference, coarse = os.path.join(cases, "g_16_13_7"), os.path.join(cases, "g_9_7
 done = run(reference, coarse)
 assert done.returncode == 0, done.stderr
 expected = [
-    ["2", "16", "0.50", "0", "INVx1_ASAP7_75t_SL A ss_0p63v_125c", "1.50%", "none", "96", "38"],
-    ["3", "13", "2.00", "0", "NAND3xp33_ASAP7_75t_R C_A1_B1 ss_0p63v_125c", "2.50%", "none", "108", "38"],
-    ["2", "9", "0.95", "0", "INVx1_ASAP7_75t_SL A ss_0p63v_m40c", "1.50%", "NAND3xp33_ASAP7_75t_R", "54", "38"],
-    ["3", "7", "2.50", "1", "NAND3xp33_ASAP7_75t_R C_A1_B1 ss_0p63v_125c", "3.50%", "NAND3xp33_ASAP7_75t_R", "72",
-     "38"],
+    ["2", "16", "0.50", "0", "none past", "INVx1_ASAP7_75t_SL A ss_0p63v_125c", "1.50%", "none", "96", "38"],
+    ["3", "13", "2.00", "0", "+0.00", "NAND3xp33_ASAP7_75t_R C_A1_B1 ss_0p63v_125c", "2.50%", "none", "108", "38"],
+    ["2", "9", "0.95", "0", "none past", "INVx1_ASAP7_75t_SL A ss_0p63v_m40c", "1.50%", "NAND3xp33_ASAP7_75t_R",
+     "54", "38"],
+    ["3", "7", "2.50", "1", "+0.50", "NAND3xp33_ASAP7_75t_R C_A1_B1 ss_0p63v_125c", "3.50%", "NAND3xp33_ASAP7_75t_R",
+     "72", "38"],
 ]
 assert rows(done.stdout) == expected, rows(done.stdout)
 
@@ -44,6 +46,7 @@ assert rows(done.stdout) == expected, rows(done.stdout)
 done = run(coarse, reference)
 assert done.returncode == 0, done.stderr
 assert [row[3] for row in rows(done.stdout)] == ["0", "0", "0", "0"], rows(done.stdout)
+assert [row[4] for row in rows(done.stdout)] == ["none past", "+0.00", "none past", "-0.01"], rows(done.stdout)
 
 
 # a garbled check line, a missing check file, a missing extraction line and

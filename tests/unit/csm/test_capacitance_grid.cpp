@@ -66,7 +66,7 @@ const Case& two_stage()
 const Case& two_sided()
 {
     static const Case made = make_case("AOI22xp5_ASAP7_75t_L", ArcState{"A1", "Y", {{"A2", 1}, {"B1", 0}, {"B2", 0}}},
-                                       {0.30, 0.04, 0.65, 0.45});
+                                       {0.30, 0.10, 0.65, 0.45});
     return made;
 }
 
@@ -145,13 +145,17 @@ void expect_off_grid(const Case& arc)
     }
 }
 
-// Interpolation on the study's grid against the direct entries. Measured
-// (tt_0p70v_25c): BUFx4 A 0.47% and AOI22xp5 A1 0.61% of the largest entry.
-// The bound of 2% is far inside the 10% that dropping any one axis moves an
-// entry in both models (the axis read at mid-rail instead of the bias).
-constexpr double grid_bound = 0.05;
+// Interpolation on the study's grid against the direct entries, each a
+// share of its row's own capacitance. Measured at tt_0p70v_25c on the grids
+// of 9 points (3D) and 5 (4D): BUFx4 A 1.5% (C_Y,AN) and AOI22xp5 A1 7.3%
+// (C_XN,A1). Each bound lies below the shift of every axis read at a rail
+// instead of the bias, so an axis dropped from a table is caught: BUFx4 A
+// moves C_A,AN by 2.8%, and every other axis moves an entry of its model by
+// 11% (BUFx4) or 27% (AOI22xp5) or more.
+constexpr double two_stage_bound = 0.025;
+constexpr double two_sided_bound = 0.10;
 
-void check(const Case& arc)
+void check(const Case& arc, double grid_bound)
 {
     expect_off_grid(arc);
     auto direct = direct_matrix(arc);
@@ -185,12 +189,12 @@ void check(const Case& arc)
 
 TEST(CapacitanceGrid, TwoStageEntryOffTheGridMatchesAc)
 {
-    check(two_stage());
+    check(two_stage(), two_stage_bound);
 }
 
 TEST(CapacitanceGrid, TwoSidedEntryOffTheGridMatchesAc)
 {
-    check(two_sided());
+    check(two_sided(), two_sided_bound);
 }
 
 TEST(CapacitanceGrid, GridCountsParse)

@@ -317,9 +317,9 @@ TEST(Second, CurrentEntryWrongEntryFails)
 // Capacitance entry against step charge
 // -----------------------------------------------------------------------------
 
-// Bias indices on the two-axis capacitance grid: A at 0.314 V and Y at 0.525 V
-constexpr std::size_t cap_input_index = 7;
-constexpr std::size_t cap_output_index = 10;
+// Bias indices on the two-axis capacitance grid: A at 0.350 V and Y at 0.525 V
+constexpr std::size_t cap_input_index = 3;
+constexpr std::size_t cap_output_index = 5;
 
 // The AC entry is the small-signal slope at 100 MHz, the step charge its
 // quasi-static integral over 2 mV. Measured: 4.4e-4 at worst (C_AA). The

@@ -78,7 +78,7 @@ TEST(Split, AoiOutputTablesAreThreeAxesAtMost)
     EXPECT_EQ(output_terms, 3);
     EXPECT_DOUBLE_EQ(weights, 1.0);
     EXPECT_EQ(split.model.cap_axes.size(), 4u);
-    EXPECT_EQ(split.model.capacitance[0][0].axes()[3].size(), 7u);
+    EXPECT_EQ(split.model.capacitance[0][0].axes()[3].size(), CapacitanceGrid{}.points(4));
 }
 
 TEST(Split, OutputCurrentMatchesFourAxisOperatingPoint)

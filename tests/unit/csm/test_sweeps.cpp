@@ -186,16 +186,18 @@ TEST(Axes, EveryKindCoversTheLeastSpan)
         for (std::size_t k = 1; k < axis.size(); ++k)
             EXPECT_NEAR(axis[k] - axis[k - 1], vdd / steps_per_vdd, 1e-12);
 
+        const CapacitanceGrid grid;
+        const auto points = static_cast<long>(grid.points(3));
         auto caps = capacitance_axis(vdd, kind, 3);
         EXPECT_NEAR(caps.front(), axis.front(), 1e-15);
         EXPECT_NEAR(caps.back(), axis.back(), 1e-12);
         auto inner = std::find_if(caps.begin(), caps.end(), [&](double x) { return x > -0.25 * vdd - 1e-12; });
-        ASSERT_EQ(caps.end() - inner - (span.high > 37.5 ? 1 : 0), 13) << kind_name(kind);
-        for (std::size_t k = 0; k < 13; ++k)
-            EXPECT_NEAR(inner[k], vdd * (-0.25 + 0.125 * k), 1e-12) << kind_name(kind);
+        ASSERT_EQ(caps.end() - inner - (span.high > 37.5 ? 1 : 0), points) << kind_name(kind);
+        for (long k = 0; k < points; ++k)
+            EXPECT_NEAR(inner[k], vdd * (-0.25 + 1.5 * double(k) / double(points - 1)), 1e-12) << kind_name(kind);
 
         auto four = capacitance_axis(vdd, kind, 4);
-        ASSERT_EQ(four.size(), 7u);
+        ASSERT_EQ(four.size(), grid.points(4));
         EXPECT_NEAR(four.front(), axis.front(), 1e-15);
         EXPECT_NEAR(four.back(), axis.back(), 1e-12);
     }

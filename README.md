@@ -4,7 +4,7 @@ isocsm characterises ASAP7 standard cells as current-source models (CSM) at corn
 
 ## 1 Design
 
-A cell is read from the kit's .sp netlist with its PM_ parasitic subcircuits. Its truth table, function, unateness and sensitising side states come from one ngspice transient that powers the cell up from 0 V and holds each input vector for 500 ps, because an operating point started from 0 V diverges at -40 C on vectors that leave a node between two off transistors. Every sensitising side state of an input is a model of its own. Its CSM nodes come from the netlist: the cell is split into channel-connected components, internal nets that the side state ties to a rail are held and dropped, every other internal net that drives a gate is a CSM node (the inverter node of BUFx4, the NOR node of XOR2xp5), and a stack node lies on each side of a component where a transistor of the switching input is separated from the component's output by another transistor that can conduct. Each component has current tables over its controls (the switching input and the CSM nodes that gate it) and its own nodes, at a step of VDD/30 on every axis. The input axis and the axes of internal nets run from -0.25 VDD to 1.25 VDD, output axes from -0.283 VDD to 1.283 VDD and stack-node axes from -0.383 VDD to 1.283 VDD, each with both rails mid-interval, as the study of node excursions in doc/ranges.rst sets them. A component with stack nodes on both sides is swept three times, with each stack node held in turn, so that its output current is the sum of tables of three axes at most. One ngspice session sweeps every forcing current of a model, and one session of AC runs at 100 MHz gives the capacitance matrix over the input and every CSM node (16 points an axis in two dimensions, 13 in three, 7 in four). Each model is checked along a transistor-level trajectory before it is used.
+A cell is read from the kit's .sp netlist with its PM_ parasitic subcircuits. Its truth table, function, unateness and sensitising side states come from one ngspice transient that powers the cell up from 0 V and holds each input vector for 500 ps, because an operating point started from 0 V diverges at -40 C on vectors that leave a node between two off transistors. Every sensitising side state of an input is a model of its own. Its CSM nodes come from the netlist: the cell is split into channel-connected components, internal nets that the side state ties to a rail are held and dropped, every other internal net that drives a gate is a CSM node (the inverter node of BUFx4, the NOR node of XOR2xp5), and a stack node lies on each side of a component where a transistor of the switching input is separated from the component's output by another transistor that can conduct. Each component has current tables over its controls (the switching input and the CSM nodes that gate it) and its own nodes, at a step of VDD/30 on every axis. The input axis and the axes of internal nets run from -0.25 VDD to 1.25 VDD, output axes from -0.283 VDD to 1.283 VDD and stack-node axes from -0.383 VDD to 1.283 VDD, each with both rails mid-interval, as the study of node excursions in doc/ranges.rst sets them. A component with stack nodes on both sides is swept three times, with each stack node held in turn, so that its output current is the sum of tables of three axes at most. One ngspice session sweeps every forcing current of a model, and one session of AC runs at 100 MHz gives the capacitance matrix over the input and every CSM node (7 points an axis in two dimensions, 9 in three and 5 in four, as the capacitance-grid study of doc/capacitance_grid.rst fixed them). Each model is checked along a transistor-level trajectory before it is used.
 
 Each model is written to build/models/CORNER/CELL/ARC.model, where ARC names the switching input and the side state (C_A1_B1). The file starts with an 8-byte magic (ISOCSM, 0x1a, 0x0a) and the length of its header in bytes as a 64-bit little-endian integer. The header is CBOR and holds the format name and version (isocsm-csm, 2), the byte order (little), the units (volts on the supply and every axis, amperes in current tables, farads in capacitance tables), the cell, corner, supply, pins, side state, CSM nodes and run hashes, and for every table its node, controls, weight and axes, the byte offset of its values counted from the end of the header, and their number. The values of each table follow as one block of little-endian float64, last axis fastest, in the order of the header and without gaps, and each block is read into its table with one call. A file is refused, with its name in the message, when it is missing or truncated, when its magic, header or byte order is wrong, when a block's length is not the product of its table's axis sizes, or when a value is not finite. A big-endian host refuses every file. `isocsm model show FILE` prints the header of a file with every table's values as JSON.
 
