@@ -14,10 +14,10 @@
 
 using namespace isocsm;
 
-// NAND2xp33 at ss_0p63v_125c against transistors. Measured: input A is
-// worst at 0.61% and input B at 0.48%, so a bound of 0.55% with a negligible
-// floor fails A alone. The whole cell must be left
-// out and listed, never written with its B arc only.
+// NAND2xp33 at ss_0p63v_125c against transistors. Measured on the grids of
+// the capacitance-grid study: input B is worst at 0.606% and input A at
+// 0.581%, so a bound of 0.595% with a negligible floor fails B alone. The
+// whole cell must be left out and listed, never written with its A arc only.
 TEST(Exclusion, OneFailingArcLeavesTheWholeCellOut)
 {
     auto root = std::filesystem::path(::testing::TempDir()) / "exclusion_root";
@@ -30,7 +30,7 @@ TEST(Exclusion, OneFailingArcLeavesTheWholeCellOut)
     options.root = root;
     options.cells = {"NAND2xp33_ASAP7_75t_R"};
     options.jobs = 2;
-    options.arc_bound = {0.0055, 1e-18};
+    options.arc_bound = {0.00595, 1e-18};
 
     // a library of an earlier run must not survive a run in which no cell passed
     write_text(root / corner::library_path(corner), "library (stale) { }\n");
@@ -39,15 +39,15 @@ TEST(Exclusion, OneFailingArcLeavesTheWholeCellOut)
     EXPECT_FALSE(std::filesystem::exists(root / corner::library_path(corner)));
     auto misses = read_text(root / "build/misses.txt");
     static const std::regex row(R"row(default ss_0p63v_125c NAND2xp33_ASAP7_75t_R "error -?[0-9]+\.[0-9]{2}% )row"
-                                R"row(\(-?[0-9]+\.[0-9]{2} ps\) of (delay|transition)" A_B1 misses the arc bound .*\n)row");
+                                R"row(\(-?[0-9]+\.[0-9]{2} ps\) of (delay|transition)" B_A1 misses the arc bound .*\n)row");
     EXPECT_TRUE(std::regex_match(misses, row)) << misses;
 
-    // every check of input B passed
+    // every check of input A passed
     auto report = read_text(root / "build/verify/ss_0p63v_125c.txt");
     std::istringstream lines(report);
     int checked = 0;
     for (std::string line; std::getline(lines, line);) {
-        if (line.rfind("NAND2xp33_ASAP7_75t_R B_A1 ", 0) != 0)
+        if (line.rfind("NAND2xp33_ASAP7_75t_R A_B1 ", 0) != 0)
             continue;
         ++checked;
         static const std::regex ratio(R"(([0-9.e+-]+) of its allowance)");
