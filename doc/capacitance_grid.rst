@@ -178,7 +178,7 @@ The table gives, for each grid and each kind of table, the worst transistor-chec
      - 52500
      - 866
 
-The two points past the allowance at the reference grid are NAND3xp33_ASAP7_75t_R C at ss_0p63v_m40c, 320 ps and 0.36 fF, whose transition misses the arc bound at every grid and whose cell is left out at that corner (plan:csm:held_levels). Its transition error was 5.63% at the reference grid, 5.27% at 11 points, 5.39% at 9, 6.46% at 7 and 5.74% at 5.
+The two points past the allowance at the reference grid are NAND3xp33_ASAP7_75t_R C with A and B high at ss_0p63v_m40c, output falling at 160 ps and at 320 ps into 0.36 fF. At 320 ps the transition misses the arc bound at every grid, so the cell is left out at that corner (plan:csm:held_levels). Its transition error was 5.63% at the reference grid, 5.27% at 11 points, 5.39% at 9, 6.46% at 7 and 5.74% at 5.
 
 3 Grids
 =======

@@ -112,7 +112,7 @@ Findings R1 to R24 come from the design reviews of the plan, each shown there wi
      - the Miller fault can survive a coarser capacitance grid
      - medium
      - aim the fault at a row whose patched ratio is at least 1.3, re-measured with the grids
-     - not built (plan:fault:miller_dropped)
+     - the grids are fixed by the capacitance-grid study (7, 9 and 5 points an axis in two, three and four axes, doc/capacitance_grid.rst), which coarsened every table; the fault is not built (plan:fault:miller_dropped) and must be aimed on those grids
    * - R21
      - a pivot retry per deck cannot serve multi-cell decks or signoff's own runs at -40 C
      - high

@@ -107,6 +107,6 @@ The largest gap of any node is 0.1158 VDD, and the least margin of every kind is
 
 A node held only by leakage (the stack node of NAND3xp33 C with C low, XP of XOR2xp5 with both inputs high) settles where currents of a few pA balance. The first sample of each transistor check is its DC operating point and the first point of playback is the model's own, so their difference is the held-level gap that nodes_CORNER.txt gives for every node.
 
-Two causes were probed. The current tolerance of the sweep is not one: the XP table of XOR2xp5_ASAP7_75t_R B at A = 1 at ff_0p63v_m40c equals a fresh .op at an abstol of 0.01 pA at the same points within 0.4 pA. gshunt is: it puts 1e-10 S on every diagonal of the matrix only while ngspice steps gmin (a 1 V source behind 1e12 ohm read 1.000 V with gshunt and 9.9 mV with noopiter added), which it does at the sweep points that Newton alone does not solve, and there it draws up to 63 pA a node. Without it the XP table reads +0.9 pA at 10.5 mV where it reads -2.2 pA with it, which is the difference between the transistor netlist's 37 mV and the model's 4 mV, and the stack node of NAND3xp33_ASAP7_75t_R C at ss_0p63v_m40c held within 0.001 VDD of the transistor netlist against 0.10 VDD. A run of the sample at ss_0p63v_m40c whose current sessions tried first without gshunt took 4715 s of ngspice for extraction against 3483 s for a run with gshunt first, whose stage spans were also narrower (both on a loaded machine), and XOR2xp5_ASAP7_75t_R still needed gshunt in its cold sessions. A lone session of XOR2xp5 B at A = 1 at ff_0p63v_m40c took 1.9 to 3.4 times as long without it and needed the transient fallback at two points. That does not fit the CI budget, so gshunt stays in every attempt and the bias stands on signoff/pending as plan:csm:held_levels until the extraction cost allows it to go. It leaves NAND3xp33_ASAP7_75t_R out at ss_0p63v_m40c, whose C input misses its transition by 5.63% at 320 ps and 0.36 fF.
+Two causes were probed. The current tolerance of the sweep is not one: the XP table of XOR2xp5_ASAP7_75t_R B at A = 1 at ff_0p63v_m40c equals a fresh .op at an abstol of 0.01 pA at the same points within 0.4 pA. gshunt is: it puts 1e-10 S on every diagonal of the matrix only while ngspice steps gmin (a 1 V source behind 1e12 ohm read 1.000 V with gshunt and 9.9 mV with noopiter added), which it does at the sweep points that Newton alone does not solve, and there it draws up to 63 pA a node. Without it the XP table reads +0.9 pA at 10.5 mV where it reads -2.2 pA with it, which is the difference between the transistor netlist's 37 mV and the model's 4 mV, and the stack node of NAND3xp33_ASAP7_75t_R C at ss_0p63v_m40c held within 0.001 VDD of the transistor netlist against 0.10 VDD. A run of the sample at ss_0p63v_m40c whose current sessions tried first without gshunt took 4715 s of ngspice for extraction against 3483 s for a run with gshunt first, whose stage spans were also narrower (both on a loaded machine), and XOR2xp5_ASAP7_75t_R still needed gshunt in its cold sessions. A lone session of XOR2xp5 B at A = 1 at ff_0p63v_m40c took 1.9 to 3.4 times as long without it and needed the transient fallback at two points. That does not fit the CI budget, so gshunt stays in every attempt and the bias stands on signoff/pending as plan:csm:held_levels until the extraction cost allows it to go. It leaves NAND3xp33_ASAP7_75t_R out at ss_0p63v_m40c, whose C input misses its transition by 5.63% at 320 ps and 0.36 fF (5.39% on the grids of the capacitance-grid study).
 
 The transistor reference starts from its own DC point. The start of each model's transient with the input low and high (the first point of a 1 ps transient, as in the transistor decks) is compared with the operating point at an abstol of 0.01 pA (a plain op), and the largest difference on a CSM node is printed and written to build/verify/starts_CORNER.txt.
