@@ -5,54 +5,84 @@ CI Run Time and Sign-off
 1 Run
 =====
 
-CI runs .ci/run on a clean clone with an empty HOME, so ccache starts cold. The figures below come from run isocsm_ci@5ead342, made on this machine from a clean clone of that commit with the script held to two cores (taskset -c 0,1, so nproc gives 2 jobs), HOME set to an empty folder and shared/ beside the clone, so the lock was compared. The Debian packages were already installed on this machine, so the install step only confirmed them. The CI sample is NAND3xp33_ASAP7_75t_R, AOI22xp5_ASAP7_75t_L, OAI21xp5_ASAP7_75t_SL, MAJIxp5_ASAP7_75t_SL, XOR2xp5_ASAP7_75t_R, BUFx4_ASAP7_75t_L, INVx1_ASAP7_75t_SL and NAND2xp33_ASAP7_75t_R at ss_0p63v_125c, ss_0p63v_m40c and, as a kit check, tt_0p70v_25c, with 34 models a corner.
+CI runs .ci/run on a clean clone with an empty HOME, so ccache starts cold. The figures below come from run isocsm_ci@30ad5cc, made on this machine from a clean clone of that commit with the script held to two cores (taskset -c 0,1, so nproc gives 2 jobs), HOME set to an empty folder and shared/ beside the clone, so the lock was compared. The Debian packages were already installed on this machine, so the install step only confirmed them. The CI sample is NAND3xp33_ASAP7_75t_R, AOI22xp5_ASAP7_75t_L, OAI21xp5_ASAP7_75t_SL, MAJIxp5_ASAP7_75t_SL, XOR2xp5_ASAP7_75t_R, BUFx4_ASAP7_75t_L, INVx1_ASAP7_75t_SL and NAND2xp33_ASAP7_75t_R at ss_0p63v_125c, ss_0p63v_m40c and, as a kit check, tt_0p70v_25c, with 34 models a corner. The capacitance tables hold the grids of the capacitance-grid study (doc/capacitance_grid.rst), 7, 9 and 5 points an axis in two, three and four axes.
 
 2 Wall Time of Each Step
 ========================
 
-The table gives the wall time of each step of that run against the 60-minute limit.
+The table gives the wall time of each step of that run against the 60-minute limit, beside the same steps of run isocsm_ci@5ead342, the last run before the cost cuts, on the same machine.
 
 .. list-table::
    :header-rows: 1
 
    * - step
      - wall time
+     - before the cuts
      - note
    * - install
+     - 3 s
      - 4 s
      - packages present, nothing downloaded
    * - build and `make check`
+     - 7 min 32 s
      - 13 min 34 s
-     - ctest 581 s for 363 tests
+     - ctest 208 s for 416 tests
    * - characterise ss_0p63v_125c
+     - 11 min 48 s
      - 32 min 3 s
-     - extraction 1.6e+03 s, trajectory 17.8 s, timing 136 s, transistor checks 137 s
+     - extraction 462 s, trajectory 13.4 s, timing 97.3 s, transistor checks 111 s
    * - characterise ss_0p63v_m40c
+     - 13 min 58 s
      - 39 min 27 s
-     - extraction 1.9e+03 s, trajectory 24.6 s, timing 193 s, transistor checks 177 s
+     - extraction 556 s, trajectory 16.4 s, timing 116 s, transistor checks 125 s
    * - characterise tt_0p70v_25c
+     - 8 min 43 s
      - 32 min 30 s
-     - extraction 1.5e+03 s, trajectory 35.4 s, timing 117 s, transistor checks 219 s
+     - extraction 329 s, trajectory 13.3 s, timing 81.7 s, transistor checks 76 s
    * - misses check
+     - below 1 s
      - below 1 s
      - 24 cells attempted at 3 corners, 1 left out, under its own row
    * - signoff run
+     - 53 s
      - 1 min 32 s
-     - whole configuration, SIGNOFF OPEN, of which the one_sweep fault 41 s
+     - whole configuration, SIGNOFF OPEN, of which the one_sweep fault 26 s
    * - total
+     - 42 min 57 s
      - 1 h 59 min 10 s
      -
 
-On this machine the run is twice the 60 minutes of the limit. The project's CI of the previous commit, 937e2ed, ended after 2779 s (46 min 19 s) on its two cores, so the same work runs about 2.5 times faster there than on this machine. Both are past the 50 minutes at which the plan (section 10.2) asks for the budget to be restated, and extraction is far past the 16 minutes booked for it; plan:budget:extraction on signoff/pending holds it until the extraction-cost issue cuts it. The cost grew with the repairs of the cold corner: every current session now runs with gshunt, and the node spans of doc/ranges.rst (at VDD/30 a step) and the end points of the capacitance axes add points to every table. Summed over both workers at ss_0p63v_125c, the cells took 1030 s (AOI22xp5, 12 models), 936 s (XOR2xp5, 4 models), 666 s (MAJIxp5, 6 models), 307 s (OAI21xp5, 5 models), 80.6 s (BUFx4, 1 model), 72.4 s (NAND3xp33, 3 models), 64.1 s (NAND2xp33, 2 models) and 1.83 s (INVx1, 1 model): 3158 s, or 93 s a model against 38 s in run isocsm_ci@bbb33c6 and the 18 s of the plan. The tests that extract models at tt_0p70v_25c fill build/cache first, so that corner reads some models from the cache.
+The run is within the 60 minutes of the limit on this machine, where the project's CI ran the same work about 2.5 times faster before the cuts (2779 s for 937e2ed). It is still past the 30 minutes of the goal of the time budget (plan, section 10.2) on this machine, and extraction, 22 min 27 s for the three corners, is past the 12 minutes booked for it, so plan:budget:extraction stays on signoff/pending. Summed over both workers at ss_0p63v_125c, the cells took 271 s (AOI22xp5, 12 models), 269 s (XOR2xp5, 4 models), 247 s (MAJIxp5, 6 models), 85.1 s (OAI21xp5, 5 models), 24.8 s (NAND3xp33, 3 models), 15.7 s (NAND2xp33, 2 models), 0.34 s (INVx1) and 0.02 s (BUFx4, whose model the tests had cached): 913 s, or 27 s a model against 93 s before the cuts and the 18 s of the plan. The other corners took 1107 s (ss_0p63v_m40c) and 656 s (tt_0p70v_25c, part of it cached by the tests). The current sessions are now the larger part, and they are set by the rules of the current grids and of gshunt (plan:csm:held_levels).
 
-Each characterise step prints a line for every deck that is run again with pivrel=1 (section 1 of the README). In this run they were the transistor transients of BUFx4_ASAP7_75t_L A rising (10 decks) and of XOR2xp5_ASAP7_75t_R A falling with B high and B falling with A high (10 decks each) at ss_0p63v_m40c, one BUFx4 transient at tt_0p70v_25c, the BUFx4 pin-capacitance deck at both corners, and the start decks of BUFx4 with A low at both corners and of XOR2xp5 with both inputs high at ss_0p63v_m40c. Every retry solved its deck, so both cells are written at ss_0p63v_m40c.
+The table gives each cut with its measured effect.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cut
+     - effect
+     - measured on
+   * - capacitance grids of the study
+     - AC runs of the sample over three corners from 691086 to 232320
+     - doc/capacitance_grid.rst
+   * - AC operating points by Newton, gmin stepping as the second attempt
+     - 800 AC runs of AOI22xp5 A1 in 1.05 s against 1.6 to 2.9 s
+     - the session truncated to 800 runs, ngspice alone
+   * - ngspice heap kept between analyses (glibc trim threshold and top pad 64 MB)
+     - the same 800 runs from 3.1 s to 1.8 s with gmin stepping, a byte-identical result file
+     - the same truncated session
+   * - ngspice stopped at the first singular-matrix or failed operating-point line
+     - the two failing nesting orders of XOR2xp5_ASAP7_75t_R A with B high at ss_0p63v_125c took 15.6 s and 3.7 s against 106 s and 103 s
+     - this run and run isocsm_ci@5ead342
+
+Each characterise step prints a line for every deck that is run again. In this run the transistor transients of BUFx4_ASAP7_75t_L A rising (10 decks at each of ss_0p63v_m40c and tt_0p70v_25c) and of XOR2xp5_ASAP7_75t_R A falling with B high and B falling with A high (10 decks each at ss_0p63v_m40c), the BUFx4 pin-capacitance and start decks at both corners and the XOR2xp5 start decks with both inputs high at ss_0p63v_m40c took the pivrel=1 retry, and the AC session of XOR2xp5_ASAP7_75t_R B with A high at ss_0p63v_125c took the noopiter attempt. Every retry solved its deck, so BUFx4 and XOR2xp5 are written at ss_0p63v_m40c. The model files of each corner take 58.5 MB, and the largest model, AOI22xp5_ASAP7_75t_L A1 at ss_0p63v_m40c, 3.9 MB, against the 300 MB and 5 MB of the memory budget (plan, section 10.3). The cache of the run took 2.63 GB.
 
 3 Sign-off Figures
 ==================
 
-The spec check passed all 9 rows of the chain bench (``isocsm validate chain``), whose figures are given in doc/solver.rst. The faults check caught one_sweep in 41 s. The logic check passed 23 items.
+The spec check passed all 9 rows of the chain bench (``isocsm validate chain``), whose figures are given in doc/solver.rst. The faults check caught one_sweep in 26 s. The logic check passed 23 items.
 
-The arcs check of `signoff` judged 1086 items, and every one passed, among them the items of BUFx4_ASAP7_75t_L and XOR2xp5_ASAP7_75t_R at ss_0p63v_m40c, which `signoff` simulates with its own options. Each input with several sensitising side states has a timing group with `when` and sdf_cond for each state and a group without `when`, which holds the largest delay and, taken separately, the largest transition over the states. The liberty check is open only for the rows of signoff/pending: the phase-2 cells DFFHQNx1_ASAP7_75t_L and ICGx1_ASAP7_75t_R, and NAND3xp33_ASAP7_75t_R at ss_0p63v_m40c, whose input C with A and B high misses the arc bound on transition (5.63% at 320 ps into 0.36 fF against transistors).
+The arcs check of `signoff` judged 1086 items, and every one passed, among them the items of BUFx4_ASAP7_75t_L and XOR2xp5_ASAP7_75t_R at ss_0p63v_m40c, which `signoff` simulates with its own options. Each input with several sensitising side states has a timing group with `when` and sdf_cond for each state and a group without `when`, which holds the largest delay and, taken separately, the largest transition over the states. The liberty check is open only for the rows of signoff/pending: the phase-2 cells DFFHQNx1_ASAP7_75t_L and ICGx1_ASAP7_75t_R, and NAND3xp33_ASAP7_75t_R at ss_0p63v_m40c, whose input C with A and B high misses the arc bound on transition (5.39% at 320 ps into 0.36 fF against transistors).
 
 The table gives the worst delay or slew item of each cell and corner as a share of its allowance (5% or 2 ps, whichever is larger). It was printed by scripts/worst_arcs.py from build/signoff/isocsm_ci/report.json of the same run. Where signoff lists several ngspice values for a group without `when`, the script takes the delay and the slew against the largest of the states.
 
@@ -66,38 +96,38 @@ The table gives the worst delay or slew item of each cell and corner as a share 
      - share of allowance
    * - AOI22xp5_ASAP7_75t_L
      - ss_0p63v_125c
-     - slew/B1-Y/fall
-     - -0.50 ps (-1.37%)
+     - slew/A2-Y@A1&!B1&B2/fall/between
+     - -0.73 ps (-1.25%)
      - 0.25
    * - AOI22xp5_ASAP7_75t_L
      - ss_0p63v_m40c
-     - slew/A2-Y/fall
-     - -0.53 ps (-1.37%)
-     - 0.26
+     - slew/B2-Y@!A1&!A2&B1/fall/between
+     - -0.73 ps (-1.38%)
+     - 0.28
    * - AOI22xp5_ASAP7_75t_L
      - tt_0p70v_25c
      - slew/A2-Y/fall/between
-     - -0.55 ps (-1.72%)
-     - 0.28
+     - -0.58 ps (-1.81%)
+     - 0.29
    * - BUFx4_ASAP7_75t_L
      - ss_0p63v_125c
      - delay/A-Y/fall/between
-     - -0.88 ps (-1.30%)
-     - 0.26
+     - -0.91 ps (-1.35%)
+     - 0.27
    * - BUFx4_ASAP7_75t_L
      - ss_0p63v_m40c
      - delay/A-Y/rise
-     - 0.26 ps (0.51%)
-     - 0.10
+     - 0.27 ps (0.53%)
+     - 0.11
    * - BUFx4_ASAP7_75t_L
      - tt_0p70v_25c
      - delay/A-Y/fall/between
-     - -0.57 ps (-1.18%)
-     - 0.24
+     - -0.62 ps (-1.27%)
+     - 0.25
    * - INVx1_ASAP7_75t_SL
      - ss_0p63v_125c
      - slew/A-Y/fall
-     - -1.00 ps (-0.79%)
+     - -0.98 ps (-0.78%)
      - 0.16
    * - INVx1_ASAP7_75t_SL
      - ss_0p63v_m40c
@@ -107,79 +137,120 @@ The table gives the worst delay or slew item of each cell and corner as a share 
    * - INVx1_ASAP7_75t_SL
      - tt_0p70v_25c
      - slew/A-Y/fall
-     - -0.95 ps (-0.78%)
+     - -0.94 ps (-0.78%)
      - 0.16
    * - MAJIxp5_ASAP7_75t_SL
      - ss_0p63v_125c
      - slew/A-Y@B&!C/fall/between
-     - -1.13 ps (-1.30%)
-     - 0.26
+     - -1.06 ps (-1.21%)
+     - 0.24
    * - MAJIxp5_ASAP7_75t_SL
      - ss_0p63v_m40c
-     - delay/C-Y@!A&B/rise/between
-     - -1.10 ps (-1.51%)
-     - 0.30
+     - slew/A-Y@B&!C/fall/between
+     - -0.62 ps (-2.35%)
+     - 0.31
    * - MAJIxp5_ASAP7_75t_SL
      - tt_0p70v_25c
      - slew/A-Y@B&!C/fall/between
-     - -0.69 ps (-3.86%)
-     - 0.34
+     - -0.66 ps (-3.69%)
+     - 0.33
    * - NAND2xp33_ASAP7_75t_R
      - ss_0p63v_125c
      - slew/B-Y/rise
-     - -0.54 ps (-1.09%)
-     - 0.22
+     - -0.61 ps (-1.22%)
+     - 0.24
    * - NAND2xp33_ASAP7_75t_R
      - ss_0p63v_m40c
      - slew/B-Y/rise/between
-     - -0.69 ps (-1.08%)
-     - 0.22
+     - -0.73 ps (-1.15%)
+     - 0.23
    * - NAND2xp33_ASAP7_75t_R
      - tt_0p70v_25c
      - delay/A-Y/fall/between
-     - -0.31 ps (-0.62%)
+     - -0.31 ps (-0.61%)
      - 0.12
    * - NAND3xp33_ASAP7_75t_R
      - ss_0p63v_125c
-     - slew/B-Y/fall/between
-     - -0.87 ps (-0.82%)
-     - 0.16
+     - delay/C-Y/rise/between
+     - -0.43 ps (-0.86%)
+     - 0.17
    * - NAND3xp33_ASAP7_75t_R
      - tt_0p70v_25c
      - slew/A-Y/fall/between
-     - -1.09 ps (-1.45%)
-     - 0.29
+     - -1.11 ps (-1.49%)
+     - 0.30
    * - OAI21xp5_ASAP7_75t_SL
      - ss_0p63v_125c
      - slew/A2-Y/fall
-     - -0.77 ps (-0.76%)
+     - -0.74 ps (-0.73%)
      - 0.15
    * - OAI21xp5_ASAP7_75t_SL
      - ss_0p63v_m40c
      - slew/B-Y@A1&!A2/rise/between
-     - -0.51 ps (-1.09%)
-     - 0.22
+     - -0.54 ps (-1.15%)
+     - 0.23
    * - OAI21xp5_ASAP7_75t_SL
      - tt_0p70v_25c
      - slew/A2-Y/fall/between
-     - -0.65 ps (-1.12%)
-     - 0.22
+     - -0.62 ps (-1.06%)
+     - 0.21
    * - XOR2xp5_ASAP7_75t_R
      - ss_0p63v_125c
      - slew/A-Y/rise/between
-     - -0.59 ps (-1.34%)
+     - -0.60 ps (-1.35%)
      - 0.27
    * - XOR2xp5_ASAP7_75t_R
      - ss_0p63v_m40c
      - delay/B-Y@A/rise
-     - 0.43 ps (2.47%)
+     - 0.42 ps (2.45%)
      - 0.21
    * - XOR2xp5_ASAP7_75t_R
      - tt_0p70v_25c
      - slew/B-Y/fall/between
-     - -0.61 ps (-2.17%)
-     - 0.31
+     - -0.59 ps (-2.11%)
+     - 0.30
 
-The reference check put the median error of the kit-check library against the kit's own tables at tt_0p70v_25c at 2.38% over 17988 entries (bound 25%), with XOR2xp5_ASAP7_75t_R furthest at 3.15%. The ss_0p63v_125c and ss_0p63v_m40c corners have no kit tables to compare with.
+The reference check put the median error of the kit-check library against the kit's own tables at tt_0p70v_25c at 2.39% over 17988 entries (bound 25%), with XOR2xp5_ASAP7_75t_R furthest at 3.25%. The ss_0p63v_125c and ss_0p63v_m40c corners have no kit tables to compare with.
 
 The arc transients of `signoff` at ss_0p63v_m40c start from an ngspice operating point, which needs more than the default 100 Newton iterations on vectors that leave a node between two off transistors. Both configurations therefore set itl1 to 1000 in their [spice] table.
+
+4 Time Goals
+============
+
+The goals of the time budget (plan, section 10.2) are measured by the cost benchmarks of `make bench-cost` and are not bounds of the specification. The table gives each goal with its measured figure and run. The benchmarks ran on one core of this machine while the CI run above held two others.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - measured
+     - run
+     - target
+     - verdict
+   * - CI on two cores
+     - 42 min 57 s
+     - isocsm_ci@30ad5cc
+     - 30 min or less
+     - not met
+   * - isocsm over direct, one cell at ss_0p63v_125c, same grid
+     - 0.79 and 0.74 (NAND3xp33_ASAP7_75t_R), 0.57 and 0.55 (BUFx4_ASAP7_75t_L), 1.08 and 1.02 (MAJIxp5_ASAP7_75t_SL); 0.97 and 0.91 over the three
+     - direct_cost@30ad5cc
+     - 0.7 or less
+     - met by BUFx4 only
+   * - one NLDM playback point over one direct transient
+     - 0.046 and 0.043 (NAND3xp33), 0.019 and 0.014 (BUFx4), 0.022 and 0.023 (MAJIxp5); 0.027 over the three
+     - direct_cost@30ad5cc
+     - 0.03 or less
+     - met over the three, not for NAND3xp33
+   * - transistor-level transient over one playback, same input and load
+     - median 28.0 of 120 runs (7.4 to 176)
+     - playback_cost@30ad5cc
+     - 150 or more
+     - not met
+   * - reading a model over one playback
+     - median 0.096 of 10 models (0.048 to 0.40)
+     - playback_cost@30ad5cc
+     - below 0.1
+     - met by the median, 6 of 10 models
+
+Before the cuts, at runs direct_cost@ee99dfb and playback_cost@274cb71 of the same benchmarks, isocsm over direct was 1.65 and 1.79 over the three cells and reading a JSON model took a median of 11.6 playbacks. Step growth in playback saves about 6 of the 4300 to 5800 steps of an NLDM point, because a kit ramp is held for only 1 ps before it starts and its run ends 20 ps after it, so it does not move the playback ratio.

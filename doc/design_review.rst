@@ -87,7 +87,7 @@ Findings R1 to R24 come from the design reviews of the plan, each shown there wi
      - extraction time and model memory under-booked
      - medium
      - one session a model, network split, budgets from measurement
-     - extraction time of each cell and corner in the CI log, with its model count (section 2 of doc/ci.rst); the sample took 93 s a model against the booked 18 s in run isocsm_ci@5ead342 (plan:budget:extraction); model memory is not measured yet
+     - extraction time of each cell and corner in the CI log, with its model count (section 2 of doc/ci.rst); the sample took 27 s a model at ss_0p63v_125c against the booked 18 s in run isocsm_ci@30ad5cc, after the cuts of the extraction-cost issue (93 s in run isocsm_ci@5ead342), so plan:budget:extraction stays; the model files took 58.5 MB a corner and 3.9 MB at most a model in the same run, against 300 MB and 5 MB
    * - R16
      - a variable step with a truncation-error rule misses the 0.1 ps timing share
      - high
@@ -97,12 +97,12 @@ Findings R1 to R24 come from the design reviews of the plan, each shown there wi
      - a third CI corner overruns the 60-minute budget as first booked
      - high
      - budget restated for three corners, CI lines recorded per run
-     - section 2 of doc/ci.rst, run on two cores; run isocsm_ci@5ead342 took 1 h 59 min on this machine and the project's CI of 937e2ed 46 min 19 s, so the budget stands open as plan:budget:extraction until the extraction-cost issue
+     - section 2 of doc/ci.rst, run on two cores; run isocsm_ci@30ad5cc took 42 min 57 s on this machine against 1 h 59 min for isocsm_ci@5ead342, within the 60-minute limit and past the 30-minute goal, and extraction stays past its 12 minutes (plan:budget:extraction)
    * - R18
      - a whole-corner cost of 0.5 of the direct method is out of reach
      - medium
-     - targets become benchmark goals, not pending rows
-     - not built (plan:bench:cost)
+     - targets become benchmark goals, not pending rows; bench_direct_cost measures isocsm against the direct method side by side on the grid that isocsm wrote and prints the break-even grid size, and bench_playback_cost measures playback and model reads against transistor-level transients
+     - `make bench-cost`, reports/direct_cost.txt (run direct_cost@30ad5cc) and reports/playback_cost.txt (run playback_cost@30ad5cc): isocsm over direct 0.91 and 0.97 over NAND3xp33, BUFx4 and MAJIxp5 at ss_0p63v_125c (goal 0.7, met by BUFx4 alone at 0.55 and 0.57), one playback point over one direct transient 0.027 (goal 0.03, met), transistor transient over playback median 28.0 (goal 150, not met), reading a model over playback median 0.096 (goal below 0.1, met by 6 of 10 models); the table comparison is covered by the TableDifference tests
    * - R19
      - nlohmann CBOR models read slower than a playback
      - medium

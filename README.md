@@ -66,6 +66,7 @@ The main job is `make lib`, which characterises the default cells of cells/cells
 | `isocsm characterise --process tt --vdd 0.63 --temp -40` | a corner named on the command line |
 | `--against-kit` | a corner that the kit ships, written as a check |
 | `--cells A,B` and `--jobs N` | other cells, and the number of workers |
+| `--capacitance-points 7,9,5` | points an axis of the two-, three- and four-axis capacitance tables, for the capacitance-grid study (doc/capacitance_grid.rst); the default is the study's grid |
 | `isocsm misses --config signoff/isocsm_ci.toml` | the misses check of section 4 |
 | `isocsm model show build/models/ss_0p63v_125c/NAND2xp33_ASAP7_75t_R/A_B1.model` | one model file as JSON on standard output |
 
@@ -105,4 +106,4 @@ signoff/pending also lists the project's own test cases that miss (keys starting
 
 ## 5 Status
 
-The combinational cells of the CI sample (NAND3xp33_ASAP7_75t_R, AOI22xp5_ASAP7_75t_L, OAI21xp5_ASAP7_75t_SL, MAJIxp5_ASAP7_75t_SL, XOR2xp5_ASAP7_75t_R, BUFx4_ASAP7_75t_L, INVx1_ASAP7_75t_SL and NAND2xp33_ASAP7_75t_R) are characterised at ss_0p63v_125c, ss_0p63v_m40c and, as a kit check, at tt_0p70v_25c, with every sensitising side state as a model and a timing group of its own. In run isocsm_ci@5ead342 (doc/ci.rst) every cell was written at ss_0p63v_125c and tt_0p70v_25c, and seven of the eight at ss_0p63v_m40c: BUFx4_ASAP7_75t_L and XOR2xp5_ASAP7_75t_R are written there through the pivrel=1 retry, and NAND3xp33_ASAP7_75t_R is left out under its own row of signoff/pending, because input C with A and B high misses the arc bound on transition by 5.39% at 320 ps, where its stack node's held level is off (plan:csm:held_levels). doc/ci.rst gives the worst arc error of each cell and corner. The node-range study (doc/ranges.rst) characterised the sample at the six new corners too; the cells and corners that it left out stand on signoff/pending with their measured errors or failed runs. The solver passes its checks on the reference document's circuits, and the one-sweep fault is caught. The waveform, path and playback benches, the other two faults, the rest of the full library and the phase-2 cells stand on signoff/pending.
+The combinational cells of the CI sample (NAND3xp33_ASAP7_75t_R, AOI22xp5_ASAP7_75t_L, OAI21xp5_ASAP7_75t_SL, MAJIxp5_ASAP7_75t_SL, XOR2xp5_ASAP7_75t_R, BUFx4_ASAP7_75t_L, INVx1_ASAP7_75t_SL and NAND2xp33_ASAP7_75t_R) are characterised at ss_0p63v_125c, ss_0p63v_m40c and, as a kit check, at tt_0p70v_25c, with every sensitising side state as a model and a timing group of its own. In run isocsm_ci@30ad5cc (doc/ci.rst) every cell was written at ss_0p63v_125c and tt_0p70v_25c, and seven of the eight at ss_0p63v_m40c: BUFx4_ASAP7_75t_L and XOR2xp5_ASAP7_75t_R are written there through the pivrel=1 retry, and NAND3xp33_ASAP7_75t_R is left out under its own row of signoff/pending, because input C with A and B high misses the arc bound on transition by 5.39% at 320 ps, where its stack node's held level is off (plan:csm:held_levels). doc/ci.rst gives the worst arc error of each cell and corner. The node-range study (doc/ranges.rst) characterised the sample at the six new corners too; the cells and corners that it left out stand on signoff/pending with their measured errors or failed runs. The solver passes its checks on the reference document's circuits, and the one-sweep fault is caught. The waveform, path and playback benches, the other two faults, the rest of the full library and the phase-2 cells stand on signoff/pending.
