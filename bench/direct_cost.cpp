@@ -1,14 +1,8 @@
 // =============================================================================
 // direct_cost.cpp  isocsm against direct per-point ngspice characterisation
 // =============================================================================
-#include <fcntl.h>
-#include <sys/wait.h>
-#include <unistd.h>
-
 #include <algorithm>
 #include <chrono>
-#include <cstring>
-#include <ctime>
 #include <exception>
 #include <filesystem>
 #include <iostream>
@@ -20,6 +14,7 @@
 
 #include <fmt/format.h>
 
+#include "support.hpp"
 #include "base/error.hpp"
 #include "base/files.hpp"
 #include "corner/corner.hpp"
@@ -37,7 +32,10 @@
 
 using namespace isocsm;
 namespace fs = std::filesystem;
-using Clock = std::chrono::steady_clock;
+using bench::Clock;
+using bench::run_command;
+using bench::seconds_since;
+using bench::utc_date;
 
 namespace {
 
@@ -46,11 +44,6 @@ const std::string corner_name = "ss_0p63v_125c";
 const std::vector<std::string> default_cells = {"NAND3xp33_ASAP7_75t_R", "BUFx4_ASAP7_75t_L",
                                                 "MAJIxp5_ASAP7_75t_SL"};
 constexpr int default_rounds = 2;
-
-double seconds_since(Clock::time_point start)
-{
-    return std::chrono::duration<double>(Clock::now() - start).count();
-}
 
 // -----------------------------------------------------------------------------
 // Roots and the isocsm run
@@ -62,36 +55,6 @@ void copy_root(const fs::path& from, const fs::path& to)
     fs::create_directories(to);
     for (const char* folder : {"cells", "decks", "signoff"})
         fs::copy(from / folder, to / folder, fs::copy_options::recursive);
-}
-
-// Runs a command with standard output and error to a log; returns the exit
-// status, or throws when it cannot start or ends on a signal
-int run_command(const std::vector<std::string>& arguments, const fs::path& log)
-{
-    std::vector<char*> argv;
-    for (const auto& argument : arguments)
-        argv.push_back(const_cast<char*>(argument.c_str()));
-    argv.push_back(nullptr);
-    std::string log_text = log.string();
-
-    pid_t child = fork();
-    if (child < 0)
-        throw Error("fork failed for " + arguments.front() + ": " + std::strerror(errno));
-    if (child == 0) {
-        int out = open(log_text.c_str(), O_WRONLY | O_CREAT | O_TRUNC | O_CLOEXEC, 0644);
-        int in = open("/dev/null", O_RDONLY | O_CLOEXEC);
-        if (out < 0 || in < 0 || dup2(in, 0) < 0 || dup2(out, 1) < 0 || dup2(out, 2) < 0)
-            _exit(126);
-        execv(argv[0], argv.data());
-        _exit(127);
-    }
-    int status = 0;
-    while (waitpid(child, &status, 0) < 0)
-        if (errno != EINTR)
-            throw Error("waitpid failed for " + arguments.front() + ": " + std::strerror(errno));
-    if (!WIFEXITED(status))
-        throw Error(arguments.front() + " ended on signal " + std::to_string(WTERMSIG(status)) + ", log " + log_text);
-    return WEXITSTATUS(status);
 }
 
 struct IsocsmRun {
@@ -275,16 +238,6 @@ struct Round {
     verify::CostFigures cost;
     verify::TableDifference delay, transition;
 };
-
-std::string utc_date()
-{
-    const std::time_t now = std::time(nullptr);
-    std::tm utc{};
-    gmtime_r(&now, &utc);
-    char text[32];
-    std::strftime(text, sizeof text, "%Y-%m-%d %H:%M UTC", &utc);
-    return text;
-}
 
 std::string short_name(const std::string& cell)
 {

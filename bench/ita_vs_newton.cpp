@@ -4,7 +4,6 @@
 #include <algorithm>
 #include <chrono>
 #include <cmath>
-#include <ctime>
 #include <exception>
 #include <iostream>
 #include <limits>
@@ -14,6 +13,7 @@
 
 #include <fmt/format.h>
 
+#include "support.hpp"
 #include "base/error.hpp"
 #include "ita/circuit.hpp"
 #include "ita/ita.hpp"
@@ -21,6 +21,7 @@
 #include "ita/newton.hpp"
 
 using namespace isocsm::ita;
+using isocsm::bench::utc_date;
 using Clock = std::chrono::steady_clock;
 
 namespace {
@@ -182,16 +183,6 @@ std::vector<long> latency_windows()
 // -----------------------------------------------------------------------------
 // Report
 // -----------------------------------------------------------------------------
-
-std::string utc_date()
-{
-    const std::time_t now = std::time(nullptr);
-    std::tm utc{};
-    gmtime_r(&now, &utc);
-    char text[32];
-    std::strftime(text, sizeof text, "%Y-%m-%d %H:%M UTC", &utc);
-    return text;
-}
 
 void report(const std::string& run, const std::vector<Figures>& sizes, const std::vector<long>& latency)
 {

@@ -1,15 +1,9 @@
 // =============================================================================
 // playback_cost.cpp  CSM playback against transistor-level transients
 // =============================================================================
-#include <fcntl.h>
-#include <sys/wait.h>
-#include <unistd.h>
-
 #include <algorithm>
 #include <chrono>
 #include <cmath>
-#include <cstring>
-#include <ctime>
 #include <exception>
 #include <filesystem>
 #include <iostream>
@@ -21,6 +15,7 @@
 
 #include <fmt/format.h>
 
+#include "support.hpp"
 #include "base/error.hpp"
 #include "base/files.hpp"
 #include "csm/extract.hpp"
@@ -36,7 +31,10 @@
 
 using namespace isocsm;
 namespace fs = std::filesystem;
-using Clock = std::chrono::steady_clock;
+using bench::Clock;
+using bench::run_command;
+using bench::seconds_since;
+using bench::utc_date;
 
 namespace {
 
@@ -58,11 +56,6 @@ constexpr int reads = 3;
 // within rounding of the stop, which ngspice-45 ends with 'timestep too
 // small'
 constexpr double stop_offset = 0.3e-12;  // s
-
-double seconds_since(Clock::time_point start)
-{
-    return std::chrono::duration<double>(Clock::now() - start).count();
-}
 
 // -----------------------------------------------------------------------------
 // Waveforms
@@ -121,34 +114,6 @@ ita::Pwl mirrored(const ita::Pwl& wave, double supply)
 // -----------------------------------------------------------------------------
 // Runs
 // -----------------------------------------------------------------------------
-
-int run_command(const std::vector<std::string>& arguments, const fs::path& log)
-{
-    std::vector<char*> argv;
-    for (const auto& argument : arguments)
-        argv.push_back(const_cast<char*>(argument.c_str()));
-    argv.push_back(nullptr);
-    std::string log_text = log.string();
-
-    pid_t child = fork();
-    if (child < 0)
-        throw Error("fork failed for " + arguments.front() + ": " + std::strerror(errno));
-    if (child == 0) {
-        int out = open(log_text.c_str(), O_WRONLY | O_CREAT | O_TRUNC | O_CLOEXEC, 0644);
-        int in = open("/dev/null", O_RDONLY | O_CLOEXEC);
-        if (out < 0 || in < 0 || dup2(in, 0) < 0 || dup2(out, 1) < 0 || dup2(out, 2) < 0)
-            _exit(126);
-        execv(argv[0], argv.data());
-        _exit(127);
-    }
-    int status = 0;
-    while (waitpid(child, &status, 0) < 0)
-        if (errno != EINTR)
-            throw Error("waitpid failed for " + arguments.front() + ": " + std::strerror(errno));
-    if (!WIFEXITED(status))
-        throw Error(arguments.front() + " ended on signal " + std::to_string(WTERMSIG(status)) + ", log " + log_text);
-    return WEXITSTATUS(status);
-}
 
 // Transistor-level transient of the cell under the model's side state with
 // the waveform on its input, to the given stop
@@ -225,16 +190,6 @@ std::vector<fs::path> model_files(const fs::path& folder)
 // -----------------------------------------------------------------------------
 // Report
 // -----------------------------------------------------------------------------
-
-std::string utc_date()
-{
-    const std::time_t now = std::time(nullptr);
-    std::tm utc{};
-    gmtime_r(&now, &utc);
-    char text[32];
-    std::strftime(text, sizeof text, "%Y-%m-%d %H:%M UTC", &utc);
-    return text;
-}
 
 void report(const std::string& run, const std::vector<Pair>& pairs, const std::vector<ModelRead>& models,
             const std::vector<Waveform>& shapes)

@@ -13,8 +13,6 @@
 
 namespace isocsm::csm {
 
-// One cell at one corner. Decks include model.pm and cell.sp and load
-// bsimcmg.osdi by these names, linked into the run folder.
 // Points an axis of the capacitance tables by their number of axes. The
 // defaults are the coarsest grids at which the capacitance-grid study
 // (doc/capacitance_grid.rst) found no transistor check of the CI sample
@@ -27,6 +25,8 @@ struct CapacitanceGrid {
 CapacitanceGrid parse_capacitance_grid(const std::string& text);  // "16,13,7"
 std::string capacitance_grid_text(const CapacitanceGrid& grid);
 
+// One cell at one corner. Decks include model.pm and cell.sp and load
+// bsimcmg.osdi by these names, linked into the run folder.
 struct Setup {
     kit::KitPaths kit;
     std::string cell;

@@ -102,17 +102,47 @@ std::string file_hash(const fs::path& path)
 // Processes
 // -----------------------------------------------------------------------------
 
-// Whether a log line marks a failed run by the success rule
-bool failure_line(const std::string& line)
+// Environment of every ngspice run: this process's own with glibc's heap
+// trim threshold and top pad at 64 MB. glibc hands freed heap back to the
+// kernel above 128 kB, and ngspice frees every analysis, so each AC run of a
+// capacitance session faulted its matrices in afresh: 130 brk calls a run and
+// half of the session's time in the kernel. Keeping 64 MB cut an 800-run
+// AOI22xp5 session from 3.1 s to 1.8 s with a byte-identical result file.
+class Environment {
+public:
+    Environment()
+    {
+        const std::string tunables = "glibc.malloc.trim_threshold=67108864:glibc.malloc.top_pad=67108864";
+        bool merged = false;
+        for (char** entry = environ; *entry; ++entry) {
+            std::string text = *entry;
+            if (text.rfind("GLIBC_TUNABLES=", 0) == 0) {
+                text += ":" + tunables;
+                merged = true;
+            }
+            entries_.push_back(std::move(text));
+        }
+        if (!merged)
+            entries_.push_back("GLIBC_TUNABLES=" + tunables);
+        for (auto& entry : entries_)
+            pointers_.push_back(entry.data());
+        pointers_.push_back(nullptr);
+    }
+
+    Environment(const Environment&) = delete;
+    Environment& operator=(const Environment&) = delete;
+
+    char* const* pointers() const { return pointers_.data(); }
+
+private:
+    std::vector<std::string> entries_;
+    std::vector<char*> pointers_;
+};
+
+const Environment& ngspice_environment()
 {
-    std::string folded = line;
-    for (auto& c : folded)
-        c = static_cast<char>(std::tolower(static_cast<unsigned char>(c)));
-    static const char* const patterns[] = {"error", "fatal", "singular", "timestep too small", "transient op"};
-    for (const char* pattern : patterns)
-        if (folded.find(pattern) != std::string::npos)
-            return true;
-    return false;
+    static const Environment environment;
+    return environment;
 }
 
 // Complete lines that the log has gained since offset; whether one marks a
@@ -162,28 +192,7 @@ int spawn(const std::vector<std::string>& arguments, const fs::path& folder, con
     std::string folder_text = folder.string();
     std::string output_text = output.string();
 
-    // glibc hands freed heap back to the kernel above 128 kB, and ngspice
-    // frees every analysis, so each AC run of a capacitance session faulted
-    // its matrices in afresh: 130 brk calls a run and half of the session's
-    // time in the kernel. Keeping 64 MB cut an 800-run AOI22xp5 session from
-    // 3.1 s to 1.8 s with a byte-identical result file.
-    std::vector<std::string> environment;
-    const std::string tunables = "glibc.malloc.trim_threshold=67108864:glibc.malloc.top_pad=67108864";
-    bool merged = false;
-    for (char** entry = environ; *entry; ++entry) {
-        std::string text = *entry;
-        if (text.rfind("GLIBC_TUNABLES=", 0) == 0) {
-            text += ":" + tunables;
-            merged = true;
-        }
-        environment.push_back(std::move(text));
-    }
-    if (!merged)
-        environment.push_back("GLIBC_TUNABLES=" + tunables);
-    std::vector<char*> envp;
-    for (auto& entry : environment)
-        envp.push_back(entry.data());
-    envp.push_back(nullptr);
+    char* const* envp = ngspice_environment().pointers();
 
     // Only async-signal-safe calls between fork and exec, because other workers
     // hold locks in this process
@@ -199,13 +208,17 @@ int spawn(const std::vector<std::string>& arguments, const fs::path& folder, con
             _exit(126);
         if (dup2(in, 0) < 0 || dup2(out, 1) < 0 || dup2(out, 2) < 0)
             _exit(126);
-        execvpe(argv[0], argv.data(), envp.data());
+        execvpe(argv[0], argv.data(), envp);
         _exit(127);
     }
 
     int status = 0;
     std::size_t offset = 0;
     std::string partial;
+
+    // The poll starts at 1 ms and doubles to 20 ms, so that a short run is
+    // not held for a whole poll after it ends
+    auto pause = std::chrono::milliseconds(1);
     while (watch) {
         pid_t done = waitpid(child, &status, WNOHANG);
         if (done == child)
@@ -218,7 +231,8 @@ int spawn(const std::vector<std::string>& arguments, const fs::path& folder, con
                 *stopped = true;
             break;
         }
-        std::this_thread::sleep_for(std::chrono::milliseconds(20));
+        std::this_thread::sleep_for(pause);
+        pause = std::min(2 * pause, std::chrono::milliseconds(20));
     }
     while (waitpid(child, &status, 0) < 0) {
         if (errno != EINTR)
@@ -281,6 +295,17 @@ std::string lower(std::string text)
     for (auto& c : text)
         c = static_cast<char>(std::tolower(static_cast<unsigned char>(c)));
     return text;
+}
+
+// Whether a log line marks a failed run by the success rule
+bool failure_line(const std::string& line)
+{
+    static const char* const patterns[] = {"error", "fatal", "singular", "timestep too small", "transient op"};
+    std::string folded = lower(line);
+    for (const char* pattern : patterns)
+        if (folded.find(pattern) != std::string::npos)
+            return true;
+    return false;
 }
 
 // First log line that marks a failed run, or empty; op_failed tells whether

@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # =============================================================================
-# test_capacitance_grid.py  Grid-study table of two small grids, by hand
+# test_capacitance_grid.py  Grid-study table of two small grids, worked figures
 # =============================================================================
 import os
 import shutil
