@@ -1,6 +1,7 @@
 // =============================================================================
 // main.cpp  isocsm command
 // =============================================================================
+#include <algorithm>
 #include <exception>
 #include <filesystem>
 #include <iostream>
@@ -16,6 +17,7 @@
 #include "flow/characterise.hpp"
 #include "flow/misses.hpp"
 #include "kit/header.hpp"
+#include "spice/spice.hpp"
 #include "verify/chain.hpp"
 
 using namespace isocsm;
@@ -36,6 +38,7 @@ struct CharacteriseArguments {
     std::vector<std::string> cells;
     int jobs = 0;
     std::string capacitance_points;
+    bool list_only = false;  // isocsm decks
 };
 
 double nominal_supply(const kit::KitPaths& kit)
@@ -47,6 +50,7 @@ double nominal_supply(const kit::KitPaths& kit)
 int characterise(const CharacteriseArguments& arguments)
 {
     auto root = project_root();
+    auto decks = root / "build" / "decks";
 
     // arc bound of the transistor checks, before any corner
     auto arc_bound = flow::arc_bound_of_config(root, arguments.config.empty() ? "signoff/isocsm.toml"
@@ -91,15 +95,57 @@ int characterise(const CharacteriseArguments& arguments)
     options.root = root;
     options.config = flow::record_name(arguments.config);
     options.arc_bound = arc_bound;
-    options.cells = arguments.cells.empty() ? flow::default_cells(root) : arguments.cells;
+    if (!arguments.cells.empty()) {
+        options.cells = arguments.cells;
+    } else if (!arguments.config.empty()) {
+        std::vector<std::string> skipped;
+        options.cells = flow::cells_of_config(root, arguments.config, skipped);
+        for (const auto& cell : skipped)
+            std::cerr << cell << ": phase 2, not characterised\n";
+    } else {
+        options.cells = flow::default_cells(root);
+    }
     if (!arguments.capacitance_points.empty())
         options.capacitance = csm::parse_capacitance_grid(arguments.capacitance_points);
     options.jobs = arguments.jobs > 0 ? arguments.jobs : static_cast<int>(std::max(1u, std::thread::hardware_concurrency()));
+    if (arguments.list_only) {
+        // the folders of this listing only
+        std::filesystem::remove_all(decks);
+        std::filesystem::create_directories(decks);
+        options.list_into = decks;
+        for (const auto& corner : corners)
+            flow::characterise(corner, options);
+        std::vector<std::string> folders;
+        for (const auto& entry : std::filesystem::directory_iterator(decks))
+            folders.push_back(entry.path().string());
+        std::sort(folders.begin(), folders.end());
+        for (const auto& folder : folders)
+            std::cout << folder << "\n";
+        return 0;
+    }
     int left_out = 0;
     for (const auto& corner : corners)
         left_out += flow::characterise(corner, options);
     if (left_out)
         std::cerr << left_out << " cell(s) left out, listed in build/misses.txt\n";
+    return 0;
+}
+
+// -----------------------------------------------------------------------------
+// decks --run
+// -----------------------------------------------------------------------------
+
+// Runs the deck of one folder that isocsm decks wrote into the cache, by
+// the rules of every run; the entry's folder on success
+int run_deck(const std::filesystem::path& folder)
+{
+    auto deck = spice::read_deck_folder(folder);
+    spice::RunOptions options;
+    options.cache_root = project_root() / "build" / "cache";
+    options.jobs = 1;
+    options.progress = false;
+    auto result = spice::run(deck, options);
+    std::cout << result.folder.string() << (result.cached ? " cached" : " run") << "\n";
     return 0;
 }
 
@@ -176,10 +222,26 @@ int main(int argc, char** argv)
     command->add_option("--vdd", arguments.vdd, "supply (V)");
     command->add_option("--temp", arguments.temp, "temperature (C)");
     command->add_flag("--against-kit", arguments.against_kit, "characterise a shipped corner as a check under build/check/");
-    command->add_option("--cells", arguments.cells, "cells (default: cells/cells.toml)")->delimiter(',');
+    command->add_option("--cells", arguments.cells, "cells (default: the configuration's [library] cells, or cells/cells.toml)")->delimiter(',');
     command->add_option("--jobs", arguments.jobs, "workers (default: number of cores)");
     command->add_option("--capacitance-points", arguments.capacitance_points,
                         "points an axis of the 2D, 3D and 4D capacitance tables, for the grid study (N,N,N)");
+
+    // isocsm decks: the options of characterise, or --run FOLDER
+    CharacteriseArguments listing;
+    listing.list_only = true;
+    std::string deck_folder;
+    auto* decks_command = app.add_subcommand("decks", "list the deck folders of a characterisation without running them, "
+                                                      "one a line, or run one folder's deck into the cache");
+    decks_command->add_option("--run", deck_folder, "deck folder that isocsm decks wrote, run into the cache");
+    decks_command->add_option("--config", listing.config, "signoff configuration whose corners are listed");
+    decks_command->add_option("--corner", listing.corners, "corner name of the configuration (repeatable)");
+    decks_command->add_option("--process", listing.process, "tt, ff or ss, with --vdd and --temp");
+    decks_command->add_option("--vdd", listing.vdd, "supply (V)");
+    decks_command->add_option("--temp", listing.temp, "temperature (C)");
+    decks_command->add_flag("--against-kit", listing.against_kit, "a shipped corner as a check");
+    decks_command->add_option("--cells", listing.cells, "cells, as for characterise")->delimiter(',');
+    decks_command->add_option("--jobs", listing.jobs, "workers of the playback between listings");
 
     std::string misses_config;
     auto* misses_command = app.add_subcommand("misses", "check build/misses.txt against signoff/pending");
@@ -208,6 +270,8 @@ int main(int argc, char** argv)
             set_project_root(root);
         if (command->parsed())
             return characterise(arguments);
+        if (decks_command->parsed())
+            return deck_folder.empty() ? characterise(listing) : run_deck(deck_folder);
         if (misses_command->parsed())
             return misses(misses_config);
         if (chain_command->parsed())

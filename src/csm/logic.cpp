@@ -510,7 +510,7 @@ Logic derive_logic(const Setup& setup, const std::string& output)
     deck.rows = 2 * count + 1;
     deck.columns = n + 2;
     auto result = spice::run(deck, setup.run);
-    std::string log = (result.folder / "ngspice.log").string();
+    std::string log = result.log.string();
 
     // a vector is read at the end of its slot and must have settled since its middle
     std::vector<int> truth(count);

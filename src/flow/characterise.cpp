@@ -18,6 +18,7 @@
 #include <sstream>
 #include <thread>
 
+#include <nlohmann/json.hpp>
 #include <toml++/toml.hpp>
 
 #include "base/error.hpp"
@@ -29,6 +30,7 @@
 #include "csm/structure.hpp"
 #include "csm/transient.hpp"
 #include "flow/misses.hpp"
+#include "flow/progress.hpp"
 #include "kit/header.hpp"
 #include "liberty/writer.hpp"
 #include "timing/nldm.hpp"
@@ -229,8 +231,17 @@ struct Run {
     std::vector<InputArc> arcs;
     std::vector<ModelJob> jobs;
     std::mutex lock;
+    std::shared_ptr<spice::Tally> tally = std::make_shared<spice::Tally>();
+    std::unique_ptr<Progress> progress;
 
     Run(const corner::Corner& corner_, const Options& options_) : corner(corner_), options(options_) {}
+
+    bool listing() const { return !options.list_into.empty(); }
+    void done(Progress::Item item)
+    {
+        if (progress)
+            progress->done(item);
+    }
 
     bool live(const ModelJob& job) const { return cells[job.cell].miss.empty(); }
     bool live(const InputArc& arc) const { return cells[arc.cell].miss.empty(); }
@@ -246,6 +257,25 @@ struct Run {
     void fail(std::size_t cell, const std::pair<std::string, std::string>& failure)
     {
         fail(cell, failure.first, failure.second);
+    }
+
+    // In a listing run, the checks of a cell go on past a deck that was
+    // listed, so that one listing holds every deck that the cell's models
+    // and tables already determine
+    void drop_listed(std::vector<std::exception_ptr>& failures) const
+    {
+        if (!listing())
+            return;
+        for (auto& failure : failures) {
+            if (!failure)
+                continue;
+            try {
+                std::rethrow_exception(failure);
+            } catch (const spice::NotCached&) {
+                failure = nullptr;
+            } catch (...) {
+            }
+        }
     }
 
     // The exception of each index fails the cell that cell_of gives
@@ -362,10 +392,20 @@ double extract_models(Run& run)
     auto start = std::chrono::steady_clock::now();
     std::vector<spice::Result> results(2 * run.jobs.size());
     std::vector<std::size_t> orders(run.jobs.size());
+    std::vector<std::atomic<int>> halves(run.jobs.size());
     auto failures = parallel(results.size(), run.options.jobs, [&](std::size_t i) {
         const auto& job = run.jobs[i / 2];
         if (!run.live(job))
             return;
+        struct Half {
+            Run& run;
+            std::atomic<int>& halves;
+            ~Half()
+            {
+                if (++halves == 2)
+                    run.done(Progress::Item::model);
+            }
+        } half{run, halves[i / 2]};
         const auto& setup = run.cells[job.cell].setup;
         auto deck_start = std::chrono::steady_clock::now();
         if (i % 2 == 0) {
@@ -397,8 +437,10 @@ double extract_models(Run& run)
             run.fail(job.cell, error.what(), miss_quote(error));
         }
     }
+    if (run.progress)
+        run.progress->print();
     for (const auto& cell : run.cells)
-        if (cell.models > 0)
+        if (cell.models > 0 && !run.listing())
             std::cerr << run.corner.name() << " " << cell.name << ": extraction " << wall(cell.extract_seconds)
                       << " of ngspice for " << cell.models << (cell.models == 1 ? " model" : " models") << "\n";
     return seconds_since(start);
@@ -429,6 +471,10 @@ double check_trajectories(Run& run)
     auto failures = parallel(trajectories.size(), run.options.jobs, [&](std::size_t i) {
         const auto& trajectory = trajectories[i];
         const auto& job = run.jobs[trajectory.job];
+        struct Done {
+            Run& run;
+            ~Done() { run.done(Progress::Item::check); }
+        } done{run};
         auto report = csm::check_trajectory(run.cells[job.cell].setup, job.state, job.stage, job.model,
                                             trajectory.edge, trajectory.load);
         std::string edge = trajectory.edge.rising ? " input rising " : " input falling ";
@@ -437,7 +483,10 @@ double check_trajectories(Run& run)
         if (!report.pass())
             throw MeasuredMiss(job.state.label() + edge + report.describe(), report.quote());
     });
+    run.drop_listed(failures);
     run.fail_each(failures, [&](std::size_t i) { return run.jobs[trajectories[i].job].cell; });
+    if (run.progress)
+        run.progress->print();
     return seconds_since(start);
 }
 
@@ -463,7 +512,10 @@ void check_starts(Run& run)
         auto deck = csm::start_deck(run.cells[job.cell].setup, job.state, job.stage, start.input_high, load);
         start.spread = csm::start_spread(spice::run(deck, run.spice), job.stage);
     });
+    run.drop_listed(failures);
     run.fail_each(failures, [&](std::size_t i) { return run.jobs[starts[i].job].cell; });
+    if (run.listing())
+        return;
 
     auto path = run.build / "verify" / ("starts_" + run.corner.name() + ".txt");
     fs::create_directories(path.parent_path());
@@ -502,8 +554,11 @@ void measure_pins(Run& run)
         capacitances[i] = csm::pin_capacitance(spice::run(decks[i], run.spice), cell.setup.vdd,
                                                cell.name + " pin " + job.state.label());
     });
+    run.drop_listed(failures);
     run.fail_each(failures, [&](std::size_t i) { return run.jobs[measured[i]].cell; });
 
+    if (run.listing())
+        return;
     std::map<std::size_t, std::size_t> measurement_of;
     for (std::size_t i = 0; i < measured.size(); ++i)
         measurement_of[measured[i]] = i;
@@ -547,6 +602,10 @@ double time_tables(Run& run, long& played)
         bool output_rising = tables[i].second;
         if (!run.live(arc))
             return;
+        struct Done {
+            Run& run;
+            ~Done() { run.done(Progress::Item::table); }
+        } done{run};
         std::vector<double> slews, loads;
         for (double slew : arc.grid.slews)
             slews.push_back(slew * run.header.time_scale);
@@ -575,6 +634,8 @@ double time_tables(Run& run, long& played)
         }
     });
     run.fail_each(failures, [&](std::size_t i) { return run.arcs[tables[i].first].cell; });
+    if (run.progress)
+        run.progress->print();
     played = count;
     return seconds_since(start);
 }
@@ -622,6 +683,10 @@ double check_transistors(Run& run)
         const auto& job = run.jobs[check.job];
         const auto& grid = run.arcs[job.arc].grid;
         bool input_rising = job.positive == check.output_rising;
+        struct Done {
+            Run& run;
+            ~Done() { run.done(Progress::Item::check); }
+        } done{run};
         auto result = spice::run(check.deck, run.spice);
         auto spice_point = verify::transistor_point(result, job.state, job.stage, input_rising, check.output_rising,
                                                     run.cells[job.cell].setup.vdd, run.header);
@@ -634,6 +699,10 @@ double check_transistors(Run& run)
                                        job.model.nodes);
     });
 
+    if (run.progress)
+        run.progress->print();
+    if (run.listing())
+        return seconds_since(start);
     fs::create_directories(run.build / "verify");
     std::ofstream report(run.build / "verify" / (run.corner.name() + ".txt"));
     for (std::size_t i = 0; i < checks.size(); ++i) {
@@ -860,6 +929,50 @@ verify::ArcBound arc_bound_of_config(const fs::path& root, const fs::path& confi
     return {*percent / 100, *picoseconds * 1e-12};
 }
 
+std::vector<std::string> cells_of_config(const fs::path& root, const fs::path& config, std::vector<std::string>& skipped)
+{
+    std::vector<std::string> listed;
+    walk_config(
+        root, config,
+        [&](const fs::path& file, const toml::table& table) {
+            auto library = table["library"];
+            if (!library)
+                return;
+            auto cells = library["cells"].as_array();
+            if (!cells)
+                throw Error(file.string() + ": [library] without a cells list");
+            for (const auto& item : *cells) {
+                auto name = item.value<std::string>();
+                if (!name || name->empty())
+                    throw Error(file.string() + ": [library] cells holds an entry that is not a cell name");
+                if (std::find(listed.begin(), listed.end(), *name) == listed.end())
+                    listed.push_back(*name);
+            }
+        },
+        0);
+    if (listed.empty())
+        throw Error(config.string() + ": no [library] cells in the configuration or its includes");
+
+    auto kinds = parse_toml(root / "cells/cells.toml");
+    std::vector<std::string> phase2;
+    if (auto list = kinds["phase2"]["kinds"].as_array())
+        for (const auto& item : *list)
+            phase2.push_back(item.value_or(std::string()));
+    std::vector<std::string> cells;
+    skipped.clear();
+    for (const auto& name : listed) {
+        auto kind = kind_of(name);
+        if (kinds["kind"][kind].as_table())
+            cells.push_back(name);
+        else if (std::find(phase2.begin(), phase2.end(), kind) != phase2.end())
+            skipped.push_back(name);
+        else
+            throw Error(config.string() + ": cell " + name + " is of kind " + kind +
+                        ", which cells/cells.toml neither describes nor names as phase 2");
+    }
+    return cells;
+}
+
 std::vector<CornerRequest> default_corners(const fs::path& root)
 {
     fs::path file = "cells/corners.toml";
@@ -915,23 +1028,34 @@ int characterise(const corner::Corner& corner, const Options& options)
     run.spice.cache_root = run.build / "cache";
     run.spice.jobs = 1;
     run.spice.progress = false;
+    run.spice.tally = run.tally;
+    run.spice.list_into = options.list_into;
+    run.progress = std::make_unique<Progress>(corner.name(), *run.tally, std::cerr, run.lock);
 
     // This run's cells replace the rows of its configuration and corner in
     // both records before any work, so that a run that stops half way leaves
-    // no misses of an older run
-    std::vector<CellRecord> attempted;
-    for (const auto& name : options.cells)
-        attempted.push_back({options.config, corner.name(), name, "", ""});
-    replace_records(run.build / "attempted.txt", Record::attempted, options.config, corner.name(), attempted);
-    replace_records(run.build / "misses.txt", Record::misses, options.config, corner.name(), {});
+    // no misses of an older run. A listing run keeps both records.
+    if (!run.listing()) {
+        std::vector<CellRecord> attempted;
+        for (const auto& name : options.cells)
+            attempted.push_back({options.config, corner.name(), name, "", ""});
+        replace_records(run.build / "attempted.txt", Record::attempted, options.config, corner.name(), attempted);
+        replace_records(run.build / "misses.txt", Record::misses, options.config, corner.name(), {});
+    }
 
     if (!prepare(run)) {
+        if (run.listing())
+            throw Error("no kit library could be read for any cell at " + corner.name());
         std::vector<CellRecord> misses;
         for (const auto& cell : run.cells)
             misses.push_back({options.config, corner.name(), cell.name, cell.quote, cell.miss});
         replace_records(run.build / "misses.txt", Record::misses, options.config, corner.name(), misses);
         throw Error("no kit library could be read for any cell at " + corner.name());
     }
+    long checks_total = 0;
+    for (const auto& job : run.jobs)
+        checks_total += 2 + 2 * static_cast<long>(run.arcs[job.arc].grid.slews.size() + 2);
+    run.progress->totals(static_cast<long>(run.jobs.size()), 2 * static_cast<long>(run.arcs.size()), checks_total);
 
     double extraction = extract_models(run);
     double trajectory = check_trajectories(run);
@@ -940,14 +1064,54 @@ int characterise(const corner::Corner& corner, const Options& options)
     long played = 0;
     double timing = time_tables(run, played);
     double checks = check_transistors(run);
+    if (run.listing())
+        return 0;
     report_nodes(run);
     auto misses = write_liberty(run);
     replace_records(run.build / "misses.txt", Record::misses, options.config, corner.name(), misses);
 
+    double total = seconds_since(start);
     std::cerr << corner.name() << ": extraction " << wall(extraction) << ", trajectory " << wall(trajectory)
               << ", timing " << wall(timing) << " (" << played << " points played), transistor checks " << wall(checks) << ", total "
-              << wall(seconds_since(start)) << "\n";
+              << wall(total) << "\n";
+
+    // Summary of the run for the release report
+    RunSummary summary;
+    summary.config = options.config;
+    summary.corner = corner.name();
+    summary.jobs = options.jobs;
+    summary.stages = run.progress->stages();
+    summary.decks_run = run.tally->ran;
+    summary.decks_cached = run.tally->cached;
+    summary.decks_failed = run.tally->failed;
+    summary.ngspice_seconds = run.tally->ngspice_seconds();
+    summary.wall_seconds = total;
+    summary.extraction_seconds = extraction;
+    summary.points_played = played;
+    for (const auto& cell : run.cells)
+        summary.cells.push_back({cell.name, cell.miss.empty(), cell.quote});
+    write_summary(run.build / "verify" / ("run_" + corner.name() + ".json"), summary);
     return static_cast<int>(misses.size());
+}
+
+void write_summary(const fs::path& path, const RunSummary& summary)
+{
+    nlohmann::json json;
+    json["config"] = summary.config;
+    json["corner"] = summary.corner;
+    json["jobs"] = summary.jobs;
+    json["models"] = {{"done", summary.stages.models}, {"total", summary.stages.models_total}};
+    json["tables"] = {{"done", summary.stages.tables}, {"total", summary.stages.tables_total}};
+    json["checks"] = {{"done", summary.stages.checks}, {"total", summary.stages.checks_total}};
+    json["decks"] = {{"run", summary.decks_run}, {"cached", summary.decks_cached}, {"failed", summary.decks_failed}};
+    json["ngspice_seconds"] = summary.ngspice_seconds;
+    json["wall_seconds"] = summary.wall_seconds;
+    json["extraction_seconds"] = summary.extraction_seconds;
+    json["points_played"] = summary.points_played;
+    json["cells"] = nlohmann::json::array();
+    for (const auto& cell : summary.cells)
+        json["cells"].push_back({{"name", cell.name}, {"written", cell.written}, {"quote", cell.quote}});
+    write_text(path, json.dump(1) + "\n");
 }
 
 }  // namespace isocsm::flow

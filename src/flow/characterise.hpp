@@ -8,6 +8,7 @@
 #include <vector>
 
 #include "corner/corner.hpp"
+#include "flow/progress.hpp"
 #include "kit/header.hpp"
 #include "verify/compare.hpp"
 
@@ -32,6 +33,13 @@ std::vector<CornerRequest> corners_of_config(const std::filesystem::path& root, 
 // not a positive number is an Error.
 verify::ArcBound arc_bound_of_config(const std::filesystem::path& root, const std::filesystem::path& config);
 
+// Cells of a signoff configuration's [library] that the flow characterises:
+// those of a kind in cells/cells.toml. A kind that cells.toml names in
+// [phase2] kinds is skipped and put in skipped; any other cell is an Error,
+// as is a configuration without [library] cells.
+std::vector<std::string> cells_of_config(const std::filesystem::path& root, const std::filesystem::path& config,
+                                         std::vector<std::string>& skipped);
+
 // Embedded defaults: cells/corners.toml and the [default] cells of cells/cells.toml
 std::vector<CornerRequest> default_corners(const std::filesystem::path& root);
 std::vector<std::string> default_cells(const std::filesystem::path& root);
@@ -51,7 +59,32 @@ struct Options {
     int jobs = 1;
     verify::ArcBound arc_bound;      // from the configuration, never a default
     csm::CapacitanceGrid capacitance;  // points an axis of the capacitance tables
+
+    // Listing run (isocsm decks): every deck that is not cached is written
+    // to a folder of its own here and not run; no record, report or
+    // library is written
+    std::filesystem::path list_into;
 };
+
+// What a characterisation of one corner did, written to
+// build/verify/run_CORNER.json for the release report
+struct CellSummary {
+    std::string name;
+    bool written = false;
+    std::string quote;   // of its miss, empty where written
+};
+struct RunSummary {
+    std::string config, corner;
+    int jobs = 0;
+    Stages stages;
+    long decks_run = 0, decks_cached = 0, decks_failed = 0;
+    double ngspice_seconds = 0;   // summed over workers
+    double wall_seconds = 0;
+    double extraction_seconds = 0;
+    long points_played = 0;
+    std::vector<CellSummary> cells;
+};
+void write_summary(const std::filesystem::path& path, const RunSummary& summary);
 
 // Characterises every cell at the corner and writes its library. The cells
 // replace the rows of the configuration at the corner in

@@ -3,10 +3,14 @@
 // =============================================================================
 #pragma once
 
+#include <atomic>
 #include <filesystem>
+#include <memory>
 #include <map>
 #include <string>
 #include <vector>
+
+#include "base/error.hpp"
 
 namespace isocsm::spice {
 
@@ -42,6 +46,7 @@ struct Deck {
 
 struct Result {
     std::filesystem::path folder;    // build/cache/KEY
+    std::filesystem::path log;       // its ngspice log, compressed
     std::vector<std::vector<double>> rows;
     bool cached = false;
     bool retried = false;            // served by the second attempt
@@ -55,10 +60,35 @@ struct Result {
 // output of ngspice --version. Independent of the project root.
 std::string cache_key(const Deck& deck);
 
+// Counts of the decks that run() served, shared by every copy of the
+// options that holds it
+struct Tally {
+    std::atomic<long> ran{0};            // run by ngspice and cached
+    std::atomic<long> cached{0};         // read from the cache
+    std::atomic<long> failed{0};         // run and failed
+    std::atomic<long> listed{0};         // listed, not run (isocsm decks)
+    std::atomic<long> microseconds{0};   // ngspice wall time of the runs, summed over workers
+    double ngspice_seconds() const { return microseconds.load() * 1e-6; }
+};
+
+// A deck that a listing run found outside the cache
+class NotCached : public Error {
+public:
+    using Error::Error;
+};
+
 struct RunOptions {
     std::filesystem::path cache_root;  // build/cache
     int jobs = 0;                      // 0: number of cores
     bool progress = true;              // done, total, cached, failed on stderr
+    std::shared_ptr<Tally> tally;      // counted where set
+
+    // Listing run (isocsm decks): where set, a deck that is not cached is
+    // written to LIST_INTO/KEY (write_deck_folder) and run() throws
+    // NotCached instead of running it. A deck whose attempts failed before,
+    // as the cache's failed folder records, throws that failure instead, so
+    // that the flow lists the attempt that follows it.
+    std::filesystem::path list_into;
 };
 
 // Runs one deck with ngspice -b in a fresh folder, or reads its cached entry.
@@ -83,11 +113,33 @@ bool operating_point_failed(const std::string& log_line);
 // Text of the second attempt: retry_options on the line after the title
 std::string retry_text(const Deck& deck);
 
+// Every file of a cache entry but its manifest is stored as NAME.xz, so that
+// the release's cache fits its budget (architecture section 10.3): the
+// transistor transients of the checks, at 0.1 ps, made most of 23 GB
+// estimated for the release in plain text.
+std::string compress_text(const std::string& text);
+// The text of an xz stream; a truncated or garbled stream is an Error that
+// names name
+std::string decompress_text(const std::string& packed, const std::string& name);
+// Text of FILE in an entry, read from FILE.xz
+std::string read_entry_file(const std::filesystem::path& file);
+// Path of the ngspice log in the entry of folder
+std::filesystem::path entry_log(const std::filesystem::path& folder);
+
 // Runs every deck on the pool; results in the order of the decks. The first
 // failure is rethrown after the other workers finish.
 std::vector<Result> run_all(const std::vector<Deck>& decks, const RunOptions& options);
 
 // Folder names of the decks without running them (isocsm decks)
 std::vector<std::string> deck_keys(const std::vector<Deck>& decks);
+
+// Deck folder of a listing run: deck.sp, and deck.json with the title,
+// result shape, retry options and the absolute target of every link. Its
+// name is the deck's key. Returns the folder.
+std::filesystem::path write_deck_folder(const Deck& deck, const std::filesystem::path& into);
+
+// The deck of a folder that write_deck_folder wrote; a missing or garbled
+// file, or a folder whose name is not the deck's key, is an Error
+Deck read_deck_folder(const std::filesystem::path& folder);
 
 }  // namespace isocsm::spice

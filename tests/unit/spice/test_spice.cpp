@@ -218,6 +218,69 @@ TEST(Run, GoodRunIsCachedAndRead)
     EXPECT_EQ(second.rows, first.rows);
 }
 
+TEST(Run, EntryFilesAreCompressed)
+{
+    TempFolder folder;
+    RunOptions options = options_in(folder.path());
+    Deck deck = divider_deck();
+    Result first = run(deck, options);
+
+    for (const char* name : {"deck.sp", "ngspice.log", "result.txt"}) {
+        EXPECT_FALSE(fs::exists(first.folder / name)) << name;
+        EXPECT_TRUE(fs::is_regular_file(first.folder / (std::string(name) + ".xz"))) << name;
+    }
+    EXPECT_EQ(first.log, first.folder / "ngspice.log.xz");
+    EXPECT_EQ(read_entry_file(first.folder / "deck.sp"), deck.text);
+    EXPECT_FALSE(read_entry_file(first.folder / "ngspice.log").empty());
+}
+
+TEST(Run, GarbledEntryFileIsRunAgain)
+{
+    TempFolder folder;
+    RunOptions options = options_in(folder.path());
+    Deck deck = divider_deck();
+    Result first = run(deck, options);
+    std::string packed = read_text(first.folder / "result.txt.xz");
+
+    write_text(first.folder / "result.txt.xz", packed.substr(0, packed.size() / 2));
+    Result second = run(deck, options);
+    EXPECT_FALSE(second.cached);
+    EXPECT_EQ(second.rows, first.rows);
+    EXPECT_TRUE(run(deck, options).cached);
+}
+
+TEST(Compression, RoundTripOfBothPresets)
+{
+    // below and above the 1 MB size at which the preset changes
+    std::string small = "1.00000000e-13  6.29999839e-01\n";
+    std::string large;
+    for (int i = 0; large.size() <= (1u << 20); ++i)
+        large += std::to_string(i) + " " + std::to_string(i * 7919 % 104729) + "\n";
+    EXPECT_EQ(decompress_text(compress_text(small), "small"), small);
+    EXPECT_EQ(decompress_text(compress_text(large), "large"), large);
+    EXPECT_EQ(decompress_text(compress_text(""), "empty"), "");
+}
+
+TEST(Compression, TruncatedOrGarbledStreamFails)
+{
+    std::string packed = compress_text("some text of a log\n");
+    EXPECT_THROW(decompress_text(packed.substr(0, packed.size() - 4), "cut"), Error);
+    EXPECT_THROW(decompress_text("not an xz stream", "plain"), Error);
+    EXPECT_THROW(decompress_text(packed + "x", "tail"), Error);
+    try {
+        decompress_text("plain", "entry/result.txt.xz");
+        FAIL() << "a plain text was read as xz";
+    } catch (const Error& error) {
+        EXPECT_NE(std::string(error.what()).find("entry/result.txt.xz"), std::string::npos);
+    }
+}
+
+TEST(Run, MissingEntryFileFails)
+{
+    TempFolder folder;
+    EXPECT_THROW(read_entry_file(folder.path() / "absent.txt"), Error);
+}
+
 TEST(Run, CorruptManifestIsRunAgain)
 {
     TempFolder folder;
@@ -241,7 +304,7 @@ TEST(Run, CorruptResultIsRunAgain)
     Deck deck = divider_deck();
     Result first = run(deck, options);
 
-    write_text(first.folder / "result.txt", "");
+    write_text(first.folder / "result.txt.xz", compress_text(""));
     Result second = run(deck, options);
     EXPECT_FALSE(second.cached);
     EXPECT_EQ(second.rows, first.rows);
@@ -404,9 +467,9 @@ TEST(OperatingPoint, FailedOperatingPointRunsTheRetry)
     ASSERT_EQ(first.rows.size(), 1u);
     EXPECT_NEAR(first.rows[0][1], 0.1, 1e-9);
     EXPECT_EQ(first.folder, options.cache_root / cache_key(deck));
-    EXPECT_EQ(read_text(first.folder / "deck.sp"), deck.text);
-    EXPECT_EQ(read_text(first.folder / "retry.sp"), retry_text(deck));
-    EXPECT_NE(read_text(first.folder / "first.log").find("Transient op started"), std::string::npos);
+    EXPECT_EQ(read_entry_file(first.folder / "deck.sp"), deck.text);
+    EXPECT_EQ(read_entry_file(first.folder / "retry.sp"), retry_text(deck));
+    EXPECT_NE(read_entry_file(first.folder / "first.log").find("Transient op started"), std::string::npos);
     EXPECT_TRUE(fs::is_regular_file(options.cache_root / "failed" / cache_key(deck) / "ngspice.log"));
 
     Result second = run(deck, options);
@@ -443,7 +506,7 @@ TEST(OperatingPoint, RetriedEntryWithAnotherRetryLineIsRunAgain)
     RunOptions options = options_in(folder.path());
     Deck deck = fallback_deck();
     Result first = run(deck, options);
-    write_text(first.folder / "retry.sp", retry_text(deck) + "* changed\n");
+    write_text(first.folder / "retry.sp.xz", compress_text(retry_text(deck) + "* changed\n"));
     Result second = run(deck, options);
     EXPECT_FALSE(second.cached);
     EXPECT_TRUE(second.retried);
