@@ -3,6 +3,8 @@
 // =============================================================================
 #include "flow/characterise.hpp"
 
+#include <sys/resource.h>
+
 #include <algorithm>
 #include <atomic>
 #include <cmath>
@@ -1085,6 +1087,10 @@ int characterise(const corner::Corner& corner, const Options& options)
     summary.decks_cached = run.tally->cached;
     summary.decks_failed = run.tally->failed;
     summary.ngspice_seconds = run.tally->ngspice_seconds();
+    summary.ngspice_peak_kb = run.tally->peak_kb;
+    struct rusage self {};
+    if (getrusage(RUSAGE_SELF, &self) == 0)
+        summary.isocsm_peak_kb = self.ru_maxrss;
     summary.wall_seconds = total;
     summary.extraction_seconds = extraction;
     summary.points_played = played;
@@ -1105,6 +1111,8 @@ void write_summary(const fs::path& path, const RunSummary& summary)
     json["checks"] = {{"done", summary.stages.checks}, {"total", summary.stages.checks_total}};
     json["decks"] = {{"run", summary.decks_run}, {"cached", summary.decks_cached}, {"failed", summary.decks_failed}};
     json["ngspice_seconds"] = summary.ngspice_seconds;
+    json["ngspice_peak_kb"] = summary.ngspice_peak_kb;
+    json["isocsm_peak_kb"] = summary.isocsm_peak_kb;
     json["wall_seconds"] = summary.wall_seconds;
     json["extraction_seconds"] = summary.extraction_seconds;
     json["points_played"] = summary.points_played;

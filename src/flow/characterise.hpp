@@ -79,6 +79,8 @@ struct RunSummary {
     Stages stages;
     long decks_run = 0, decks_cached = 0, decks_failed = 0;
     double ngspice_seconds = 0;   // summed over workers
+    long ngspice_peak_kb = 0;     // largest resident set of one ngspice run
+    long isocsm_peak_kb = 0;      // resident set of the isocsm process so far, every worker
     double wall_seconds = 0;
     double extraction_seconds = 0;
     long points_played = 0;

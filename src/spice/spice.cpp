@@ -4,6 +4,7 @@
 #include "spice/spice.hpp"
 
 #include <fcntl.h>
+#include <sys/resource.h>
 #include <sys/wait.h>
 #include <unistd.h>
 
@@ -183,7 +184,7 @@ bool log_gained_failure(const fs::path& log, std::size_t& offset, std::string& p
 // a failing nesting order of a current session otherwise ran on for 100 s
 // after its first singular-matrix warning, and its result was never used.
 int spawn(const std::vector<std::string>& arguments, const fs::path& folder, const fs::path& output,
-          bool watch = false, bool* stopped = nullptr)
+          bool watch = false, bool* stopped = nullptr, long* peak_kb = nullptr)
 {
     if (stopped)
         *stopped = false;
@@ -221,10 +222,17 @@ int spawn(const std::vector<std::string>& arguments, const fs::path& folder, con
     // The poll starts at 1 ms and doubles to 20 ms, so that a short run is
     // not held for a whole poll after it ends
     auto pause = std::chrono::milliseconds(1);
+    struct rusage usage {};
+    auto peak = [&] {
+        if (peak_kb)
+            *peak_kb = usage.ru_maxrss;
+    };
     while (watch) {
-        pid_t done = waitpid(child, &status, WNOHANG);
-        if (done == child)
+        pid_t done = wait4(child, &status, WNOHANG, &usage);
+        if (done == child) {
+            peak();
             return status;
+        }
         if (done < 0 && errno != EINTR)
             throw Error("waitpid failed for " + arguments.front() + ": " + std::strerror(errno));
         if (log_gained_failure(output, offset, partial)) {
@@ -236,10 +244,11 @@ int spawn(const std::vector<std::string>& arguments, const fs::path& folder, con
         std::this_thread::sleep_for(pause);
         pause = std::min(2 * pause, std::chrono::milliseconds(20));
     }
-    while (waitpid(child, &status, 0) < 0) {
+    while (wait4(child, &status, 0, &usage) < 0) {
         if (errno != EINTR)
             throw Error("waitpid failed for " + arguments.front() + ": " + std::strerror(errno));
     }
+    peak();
     return status;
 }
 
@@ -624,7 +633,7 @@ namespace {
 // One attempt in a fresh folder under the cache root; the reason of a
 // failure, or empty
 std::string attempt(const Deck& deck, const std::string& text, const fs::path& work,
-                    std::vector<std::vector<double>>& rows, bool& op_failed)
+                    std::vector<std::vector<double>>& rows, bool& op_failed, long& peak_kb)
 {
     op_failed = false;
     fs::remove_all(work);
@@ -635,7 +644,9 @@ std::string attempt(const Deck& deck, const std::string& text, const fs::path& w
 
     fs::path log = work / "ngspice.log";
     bool stopped = false;
-    int status = spawn({"ngspice", "-b", "deck.sp"}, work, log, true, &stopped);
+    long peak = 0;
+    int status = spawn({"ngspice", "-b", "deck.sp"}, work, log, true, &stopped, &peak);
+    peak_kb = std::max(peak_kb, peak);
 
     std::string line = log_failure(log, &op_failed);
     if (stopped && !line.empty())
@@ -810,14 +821,27 @@ Result run(const Deck& deck, const RunOptions& options)
     fs::create_directories(options.cache_root);
     fs::path work = options.cache_root / (hashes.key + temporary_suffix());
     bool op_failed = false;
-    std::string reason = attempt(deck, deck.text, work, result.rows, op_failed);
+    long peak_kb = 0;
+    struct Peak {
+        Tally* tally;
+        long& kb;
+        ~Peak()
+        {
+            if (!tally)
+                return;
+            long seen = tally->peak_kb.load();
+            while (kb > seen && !tally->peak_kb.compare_exchange_weak(seen, kb)) {
+            }
+        }
+    } record_peak{options.tally.get(), peak_kb};
+    std::string reason = attempt(deck, deck.text, work, result.rows, op_failed, peak_kb);
 
     // second attempt where the operating point failed
     if (!reason.empty() && op_failed && !deck.retry_options.empty()) {
         fs::path first_log = keep_failed(work, options, hashes.key);
         fs::path retry_work = options.cache_root / (hashes.key + temporary_suffix());
         bool retry_op_failed = false;
-        std::string retry_reason = attempt(deck, retry_text(deck), retry_work, result.rows, retry_op_failed);
+        std::string retry_reason = attempt(deck, retry_text(deck), retry_work, result.rows, retry_op_failed, peak_kb);
         if (!retry_reason.empty()) {
             fs::path retry_log = keep_failed(retry_work, options, hashes.key + ".retry");
             throw Error(deck.title + ": ngspice run failed (" + reason + "), log " + first_log.string()
