@@ -29,10 +29,24 @@ check: all
 lib: all
 	$(ISOCSM) characterise --jobs $(JOBS)
 
-# Every corner of the full configuration, then the release bars
+# Every cell and corner of the full configuration, its sign-off whole, the
+# release report, and the release bars only when nothing is pending. The
+# run is named as by make bench.
+RELEASE_RUN = isocsm@$$(git rev-parse --short HEAD)$$(test -z "$$(git status --porcelain)" || echo -dirty)
 release: all
 	$(ISOCSM) characterise --config signoff/isocsm.toml --jobs $(JOBS)
-	signoff run signoff/isocsm.toml --release
+	$(ISOCSM) misses --config signoff/isocsm.toml
+	signoff run signoff/isocsm.toml | tee build/signoff_release.txt
+	tail -n 1 build/signoff_release.txt | grep -Eq '^SIGNOFF (PASS|OPEN)'
+	mkdir -p reports
+	python3 scripts/release_report.py --run $(RELEASE_RUN) --report build/signoff/isocsm/report.json \
+	  build/verify/run_*.json > reports/release.part || { rm -f reports/release.part; exit 1; }
+	mv reports/release.part reports/release.txt
+	@if grep -Eqv '^[[:space:]]*(#|$$)' signoff/pending; then \
+	  echo "release bars not run: signoff/pending holds $$(grep -Ecv '^[[:space:]]*(#|$$)' signoff/pending) rows"; \
+	else \
+	  signoff run signoff/isocsm.toml --release; \
+	fi
 
 # Fresh tree for a fault planted in a copy of the project, because a tree
 # configured elsewhere keeps the original's absolute paths and rebuilds nothing

@@ -529,3 +529,79 @@ TEST(RunAll, OrderKeptAndFailureRethrown)
     EXPECT_FALSE(fs::exists(options.cache_root / cache_key(decks[2])));
     EXPECT_EQ(deck_keys(decks)[2], cache_key(decks[2]));
 }
+
+// -----------------------------------------------------------------------------
+// Listing runs
+// -----------------------------------------------------------------------------
+
+TEST(Listing, UncachedDeckIsWrittenAndNotRun)
+{
+    TempFolder folder;
+    RunOptions options = options_in(folder.path());
+    options.list_into = folder.path() / "decks";
+    options.tally = std::make_shared<Tally>();
+    Deck deck = divider_deck();
+
+    EXPECT_THROW(run(deck, options), NotCached);
+    EXPECT_EQ(options.tally->listed.load(), 1);
+    EXPECT_EQ(options.tally->ran.load(), 0);
+    EXPECT_FALSE(fs::exists(options.cache_root / cache_key(deck)));
+
+    // the folder holds the deck, which --run places in the cache
+    fs::path listed = options.list_into / cache_key(deck);
+    Deck read = read_deck_folder(listed);
+    EXPECT_EQ(read.text, deck.text);
+    EXPECT_EQ(read.rows, deck.rows);
+    EXPECT_EQ(read.columns, deck.columns);
+    EXPECT_EQ(cache_key(read), cache_key(deck));
+    RunOptions plain = options_in(folder.path());
+    EXPECT_FALSE(run(read, plain).cached);
+
+    // a cached deck is read in a listing run too
+    EXPECT_TRUE(run(deck, options).cached);
+    EXPECT_EQ(options.tally->cached.load(), 1);
+}
+
+TEST(Listing, DeckThatFailedBeforeFailsAgainWithoutARun)
+{
+    TempFolder folder;
+    RunOptions options = options_in(folder.path());
+    Deck deck = divider_deck("m1 out in 0 0 nosuchmodel");
+    EXPECT_THROW(run(deck, options), Error);
+
+    options.list_into = folder.path() / "decks";
+    options.tally = std::make_shared<Tally>();
+    try {
+        run(deck, options);
+        FAIL() << "a failed deck passed";
+    } catch (const NotCached&) {
+        FAIL() << "a failed deck was listed again";
+    } catch (const Error& error) {
+        EXPECT_NE(std::string(error.what()).find("failed before"), std::string::npos) << error.what();
+    }
+    EXPECT_FALSE(fs::exists(options.list_into / cache_key(deck)));
+    EXPECT_EQ(options.tally->listed.load(), 0);
+}
+
+TEST(Listing, FirstAttemptThatAwaitsItsRetryIsListed)
+{
+    TempFolder folder;
+    RunOptions options = options_in(folder.path());
+    Deck deck = fallback_deck();
+    fs::path first = options.cache_root / "failed" / cache_key(deck);
+    write_text(first / "ngspice.log", "Note: Transient op started\n");
+
+    options.list_into = folder.path() / "decks";
+    EXPECT_THROW(run(deck, options), NotCached);
+
+    // once the retry failed as well, the deck fails
+    write_text(options.cache_root / "failed" / (cache_key(deck) + ".retry") / "ngspice.log", "Error: no\n");
+    try {
+        run(deck, options);
+        FAIL() << "a deck whose retry failed was not failed";
+    } catch (const NotCached&) {
+        FAIL() << "a deck whose retry failed was listed";
+    } catch (const Error& error) {
+        EXPECT_NE(std::string(error.what()).find("Error: no"), std::string::npos) << error.what();
+    }
+}

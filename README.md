@@ -42,8 +42,10 @@ The packages below are installed by .ci/run from Debian. ngspice, OpenSTA (sta),
 | libeigen3-dev, libboost-dev | solver, exact rationals |
 | libtomlplusplus-dev, libcli11-dev, nlohmann-json3-dev, libfmt-dev | configuration, command line, model files |
 | libssl-dev, zlib1g-dev | cache keys, gzip Liberty |
+| liblzma-dev | xz-compressed cache entries |
+| parallel | GNU parallel, for scripts/run_decks.sh |
 | libgtest-dev, libgmock-dev | unit tests |
-| python3 | the test that regenerates the random RC cases of the solver |
+| python3 | report scripts and the test that regenerates the random RC cases of the solver |
 
 ## 3 Use
 
@@ -57,7 +59,13 @@ The test command is `make check`, which builds the project and runs every unit t
 
 The project root is the working directory, or the folder given with `isocsm --root DIR`. Every path is taken relative to it, and the cache, libraries, reports and records are written under its build/, so a copied binary works on the copy in which it is started. A folder without cells/cells.toml is refused as a root. Without --root, `isocsm model show` also reads a file outside any project.
 
-The main job is `make lib`, which characterises the default cells of cells/cells.toml at the corners of cells/corners.toml. The command behind it takes its corners from either file or from the command line. It always characterises the cells given by --cells, or else the default cells, even with --config.
+The main job is `make lib`, which characterises the 24 default cells of cells/cells.toml (every combinational kind of the specification in the R, L and SL flavours) at the six new corners of cells/corners.toml. `make release` characterises the cells of signoff/isocsm.toml at all nine of its corners, the three that the kit ships written as checks under build/check/, then runs the misses check and `signoff run signoff/isocsm.toml` whole, and writes reports/release.txt (section 5). The release bars (`signoff run --release`) are run only when signoff/pending holds no row. The command behind both takes its corners from either file or from the command line. Its cells are those given by --cells, or else the [library] cells of the --config file and the files it includes, or else the default cells. Cells of a kind that cells/cells.toml names in [phase2] (DFFHQNx1, ICGx1) are skipped with a line on standard error, and a cell of any other unknown kind stops the run.
+
+Long runs print a progress line on standard error after every model and after each tenth of the NLDM tables and of the checks, and at the end of each stage, with the corner, the models, tables and checks done out of their total, and the decks run, read from the cache and failed (for example "progress ss_0p63v_m40c: models 62/102, tables 0/114, checks 0/2040; decks 100 run, 48 cached, 1 failed"). Each corner's run also writes build/verify/run_CORNER.json with the cells written and left out, the decks, the ngspice time summed over the workers, the wall time and the peak resident set of one ngspice run and of isocsm.
+
+Results of ngspice runs are cached under build/cache/KEY (architecture, section 5.6). Every file of an entry but its manifest is stored xz-compressed as NAME.xz, which a run reads back before it compares the deck and parses the result, so a fresh and a cached run parse the same text. Logs of failed attempts stay plain under build/cache/failed/.
+
+`isocsm decks` takes the options of `isocsm characterise` and writes every deck that the run needs next and that is not cached to a folder of its own, build/decks/KEY (the deck and a deck.json with its expected result shape and linked files), printing the folders one a line. Nothing is run, and no library, record or report is written. A deck depends on the results of earlier ones (a model on its sweeps, the transistor checks on the timed tables), so one listing holds the decks that the cached results already determine. `isocsm decks --run FOLDER` runs one folder's deck into the cache by the same rules as the built-in pool. A deck that failed before, as build/cache/failed records, is not listed again, and the listing takes the attempt that follows it. scripts/run_decks.sh repeats listing and running the list with GNU parallel until a listing is empty (at most 20 listings), then runs `isocsm characterise` with the same options, which reads every result from the cache and runs again only the decks that failed, because a failed run is never cached. For example, `scripts/run_decks.sh -j 8 -- --config signoff/isocsm.toml --corner ss_0p63v_m40c`. The Liberty written so is byte-identical to that of `isocsm characterise` at --jobs 1 and at --jobs 8, each from an empty cache (test Decks.OneLibertyFromJobsEightJobsOneAndParallel, on INVx1_ASAP7_75t_SL and NAND2xp33_ASAP7_75t_R at ss_0p63v_m40c).
 
 | command | result |
 |---|---|
@@ -68,6 +76,8 @@ The main job is `make lib`, which characterises the default cells of cells/cells
 | `--cells A,B` and `--jobs N` | other cells, and the number of workers |
 | `--capacitance-points 7,9,5` | points an axis of the two-, three- and four-axis capacitance tables, for the capacitance-grid study (doc/capacitance_grid.rst); the default is the study's grid |
 | `isocsm misses --config signoff/isocsm_ci.toml` | the misses check of section 4 |
+| `isocsm decks --config signoff/isocsm.toml --corner ss_0p63v_m40c` | deck folders of a characterisation that are not cached, one a line |
+| `isocsm decks --run build/decks/KEY` | one listed deck, run into the cache |
 | `isocsm model show build/models/ss_0p63v_125c/NAND2xp33_ASAP7_75t_R/A_B1.model` | one model file as JSON on standard output |
 
 A corner is refused before any run when the kit ships it, when its temperature is outside -40 C to 125 C, when its supply is outside 0.5 to 1.2 times the kit's nominal 0.7 V, or when its process is not tt, ff or ss. A shipped corner is characterised only with --against-kit, or when a configuration places its `lib` under build/check/, and its library is written there as isocsm_check_CORNER so that it cannot be taken for a deliverable. New corners are written to build/lib/CORNER/isocsm_asap7_CORNER.lib.
