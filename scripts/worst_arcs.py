@@ -20,6 +20,10 @@ SHARE = 0.05
 FLOOR_PS = 2.0
 
 
+class ReportError(Exception):
+    pass
+
+
 def fail(message):
     sys.exit("worst_arcs: " + message)
 
@@ -41,20 +45,26 @@ def worst_items(report):
     try:
         items = report["checks"]["arcs"]["items"]
     except (KeyError, TypeError):
-        fail("the report has no arcs check with items")
+        raise ReportError("the report has no arcs check with items") from None
+    if not isinstance(items, list):
+        raise ReportError("the arcs check's items are not a list")
     worst = {}
     for item in items:
+        if not isinstance(item, dict):
+            raise ReportError("an arcs item is not an object")
         name = item.get("name", "")
+        if not isinstance(name, str):
+            raise ReportError("an arcs item's name is not a string")
         parts = name.split("/")
         if len(parts) < 4 or parts[2] not in ("delay", "slew"):
             continue
         cell, corner = parts[0], parts[1]
         table = item.get("table_ps")
         if not number(table):
-            fail(name + ": table_ps is missing or not a number")
+            raise ReportError(name + ": table_ps is missing or not a number")
         spice = reference(item.get("ngspice_ps"))
         if spice is None:
-            fail(name + ": ngspice_ps is missing or not a number")
+            raise ReportError(name + ": ngspice_ps is missing or not a number")
         error = table - spice
         allowance = max(SHARE * abs(spice), FLOOR_PS)
         share = abs(error) / allowance
@@ -62,7 +72,7 @@ def worst_items(report):
         if key not in worst or share > worst[key][0]:
             worst[key] = (share, "/".join(parts[2:]), error, 100 * error / spice if spice else float("inf"))
     if not worst:
-        fail("the arcs check holds no delay or slew item")
+        raise ReportError("the arcs check holds no delay or slew item")
     return worst
 
 
@@ -74,7 +84,11 @@ def main():
             report = json.load(handle)
     except (OSError, ValueError) as error:
         fail(str(error))
-    for (cell, corner), (share, item, error, percent) in sorted(worst_items(report).items()):
+    try:
+        worst = worst_items(report)
+    except ReportError as error:
+        fail(str(error))
+    for (cell, corner), (share, item, error, percent) in sorted(worst.items()):
         print("   * - " + cell)
         print("     - " + corner)
         print("     - " + item)

@@ -102,6 +102,8 @@ The quote of a measured miss gives the figure that decided it in a fixed form, a
 
 `python3 scripts/worst_arcs.py build/signoff/NAME/report.json` prints the worst delay or slew item of each cell and corner of a sign-off run as a share of its allowance, as the rows of the table in doc/ci.rst.
 
+`python3 scripts/release_report.py --run isocsm@COMMIT --config signoff/isocsm.toml --report build/signoff/isocsm/report.json build/verify/run_*.json` writes reports/release.txt from the run summaries of `isocsm characterise` and from signoff's report. It is run from the project root after `make release`. For each corner it gives the cells written and left out, the worst arc item against its allowance, the kit median error, the ngspice and wall times, the decks and the peak resident set of one ngspice run. It fails on a missing or garbled input, on a second run file for one corner, on a configured corner without a run file, on a corner with cells written but no arc item, and on a kit corner (one whose lib is placed under build/check/) for which signoff gives neither a kit median nor a reason.
+
 signoff/pending also lists the project's own test cases that miss (keys starting with own:). Every case of such a test is evaluated and prints its figure, which `make check` repeats after the test run. A case that misses under its row is skipped on its own, so the test ends skipped only when no other case fails. A case that passes under a row fails, so that the row is removed.
 
 ## 5 Status
