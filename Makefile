@@ -38,10 +38,8 @@ release: all
 	$(ISOCSM) misses --config signoff/isocsm.toml
 	signoff run signoff/isocsm.toml | tee build/signoff_release.txt
 	tail -n 1 build/signoff_release.txt | grep -Eq '^SIGNOFF (PASS|OPEN)'
-	mkdir -p reports
-	python3 scripts/release_report.py --run $(RELEASE_RUN) --report build/signoff/isocsm/report.json \
-	  build/verify/run_*.json > reports/release.part || { rm -f reports/release.part; exit 1; }
-	mv reports/release.part reports/release.txt
+	python3 scripts/release_report.py --run $(RELEASE_RUN) --config signoff/isocsm.toml \
+	  --report build/signoff/isocsm/report.json --out reports/release.txt build/verify/run_*.json
 	@if grep -Eqv '^[[:space:]]*(#|$$)' signoff/pending; then \
 	  echo "release bars not run: signoff/pending holds $$(grep -Ecv '^[[:space:]]*(#|$$)' signoff/pending) rows"; \
 	else \
