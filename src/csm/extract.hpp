@@ -148,6 +148,17 @@ spice::Deck arc_deck(const std::string& template_name, const Setup& setup, const
 // tt_0p70v_25c where the default solved it.
 inline const std::string pivot_retry = ".options pivrel=1";
 
+// Third attempt where pivrel=1 fails too: ngspice's KLU solver with 1000
+// operating-point iterations. In the release run's first pass at
+// ss_0p63v_m40c, 14 transistor and start decks failed their first
+// attempt; pivrel=1 solved 9 and left AOI22xp5_ASAP7_75t_R,
+// OAI21xp5_ASAP7_75t_R, MAJIxp5_ASAP7_75t_R and BUFx4_ASAP7_75t_R and _SL
+// out, and this line solved all 14, within 0.66 mV of pivrel=1 on the 9
+// that both solved. It is not the second attempt because it fails 38
+// decks of BUFx4_ASAP7_75t_L and XOR2xp5_ASAP7_75t_R (37 at ss_0p63v_m40c,
+// one at tt_0p70v_25c) that pivrel=1 solves.
+inline const std::string pivot_third = ".options klu itl1=1000";
+
 // Source names used in the decks
 std::string input_source();                       // vin
 std::string node_source(const std::string& node); // vn_Y

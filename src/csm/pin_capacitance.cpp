@@ -84,6 +84,7 @@ spice::Deck pin_capacitance_deck(const Setup& setup, const ArcState& arc)
                          {{"sources", sources.str()}, {"step", spice_number(pin_step)}, {"stop", spice_number(2 * pin_window)}},
                          static_cast<std::size_t>(std::llround(2 * pin_window / pin_step)) + 1, 2);
     deck.retry_options = pivot_retry;
+    deck.third_options = pivot_third;
     return deck;
 }
 

@@ -53,6 +53,7 @@ spice::Deck transient_deck(const Setup& setup, const ArcState& arc, const Stage&
                     static_cast<std::size_t>(std::llround(stop / step)) + 1, 2 + stage.nodes.size(),
                     edge.rising ? " rise" : " fall");
     deck.retry_options = pivot_retry;
+    deck.third_options = pivot_third;
     return deck;
 }
 
@@ -69,6 +70,7 @@ spice::Deck start_deck(const Setup& setup, const ArcState& arc, const Stage& sta
                           {"load", spice_number(load)}},
                          3, 1 + stage.nodes.size(), input_high ? " high" : " low");
     deck.retry_options = pivot_retry;
+    deck.third_options = pivot_third;
     return deck;
 }
 

@@ -503,34 +503,46 @@ Hashes hash_deck(const Deck& deck)
     return hashes;
 }
 
-std::string manifest_text(const Hashes& hashes, const Deck& deck, bool retried)
+// Manifest of an entry that attempt 1, 2 or 3 served
+std::string manifest_text(const Hashes& hashes, const Deck& deck, int served)
 {
     std::ostringstream text;
     text << "key  " << hashes.key << "\n";
     text << "deck " << sha256(deck.text) << "\n";
     for (const auto& [name, digest] : hashes.links)
         text << "link " << digest << " " << name << "\n";
-    if (retried)
+    if (served == 2)
         text << "retry " << sha256(retry_text(deck)) << "\n";
+    if (served == 3)
+        text << "third " << sha256(third_text(deck)) << "\n";
     return text.str();
 }
 
-// Reason an entry does not serve this deck, or empty
+// Reason an entry does not serve this deck, or empty; served is the
+// attempt that made it
 std::string check_entry(const fs::path& folder, const Hashes& hashes, const Deck& deck,
-                        std::vector<std::vector<double>>& rows, bool& retried)
+                        std::vector<std::vector<double>>& rows, int& served)
 {
     fs::path manifest = folder / "manifest";
     if (!fs::is_regular_file(manifest))
         return "manifest missing";
     std::string text = read_text(manifest);
-    retried = !deck.retry_options.empty() && text == manifest_text(hashes, deck, true);
-    if (!retried && text != manifest_text(hashes, deck, false))
+    served = 0;
+    if (text == manifest_text(hashes, deck, 1))
+        served = 1;
+    else if (!deck.retry_options.empty() && text == manifest_text(hashes, deck, 2))
+        served = 2;
+    else if (!deck.retry_options.empty() && !deck.third_options.empty() && text == manifest_text(hashes, deck, 3))
+        served = 3;
+    if (served == 0)
         return "manifest does not match key " + hashes.key;
     try {
         if (read_entry_file(folder / "deck.sp") != deck.text)
             return "deck.sp does not match";
-        if (retried && read_entry_file(folder / "retry.sp") != retry_text(deck))
+        if (served == 2 && read_entry_file(folder / "retry.sp") != retry_text(deck))
             return "retry.sp does not match";
+        if (served == 3 && read_entry_file(folder / "third.sp") != third_text(deck))
+            return "third.sp does not match";
         fs::path result = folder / deck.result_file;
         return parse_result(read_entry_file(result), packed_path(result).string(), deck, rows);
     } catch (const Error& error) {
@@ -618,14 +630,28 @@ bool operating_point_failed(const std::string& log_line)
         || folded.find("singular matrix") != std::string::npos;
 }
 
-std::string retry_text(const Deck& deck)
+namespace {
+
+std::string with_options(const Deck& deck, const std::string& options, const char* attempt)
 {
-    if (deck.retry_options.empty())
-        throw Error(deck.title + ": no options for a second attempt");
+    if (options.empty())
+        throw Error(deck.title + ": no options for a " + attempt + " attempt");
     auto title_end = deck.text.find('\n');
     if (title_end == std::string::npos)
         throw Error(deck.title + ": deck without a line after its title");
-    return deck.text.substr(0, title_end + 1) + deck.retry_options + "\n" + deck.text.substr(title_end + 1);
+    return deck.text.substr(0, title_end + 1) + options + "\n" + deck.text.substr(title_end + 1);
+}
+
+}  // namespace
+
+std::string retry_text(const Deck& deck)
+{
+    return with_options(deck, deck.retry_options, "second");
+}
+
+std::string third_text(const Deck& deck)
+{
+    return with_options(deck, deck.third_options, "third");
 }
 
 namespace {
@@ -704,26 +730,28 @@ private:
 };
 
 // In a listing run, the failure that the failed folder records for a deck
-// run before: both attempts where it has a retry, else the first. Empty
-// where none is recorded.
+// that was run before and failed at its last attempt, or at an earlier
+// one otherwise than at its operating point. Empty where no such failure is
+// recorded, so that the deck is listed.
 std::string recorded_failure(const Deck& deck, const Hashes& hashes, const RunOptions& options)
 {
-    fs::path failed = options.cache_root / "failed";
-    fs::path last = failed / (hashes.key + ".retry");
-    if (!fs::is_regular_file(last / "ngspice.log")) {
-        // a first attempt that failed otherwise than at its operating point
-        // took no retry
-        last = failed / hashes.key;
-        bool op_failed = false;
-        if (!fs::is_regular_file(last / "ngspice.log"))
-            return {};
-        log_failure(last / "ngspice.log", &op_failed);
-        if (op_failed && !deck.retry_options.empty())
-            return {};
+    std::vector<std::string> folders = {hashes.key};
+    if (!deck.retry_options.empty()) {
+        folders.push_back(hashes.key + ".retry");
+        if (!deck.third_options.empty())
+            folders.push_back(hashes.key + ".third");
     }
-    std::string line = log_failure(last / "ngspice.log");
-    return deck.title + ": ngspice run failed before (" + (line.empty() ? "see its log" : "log line '" + line + "'") +
-           "), log " + (last / "ngspice.log").string();
+    for (std::size_t i = 0; i < folders.size(); ++i) {
+        fs::path log = options.cache_root / "failed" / folders[i] / "ngspice.log";
+        if (!fs::is_regular_file(log))
+            return {};
+        bool op_failed = false;
+        std::string line = log_failure(log, &op_failed);
+        if (!op_failed || i + 1 == folders.size())
+            return deck.title + ": ngspice run failed before (" +
+                   (line.empty() ? "see its log" : "log line '" + line + "'") + "), log " + log.string();
+    }
+    return {};
 }
 
 }  // namespace
@@ -739,6 +767,7 @@ fs::path write_deck_folder(const Deck& deck, const fs::path& into)
     description["rows_at_least"] = deck.rows_at_least;
     description["columns"] = deck.columns;
     description["retry_options"] = deck.retry_options;
+    description["third_options"] = deck.third_options;
     description["links"] = nlohmann::json::array();
     for (const auto& link : deck.links)
         description["links"].push_back({{"name", link.name}, {"target", fs::absolute(link.target).string()}});
@@ -762,6 +791,7 @@ Deck read_deck_folder(const fs::path& folder)
         deck.rows_at_least = description.at("rows_at_least").get<bool>();
         deck.columns = description.at("columns").get<std::size_t>();
         deck.retry_options = description.at("retry_options").get<std::string>();
+        deck.third_options = description.at("third_options").get<std::string>();
         for (const auto& link : description.at("links"))
             deck.links.push_back({link.at("name").get<std::string>(), link.at("target").get<std::string>()});
     } catch (const nlohmann::json::exception& error) {
@@ -793,7 +823,9 @@ Result run(const Deck& deck, const RunOptions& options)
 
     // cached entry
     if (fs::exists(folder)) {
-        std::string reason = check_entry(folder, hashes, deck, result.rows, result.retried);
+        int served_by = 0;
+        std::string reason = check_entry(folder, hashes, deck, result.rows, served_by);
+        result.retried = served_by > 1;
         if (reason.empty()) {
             result.cached = true;
             count.cached();
@@ -836,46 +868,64 @@ Result run(const Deck& deck, const RunOptions& options)
     } record_peak{options.tally.get(), peak_kb};
     std::string reason = attempt(deck, deck.text, work, result.rows, op_failed, peak_kb);
 
-    // second attempt where the operating point failed
-    if (!reason.empty() && op_failed && !deck.retry_options.empty()) {
-        fs::path first_log = keep_failed(work, options, hashes.key);
-        fs::path retry_work = options.cache_root / (hashes.key + temporary_suffix());
-        bool retry_op_failed = false;
-        std::string retry_reason = attempt(deck, retry_text(deck), retry_work, result.rows, retry_op_failed, peak_kb);
-        if (!retry_reason.empty()) {
-            fs::path retry_log = keep_failed(retry_work, options, hashes.key + ".retry");
-            throw Error(deck.title + ": ngspice run failed (" + reason + "), log " + first_log.string()
-                        + ", and again with '" + deck.retry_options + "' (" + retry_reason + "), log "
-                        + retry_log.string());
+    // second and third attempts while the operating point fails
+    struct Later {
+        const std::string& options;
+        std::string text;
+        const char* suffix;   // of its failed folder
+        const char* file;     // of its deck in the entry
+    };
+    std::vector<Later> later;
+    if (!deck.retry_options.empty()) {
+        later.push_back({deck.retry_options, retry_text(deck), ".retry", "retry.sp"});
+        if (!deck.third_options.empty())
+            later.push_back({deck.third_options, third_text(deck), ".third", "third.sp"});
+    }
+    std::string history = deck.title + ": ngspice run failed (" + reason + ")";
+    std::vector<std::pair<std::string, fs::path>> logs;   // entry name, failed log
+    const char* failed_suffix = "";
+    int served = 1;
+    for (const auto& next : later) {
+        if (reason.empty() || !op_failed)
+            break;
+        fs::path log = keep_failed(work, options, hashes.key + failed_suffix);
+        history += ", log " + log.string();
+        logs.emplace_back(logs.empty() ? "first.log" : "retry.log", log);
+        std::cerr << "spice: " << deck.title << ": operating point failed (" << reason << "), log " << log.string()
+                  << "; run again with '" << next.options << "'\n";
+        work = options.cache_root / (hashes.key + temporary_suffix());
+        reason = attempt(deck, next.text, work, result.rows, op_failed, peak_kb);
+        failed_suffix = next.suffix;
+        ++served;
+        if (!reason.empty()) {
+            history += ", and again with '" + next.options + "' (" + reason + ")";
+            continue;
         }
-        std::cerr << "spice: " << deck.title << ": operating point failed (" << reason << "), log "
-                  << first_log.string() << "; run again with '" << deck.retry_options << "'\n";
-        fs::rename(retry_work / "deck.sp", retry_work / "retry.sp");
-        write_text(retry_work / "deck.sp", deck.text);
-        fs::copy_file(first_log, retry_work / "first.log", fs::copy_options::overwrite_existing);
-        work = retry_work;
-        reason.clear();
+        fs::rename(work / "deck.sp", work / next.file);
+        write_text(work / "deck.sp", deck.text);
+        for (const auto& [name, failed_log] : logs)
+            fs::copy_file(failed_log, work / name, fs::copy_options::overwrite_existing);
         result.retried = true;
     }
 
     if (!reason.empty()) {
-        fs::path log = keep_failed(work, options, hashes.key);
-        throw Error(deck.title + ": ngspice run failed (" + reason + "), log " + log.string());
+        fs::path log = keep_failed(work, options, hashes.key + failed_suffix);
+        throw Error(history + ", log " + log.string());
     }
 
     // entry
     for (const auto& link : deck.links)
         fs::remove(work / link.name);
     pack_folder(work);
-    write_text(work / "manifest", manifest_text(hashes, deck, result.retried));
+    write_text(work / "manifest", manifest_text(hashes, deck, served));
     std::error_code collision;
     fs::rename(work, folder, collision);
     if (collision) {
         // Another worker placed the same entry first
         fs::remove_all(work);
         std::vector<std::vector<double>> rows;
-        bool retried = false;
-        std::string other = check_entry(folder, hashes, deck, rows, retried);
+        int other_served = 0;
+        std::string other = check_entry(folder, hashes, deck, rows, other_served);
         if (!other.empty())
             throw Error(deck.title + ": cannot place cache entry " + folder.string() + ": " + collision.message());
     }

@@ -40,8 +40,9 @@ struct Deck {
     std::size_t columns = 0;         // exactly this many numbers a row
 
     // Options line of a second attempt when the first fails its operating
-    // point; empty for no second attempt
+    // point, and of a third when the second fails so too; empty for none
     std::string retry_options;
+    std::string third_options;
 };
 
 struct Result {
@@ -49,7 +50,7 @@ struct Result {
     std::filesystem::path log;       // its ngspice log, compressed
     std::vector<std::vector<double>> rows;
     bool cached = false;
-    bool retried = false;            // served by the second attempt
+    bool retried = false;            // served by the second or third attempt
 };
 
 // -----------------------------------------------------------------------------
@@ -99,10 +100,13 @@ struct RunOptions {
 // throws Error with the log path and is never cached. A corrupt entry is
 // deleted and run again, with a line on stderr.
 //
-// A deck with retry_options whose first attempt fails so (see
-// operating_point_failed) is run once more with that options line after its title. The second
-// attempt is judged by the same rule, a line on stderr names both logs, and
-// its entry is cached under the deck's own key with both logs kept.
+// A deck with retry_options whose first attempt fails its operating point
+// (see operating_point_failed) is run once more with that options line
+// after its title, and with third_options where the second fails so too.
+// Each attempt is judged by the same rule, a line on stderr names the
+// failed logs, and the entry is cached under the deck's own key with the
+// text that served and the logs of the failed attempts (first.log,
+// retry.log).
 Result run(const Deck& deck, const RunOptions& options);
 
 // Whether a log line marks a failure that a second pivot choice may cure:
@@ -111,8 +115,10 @@ Result run(const Deck& deck, const RunOptions& options);
 // matrix
 bool operating_point_failed(const std::string& log_line);
 
-// Text of the second attempt: retry_options on the line after the title
+// Text of the second and third attempts: their options on the line after
+// the title
 std::string retry_text(const Deck& deck);
+std::string third_text(const Deck& deck);
 
 // Every file of a cache entry but its manifest is stored as NAME.xz, so that
 // the release's cache fits its budget (architecture section 10.3): the

@@ -513,6 +513,62 @@ TEST(OperatingPoint, RetriedEntryWithAnotherRetryLineIsRunAgain)
     EXPECT_TRUE(run(deck, options).cached);
 }
 
+TEST(OperatingPoint, ThirdAttemptServesWhereTheRetryFailsToo)
+{
+    TempFolder folder;
+    RunOptions options = options_in(folder.path());
+    Deck deck = fallback_deck();
+    deck.retry_options = "r3 out 0 {rtop*100}";
+    deck.third_options = "r3 out 0 {rtop*3/26}";
+
+    Result first = run(deck, options);
+    EXPECT_TRUE(first.retried);
+    ASSERT_EQ(first.rows.size(), 1u);
+    EXPECT_NEAR(first.rows[0][1], 0.1, 1e-9);
+    EXPECT_EQ(read_entry_file(first.folder / "deck.sp"), deck.text);
+    EXPECT_EQ(read_entry_file(first.folder / "third.sp"), third_text(deck));
+    EXPECT_NE(read_entry_file(first.folder / "first.log").find("Transient op started"), std::string::npos);
+    EXPECT_NE(read_entry_file(first.folder / "retry.log").find("Transient op started"), std::string::npos);
+    EXPECT_NE(read_text(first.folder / "manifest").find("third "), std::string::npos);
+    EXPECT_TRUE(fs::is_regular_file(options.cache_root / "failed" / (cache_key(deck) + ".retry") / "ngspice.log"));
+
+    Result second = run(deck, options);
+    EXPECT_TRUE(second.cached);
+    EXPECT_TRUE(second.retried);
+    EXPECT_EQ(second.rows, first.rows);
+
+    // another third line does not serve the entry
+    Deck other = deck;
+    other.third_options = "r3 out 0 {rtop*3/27}";
+    EXPECT_FALSE(run(other, options).cached);
+}
+
+TEST(OperatingPoint, ThirdAttemptThatFailsTooIsNotCached)
+{
+    TempFolder folder;
+    RunOptions options = options_in(folder.path());
+    Deck deck = fallback_deck();
+    deck.retry_options = "r3 out 0 {rtop*100}";
+    deck.third_options = "r3 out 0 {rtop*200}";
+    std::string message = failure_of(deck, options);
+    EXPECT_NE(message.find("and again with 'r3 out 0 {rtop*100}'"), std::string::npos) << message;
+    EXPECT_NE(message.find("and again with 'r3 out 0 {rtop*200}'"), std::string::npos) << message;
+    std::string third_log = (options.cache_root / "failed" / (cache_key(deck) + ".third") / "ngspice.log").string();
+    EXPECT_NE(message.find(third_log), std::string::npos) << message;
+    EXPECT_FALSE(fs::exists(options.cache_root / cache_key(deck)));
+
+    // a listing takes the recorded failure of the third attempt
+    options.list_into = folder.path() / "decks";
+    try {
+        run(deck, options);
+        FAIL() << "a deck whose attempts all failed passed";
+    } catch (const NotCached&) {
+        FAIL() << "a deck whose attempts all failed was listed";
+    } catch (const Error& error) {
+        EXPECT_NE(std::string(error.what()).find(third_log), std::string::npos) << error.what();
+    }
+}
+
 TEST(RunAll, OrderKeptAndFailureRethrown)
 {
     TempFolder folder;
