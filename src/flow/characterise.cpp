@@ -388,13 +388,16 @@ bool prepare(Run& run)
     return have_header;
 }
 
-// Current and capacitance tables, one session each; returns the wall time
+// Current and capacitance tables, one session each; returns the wall time.
+// A model is assembled as soon as both of its sessions end and their rows
+// are dropped, because a corner's raw rows held to the end of extraction
+// took most of the 1.13 GB peak of a three-worker run at ss_0p63v_m40c.
 double extract_models(Run& run)
 {
     auto start = std::chrono::steady_clock::now();
     std::vector<spice::Result> results(2 * run.jobs.size());
     std::vector<std::size_t> orders(run.jobs.size());
-    std::vector<std::atomic<int>> halves(run.jobs.size());
+    std::vector<std::atomic<int>> halves(run.jobs.size()), finished(run.jobs.size());
     auto failures = parallel(results.size(), run.options.jobs, [&](std::size_t i) {
         const auto& job = run.jobs[i / 2];
         if (!run.live(job))
@@ -421,8 +424,19 @@ double extract_models(Run& run)
             results[i] = spice::run(csm::capacitance_deck(setup, job.state, job.stage), run.spice);
         }
         double seconds = seconds_since(deck_start);
-        std::lock_guard<std::mutex> guard(run.lock);
-        run.cells[job.cell].extract_seconds += seconds;
+        {
+            std::lock_guard<std::mutex> guard(run.lock);
+            run.cells[job.cell].extract_seconds += seconds;
+        }
+
+        // the worker that ends a model's second session assembles it
+        std::size_t k = i / 2;
+        if (++finished[k] == 2) {
+            run.jobs[k].model = csm::assemble(setup, job.state, job.stage, results[2 * k], results[2 * k + 1],
+                                              csm::steps_per_vdd, orders[k]);
+            results[2 * k] = {};
+            results[2 * k + 1] = {};
+        }
     });
     run.fail_each(failures, [&](std::size_t i) { return run.jobs[i / 2].cell; });
 
@@ -431,8 +445,8 @@ double extract_models(Run& run)
         if (!run.live(job))
             continue;
         try {
-            job.model = csm::assemble(run.cells[job.cell].setup, job.state, job.stage, results[2 * i],
-                                      results[2 * i + 1], csm::steps_per_vdd, orders[i]);
+            if (finished[i] != 2)
+                throw Error(job.state.label() + ": model not assembled");
             csm::save_model(job.model, run.build / "models" / run.corner.name() / job.model.cell /
                                            (job.state.label() + ".model"));
         } catch (const std::exception& error) {
