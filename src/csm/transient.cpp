@@ -137,10 +137,12 @@ spice::Deck forced_deck(const Setup& setup, const ArcState& arc, const Stage& st
         lines << "op\nwrdata result.txt" << currents << "\ndestroy all\n";
     }
 
-    return arc_deck("op_forced.sp", setup, arc,
-                    {{"sources", source_lines(setup, arc, stage, 0.0, std::vector<double>(stage.nodes.size(), 0.0), false)},
-                     {"points", lines.str()}},
-                    points.size(), 1 + stage.nodes.size());
+    auto deck = arc_deck("op_forced.sp", setup, arc,
+                         {{"sources", source_lines(setup, arc, stage, 0.0, std::vector<double>(stage.nodes.size(), 0.0), false)},
+                          {"points", lines.str()}},
+                         points.size(), 1 + stage.nodes.size());
+    deck.retry_options = forced_retry;
+    return deck;
 }
 
 // -----------------------------------------------------------------------------

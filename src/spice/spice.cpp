@@ -334,7 +334,7 @@ std::string log_failure(const fs::path& log, bool* op_failed = nullptr)
             continue;
         if (first.empty())
             first = line;
-        if (op_failed && operating_point_failed(line))
+        if (op_failed && retry_cures(line))
             *op_failed = true;
     }
     return first;
@@ -630,6 +630,11 @@ bool operating_point_failed(const std::string& log_line)
         || folded.find("singular matrix") != std::string::npos;
 }
 
+bool retry_cures(const std::string& log_line)
+{
+    return operating_point_failed(log_line) || lower(log_line).find("timestep too small") != std::string::npos;
+}
+
 namespace {
 
 std::string with_options(const Deck& deck, const std::string& options, const char* attempt)
@@ -891,7 +896,7 @@ Result run(const Deck& deck, const RunOptions& options)
         fs::path log = keep_failed(work, options, hashes.key + failed_suffix);
         history += ", log " + log.string();
         logs.emplace_back(logs.empty() ? "first.log" : "retry.log", log);
-        std::cerr << "spice: " << deck.title << ": operating point failed (" << reason << "), log " << log.string()
+        std::cerr << "spice: " << deck.title << ": attempt failed (" << reason << "), log " << log.string()
                   << "; run again with '" << next.options << "'\n";
         work = options.cache_root / (hashes.key + temporary_suffix());
         reason = attempt(deck, next.text, work, result.rows, op_failed, peak_kb);

@@ -100,8 +100,8 @@ struct RunOptions {
 // throws Error with the log path and is never cached. A corrupt entry is
 // deleted and run again, with a line on stderr.
 //
-// A deck with retry_options whose first attempt fails its operating point
-// (see operating_point_failed) is run once more with that options line
+// A deck with retry_options whose first attempt fails so (see retry_cures)
+// is run once more with that options line
 // after its title, and with third_options where the second fails so too.
 // Each attempt is judged by the same rule, a line on stderr names the
 // failed logs, and the entry is cached under the deck's own key with the
@@ -114,6 +114,14 @@ Result run(const Deck& deck, const RunOptions& options);
 // source stepping failed, or its transient fallback ran), or a singular
 // matrix
 bool operating_point_failed(const std::string& log_line);
+
+// Whether a log line marks a failure that takes the next attempt: a failed
+// operating point as above, or a transient that stopped with 'timestep too
+// small'. ngspice-45 can stop so when the stop time lands on its settled
+// 1 ps step lattice (BUFx4_ASAP7_75t_R A falling at ss_0p63v_100c, stop
+// 3163 ps). An options line after the title cured that deck, and pivrel=1
+// and KLU gave its waveforms within 0.15 uV of each other.
+bool retry_cures(const std::string& log_line);
 
 // Text of the second and third attempts: their options on the line after
 // the title

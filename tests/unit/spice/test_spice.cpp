@@ -433,6 +433,14 @@ TEST(OperatingPoint, FailureLinesBothWays)
     EXPECT_FALSE(operating_point_failed("doAnalyses: TRAN:  Timestep too small"));
 }
 
+TEST(OperatingPoint, StepFailureTakesTheRetryToo)
+{
+    EXPECT_TRUE(retry_cures("doAnalyses: TRAN:  Timestep too small; time = 3.163e-09, timestep = 1.25e-24"));
+    EXPECT_TRUE(retry_cures("Note: Transient op started"));
+    EXPECT_FALSE(retry_cures("Warning: Dynamic gmin stepping failed"));
+    EXPECT_FALSE(retry_cures("Error: unknown subckt: xdut"));
+}
+
 TEST(OperatingPoint, RetryTextHasTheLineAfterTheTitle)
 {
     Deck deck = fallback_deck();
