@@ -157,7 +157,7 @@ TEST(DeckFolder, GarbledOrMovedFolderFails)
     EXPECT_NE(read_text(log).find("deck.json"), std::string::npos) << read_text(log);
 
     write_text(deck / "deck.json", "{\"title\": \"deck\", \"result_file\": \"result.txt\", \"rows\": 1, "
-                                   "\"rows_at_least\": false, \"columns\": 2, \"retry_options\": \"\", \"links\": []}");
+                                   "\"rows_at_least\": false, \"columns\": 2, \"retry_options\": \"\", \"third_options\": \"\", \"links\": []}");
     EXPECT_NE(run_in(folder.path() / "project", binary("decks --run build/decks/0000"), log), 0);
     EXPECT_NE(read_text(log).find("not the folder's name"), std::string::npos) << read_text(log);
 }
