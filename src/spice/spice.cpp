@@ -388,14 +388,15 @@ std::string read_result(const fs::path& file, const Deck& deck, std::vector<std:
 // -----------------------------------------------------------------------------
 
 // xz preset of a file of this many bytes. Waveforms and logs below 1 MB take
-// preset 4: a 515 kB transistor transient went to 49 kB in 0.08 s (51 kB at
-// gzip -9). Larger files are current sessions of 46-point grids, whose
-// digits are near their entropy: a 5.7 MB session went to 1.32 MB at preset
-// 1 in 0.24 s, and preset 4 took 3.1 s for 1.08 MB, a sixth of the
-// session's own ngspice time.
+// preset 6: 40 transistor transients of the release went from 33.3 MB to
+// 3.33 MB at preset 4 in 10.4 s and to 2.99 MB at preset 6 in 17.9 s, and
+// the release's 18034 of them made most of its cache. Larger files are
+// current sessions of 46-point grids, whose digits are near their entropy:
+// a 5.7 MB session went to 1.32 MB at preset 1 in 0.24 s, and preset 4
+// took 3.1 s for 1.08 MB, a sixth of the session's own ngspice time.
 std::uint32_t preset_for(std::size_t bytes)
 {
-    return bytes <= (std::size_t(1) << 20) ? 4 : 1;
+    return bytes <= (std::size_t(1) << 20) ? 6 : 1;
 }
 
 // Paths in an entry that hold a file's compressed text
@@ -689,12 +690,15 @@ std::string attempt(const Deck& deck, const std::string& text, const fs::path& w
     return read_result(work / deck.result_file, deck, rows);
 }
 
-// Moves a failed attempt to the cache's failed folder; its log path
-fs::path keep_failed(const fs::path& work, const RunOptions& options, const std::string& name)
+// Moves a failed attempt to the cache's failed folder without its partial
+// result, which is never read and made 163 MB of the release's failed
+// attempts; its log path
+fs::path keep_failed(const fs::path& work, const Deck& deck, const RunOptions& options, const std::string& name)
 {
     fs::path failed = options.cache_root / "failed" / name;
     fs::create_directories(failed.parent_path());
     fs::remove_all(failed);
+    fs::remove(work / deck.result_file);
     fs::rename(work, failed);
     return failed / "ngspice.log";
 }
@@ -893,7 +897,7 @@ Result run(const Deck& deck, const RunOptions& options)
     for (const auto& next : later) {
         if (reason.empty() || !op_failed)
             break;
-        fs::path log = keep_failed(work, options, hashes.key + failed_suffix);
+        fs::path log = keep_failed(work, deck, options, hashes.key + failed_suffix);
         history += ", log " + log.string();
         logs.emplace_back(logs.empty() ? "first.log" : "retry.log", log);
         std::cerr << "spice: " << deck.title << ": attempt failed (" << reason << "), log " << log.string()
@@ -914,7 +918,7 @@ Result run(const Deck& deck, const RunOptions& options)
     }
 
     if (!reason.empty()) {
-        fs::path log = keep_failed(work, options, hashes.key + failed_suffix);
+        fs::path log = keep_failed(work, deck, options, hashes.key + failed_suffix);
         throw Error(history + ", log " + log.string());
     }
 

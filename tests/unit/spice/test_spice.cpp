@@ -88,6 +88,7 @@ void expect_failure_not_cached(const Deck& deck, const RunOptions& options, cons
         fs::path log = options.cache_root / "failed" / key / "ngspice.log";
         EXPECT_NE(message.find(log.string()), std::string::npos) << message;
         EXPECT_TRUE(fs::is_regular_file(log));
+        EXPECT_FALSE(fs::exists(log.parent_path() / deck.result_file));
         EXPECT_FALSE(fs::exists(options.cache_root / key));
     }
 }
