@@ -159,12 +159,6 @@ inline const std::string pivot_retry = ".options pivrel=1";
 // one at tt_0p70v_25c) that pivrel=1 solves.
 inline const std::string pivot_third = ".options klu itl1=1000";
 
-// Second attempt of a deck of forced operating points along a trajectory:
-// KLU. INVx1_ASAP7_75t_R A at tt_0p63v_125c drew singular-matrix warnings
-// in dynamic gmin stepping with the default solver and with pivrel=1, and
-// KLU solved it without a warning.
-inline const std::string forced_retry = ".options klu";
-
 // Source names used in the decks
 std::string input_source();                       // vin
 std::string node_source(const std::string& node); // vn_Y

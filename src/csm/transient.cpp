@@ -137,12 +137,12 @@ spice::Deck forced_deck(const Setup& setup, const ArcState& arc, const Stage& st
         lines << "op\nwrdata result.txt" << currents << "\ndestroy all\n";
     }
 
-    auto deck = arc_deck("op_forced.sp", setup, arc,
-                         {{"sources", source_lines(setup, arc, stage, 0.0, std::vector<double>(stage.nodes.size(), 0.0), false)},
-                          {"points", lines.str()}},
-                         points.size(), 1 + stage.nodes.size());
-    deck.retry_options = forced_retry;
-    return deck;
+    // No retry: KLU solved the singular-matrix warnings of INVx1_ASAP7_75t_R
+    // A at tt_0p63v_125c without a warning, but its currents were 2e21 uA
+    return arc_deck("op_forced.sp", setup, arc,
+                    {{"sources", source_lines(setup, arc, stage, 0.0, std::vector<double>(stage.nodes.size(), 0.0), false)},
+                     {"points", lines.str()}},
+                    points.size(), 1 + stage.nodes.size());
 }
 
 // -----------------------------------------------------------------------------
