@@ -86,8 +86,8 @@ Findings R1 to R24 come from the design reviews of the plan, each shown there wi
    * - R15
      - extraction time and model memory under-booked
      - medium
-     - one session a model, network split, budgets from measurement
-     - extraction time of each cell and corner in the CI log, with its model count (section 2 of doc/ci.rst); the sample took 27 s a model at ss_0p63v_125c against the booked 18 s in run isocsm_ci@30ad5cc, after the cuts of the extraction-cost issue (93 s in run isocsm_ci@5ead342), so plan:budget:extraction stays; the model files took 58.5 MB a corner and 3.9 MB at most a model in the same run, against 300 MB and 5 MB
+     - one session a model, network split, budgets from measurement; cache entries xz-compressed, models assembled as their sessions end
+     - extraction time of each cell and corner in the CI log, with its model count (section 2 of doc/ci.rst); the sample took 27 s a model at ss_0p63v_125c against the booked 18 s in run isocsm_ci@30ad5cc, so plan:budget:extraction stays. The full release (run isocsm@2da2696, doc/release.rst section 5) kept 168 MiB of models a corner and 3.85 MB at most a model, against 300 MB and 5 MB, and a result cache of 3004 MiB on disk against 3 GB (plan:budget:cache); its largest ngspice run held 1.08 GB and isocsm with one worker 356 MB
    * - R16
      - a variable step with a truncation-error rule misses the 0.1 ps timing share
      - high
@@ -116,8 +116,8 @@ Findings R1 to R24 come from the design reviews of the plan, each shown there wi
    * - R21
      - a pivot retry per deck cannot serve multi-cell decks or signoff's own runs at -40 C
      - high
-     - no one setting was found: pivrel 1e-2, 0.1, 0.5 and 1, pivtol 1e-10 and KLU, each with the default itl1 and with 1000, left two or more input vectors of the CI sample without an operating point at the six new corners (reports/pivot_screen.txt). The transistor decks keep ngspice's default itl1, because 1000 drew singular-matrix warnings on INVx1_ASAP7_75t_SL A falling at tt_0p70v_25c, and a deck whose operating point fails or whose matrix turns singular is run once more with pivrel=1. `signoff` runs its own transients with KLU and its own tolerances, and its arcs and logic items of BUFx4_ASAP7_75t_L and XOR2xp5_ASAP7_75t_R at ss_0p63v_m40c pass, so no item stands on a tool: row. A path deck is not built yet
-     - OperatingPoint.* tests; the retry lines of the CI log; `signoff` arcs and logic items of both cells at ss_0p63v_m40c, all passed in run isocsm_ci@5ead342; path decks not built (plan:bench:paths)
+     - no one setting was found: pivrel 1e-2, 0.1, 0.5 and 1, pivtol 1e-10 and KLU, each with the default itl1 and with 1000, left two or more input vectors of the CI sample without an operating point at the six new corners (reports/pivot_screen.txt). The transistor decks keep ngspice's default itl1, and a deck whose operating point fails, whose matrix turns singular or whose transient stops with 'timestep too small' is run again with pivrel=1 and then with KLU and itl1=1000, which served 55 decks of the full release that pivrel=1 did not (doc/release.rst section 4). `signoff` runs its own transients with KLU and its own tolerances, and its arcs and logic items of every written cell at the cold corners pass, so no item stands on a tool: row. A path deck is not built yet
+     - OperatingPoint.* tests (StepFailureTakesTheRetryToo, ThirdAttemptServesWhereTheRetryFailsToo); `signoff run signoff/isocsm.toml` arcs and logic items at the three cold corners, all passed in run isocsm@2da2696; BUFx4_ASAP7_75t_R at ff_0p63v_m40c and INVx1_ASAP7_75t_R at tt_0p63v_125c left out under their own rows; path decks not built (plan:bench:paths)
    * - R22
      - the swapped-lookup fault never reaches the arcs check
      - high

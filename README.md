@@ -59,7 +59,7 @@ The test command is `make check`, which builds the project and runs every unit t
 
 The project root is the working directory, or the folder given with `isocsm --root DIR`. Every path is taken relative to it, and the cache, libraries, reports and records are written under its build/, so a copied binary works on the copy in which it is started. A folder without cells/cells.toml is refused as a root. Without --root, `isocsm model show` also reads a file outside any project.
 
-The main job is `make lib`, which characterises the 24 default cells of cells/cells.toml (every combinational kind of the specification in the R, L and SL flavours) at the six new corners of cells/corners.toml. `make release` characterises the cells of signoff/isocsm.toml at all nine of its corners, the three that the kit ships written as checks under build/check/, then runs the misses check and `signoff run signoff/isocsm.toml` whole, and writes reports/release.txt (section 5). The release bars (`signoff run --release`) are run only when signoff/pending holds no row. The command behind both takes its corners from either file or from the command line. Its cells are those given by --cells, or else the [library] cells of the --config file and the files it includes, or else the default cells. Cells of a kind that cells/cells.toml names in [phase2] (DFFHQNx1, ICGx1) are skipped with a line on standard error, and a cell of any other unknown kind stops the run.
+The main job is `make lib`, which characterises the 24 default cells of cells/cells.toml (every combinational kind of the specification in the R, L and SL flavours) at the six new corners of cells/corners.toml. `make release` characterises the cells of signoff/isocsm.toml at all nine of its corners, the three that the kit ships written as checks under build/check/, then runs the misses check and `signoff run signoff/isocsm.toml` whole, and writes reports/release.txt (doc/release.rst). The release bars (`signoff run --release`) are run only when signoff/pending holds no row. The command behind both takes its corners from either file or from the command line. Its cells are those given by --cells, or else the [library] cells of the --config file and the files it includes, or else the default cells. Cells of a kind that cells/cells.toml names in [phase2] (DFFHQNx1, ICGx1) are skipped with a line on standard error, and a cell of any other unknown kind stops the run.
 
 Long runs print a progress line on standard error after every model and after each tenth of the NLDM tables and of the checks, and at the end of each stage, with the corner, the models, tables and checks done out of their total, and the decks run, read from the cache and failed (for example "progress ss_0p63v_m40c: models 62/102, tables 0/114, checks 0/2040; decks 100 run, 48 cached, 1 failed"). Each corner's run also writes build/verify/run_CORNER.json with the cells written and left out, the decks, the ngspice time summed over the workers, the wall time and the peak resident set of one ngspice run and of isocsm.
 
@@ -118,4 +118,6 @@ signoff/pending also lists the project's own test cases that miss (keys starting
 
 ## 5 Status
 
-The combinational cells of the CI sample (NAND3xp33_ASAP7_75t_R, AOI22xp5_ASAP7_75t_L, OAI21xp5_ASAP7_75t_SL, MAJIxp5_ASAP7_75t_SL, XOR2xp5_ASAP7_75t_R, BUFx4_ASAP7_75t_L, INVx1_ASAP7_75t_SL and NAND2xp33_ASAP7_75t_R) are characterised at ss_0p63v_125c, ss_0p63v_m40c and, as a kit check, at tt_0p70v_25c, with every sensitising side state as a model and a timing group of its own. In run isocsm_ci@30ad5cc (doc/ci.rst) every cell was written at ss_0p63v_125c and tt_0p70v_25c, and seven of the eight at ss_0p63v_m40c: BUFx4_ASAP7_75t_L and XOR2xp5_ASAP7_75t_R are written there through the pivrel=1 retry, and NAND3xp33_ASAP7_75t_R is left out under its own row of signoff/pending, because input C with A and B high misses the arc bound on transition by 5.39% at 320 ps, where its stack node's held level is off (plan:csm:held_levels). doc/ci.rst gives the worst arc error of each cell and corner. The node-range study (doc/ranges.rst) characterised the sample at the six new corners too; the cells and corners that it left out stand on signoff/pending with their measured errors or failed runs. The solver passes its checks on the reference document's circuits, and the one-sweep fault is caught. The waveform, path and playback benches, the other two faults, the rest of the full library and the phase-2 cells stand on signoff/pending.
+The 24 combinational cells are characterised at all nine corners of signoff/isocsm.toml, with every sensitising side state as a model and a timing group of its own. In run isocsm@2da2696 (doc/release.rst) 200 of the 216 cells were written, `signoff run signoff/isocsm.toml` passed its arcs (9575 items), logic and reference checks, and the kit median error was 2.40% at tt_0p70v_25c, 3.13% at ss_0p63v_100c and 1.92% at ff_0p77v_0c. The 16 cells left out stand on signoff/pending with their measured errors: inner inputs of NAND3xp33_ASAP7_75t_R and MAJIxp5_ASAP7_75t_R at the cold corners, where stack nodes held by leakage start off their level (plan:csm:held_levels), BUFx4 trajectories at the fast corners, two XOR2xp5 models and two ngspice runs that find no operating point. The release's result cache missed its 3 GB budget on disk (plan:budget:cache).
+
+The CI sample (NAND3xp33_ASAP7_75t_R, AOI22xp5_ASAP7_75t_L, OAI21xp5_ASAP7_75t_SL, MAJIxp5_ASAP7_75t_SL, XOR2xp5_ASAP7_75t_R, BUFx4_ASAP7_75t_L, INVx1_ASAP7_75t_SL and NAND2xp33_ASAP7_75t_R) is characterised by CI at ss_0p63v_125c, ss_0p63v_m40c and, as a kit check, tt_0p70v_25c (doc/ci.rst). Every cell is written there but NAND3xp33_ASAP7_75t_R at ss_0p63v_m40c, which misses the arc bound on transition by 5.39% at 320 ps and stands under its own row. The solver passes its checks on the reference document's circuits, and the one-sweep fault is caught. The waveform, path and playback benches, the other two faults and the phase-2 cells stand on signoff/pending.
