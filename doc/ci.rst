@@ -5,54 +5,54 @@ CI Run Time and Sign-off
 1 Run
 =====
 
-CI runs .ci/run on a clean clone with an empty HOME, so ccache starts cold. The figures below come from run isocsm_ci@30ad5cc, made on this machine from a clean clone of that commit with the script held to two cores (taskset -c 0,1, so nproc gives 2 jobs), HOME set to an empty folder and shared/ beside the clone, so the lock was compared. The Debian packages were already installed on this machine, so the install step only confirmed them. The CI sample is NAND3xp33_ASAP7_75t_R, AOI22xp5_ASAP7_75t_L, OAI21xp5_ASAP7_75t_SL, MAJIxp5_ASAP7_75t_SL, XOR2xp5_ASAP7_75t_R, BUFx4_ASAP7_75t_L, INVx1_ASAP7_75t_SL and NAND2xp33_ASAP7_75t_R at ss_0p63v_125c, ss_0p63v_m40c and, as a kit check, tt_0p70v_25c, with 34 models a corner. The capacitance tables hold the grids of the capacitance-grid study (doc/capacitance_grid.rst), 7, 9 and 5 points an axis in two, three and four axes.
+CI runs .ci/run on a clean clone with an empty HOME, so ccache starts cold. The figures below come from run isocsm_ci@dae07f5, made on this machine from a clean clone of that commit with the script held to two cores (taskset -c 0,1, so nproc gives 2 jobs), HOME set to an empty folder and shared/ beside the clone, so the lock was compared. The Debian packages were already installed on this machine, so the install step only confirmed them. A release characterisation ran on six other cores of the machine during the build and test step only. The CI sample is NAND3xp33_ASAP7_75t_R, AOI22xp5_ASAP7_75t_L, OAI21xp5_ASAP7_75t_SL, MAJIxp5_ASAP7_75t_SL, XOR2xp5_ASAP7_75t_R, BUFx4_ASAP7_75t_L, INVx1_ASAP7_75t_SL and NAND2xp33_ASAP7_75t_R at ss_0p63v_125c, ss_0p63v_m40c and, as a kit check, tt_0p70v_25c, with 34 models a corner. The capacitance tables hold the grids of the capacitance-grid study (doc/capacitance_grid.rst), 7, 9 and 5 points an axis in two, three and four axes.
 
 2 Wall Time of Each Step
 ========================
 
-The table gives the wall time of each step of that run against the 60-minute limit, beside the same steps of run isocsm_ci@5ead342, the last run before the cost cuts, on the same machine.
+The table gives the wall time of each step of that run against the 60-minute limit, beside the same steps of run isocsm_ci@30ad5cc, the run of the extraction-cost cuts, on the same machine.
 
 .. list-table::
    :header-rows: 1
 
    * - step
      - wall time
-     - before the cuts
+     - isocsm_ci@30ad5cc
      - note
    * - install
-     - 3 s
      - 4 s
+     - 3 s
      - packages present, nothing downloaded
    * - build and `make check`
+     - 8 min 2 s
      - 7 min 32 s
-     - 13 min 34 s
-     - ctest 208 s for 416 tests
+     - ctest 295 s for 434 tests, of which the deck-listing test 147 s
    * - characterise ss_0p63v_125c
+     - 10 min 1 s
      - 11 min 48 s
-     - 32 min 3 s
-     - extraction 462 s, trajectory 13.4 s, timing 97.3 s, transistor checks 111 s
+     - extraction 322 s, trajectory 20.3 s, timing 70.9 s, transistor checks 169 s
    * - characterise ss_0p63v_m40c
+     - 11 min 51 s
      - 13 min 58 s
-     - 39 min 27 s
-     - extraction 556 s, trajectory 16.4 s, timing 116 s, transistor checks 125 s
+     - extraction 403 s, trajectory 23.5 s, timing 88.9 s, transistor checks 174 s
    * - characterise tt_0p70v_25c
+     - 9 min 2 s
      - 8 min 43 s
-     - 32 min 30 s
-     - extraction 329 s, trajectory 13.3 s, timing 81.7 s, transistor checks 76 s
+     - extraction 268 s, trajectory 22.7 s, timing 76.8 s, transistor checks 152 s
    * - misses check
      - below 1 s
      - below 1 s
      - 24 cells attempted at 3 corners, 1 left out, under its own row
    * - signoff run
+     - 43 s
      - 53 s
-     - 1 min 32 s
-     - whole configuration, SIGNOFF OPEN, of which the one_sweep fault 26 s
+     - whole configuration, SIGNOFF OPEN, of which the one_sweep fault 16 s
    * - total
+     - 39 min 43 s
      - 42 min 57 s
-     - 1 h 59 min 10 s
      -
 
-The run is within the 60 minutes of the limit on this machine, where the project's CI ran the same work about 2.5 times faster before the cuts (2779 s for 937e2ed). It is still past the 30 minutes of the goal of the time budget (plan, section 10.2) on this machine, and extraction, 22 min 27 s for the three corners, is past the 12 minutes booked for it, so plan:budget:extraction stays on signoff/pending. Summed over both workers at ss_0p63v_125c, the cells took 271 s (AOI22xp5, 12 models), 269 s (XOR2xp5, 4 models), 247 s (MAJIxp5, 6 models), 85.1 s (OAI21xp5, 5 models), 24.8 s (NAND3xp33, 3 models), 15.7 s (NAND2xp33, 2 models), 0.34 s (INVx1) and 0.02 s (BUFx4, whose model the tests had cached): 913 s, or 27 s a model against 93 s before the cuts and the 18 s of the plan. The other corners took 1107 s (ss_0p63v_m40c) and 656 s (tt_0p70v_25c, part of it cached by the tests). The current sessions are now the larger part, and they are set by the rules of the current grids and of gshunt (plan:csm:held_levels).
+The run is within the 60 minutes of the limit on this machine. It is past the 30 minutes of the goal of the time budget (plan, section 10.2), and extraction, 16 min 33 s for the three corners, is past the 12 minutes booked for it, so plan:budget:extraction stays on signoff/pending. Summed over both workers at ss_0p63v_125c, the cells took 191 s (AOI22xp5, 12 models), 185 s (XOR2xp5, 4 models), 172 s (MAJIxp5, 6 models), 63.1 s (OAI21xp5, 5 models), 17.1 s (NAND3xp33, 3 models), 10.9 s (NAND2xp33, 2 models), 0.25 s (INVx1) and 0.02 s (BUFx4, whose model the tests had cached): 639 s, or 18.8 s a model against the 18 s of the plan. The other corners took 803 s (ss_0p63v_m40c) and 532 s (tt_0p70v_25c). Against run isocsm_ci@30ad5cc the same sessions took 30% less here, and their decks did not change. The deck-listing test (Decks.*) characterises INVx1_ASAP7_75t_SL and NAND2xp33_ASAP7_75t_R at ss_0p63v_m40c three times from empty caches, and adds about 2.5 minutes to the test step.
 
 The table gives each cut with its measured effect.
 
@@ -73,14 +73,14 @@ The table gives each cut with its measured effect.
      - the same truncated session
    * - ngspice stopped at the first singular-matrix or failed operating-point line
      - the two failing nesting orders of XOR2xp5_ASAP7_75t_R A with B high at ss_0p63v_125c took 15.6 s and 3.7 s against 106 s and 103 s
-     - this run and run isocsm_ci@5ead342
+     - runs isocsm_ci@30ad5cc and isocsm_ci@5ead342
 
-Each characterise step prints a line for every deck that is run again. In this run the transistor transients of BUFx4_ASAP7_75t_L A rising (10 decks at each of ss_0p63v_m40c and tt_0p70v_25c) and of XOR2xp5_ASAP7_75t_R A falling with B high and B falling with A high (10 decks each at ss_0p63v_m40c), the BUFx4 pin-capacitance and start decks at both corners and the XOR2xp5 start decks with both inputs high at ss_0p63v_m40c took the pivrel=1 retry, and the AC session of XOR2xp5_ASAP7_75t_R B with A high at ss_0p63v_125c took the noopiter attempt. Every retry solved its deck, so BUFx4 and XOR2xp5 are written at ss_0p63v_m40c. The model files of each corner take 58.5 MB, and the largest model, AOI22xp5_ASAP7_75t_L A1 at ss_0p63v_m40c, 3.9 MB, against the 300 MB and 5 MB of the memory budget (plan, section 10.3). The cache of the run took 2.63 GB.
+Each characterise step prints a line for every deck that is run again. In this run the transistor transients of BUFx4_ASAP7_75t_L A rising (10 decks at each of ss_0p63v_m40c and tt_0p70v_25c) and of XOR2xp5_ASAP7_75t_R A falling with B high and B falling with A high (10 decks each at ss_0p63v_m40c), the BUFx4 pin-capacitance and start decks at both corners and the XOR2xp5 start decks with both inputs high at ss_0p63v_m40c took the pivrel=1 retry, and the AC session of XOR2xp5_ASAP7_75t_R B with A high at ss_0p63v_125c took the noopiter attempt. Every retry solved its deck at its second attempt, so BUFx4 and XOR2xp5 are written at ss_0p63v_m40c and no deck of the sample took the third (KLU with itl1=1000). The model files of each corner take 56 MiB, against the 300 MB of the memory budget (plan, section 10.3). The cache of the run took 350 MiB on disk, its entries compressed, against 2.63 GB in run isocsm_ci@30ad5cc.
 
 3 Sign-off Figures
 ==================
 
-The spec check passed all 9 rows of the chain bench (``isocsm validate chain``), whose figures are given in doc/solver.rst. The faults check caught one_sweep in 26 s. The logic check passed 23 items.
+The spec check passed all 9 rows of the chain bench (``isocsm validate chain``), whose figures are given in doc/solver.rst. The faults check caught one_sweep in 16 s. The logic check passed 23 items.
 
 The arcs check of `signoff` judged 1086 items, and every one passed, among them the items of BUFx4_ASAP7_75t_L and XOR2xp5_ASAP7_75t_R at ss_0p63v_m40c, which `signoff` simulates with its own options. Each input with several sensitising side states has a timing group with `when` and sdf_cond for each state and a group without `when`, which holds the largest delay and, taken separately, the largest transition over the states. The liberty check is open only for the rows of signoff/pending: the phase-2 cells DFFHQNx1_ASAP7_75t_L and ICGx1_ASAP7_75t_R, and NAND3xp33_ASAP7_75t_R at ss_0p63v_m40c, whose input C with A and B high misses the arc bound on transition (5.39% at 320 ps into 0.36 fF against transistors).
 
@@ -217,7 +217,7 @@ The arc transients of `signoff` at ss_0p63v_m40c start from an ngspice operating
 4 Time Goals
 ============
 
-The goals of the time budget (plan, section 10.2) are measured by the cost benchmarks of `make bench-cost` and are not bounds of the specification. The table gives each goal with its measured figure and run. The benchmarks ran on one core of this machine while the CI run above held two others.
+The goals of the time budget (plan, section 10.2) are measured by the cost benchmarks of `make bench-cost` and are not bounds of the specification. The table gives each goal with its measured figure and run. The benchmarks ran on one core of this machine while CI run isocsm_ci@30ad5cc held two others.
 
 .. list-table::
    :header-rows: 1

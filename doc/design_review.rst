@@ -97,7 +97,7 @@ Findings R1 to R24 come from the design reviews of the plan, each shown there wi
      - a third CI corner overruns the 60-minute budget as first booked
      - high
      - budget restated for three corners, CI lines recorded per run
-     - section 2 of doc/ci.rst, run on two cores; run isocsm_ci@30ad5cc took 42 min 57 s on this machine against 1 h 59 min for isocsm_ci@5ead342, within the 60-minute limit and past the 30-minute goal, and extraction stays past its 12 minutes (plan:budget:extraction)
+     - section 2 of doc/ci.rst, run on two cores; run isocsm_ci@dae07f5 took 39 min 43 s on this machine (42 min 57 s for isocsm_ci@30ad5cc, 1 h 59 min for isocsm_ci@5ead342), within the 60-minute limit and past the 30-minute goal, and extraction stays past its 12 minutes (plan:budget:extraction)
    * - R18
      - a whole-corner cost of 0.5 of the direct method is out of reach
      - medium
