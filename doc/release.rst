@@ -12,7 +12,7 @@ The figures below come from run isocsm@2da2696. Every corner was characterised f
 2 Corners
 =========
 
-The table gives, for each corner, the cells written out of 24, the worst delay or slew item of `signoff`'s arcs check as a share of its allowance (5% or 2 ps, whichever is larger), the kit median error, and the ngspice time (summed over the workers) and wall time of the run from the empty cache.
+The table gives, for each corner, the cells written out of 24, the worst delay or slew item of `signoff`'s arcs check as a share of its allowance (5% or 2 ps, whichever is larger), the kit median error, and the ngspice time and wall time of the run from the empty cache. The ngspice time is the wall time of every deck's run, with the check and compression of its entry, summed over the workers.
 
 .. list-table::
    :header-rows: 1
@@ -141,4 +141,4 @@ The table gives the size of what the release keeps on disk and the peak memory o
      - 356 MB
      -
 
-Every file of a cache entry but its manifest is stored xz-compressed, which took the cache of the CI sample from 2.63 GB (run isocsm_ci@30ad5cc) to 376 MiB (CI rehearsal of commit 905b393). The results of the transistor transients of the checks, written at 0.1 ps, are 1518 MiB of the release's cache (18035 entries), and those of the current sessions of the 46-point grids 981 MiB (919 entries). About 400 MiB of the on-disk figure is the slack of the blocks of four small files and a folder an entry. The first run held every raw session of a corner to the end of extraction and peaked at 1.1 GB of isocsm with two or three workers. Models are now assembled as soon as their two sessions end, and the 356 MB above was measured after that change.
+The entries of the transistor transients were written at xz preset 4 by commit 87d0ec2 and recompressed at preset 6, as later commits write them, before the cache was measured. Every file of a cache entry but its manifest is stored xz-compressed, which took the cache of the CI sample from 2.63 GB (run isocsm_ci@30ad5cc) to 376 MiB (CI rehearsal of commit 905b393). The results of the transistor transients of the checks, written at 0.1 ps, are 1518 MiB of the release's cache (18035 entries), and those of the current sessions of the 46-point grids 981 MiB (919 entries). About 400 MiB of the on-disk figure is the slack of the blocks of four small files and a folder an entry. The first run held every raw session of a corner to the end of extraction and peaked at 1.1 GB of isocsm with two or three workers. Models are now assembled as soon as their two sessions end, and the 356 MB above was measured after that change.

@@ -68,7 +68,7 @@ struct Tally {
     std::atomic<long> cached{0};         // read from the cache
     std::atomic<long> failed{0};         // run and failed
     std::atomic<long> listed{0};         // listed, not run (isocsm decks)
-    std::atomic<long> microseconds{0};   // ngspice wall time of the runs, summed over workers
+    std::atomic<long> microseconds{0};   // wall time of the runs and of placing their entries, summed over workers
     std::atomic<long> peak_kb{0};        // largest resident set of one ngspice run, kB
     double ngspice_seconds() const { return microseconds.load() * 1e-6; }
 };

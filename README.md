@@ -61,7 +61,7 @@ The project root is the working directory, or the folder given with `isocsm --ro
 
 The main job is `make lib`, which characterises the 24 default cells of cells/cells.toml (every combinational kind of the specification in the R, L and SL flavours) at the six new corners of cells/corners.toml. `make release` characterises the cells of signoff/isocsm.toml at all nine of its corners, the three that the kit ships written as checks under build/check/, then runs the misses check and `signoff run signoff/isocsm.toml` whole, and writes reports/release.txt (doc/release.rst). The release bars (`signoff run --release`) are run only when signoff/pending holds no row. The command behind both takes its corners from either file or from the command line. Its cells are those given by --cells, or else the [library] cells of the --config file and the files it includes, or else the default cells. Cells of a kind that cells/cells.toml names in [phase2] (DFFHQNx1, ICGx1) are skipped with a line on standard error, and a cell of any other unknown kind stops the run.
 
-Long runs print a progress line on standard error after every model and after each tenth of the NLDM tables and of the checks, and at the end of each stage, with the corner, the models, tables and checks done out of their total, and the decks run, read from the cache and failed (for example "progress ss_0p63v_m40c: models 62/102, tables 0/114, checks 0/2040; decks 100 run, 48 cached, 1 failed"). Each corner's run also writes build/verify/run_CORNER.json with the cells written and left out, the decks, the ngspice time summed over the workers, the wall time and the peak resident set of one ngspice run and of isocsm.
+Long runs print a progress line on standard error after every model and after each tenth of the NLDM tables and of the checks, and at the end of each stage, with the corner, the models, tables and checks done out of their total, and the decks run, read from the cache and failed (for example "progress ss_0p63v_m40c: models 62/102, tables 0/114, checks 0/2040; decks 100 run, 48 cached, 1 failed"). Each corner's run also writes build/verify/run_CORNER.json with the cells written and left out, the decks, the ngspice time (each deck's run with the placing of its cache entry, summed over the workers), the wall time and the peak resident set of one ngspice run and of isocsm.
 
 Results of ngspice runs are cached under build/cache/KEY (architecture, section 5.6). Every file of an entry but its manifest is stored xz-compressed as NAME.xz, which a run reads back before it compares the deck and parses the result, so a fresh and a cached run parse the same text. Logs of failed attempts stay plain under build/cache/failed/.
 
