@@ -204,6 +204,19 @@ int show_model(const std::filesystem::path& file)
     return 0;
 }
 
+// Options that characterise and decks share
+void add_run_options(CLI::App* command, CharacteriseArguments& arguments)
+{
+    command->add_option("--config", arguments.config, "signoff configuration whose corners are characterised");
+    command->add_option("--corner", arguments.corners, "corner name of the configuration (repeatable)");
+    command->add_option("--process", arguments.process, "tt, ff or ss, with --vdd and --temp");
+    command->add_option("--vdd", arguments.vdd, "supply (V)");
+    command->add_option("--temp", arguments.temp, "temperature (C)");
+    command->add_flag("--against-kit", arguments.against_kit, "characterise a shipped corner as a check under build/check/");
+    command->add_option("--cells", arguments.cells, "cells (default: the configuration's [library] cells, or cells/cells.toml)")->delimiter(',');
+    command->add_option("--jobs", arguments.jobs, "workers (default: number of cores)");
+}
+
 }  // namespace
 
 int main(int argc, char** argv)
@@ -216,14 +229,7 @@ int main(int argc, char** argv)
 
     CharacteriseArguments arguments;
     auto* command = app.add_subcommand("characterise", "extract CSMs, time them and write Liberty");
-    command->add_option("--config", arguments.config, "signoff configuration whose corners are characterised");
-    command->add_option("--corner", arguments.corners, "corner name of the configuration (repeatable)");
-    command->add_option("--process", arguments.process, "tt, ff or ss, with --vdd and --temp");
-    command->add_option("--vdd", arguments.vdd, "supply (V)");
-    command->add_option("--temp", arguments.temp, "temperature (C)");
-    command->add_flag("--against-kit", arguments.against_kit, "characterise a shipped corner as a check under build/check/");
-    command->add_option("--cells", arguments.cells, "cells (default: the configuration's [library] cells, or cells/cells.toml)")->delimiter(',');
-    command->add_option("--jobs", arguments.jobs, "workers (default: number of cores)");
+    add_run_options(command, arguments);
     command->add_option("--capacitance-points", arguments.capacitance_points,
                         "points an axis of the 2D, 3D and 4D capacitance tables, for the grid study (N,N,N)");
 
@@ -234,14 +240,7 @@ int main(int argc, char** argv)
     auto* decks_command = app.add_subcommand("decks", "list the deck folders of a characterisation without running them, "
                                                       "one a line, or run one folder's deck into the cache");
     decks_command->add_option("--run", deck_folder, "deck folder that isocsm decks wrote, run into the cache");
-    decks_command->add_option("--config", listing.config, "signoff configuration whose corners are listed");
-    decks_command->add_option("--corner", listing.corners, "corner name of the configuration (repeatable)");
-    decks_command->add_option("--process", listing.process, "tt, ff or ss, with --vdd and --temp");
-    decks_command->add_option("--vdd", listing.vdd, "supply (V)");
-    decks_command->add_option("--temp", listing.temp, "temperature (C)");
-    decks_command->add_flag("--against-kit", listing.against_kit, "a shipped corner as a check");
-    decks_command->add_option("--cells", listing.cells, "cells, as for characterise")->delimiter(',');
-    decks_command->add_option("--jobs", listing.jobs, "workers of the playback between listings");
+    add_run_options(decks_command, listing);
 
     std::string misses_config;
     auto* misses_command = app.add_subcommand("misses", "check build/misses.txt against signoff/pending");

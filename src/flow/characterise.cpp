@@ -234,16 +234,20 @@ struct Run {
     std::vector<ModelJob> jobs;
     std::mutex lock;
     std::shared_ptr<spice::Tally> tally = std::make_shared<spice::Tally>();
-    std::unique_ptr<Progress> progress;
+    Progress progress;
 
-    Run(const corner::Corner& corner_, const Options& options_) : corner(corner_), options(options_) {}
+    Run(const corner::Corner& corner_, const Options& options_)
+        : corner(corner_), options(options_), progress(corner_.name(), *tally, std::cerr, lock) {}
 
     bool listing() const { return !options.list_into.empty(); }
-    void done(Progress::Item item)
-    {
-        if (progress)
-            progress->done(item);
-    }
+
+    // Counts one item of the progress line when it leaves scope, whether
+    // its work passed or threw
+    struct Done {
+        Run& run;
+        Progress::Item item;
+        ~Done() { run.progress.done(item); }
+    };
 
     bool live(const ModelJob& job) const { return cells[job.cell].miss.empty(); }
     bool live(const InputArc& arc) const { return cells[arc.cell].miss.empty(); }
@@ -408,7 +412,7 @@ double extract_models(Run& run)
             ~Half()
             {
                 if (++halves == 2)
-                    run.done(Progress::Item::model);
+                    run.progress.done(Progress::Item::model);
             }
         } half{run, halves[i / 2]};
         const auto& setup = run.cells[job.cell].setup;
@@ -453,8 +457,7 @@ double extract_models(Run& run)
             run.fail(job.cell, error.what(), miss_quote(error));
         }
     }
-    if (run.progress)
-        run.progress->print();
+    run.progress.print();
     for (const auto& cell : run.cells)
         if (cell.models > 0 && !run.listing())
             std::cerr << run.corner.name() << " " << cell.name << ": extraction " << wall(cell.extract_seconds)
@@ -487,10 +490,7 @@ double check_trajectories(Run& run)
     auto failures = parallel(trajectories.size(), run.options.jobs, [&](std::size_t i) {
         const auto& trajectory = trajectories[i];
         const auto& job = run.jobs[trajectory.job];
-        struct Done {
-            Run& run;
-            ~Done() { run.done(Progress::Item::check); }
-        } done{run};
+        Run::Done done{run, Progress::Item::check};
         auto report = csm::check_trajectory(run.cells[job.cell].setup, job.state, job.stage, job.model,
                                             trajectory.edge, trajectory.load);
         std::string edge = trajectory.edge.rising ? " input rising " : " input falling ";
@@ -501,8 +501,7 @@ double check_trajectories(Run& run)
     });
     run.drop_listed(failures);
     run.fail_each(failures, [&](std::size_t i) { return run.jobs[trajectories[i].job].cell; });
-    if (run.progress)
-        run.progress->print();
+    run.progress.print();
     return seconds_since(start);
 }
 
@@ -618,10 +617,7 @@ double time_tables(Run& run, long& played)
         bool output_rising = tables[i].second;
         if (!run.live(arc))
             return;
-        struct Done {
-            Run& run;
-            ~Done() { run.done(Progress::Item::table); }
-        } done{run};
+        Run::Done done{run, Progress::Item::table};
         std::vector<double> slews, loads;
         for (double slew : arc.grid.slews)
             slews.push_back(slew * run.header.time_scale);
@@ -650,8 +646,7 @@ double time_tables(Run& run, long& played)
         }
     });
     run.fail_each(failures, [&](std::size_t i) { return run.arcs[tables[i].first].cell; });
-    if (run.progress)
-        run.progress->print();
+    run.progress.print();
     played = count;
     return seconds_since(start);
 }
@@ -699,10 +694,7 @@ double check_transistors(Run& run)
         const auto& job = run.jobs[check.job];
         const auto& grid = run.arcs[job.arc].grid;
         bool input_rising = job.positive == check.output_rising;
-        struct Done {
-            Run& run;
-            ~Done() { run.done(Progress::Item::check); }
-        } done{run};
+        Run::Done done{run, Progress::Item::check};
         auto result = spice::run(check.deck, run.spice);
         auto spice_point = verify::transistor_point(result, job.state, job.stage, input_rising, check.output_rising,
                                                     run.cells[job.cell].setup.vdd, run.header);
@@ -715,8 +707,7 @@ double check_transistors(Run& run)
                                        job.model.nodes);
     });
 
-    if (run.progress)
-        run.progress->print();
+    run.progress.print();
     if (run.listing())
         return seconds_since(start);
     fs::create_directories(run.build / "verify");
@@ -1046,7 +1037,6 @@ int characterise(const corner::Corner& corner, const Options& options)
     run.spice.progress = false;
     run.spice.tally = run.tally;
     run.spice.list_into = options.list_into;
-    run.progress = std::make_unique<Progress>(corner.name(), *run.tally, std::cerr, run.lock);
 
     // This run's cells replace the rows of its configuration and corner in
     // both records before any work, so that a run that stops half way leaves
@@ -1071,7 +1061,7 @@ int characterise(const corner::Corner& corner, const Options& options)
     long checks_total = 0;
     for (const auto& job : run.jobs)
         checks_total += 2 + 2 * static_cast<long>(run.arcs[job.arc].grid.slews.size() + 2);
-    run.progress->totals(static_cast<long>(run.jobs.size()), 2 * static_cast<long>(run.arcs.size()), checks_total);
+    run.progress.totals(static_cast<long>(run.jobs.size()), 2 * static_cast<long>(run.arcs.size()), checks_total);
 
     double extraction = extract_models(run);
     double trajectory = check_trajectories(run);
@@ -1096,7 +1086,7 @@ int characterise(const corner::Corner& corner, const Options& options)
     summary.config = options.config;
     summary.corner = corner.name();
     summary.jobs = options.jobs;
-    summary.stages = run.progress->stages();
+    summary.stages = run.progress.stages();
     summary.decks_run = run.tally->ran;
     summary.decks_cached = run.tally->cached;
     summary.decks_failed = run.tally->failed;

@@ -663,7 +663,7 @@ std::string third_text(const Deck& deck)
 namespace {
 
 // One attempt in a fresh folder under the cache root; the reason of a
-// failure, or empty
+// failure, or empty, and the largest resident set of its ngspice in peak_kb
 std::string attempt(const Deck& deck, const std::string& text, const fs::path& work,
                     std::vector<std::vector<double>>& rows, bool& op_failed, long& peak_kb)
 {
@@ -676,9 +676,7 @@ std::string attempt(const Deck& deck, const std::string& text, const fs::path& w
 
     fs::path log = work / "ngspice.log";
     bool stopped = false;
-    long peak = 0;
-    int status = spawn({"ngspice", "-b", "deck.sp"}, work, log, true, &stopped, &peak);
-    peak_kb = std::max(peak_kb, peak);
+    int status = spawn({"ngspice", "-b", "deck.sp"}, work, log, true, &stopped, &peak_kb);
 
     std::string line = log_failure(log, &op_failed);
     if (stopped && !line.empty())
@@ -708,7 +706,8 @@ fs::path keep_failed(const fs::path& work, const Deck& deck, const RunOptions& o
 namespace {
 
 // Adds to the tally of options, where it has one, when it leaves scope: a
-// run, a failure or a listing, with the wall time since it began
+// run, a failure or a listing, with the wall time since it began and the
+// largest resident set of its attempts
 class Count {
 public:
     explicit Count(const RunOptions& options) : tally_(options.tally.get()), start_(std::chrono::steady_clock::now()) {}
@@ -716,6 +715,9 @@ public:
     {
         if (!tally_)
             return;
+        long seen = tally_->peak_kb.load();
+        while (peak_kb_ > seen && !tally_->peak_kb.compare_exchange_weak(seen, peak_kb_)) {
+        }
         switch (kind_) {
         case Kind::cached: ++tally_->cached; return;
         case Kind::listed: ++tally_->listed; return;
@@ -730,12 +732,14 @@ public:
     void cached() { kind_ = Kind::cached; }
     void listed() { kind_ = Kind::listed; }
     void ran() { kind_ = Kind::ran; }
+    void peak(long kb) { peak_kb_ = std::max(peak_kb_, kb); }
 
 private:
     enum class Kind { failed, ran, cached, listed };
     Tally* tally_;
     std::chrono::steady_clock::time_point start_;
     Kind kind_ = Kind::failed;  // until the run ends well
+    long peak_kb_ = 0;
 };
 
 // In a listing run, the failure that the failed folder records for a deck
@@ -839,9 +843,9 @@ Result run(const Deck& deck, const RunOptions& options)
             result.cached = true;
             count.cached();
             if (result.retried)
-                std::cerr << "spice: " << deck.title << ": cached second attempt with '" << deck.retry_options
-                          << "', first log " << packed_path(folder / "first.log").string()
-                          << "\n";
+                std::cerr << "spice: " << deck.title << ": cached " << (served_by == 3 ? "third" : "second")
+                          << " attempt with '" << (served_by == 3 ? deck.third_options : deck.retry_options)
+                          << "', first log " << packed_path(folder / "first.log").string() << "\n";
             return result;
         }
         std::cerr << "spice: deleting corrupt cache entry " << folder.string() << " (" << reason << ")\n";
@@ -863,19 +867,8 @@ Result run(const Deck& deck, const RunOptions& options)
     fs::path work = options.cache_root / (hashes.key + temporary_suffix());
     bool op_failed = false;
     long peak_kb = 0;
-    struct Peak {
-        Tally* tally;
-        long& kb;
-        ~Peak()
-        {
-            if (!tally)
-                return;
-            long seen = tally->peak_kb.load();
-            while (kb > seen && !tally->peak_kb.compare_exchange_weak(seen, kb)) {
-            }
-        }
-    } record_peak{options.tally.get(), peak_kb};
     std::string reason = attempt(deck, deck.text, work, result.rows, op_failed, peak_kb);
+    count.peak(peak_kb);
 
     // second and third attempts while the operating point fails
     struct Later {
@@ -904,6 +897,7 @@ Result run(const Deck& deck, const RunOptions& options)
                   << "; run again with '" << next.options << "'\n";
         work = options.cache_root / (hashes.key + temporary_suffix());
         reason = attempt(deck, next.text, work, result.rows, op_failed, peak_kb);
+        count.peak(peak_kb);
         failed_suffix = next.suffix;
         ++served;
         if (!reason.empty()) {
