@@ -2,7 +2,7 @@
 Design Review Table
 ==================
 
-Findings R1 to R24 come from the design reviews of the plan, each shown there with a failing case. Findings N1 to N4 came from building the first cells, N5 from the solver's fault and N6 to N9 from the two-stage and side-state cells, S1 to S3 from a second reading of the plan, V1 to V11 and V1a from the review of the first cells, which ran the landed project from a clean clone at points and corners that CI did not use, and T1 to T7 from the review of the two-stage cells, which did the same and probed the ngspice runs that fail at -40 C. The table gives each finding, its severity, the fix, and the test or run that covers it. A finding whose test is not built yet names the row of signoff/pending that holds it.
+Findings R1 to R24 come from the design reviews of the plan, each shown there with a failing case. Findings N1 to N4 came from building the first cells, N5 from the solver's fault and N6 to N9 from the two-stage and side-state cells, S1 to S3 from a second reading of the plan, V1 to V11 and V1a from the review of the first cells, which ran the landed project from a clean clone at points and corners that CI did not use, T1 to T7 from the review of the two-stage cells, which did the same and probed the ngspice runs that fail at -40 C, and D1 from the review of the release documents. The table gives each finding, its severity, the fix, and the test or run that covers it. A finding whose test is not built yet names the row of signoff/pending that holds it.
 
 .. list-table::
    :header-rows: 1
@@ -288,3 +288,8 @@ Findings R1 to R24 come from the design reviews of the plan, each shown there wi
      - high
      - the group holds the largest delay and, taken separately, the largest transition over the states, and refinement judges both like any other table; scripts/worst_arcs.py takes the slew against the largest state as well
      - Envelope.CrossingDelaysWithTransitionsFarApart (fails with the old rule), Envelope.TransitionMissBetweenGridPointsRefines, Envelope.GreatestDelayInBothOrders, Envelope.GreatestTransitionInBothOrders, worst_arcs
+   * - D1
+     - AOI22xp5_ASAP7_75t_R A2 shortly after a toggle misses the transition bound at the -40 C corners
+     - medium
+     - the documents state that arc figures hold from the DC state
+     - no test starts an edge after a toggle

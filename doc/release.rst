@@ -12,7 +12,7 @@ The figures below come from run isocsm@2da2696. Every corner was characterised f
 2 Corners
 =========
 
-The table gives, for each corner, the cells written out of 24, the worst delay or slew item of `signoff`'s arcs check as a share of its allowance (5% or 2 ps, whichever is larger), the kit median error, and the ngspice time and wall time of the run from the empty cache. The ngspice time is the wall time of every deck's run, with the check and compression of its entry, summed over the workers.
+The table gives, for each corner, the cells written out of 24, the worst delay or slew item of `signoff`'s arcs check as a share of its allowance (5% or 2 ps, whichever is larger), the kit median error, and the ngspice time and wall time of the run from the empty cache. The ngspice time is the wall time of every deck's run, with the check and compression of its entry, summed over the workers. The cells written hold the arc bound for an edge that starts from the cell's DC operating point with its side inputs held, and at the -40 C corners an edge that closely follows a toggle of the same input can miss it (AOI22xp5_ASAP7_75t_R A1 and A2, README section 1). The worst arc item is the worst of the points that `signoff` samples in each table (one grid point, one point between grid points and any sharp bend), and is not the worst error of the library. The worst of the project's own transistor checks, at every slew into the lightest load and at both slew extremes into the heaviest, is found in build/verify/CORNER.txt of the run, a line a check with the share of its allowance for delay and for transition.
 
 .. list-table::
    :header-rows: 1
@@ -106,6 +106,8 @@ Sixteen of the 216 cells were left out. Each stands on signoff/pending under a r
    * - a transistor-level run that ngspice cannot start
      - BUFx4_ASAP7_75t_R A rising at ff_0p63v_m40c, after pivrel=1 and KLU with itl1=1000; INVx1_ASAP7_75t_R forced points at tt_0p63v_125c, singular matrix in gmin stepping
      - no figure
+
+At ff_0p63v_m40c every BUFx4 flavour is left out, so that library holds no buffer and Yosys (abc -liberty) fails to map a design with it.
 
 The BUFx4 trajectory misses grow towards the fast corners and the SL flavour, and all lie on the output stage about 230 to 255 ps into the slowest input ramp, so the two-stage model's output table is the place to look first.
 

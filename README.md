@@ -12,7 +12,7 @@ A transistor-level deck (trajectories, transistor checks, pin capacitance and st
 
 Each ngspice run is watched as it writes its log, and a run is stopped at the first line of a singular matrix or of a failed operating point, which fails it by the success rule anyway. A current session in a nesting order that fails so therefore costs only the sweeps up to its first warning before the next order runs. Each AC run of a capacitance session solves its operating point by Newton's method first, and a session whose log shows a singular matrix is run again with `.options noopiter`, which goes straight to gmin stepping. On the 102 models of the CI sample at its three corners the Newton start moved no capacitance entry by more than 0.49% of the largest entry of its model, and no transistor check by more than 0.02 of the CSM allowance (doc/capacitance_grid.rst). ngspice is started with glibc's heap trim threshold and top pad at 64 MB, because it frees every analysis and the kernel otherwise faulted each AC run's matrices in afresh, and that setting leaves every result file the same to the byte (an 800-run AOI22xp5 session).
 
-The models are played back in the ITA solver by backward Euler under straight ramps on the kit cell's own index grid, which is refined where bilinear interpolation misses by more than 1.5% or 0.6 ps. Every arc is then compared with transistor-level transients at every slew into the lightest load and at both slew extremes into the heaviest load. The bound of that comparison is read from arc_error_pct and arc_error_ps in the [limits] of the sign-off configuration being characterised and of the files that it includes, taking the smallest value of each, and signoff/isocsm.toml is read when no configuration is given. A missing or garbled value stops the run. Each measurement checks that the output edge is the one that the arc's sense gives, so that a swapped edge fails rather than being timed. The side states of one input are timed on one grid. Where an input has several, each state is written as a timing group with `when` and `sdf_cond` and the sense of that state, and the group without `when` holds at each point the largest delay over the states and, taken separately, the largest transition over the states. Both of its tables are then envelopes that bilinear interpolation can follow, and the refinement judges their delay and transition as it does those of every state. A cell is written only when all of its arcs pass. Pin capacitance is the charge that the input draws over a full rising and a full falling swing, divided by the swing, and is measured at every sensitising side state of the input. The state of the largest mean of rise and fall is written, as `capacitance` with its own `rise_capacitance` and `fall_capacitance`, because the Miller share of an input changes with the state of its partner (XOR2xp5 A and B). Each input's states, the largest, the smallest and their spread in percent of the largest are printed on standard error and written to build/verify/pins_CORNER.txt, and a state that cannot be measured leaves the cell out. A cell that fails any step is left out whole and listed in build/misses.txt with its reason and the quote that its pending row must give (section 4). Every row of build/misses.txt and of build/attempted.txt, which lists the cells that a run attempted, starts with the name of the run's configuration (the stem of its --config file, or default for a run without one) and the corner. A run replaces only the rows of its own configuration and corner.
+The models are played back in the ITA solver by backward Euler under straight ramps on the kit cell's own index grid, which is refined where bilinear interpolation misses by more than 1.5% or 0.6 ps. Every arc is then compared with transistor-level transients at every slew into the lightest load and at both slew extremes into the heaviest load. Every arc figure holds for an edge that starts from the cell's DC operating point with its side inputs held, which is how each of these transients starts. At the -40 C corners a stack node held only by leakage keeps the level that an earlier edge left for microseconds, so an edge that closely follows a toggle of the same input can miss the arc bound. AOI22xp5_ASAP7_75t_R A2 at the three -40 C corners and A1 at ss_0p63v_m40c and tt_0p63v_m40c, with the output rising at 320 ps into 0.36 fF, fail it in that way. The bound of the transistor comparison is read from arc_error_pct and arc_error_ps in the [limits] of the sign-off configuration being characterised and of the files that it includes, taking the smallest value of each, and signoff/isocsm.toml is read when no configuration is given. A missing or garbled value stops the run. Each measurement checks that the output edge is the one that the arc's sense gives, so that a swapped edge fails rather than being timed. The side states of one input are timed on one grid. Where an input has several, each state is written as a timing group with `when` and `sdf_cond` and the sense of that state, and the group without `when` holds at each point the largest delay over the states and, taken separately, the largest transition over the states. Both of its tables are then envelopes that bilinear interpolation can follow, and the refinement judges their delay and transition as it does those of every state. A cell is written only when all of its arcs pass. Pin capacitance is the charge that the input draws over a full rising and a full falling swing, divided by the swing, and is measured at every sensitising side state of the input. The state of the largest mean of rise and fall is written, as `capacitance` with its own `rise_capacitance` and `fall_capacitance`, because the Miller share of an input changes with the state of its partner (XOR2xp5 A and B). Each input's states, the largest, the smallest and their spread in percent of the largest are printed on standard error and written to build/verify/pins_CORNER.txt, and a state that cannot be measured leaves the cell out. A cell that fails any step is left out whole and listed in build/misses.txt with its reason and the quote that its pending row must give (section 4). Every row of build/misses.txt and of build/attempted.txt, which lists the cells that a run attempted, starts with the name of the run's configuration (the stem of its --config file, or default for a run without one) and the corner. A run replaces only the rows of its own configuration and corner.
 
 The playback step is 0.1 ps wherever anything moves. While no unknown node moved by more than the relaxation tolerance of 1e-9 V at the last time point and the input is flat over the next step, the step doubles at each point up to 5 ps, and it is 0.1 ps again after the first point at which a node moves. Every corner of the input waveform is a time point, and a step in the input is entered by one 0.1 ps step, as on the fixed grid. A run ends when every node has stayed within 0.1% of VDD of its value for 20 ps after the last input event, and fails at 200000 steps. At every kit grid point of NAND2xp33_ASAP7_75t_R B, BUFx4_ASAP7_75t_L A and AOI22xp5_ASAP7_75t_L A1 at ss_0p63v_125c, both edges, the grown step kept within 0.0002 ps of the fixed step's delay and transition and within 0.0042% of VDD of its waveforms (GrowthAgainstFixed@efef4da). An NLDM ramp is held for only 1 ps before it starts and its run ends 20 ps after it, so growth saves about 6 of the 4300 to 5800 steps of a point there.
 
